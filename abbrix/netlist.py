@@ -1,0 +1,119 @@
+"""SPICE of the preamplifier and the bias cell, written from the sizing."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from .circuit import Cap, Cell, Mos
+from .kits.base import Kit
+
+PREAMP_PORTS = ("VDD", "VSS", "INP", "INN", "VBN", "VCM", "VCML", "PD", "AZ", "AZE", "P", "N", "LP", "LN")
+BIAS_PORTS = ("VDDB", "VSS", "VBN", "VCM", "VCML")
+
+
+def preamp_cell(sizing) -> Cell:
+    """The two-stage preamplifier with its switches, input and output capacitors and phase inverters."""
+    d = sizing.devices
+    devices = []
+
+    def mos(name, kind, drain, gate, source):
+        w, l, fingers = d[name]
+        bulk = "VSS" if kind == "nmos" else "VDD"
+        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+
+    # stage 1
+    mos("M1", "nmos", "X", "GP", "T")
+    mos("M2", "nmos", "Y", "GN", "T")
+    mos("MT", "nmos", "T", "VBN", "VSS")
+    mos("ML1", "pmos", "X", "X", "VDD")
+    mos("ML2", "pmos", "Y", "Y", "VDD")
+    mos("MX1", "pmos", "X", "Y", "VDD")
+    mos("MX2", "pmos", "Y", "X", "VDD")
+
+    # stage 2
+    mos("M3", "pmos", "P", "X", "VDD")
+    mos("M4", "pmos", "N", "Y", "VDD")
+    mos("MN1", "nmos", "P", "P", "VSS")
+    mos("MN2", "nmos", "N", "N", "VSS")
+    mos("MY1", "nmos", "P", "N", "VSS")
+    mos("MY2", "nmos", "N", "P", "VSS")
+
+    # power-down and resets
+    mos("S1", "nmos", "GP", "PD", "VSS")
+    mos("S2", "nmos", "GN", "PD", "VSS")
+    mos("SZ1N", "nmos", "GP", "AZE", "VCM")
+    mos("SZ1P", "pmos", "GP", "AZEB", "VCM")
+    mos("SZ2N", "nmos", "GN", "AZE", "VCM")
+    mos("SZ2P", "pmos", "GN", "AZEB", "VCM")
+    mos("SL1", "pmos", "LP", "AZB", "VCML")
+    mos("SL2", "pmos", "LN", "AZB", "VCML")
+
+    # phase complements
+    mos("IAZN", "nmos", "AZB", "AZ", "VSS")
+    mos("IAZP", "pmos", "AZB", "AZ", "VDD")
+    mos("IAZEN", "nmos", "AZEB", "AZE", "VSS")
+    mos("IAZEP", "pmos", "AZEB", "AZE", "VDD")
+
+    cin, cout = sizing.cin_side, sizing.cout_side
+    devices += [Cap("CIN1", "GP", "INP", cin, cin), Cap("CIN2", "GN", "INN", cin, cin),
+                Cap("COUT1", "LP", "P", cout, cout), Cap("COUT2", "LN", "N", cout, cout)]
+
+    pairs = (("M1", "M2"), ("ML1", "ML2"), ("MX1", "MX2"), ("M3", "M4"), ("MN1", "MN2"), ("MY1", "MY2"),
+             ("S1", "S2"), ("SZ1N", "SZ2N"), ("SZ1P", "SZ2P"), ("SL1", "SL2"), ("CIN1", "CIN2"), ("COUT1", "COUT2"))
+    return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs, probes=("X", "Y", "GP", "GN", "T"))
+
+
+def bias_cell(sizing) -> Cell:
+    """VBN mirror, VCM replica with its reservoir, and the VCML stack, all from one reference current."""
+    d = sizing.devices
+    devices = []
+
+    def mos(name, kind, drain, gate, source):
+        w, l, fingers = d[name]
+        bulk = "VSS" if kind == "nmos" else "VDDB"
+        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+
+    # reference current enters at VBN
+    mos("MB0", "nmos", "VBN", "VBN", "VSS")
+    mos("MB1", "nmos", "PB", "VBN", "VSS")
+    mos("MP0", "pmos", "PB", "PB", "VDDB")
+    mos("MP1", "pmos", "VCM", "PB", "VDDB")
+
+    # VCM replica
+    mos("MR1", "nmos", "VCM", "VCM", "TR")
+    mos("MRT", "nmos", "TR", "TR", "VSS")
+
+    # VCML stack
+    mos("MLB", "pmos", "VCML", "VCML", "VDDB")
+    mos("MLC", "nmos", "VCML", "VCML", "LM")
+    mos("MLD", "nmos", "LM", "LM", "VSS")
+
+    side = sizing.reservoir_side
+    devices.append(Cap("CRES", "VCM", "VSS", side, side))
+    devices.append(Cap("CRESL", "VCML", "VSS", sizing.reservoir_vcml_side, sizing.reservoir_vcml_side))
+    return Cell("comparator_bias", BIAS_PORTS, tuple(devices))
+
+
+def spice(kit: Kit, cell: Cell, header: str = "") -> str:
+    """One .subckt with the kit's device names. No m= is used; fingers split the width."""
+    lines = [f"* {cell.name}, written by abbrix from the sizing; edit the sizing, not this file"]
+    if header:
+        lines += [f"* {line}" for line in header.splitlines()]
+    lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
+    for device in cell.devices:
+        if isinstance(device, Mos):
+            model = kit.nmos if device.kind == "nmos" else kit.pmos
+            lines.append(f"{model.prefix}{device.name} {device.d} {device.g} {device.s} {device.b} {model.model} "
+                         f"w={device.w:.3f}u l={device.l:.3f}u {model.fingers}={device.fingers}")
+        else:
+            lines.append(f"X{device.name} {device.top} {device.bottom} {kit.cap} w={device.w:.3f}u l={device.l:.3f}u")
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path, text: str) -> None:
+    """Write through a temporary file, so that a failed run leaves no half-written view."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    spare = path.with_name(path.name + ".part")
+    spare.write_text(text)
+    spare.replace(path)
