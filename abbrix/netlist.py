@@ -117,3 +117,11 @@ def write(path: Path, text: str) -> None:
     spare = path.with_name(path.name + ".part")
     spare.write_text(text)
     spare.replace(path)
+
+
+def phase_driver_cell(kit: Kit) -> Cell:
+    """Two inverters of kit transistors that the benches put in front of every phase input."""
+    l = kit.nmos.lmin * 1e6
+    devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 0.5, l), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 1.0, l),
+               Mos("N2", "nmos", "out", "mid", "vss", "vss", 1.0, l), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 2.0, l))
+    return Cell("phase_driver", ("in", "out", "vddp", "vss"), devices)
