@@ -384,6 +384,7 @@ class Tables:
         self.vds = np.asarray(vds, float)
         self.vsb = np.asarray(vsb, float)
         self.arrays = arrays
+        self._cache = {}
 
         shape = (len(self.devices), len(self.corners), len(self.lengths), self.vsb.size, self.vds.size, self.vgs.size)
         for name, axis in (("vgs", self.vgs), ("vds", self.vds), ("vsb", self.vsb)):
@@ -439,6 +440,7 @@ class Tables:
         try:
             with os.fdopen(handle, "wb") as stream:
                 np.savez_compressed(stream, **fields)
+            os.chmod(temporary, 0o644)
             os.replace(temporary, path)
         except BaseException:
             Path(temporary).unlink(missing_ok=True)
@@ -468,6 +470,12 @@ class Tables:
 
     def _curves(self, device: str, corner: str, length: float, vds: float, vsb: float) -> np.ndarray:
         """Every quantity along the VGS axis at one VDS and VSB, as (quantity, vgs)."""
+        key = (device, corner, round(length, 12), round(vds, 6), round(vsb, 6))
+        if key not in self._cache:
+            self._cache[key] = self._curves_at(device, corner, length, vds, vsb)
+        return self._cache[key]
+
+    def _curves_at(self, device: str, corner: str, length: float, vds: float, vsb: float) -> np.ndarray:
         place = self._slice(device, corner, length)
         bulk, bulk_fraction = self._bracket(self.vsb, vsb, "VSB")
         drain, drain_fraction = self._bracket(self.vds, vds, "VDS")
@@ -507,10 +515,21 @@ class Tables:
                 denominator = step_gm - gm_id * step_id
                 fraction = 0.0 if denominator == 0 else (gm_id * current[index] - transconductance[index]) / denominator
                 return self._bias(curves, index, float(np.clip(fraction, 0.0, 1.0)), vds, vsb)
-            if ratio[index] < gm_id and ratio[index + 1] < gm_id and index + 1 == self.vgs.size - 1:
-                continue
         raise AbbrixError(f"gm/ID = {gm_id:g} is outside the {device} table at {corner}, L = {length * 1e6:g} um, "
                           f"VDS = {vds:g} V, VSB = {vsb:g} V ({ratio.min():.3g} to {ratio.max():.3g})")
+
+    def vgs_at(self, device: str, corner: str, length: float, density: float, vds: float, vsb: float = 0.0,
+               diode: bool = False) -> float:
+        """VGS at which one um of width carries the given current; a diode has VDS = VGS."""
+        level = float(self.vgs[self.vgs.size // 2]) if diode else vds
+        for _ in range(16 if diode else 1):
+            curves = self._curves(device, corner, length, min(max(level, self.vds[0]), self.vds[-1]), vsb)
+            current = np.maximum.accumulate(curves[QUANTITIES.index("id")])
+            if not current[0] <= density <= current[-1]:
+                raise AbbrixError(f"{device} at {corner}, L = {length * 1e6:g} um cannot carry {density * 1e6:.3g} uA/um "
+                                  f"at VDS = {level:.3g} V, VSB = {vsb:.3g} V")
+            level = float(np.interp(density, current, self.vgs))
+        return level
 
     def lookup(self, device: str, corner: str, length: float, quantity: str, vgs: float, vds: float,
                vsb: float = 0.0) -> float:

@@ -78,18 +78,23 @@ def bias_cell(sizing) -> Cell:
     mos("MB1", "nmos", "PB", "VBN", "VSS")
     mos("MP0", "pmos", "PB", "PB", "VDDB")
     mos("MP1", "pmos", "VCM", "PB", "VDDB")
+    mos("MP2", "pmos", "RA", "PB", "VDDB")
 
-    # VCM replica
+    # VCM replica: M1 on a copy of the tail, whose drain a follower holds at the
+    # difference of two gate voltages, so that it tracks the tail's saturation voltage
     mos("MR1", "nmos", "VCM", "VCM", "TR")
-    mos("MRT", "nmos", "TR", "TR", "VSS")
+    mos("MRT", "nmos", "TR", "VBN", "VSS")
+    mos("MRA", "nmos", "RA", "RA", "VSS")
+    mos("MRB", "nmos", "VDDB", "RA", "TR")
 
     # VCML stack
-    mos("MLB", "pmos", "VCML", "VCML", "VDDB")
+    mos("MP3", "pmos", "VCML", "PB", "VDDB")
     mos("MLC", "nmos", "VCML", "VCML", "LM")
     mos("MLD", "nmos", "LM", "LM", "VSS")
 
+    # the reservoir is split into MIMs the rules allow
     side = sizing.reservoir_side
-    devices.append(Cap("CRES", "VCM", "VSS", side, side))
+    devices += [Cap(f"CRES{index}", "VCM", "VSS", side, side) for index in range(1, sizing.reservoir_count + 1)]
     devices.append(Cap("CRESL", "VCML", "VSS", sizing.reservoir_vcml_side, sizing.reservoir_vcml_side))
     return Cell("comparator_bias", BIAS_PORTS, tuple(devices))
 
@@ -122,6 +127,6 @@ def write(path: Path, text: str) -> None:
 def phase_driver_cell(kit: Kit) -> Cell:
     """Two inverters of kit transistors that the benches put in front of every phase input."""
     l = kit.nmos.lmin * 1e6
-    devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 0.5, l), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 1.0, l),
-               Mos("N2", "nmos", "out", "mid", "vss", "vss", 1.0, l), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 2.0, l))
+    devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 2.0, l, 2), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 4.0, l, 2),
+               Mos("N2", "nmos", "out", "mid", "vss", "vss", 8.0, l, 4), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 16.0, l, 8))
     return Cell("phase_driver", ("in", "out", "vddp", "vss"), devices)

@@ -29,7 +29,7 @@ RREFD vrefd_s inn 250
 
 XDUT vdd 0 inp inn vbn vcm vcml pd az aze p n lp ln comparator_preamp
 
-.tran 2p {t2+hold}
+.tran 5p {t2+hold+1n}
 .meas tran az1 find par('v(p)-v(n)') at={t1+t_amp}
 .meas tran amp1 find par('v(p)-v(n)') at={t1+hold-0.1n}
 .meas tran az2 find par('v(p)-v(n)') at={t2+t_amp}

@@ -1,16 +1,54 @@
 """IHP SG13G2, low-voltage devices at 1.2 V."""
 
-from .base import Device, Kit, Models
+from .base import Cut, Device, Kit, Layers, Models, Rules, Wire
+
+# Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
+LAYERS = Layers(
+    active=(1, 0), poly=(5, 0), contact=(6, 0), pplus=(14, 0), nwell=(31, 0),
+    metal1=(8, 0), via1=(19, 0), metal2=(10, 0), via2=(29, 0), metal3=(30, 0), via3=(49, 0),
+    metal4=(50, 0), via4=(66, 0), metal5=(67, 0), via5=(125, 0), metal6=(126, 0),
+    mim=(36, 0), mim_via=(129, 0), mim_bottom="metal5", mim_top="metal6",
+    pin_datatype=2, text_datatype=25,
+)
+
+_METAL = Wire(0.20, 0.21, 0.144, wide_space=0.24, huge_space=0.6)
+_VIA = Cut(0.19, 0.22, 0.005, 0.05, 0.005, 0.05)
+
+RULES = Rules(
+    active_width=0.15, active_space=0.21, active_extension=0.23,
+    poly_width=0.13, poly_space=0.18, poly_endcap=0.18, poly_active_space=0.07,
+    contact_active_enclosure=0.07, contact_poly_enclosure=0.07, contact_gate_space=0.11, poly_contact_active_space=0.14,
+    pplus_active_enclosure=0.18, pplus_gate_enclosure=0.30, pplus_gate_space=0.30,
+    pplus_nactive_space=0.18, pplus_tap_enclosure=0.03, pplus_contact_enclosure=0.09, pplus_ncontact_space=0.09,
+    nwell_pactive_enclosure=0.31, nwell_tap_enclosure=0.24,
+    tap_reach=20.0, tap_contact_reach=6.0,
+    mim_width=1.14, mim_space=0.60, mim_area=(1.30, 5625.0), mim_bottom_enclosure=0.60,
+    mim_top_space=0.60,
+    # Vmim at the pitch of the kit's own cmim cells, with TV1.d's top metal enclosure
+    mim_via=Cut(0.42, 0.84, 0.36, 0.36, 0.42, 0.42),
+    wires={
+        "metal1": Wire(0.16, 0.18, 0.09, wide_space=0.22, huge_space=0.6),
+        "metal2": _METAL, "metal3": _METAL, "metal4": _METAL, "metal5": _METAL,
+        "metal6": Wire(1.64, 1.64, 0.0),
+    },
+    cuts={
+        "contact": Cut(0.16, 0.18, 0.0, 0.0, 0.0, 0.05),
+        "via1": Cut(0.19, 0.22, 0.01, 0.05, 0.005, 0.05),
+        "via2": _VIA, "via3": _VIA, "via4": _VIA,
+        "via5": Cut(0.42, 0.42, 0.10, 0.10, 0.42, 0.42),
+    },
+)
 
 SG13G2 = Kit(
     name="sg13g2",
     signoff_kit="ihp-sg13g2",
     vdd=1.2,
-    nmos=Device("sg13_lv_nmos", "X", "ng", +1, 0.13e-6, 0.15e-6, "@n.{name}.nsg13_lv_nmos"),
-    pmos=Device("sg13_lv_pmos", "X", "ng", -1, 0.13e-6, 0.15e-6, "@n.{name}.nsg13_lv_pmos"),
+    nmos=Device("sg13_lv_nmos", "X", "ng", +1, 0.13e-6, 0.15e-6, "@n.{name}.nsg13_lv_nmos", avt=3.9e-3),
+    pmos=Device("sg13_lv_pmos", "X", "ng", -1, 0.13e-6, 0.15e-6, "@n.{name}.nsg13_lv_pmos", avt=2.2e-3),
     cap="cap_cmim",
     cap_density=1.5e-3,
     cap_perimeter=40e-12,
+    cap_max_side=70.0,
     models=Models(
         folder="ihp-sg13g2/libs.tech/ngspice/models",
         mos_lib="cornerMOSlv.lib",
@@ -20,4 +58,6 @@ SG13G2 = Kit(
         osdi=("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",),
     ),
     lengths=(0.13e-6, 0.18e-6, 0.26e-6, 0.5e-6, 1.0e-6),
+    layers=LAYERS,
+    rules=RULES,
 )

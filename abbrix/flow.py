@@ -1,0 +1,131 @@
+"""From the specification to the views: tables, sizing, confirmation by simulation, netlists and layout."""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+import time
+from pathlib import Path
+
+from . import AbbrixError, gmid, kits, netlist, simulate
+from . import spec as specs
+from .sizing import Choices, Designer, Point, Sizing
+from .report import sizing_report
+
+CONFIRM_PASSES = 3
+AGREEMENT_DB = 1.0
+
+
+def load_spec(root: Path, kit_name: str):
+    kit = kits.get(kit_name)
+    return kit, specs.load(specs.limits_path(root, kit.name))
+
+
+def build_dir(root: Path, kit) -> Path:
+    return root / "build" / kit.name
+
+
+def tables(root: Path, kit_name: str, workers: int = 2) -> dict:
+    kit, spec = load_spec(root, kit_name)
+    return gmid.build(kit, spec, root, workers=workers)
+
+
+def cells_text(kit, sizing: Sizing, halved: bool = False) -> list[str]:
+    chosen = sizing.halved() if halved else sizing
+    return [netlist.spice(kit, netlist.preamp_cell(chosen)), netlist.spice(kit, netlist.bias_cell(sizing)),
+            netlist.spice(kit, netlist.phase_driver_cell(kit)), timing_text(sizing)]
+
+
+def timing_text(sizing: Sizing) -> str:
+    values = " ".join(f"{name}={value * 1e9:.4g}n" for name, value in sizing.phases.items())
+    return f"* phase times and bias current, written by abbrix from the sizing\n.param {values} iref={sizing.iref * 1e6:.4g}u\n"
+
+
+def confirm(root: Path, kit, spec, sizing: Sizing) -> dict:
+    """Gain at the worst corner on the sized schematic, clean and with M3 and M4 halved."""
+    corner = spec.corner(sizing.worst)
+    folder = build_dir(root, kit) / "confirm"
+    results = {}
+    for label, halved in (("clean", False), ("half_second_pair", True)):
+        text = simulate.deck(kit, spec, corner, root / "benches" / "gain.sp", cells_text(kit, sizing, halved))
+        values = simulate.run(kit, folder / label, text)
+        if "a0_db" not in values:
+            raise AbbrixError(f"the gain bench printed no a0_db in {folder / label}")
+        results[label] = values["a0_db"]
+    return {"corner": corner.name, **results}
+
+
+def size(root: Path, kit_name: str, choices: Choices | None = None, simulate_gain: bool = True) -> Sizing:
+    kit, spec = load_spec(root, kit_name)
+    table = gmid.load(kit.name, root)
+    designer = Designer(kit, spec, table, choices)
+    sizing = designer.design()
+    if not simulate_gain:
+        return sizing
+
+    # The table prediction misses the gain by a dB or more, and the fault window is
+    # only about 1.5 dB wide, so the target is moved by the simulated error.
+    history = []
+    desired = 24.0 + designer.choices.gain_margin_db
+    margin = designer.choices.gain_margin_db
+    for attempt in range(CONFIRM_PASSES):
+        simulated = confirm(root, kit, spec, sizing)
+        history.append({"gain_margin_db": margin, "predicted": sizing.points[sizing.worst].gain_db, **simulated})
+        if abs(simulated["clean"] - desired) < 0.25 or attempt == CONFIRM_PASSES - 1:
+            break
+        margin += desired - simulated["clean"]
+        designer = Designer(kit, spec, table, dataclasses.replace(designer.choices, gain_margin_db=margin))
+        sizing = designer.design()
+    return dataclasses.replace(sizing, simulated={"passes": history, **history[-1]})
+
+
+# sizing on disk
+
+def save_sizing(path: Path, sizing: Sizing) -> None:
+    netlist.write(path, json.dumps(dataclasses.asdict(sizing), indent=1, sort_keys=True) + "\n")
+
+
+def load_sizing(path: Path) -> Sizing:
+    if not path.is_file():
+        raise AbbrixError(f"no sizing at {path}; run abbrix size first")
+    try:
+        data = json.loads(path.read_text())
+        data["points"] = {name: Point(**point) for name, point in data["points"].items()}
+        data["devices"] = {name: tuple(value) for name, value in data["devices"].items()}
+        data["notes"] = tuple(data["notes"])
+        return Sizing(**data)
+    except (ValueError, TypeError, KeyError) as error:
+        raise AbbrixError(f"sizing {path} is garbled: {error}") from error
+
+
+def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) -> list[Path]:
+    """Netlists, phase times and GDS in build/KIT, the small views in views/KIT."""
+    kit, spec = load_spec(root, kit_name)
+    out = build_dir(root, kit)
+    preamp = netlist.preamp_cell(sizing)
+    written = []
+    for name, text in (("comparator_preamp.spice", netlist.spice(kit, preamp)),
+                       ("comparator_bias.spice", netlist.spice(kit, netlist.bias_cell(sizing))),
+                       ("bench_cells.spice", netlist.spice(kit, netlist.phase_driver_cell(kit))),
+                       ("timing.inc", timing_text(sizing))):
+        netlist.write(out / name, text)
+        written.append(out / name)
+    if layout:
+        from .layout import draw
+        draw(kit, preamp, out / "comparator_preamp.gds")
+        written.append(out / "comparator_preamp.gds")
+    views = root / "views" / kit.name
+    netlist.write(views / "comparator_preamp.spice", netlist.spice(kit, preamp))
+    netlist.write(views / "comparator_bias.spice", netlist.spice(kit, netlist.bias_cell(sizing)))
+    netlist.write(views / "sizing.md", sizing_report(kit, spec, sizing))
+    return written
+
+
+def build(root: Path, kit_name: str, workers: int = 2, layout: bool = True) -> dict:
+    started = time.monotonic()
+    swept = tables(root, kit_name, workers)
+    sizing = size(root, kit_name)
+    kit = kits.get(kit_name)
+    save_sizing(build_dir(root, kit) / "sizing.json", sizing)
+    written = write_views(root, kit_name, sizing, layout)
+    return {"sweeps": swept, "sizing": sizing, "written": written, "seconds": time.monotonic() - started}

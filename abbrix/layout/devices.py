@@ -1,0 +1,341 @@
+"""Device cells: MOS finger strips, MIM capacitors, well and substrate ties, via stacks."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import AbbrixError
+from .canvas import Canvas, nm
+
+# Terminals come out on bars, risers leave the bars upright and end on horizontal tracks.
+BAR = "metal2"
+RISERS = ("metal3", "metal5")
+TRACK = "metal4"
+
+
+@dataclass(frozen=True)
+class Terminal:
+    """A bar that spans the device's footprint, so that a via can land anywhere along it."""
+    slot: object        # ("d", n) diffusion, ("g", n) gate, "top" or "bottom" plate
+    metal: str
+    box: db.Box
+
+
+@dataclass(frozen=True)
+class Drawn:
+    cell: db.Cell
+    terminals: tuple[Terminal, ...]
+    footprint: db.Box   # everything drawn, with room for one via stack per terminal along the bars
+    active: db.Box | None = None
+    poly: db.Box | None = None
+
+
+def _name(number: int) -> str:
+    return f"{number / 1000:g}".replace(".", "p").replace("-", "m")
+
+
+def bar_height(canvas: Canvas, metal: str = BAR) -> int:
+    number = int(metal.removeprefix("metal"))
+    below, above = canvas.cut(f"via{number - 1}"), canvas.cut(f"via{number}")
+    return canvas.up(max(canvas.wire(metal).width, below.size + 2 * below.above, above.size + 2 * above.below))
+
+
+def wire_width(canvas: Canvas, metal: str) -> int:
+    """The width of a riser on metal, which ends in vias to the metals towards the bars and the tracks."""
+    number, track = int(metal.removeprefix("metal")), int(TRACK.removeprefix("metal"))
+    cuts = [(canvas.cut(f"via{number - 1}"), "above")] + ([(canvas.cut(f"via{number}"), "below")] if number < track else [])
+    return canvas.up(max([canvas.wire(metal).width] + [cut.size + 2 * getattr(cut, side) for cut, side in cuts]))
+
+
+def wire_pitch(canvas: Canvas, metal: str) -> int:
+    wire = canvas.wire(metal)
+    return canvas.up(wire_width(canvas, metal) + max(wire.space, wire.wide_space))
+
+
+def _bars_room(canvas: Canvas, count: int) -> int:
+    """The least bar length that takes count vias side by side, at the pitch of the wires that leave them."""
+    via = canvas.cut("via2")
+    pitch = max(wire_pitch(canvas, metal) for metal in RISERS)
+    return (count - 1) * pitch + via.size + 2 * via.below_end
+
+
+def _widen(canvas: Canvas, box: db.Box, width: int) -> db.Box:
+    if box.width() >= width:
+        return box
+    extra = canvas.up((width - box.width() + 1) // 2)
+    return db.Box(box.left - extra, box.bottom, box.right + extra, box.top)
+
+
+def _column(canvas: Canvas, cell: db.Cell, left: int, bottom: int, top: int, pitch: int) -> list[db.Box]:
+    """Contacts of size at left, from bottom to top (their outer edges), centred in the span."""
+    contact = canvas.cut("contact")
+    count = max(1, (top - bottom - contact.size) // pitch + 1)
+    start = canvas.down(bottom + (top - bottom - contact.size - (count - 1) * pitch) // 2)
+    return [canvas.box(cell, "contact", db.Box(left, y, left + contact.size, y + contact.size))
+            for y in range(start, start + count * pitch, pitch)]
+
+
+def _row(canvas: Canvas, cell: db.Cell, layer: str, size: int, left: int, right: int, bottom: int, pitch: int) -> None:
+    """Cuts of size in a row from left to right, centred in the span."""
+    count = max(1, (right - left - size) // pitch + 1)
+    start = canvas.down(left + (right - left - size - (count - 1) * pitch) // 2)
+    for x in range(start, start + count * pitch, pitch):
+        canvas.box(cell, layer, db.Box(x, bottom, x + size, bottom + size))
+
+
+def _centred(canvas: Canvas, outer: int, inner: int) -> int:
+    return canvas.down((outer - inner) // 2)
+
+
+def mos(canvas: Canvas, kind: str, width: float, length: float, pattern: tuple[tuple[int, int, int], ...]) -> Drawn:
+    """A row of gates over one or more active islands.
+
+    pattern holds one (gate, left, right) per finger: gate 0 is joined on the bar side, gate 1 on the far
+    side, and left and right name the diffusion on either side. Neighbouring fingers share their diffusion
+    where left meets the previous right, and start a new island elsewhere. The active runs from y = 0 to
+    width; the diffusion bars lie above it, one a net, and the gate bars above them (gate 0) or below the
+    active (gate 1).
+    """
+    key = ("mos", kind, width, length, pattern)
+    if key in canvas.cells:
+        return canvas.cells[key]
+    if kind not in ("nmos", "pmos"):
+        raise AbbrixError(f"unknown MOS kind {kind}")
+    if not pattern:
+        raise AbbrixError("a MOS needs one finger at least")
+    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
+    metal1, metal2 = canvas.wire("metal1"), canvas.wire(BAR)
+    finger, gate = nm(width), nm(length)
+    if finger % canvas.grid or gate % canvas.grid:
+        raise AbbrixError(f"a {kind} finger of {width} x {length} um is off the {canvas.kit.grid} um grid")
+    if gate < rules.poly_width:
+        raise AbbrixError(f"a {kind} of l = {length} um is shorter than the kit's {rules.poly_width / 1000} um")
+    narrowest = max(rules.active_width, contact.size + 2 * rules.contact_active_enclosure)
+    if finger < narrowest:
+        raise AbbrixError(f"a {kind} finger of {width} um is too narrow for a contact; it must be {narrowest / 1000} um at least")
+    gate_slots = sorted({slot for slot, _, _ in pattern})
+    if len(gate_slots) > 2 or not set(gate_slots) <= {0, 1}:
+        raise AbbrixError(f"a strip joins gate 0 and gate 1 at most, not {gate_slots}")
+    name = f"{kind}_w{_name(finger)}_l{_name(gate)}_" + "_".join(f"{g}{left}{right}" for g, left, right in pattern)
+    cell = canvas.cell(name)
+
+    # fingers along x
+    end = max(rules.active_extension, rules.contact_active_enclosure + contact.size + rules.contact_gate_space)
+    inner = contact.size + 2 * rules.contact_gate_space
+    column = canvas.up(max(contact.size + 2 * contact.above, via1.size + 2 * via1.below, metal1.width))
+    overhang = _centred(canvas, column, contact.size)
+    island_space = max(rules.active_space, metal1.wide_space + 2 * (overhang - rules.contact_active_enclosure))
+    x, islands, columns, gates, start, last = 0, [], [], [], 0, None
+    for gate_slot, left, right in pattern:
+        if last is not None and last != left:
+            columns.append((last, x + rules.contact_gate_space))
+            x += end
+            islands.append((start, x))
+            x += island_space
+            last = None
+        if last is None:
+            start = x
+            columns.append((left, x + end - rules.contact_gate_space - contact.size))
+            x += end
+        else:
+            columns.append((left, x + rules.contact_gate_space))
+            x += inner
+        gates.append((gate_slot, x))
+        x += gate
+        last = right
+    columns.append((last, x + rules.contact_gate_space))
+    x += end
+    islands.append((start, x))
+
+    for left, right in islands:
+        canvas.box(cell, "active", db.Box(left, 0, right, finger))
+    contact_pitch = contact.size + contact.space
+    contacts = [box for _, left in columns
+                for box in _column(canvas, cell, left, rules.contact_active_enclosure, finger - rules.contact_active_enclosure, contact_pitch)]
+    lowest = min(box.bottom for box in contacts) - contact.above_end
+
+    # diffusion bars above the active, in slot order, each fed by metal1 columns
+    bar = bar_height(canvas)
+    bar_space = max(metal2.space, metal2.wide_space)
+    slots = sorted({slot for slot, _ in columns})
+    bars = {slot: finger + via1.space + index * (bar + bar_space) for index, slot in enumerate(slots)}
+    tops = []
+    for slot, left in columns:
+        via_bottom = bars[slot] + _centred(canvas, bar, via1.size)
+        strip = db.Box(left - overhang, lowest, left - overhang + column, via_bottom + via1.size + via1.below_end)
+        canvas.box(cell, "metal1", strip)
+        via_left = strip.left + _centred(canvas, column, via1.size)
+        canvas.box(cell, "via1", db.Box(via_left, via_bottom, via_left + via1.size, via_bottom + via1.size))
+        tops.append(strip.top)
+
+    # gate bars: poly with contacts under metal1, and a metal2 bar over that
+    poly_bar = contact.size + 2 * rules.contact_poly_enclosure
+    metal_bar = canvas.up(max(contact.size + 2 * contact.above, via1.size + 2 * via1.below, metal1.width))
+    halves = {"poly": canvas.down(poly_bar // 2), "metal1": canvas.down(metal_bar // 2), BAR: canvas.down(bar // 2)}
+    poly_floor = max(rules.poly_active_space, rules.poly_contact_active_space - rules.contact_poly_enclosure)
+    middles = {0: canvas.up(max(
+        max(tops) + metal1.wide_space + halves["metal1"],
+        bars[slots[-1]] + bar + bar_space + halves[BAR],
+        finger + max(poly_floor, rules.poly_endcap + rules.poly_space) + halves["poly"],
+    )), 1: canvas.down(min(
+        lowest - metal1.wide_space - (metal_bar - halves["metal1"]),
+        -max(poly_floor, rules.poly_endcap + rules.poly_space) - (poly_bar - halves["poly"]),
+    ))}
+    spans = {}
+    for slot in gate_slots:
+        xs = [left for g, left in gates if g == slot]
+        span = _widen(canvas, db.Box(min(xs), 0, max(xs) + gate, 1), poly_bar)
+        bottom = middles[slot] - halves["poly"]
+        spans[slot] = canvas.box(cell, "poly", db.Box(span.left, bottom, span.right, bottom + poly_bar))
+        _row(canvas, cell, "contact", contact.size, span.left + rules.contact_poly_enclosure,
+             span.right - rules.contact_poly_enclosure, bottom + rules.contact_poly_enclosure, contact_pitch)
+    for slot, left in gates:
+        if slot == 0:
+            canvas.box(cell, "poly", db.Box(left, -rules.poly_endcap, left + gate, spans[0].top))
+        else:
+            canvas.box(cell, "poly", db.Box(left, spans[1].bottom, left + gate, finger + rules.poly_endcap))
+
+    # bars across the footprint
+    footprint = _widen(canvas, db.Box(0, 0, x, finger), _bars_room(canvas, len(slots) + len(spans)))
+    found = []
+    for slot in slots:
+        box = canvas.box(cell, BAR, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar))
+        found.append(Terminal(("d", slot), BAR, box))
+    via_pitch = via1.size + via1.space
+    for slot, span in spans.items():
+        middle = middles[slot]
+        canvas.box(cell, "metal1", db.Box(footprint.left, middle - halves["metal1"], footprint.right,
+                                          middle - halves["metal1"] + metal_bar))
+        strap = canvas.box(cell, BAR, db.Box(footprint.left, middle - halves[BAR], footprint.right, middle - halves[BAR] + bar))
+        _row(canvas, cell, "via1", via1.size, span.left, span.right, middle - canvas.down(via1.size // 2), via_pitch)
+        found.append(Terminal(("g", slot), BAR, strap))
+    poly = cell.bbox_per_layer(canvas.index("poly"))
+    drawn = Drawn(cell, tuple(found), footprint + cell.bbox(), active=db.Box(0, 0, x, finger), poly=poly)
+    canvas.cells[key] = drawn
+    return drawn
+
+
+def tie(canvas: Canvas, kind: str, length: float) -> Drawn:
+    """A strip of substrate tie (ptap) or well tie (ntap) from x = 0 to length, its active from y = 0 up.
+
+    Contacts run along the whole strip, so that no part of it is farther than the kit allows from one.
+    Its metal2 bar is the terminal.
+    """
+    key = ("tie", kind, length)
+    if key in canvas.cells:
+        return canvas.cells[key]
+    if kind not in ("ptap", "ntap"):
+        raise AbbrixError(f"unknown tie {kind}")
+    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
+    span = nm(length)
+    cell = canvas.cell(f"{kind}_{_name(span)}")
+    height = max(rules.active_width, contact.size + 2 * rules.contact_active_enclosure)
+    canvas.box(cell, "active", db.Box(0, 0, span, height))
+    pitch = contact.size + contact.space
+    if pitch > rules.tap_contact_reach:
+        raise AbbrixError("the kit's contact pitch is longer than its tie reach")
+    _row(canvas, cell, "contact", contact.size, rules.contact_active_enclosure, span - rules.contact_active_enclosure,
+         rules.contact_active_enclosure, pitch)
+    strip = canvas.up(max(height, via1.size + 2 * via1.below))
+    canvas.box(cell, "metal1", db.Box(0, 0, span, strip))
+    bar = bar_height(canvas)
+    bottom = _centred(canvas, strip, bar)
+    box = canvas.box(cell, BAR, db.Box(0, bottom, span, bottom + bar))
+    _row(canvas, cell, "via1", via1.size, via1.below_end, span - via1.below_end, bottom + _centred(canvas, bar, via1.size),
+         via1.size + via1.space)
+    if kind == "ptap":
+        grow = max(rules.pplus_tap_enclosure, rules.pplus_contact_enclosure - rules.contact_active_enclosure)
+        canvas.box(cell, "pplus", db.Box(-grow, -grow, span + grow, height + grow))
+    drawn = Drawn(cell, (Terminal("tie", BAR, box),), db.Box(0, 0, span, max(height, strip)), active=db.Box(0, 0, span, height))
+    canvas.cells[key] = drawn
+    return drawn
+
+
+def mim(canvas: Canvas, width: float, length: float) -> Drawn:
+    """A MIM capacitor of width x length um, the MIM from (0, 0).
+
+    Both plates come out below the capacitor: the bottom plate as its own margin, the top plate as a strap
+    of top metal down to an island of bottom-plate metal past the margin.
+    """
+    key = ("mim", width, length)
+    if key in canvas.cells:
+        return canvas.cells[key]
+    rules, layers = canvas.rules, canvas.layers
+    bottom_metal, top_metal = layers.mim_bottom, layers.mim_top
+    down = canvas.cut(canvas.via_between(bottom_metal, top_metal))
+    via = rules.mim_via
+    w, l = nm(width), nm(length)
+    if w % canvas.grid or l % canvas.grid:
+        raise AbbrixError(f"a capacitor of {width} x {length} um is off the {canvas.kit.grid} um grid")
+    least, most = rules.mim_area
+    if min(w, l) < rules.mim_width or not least <= w * l <= most:
+        raise AbbrixError(f"a capacitor of {width} x {length} um is outside the kit's MIM sizes "
+                          f"({rules.mim_width / 1000} um wide, {least / 1e6} to {most / 1e6} um2)")
+    cell = canvas.cell(f"mim_{_name(w)}x{_name(l)}")
+    canvas.box(cell, "mim", db.Box(0, 0, w, l))
+    margin = rules.mim_bottom_enclosure
+    plate = canvas.box(cell, bottom_metal, db.Box(-margin, -margin, w + margin, l + margin))
+
+    # top plate vias and metal
+    pitch = via.size + via.space
+    inside = []
+    for axis in (w, l):
+        count = (axis - 2 * via.below - via.size) // pitch + 1
+        if count < 1:
+            raise AbbrixError(f"a capacitor of {width} x {length} um takes no via to its top plate")
+        start = canvas.down((axis - via.size - (count - 1) * pitch) // 2)
+        inside.append(range(start, start + count * pitch, pitch))
+    for x in inside[0]:
+        for y in inside[1]:
+            canvas.box(cell, "mim_via", db.Box(x, y, x + via.size, y + via.size))
+    top = db.Box(inside[0][0] - via.above, inside[1][0] - via.above, inside[0][-1] + via.size + via.above,
+                 inside[1][-1] + via.size + via.above)
+    canvas.box(cell, top_metal, top)
+
+    # top plate strap down to its island
+    upper, lower = canvas.wire(top_metal), canvas.wire(bottom_metal)
+    strap_width = canvas.up(max(upper.width, down.size + 2 * down.above))
+    island_height = canvas.up(max(lower.width, down.size + 2 * down.below))
+    gap = max(lower.space, lower.wide_space, lower.huge_space)
+    island = db.Box(top.left, plate.bottom - gap - island_height, top.left + strap_width, plate.bottom - gap)
+    canvas.box(cell, bottom_metal, island)
+    via_left = island.left + _centred(canvas, strap_width, down.size)
+    via_bottom = island.bottom + _centred(canvas, island_height, down.size)
+    canvas.box(cell, canvas.via_between(bottom_metal, top_metal), db.Box(via_left, via_bottom, via_left + down.size, via_bottom + down.size))
+    strap = db.Box(island.left, min(island.bottom, via_bottom - down.above), island.right, top.bottom + upper.width)
+    canvas.box(cell, top_metal, strap)
+
+    margin_bar = db.Box(plate.left, plate.bottom, plate.right, 0)
+    footprint = db.Box(plate.left, strap.bottom, plate.right, plate.top) + top
+    drawn = Drawn(cell, (Terminal("top", bottom_metal, island), Terminal("bottom", bottom_metal, margin_bar)), footprint)
+    canvas.cells[key] = drawn
+    return drawn
+
+
+def via_stack(canvas: Canvas, lower: str, upper: str) -> Drawn:
+    """Vias from lower to upper metal centred on (0, 0), with pads on the metals between.
+
+    The pads are as narrow as the vias allow and long in y, so that stacks side by side keep the pitch of
+    the vertical wires that leave them.
+    """
+    key = ("stack", lower, upper)
+    if key in canvas.cells:
+        return canvas.cells[key]
+    first, last = sorted((int(lower.removeprefix("metal")), int(upper.removeprefix("metal"))))
+    cell = canvas.cell(f"stack_m{first}_m{last}")
+    outline = db.Box()
+    for number in range(first, last):
+        cut = canvas.cut(f"via{number}")
+        half = canvas.down(cut.size // 2)
+        outline += canvas.box(cell, f"via{number}", db.Box(-half, -half, cut.size - half, cut.size - half))
+    for number in range(first + 1, last):
+        below, above, wire = canvas.cut(f"via{number - 1}"), canvas.cut(f"via{number}"), canvas.wire(f"metal{number}")
+        width = max(below.size + 2 * below.above, above.size + 2 * above.below, wire.width)
+        height = max(below.size + 2 * below.above_end, above.size + 2 * above.below_end, -(-wire.area // width))
+        width, height = (canvas.up(-(-side // 2)) for side in (width, height))
+        outline += canvas.box(cell, f"metal{number}", db.Box(-width, -height, width, height))
+    drawn = Drawn(cell, (), outline)
+    canvas.cells[key] = drawn
+    return drawn
