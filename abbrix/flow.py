@@ -30,9 +30,10 @@ def tables(root: Path, kit_name: str, workers: int = 2) -> dict:
     return gmid.build(kit, spec, root, workers=workers)
 
 
-def cells_text(kit, sizing: Sizing, halved: bool = False) -> list[str]:
+def cells_text(kit, sizing: Sizing, halved: bool = False, wiring: bool = False) -> list[str]:
     chosen = sizing.halved() if halved else sizing
-    return [netlist.spice(kit, netlist.preamp_cell(chosen)), netlist.spice(kit, netlist.bias_cell(sizing)),
+    estimate = sizing.wiring if wiring else None
+    return [netlist.spice(kit, netlist.preamp_cell(chosen), wiring=estimate), netlist.spice(kit, netlist.bias_cell(sizing)),
             netlist.spice(kit, netlist.phase_driver_cell(kit)), timing_text(sizing)]
 
 
@@ -47,7 +48,7 @@ def confirm(root: Path, kit, spec, sizing: Sizing) -> dict:
     folder = build_dir(root, kit) / "confirm"
     results = {}
     for label, halved in (("clean", False), ("half_second_pair", True)):
-        text = simulate.deck(kit, spec, corner, root / "benches" / "gain.sp", cells_text(kit, sizing, halved))
+        text = simulate.deck(kit, spec, corner, root / "benches" / "gain.sp", cells_text(kit, sizing, halved, wiring=True))
         values = simulate.run(kit, folder / label, text)
         if "a0_db" not in values:
             raise AbbrixError(f"the gain bench printed no a0_db in {folder / label}")
@@ -103,21 +104,24 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
     kit, spec = load_spec(root, kit_name)
     out = build_dir(root, kit)
     preamp = netlist.preamp_cell(sizing)
+    texts = {out / "comparator_preamp.spice": netlist.spice(kit, preamp),
+             out / "comparator_bias.spice": netlist.spice(kit, netlist.bias_cell(sizing)),
+             out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)),
+             out / "timing.inc": timing_text(sizing),
+             # small views, which `make update-views` copies to views/KIT for committing
+             out / "views" / "comparator_preamp.spice": netlist.spice(kit, preamp),
+             out / "views" / "comparator_bias.spice": netlist.spice(kit, netlist.bias_cell(sizing)),
+             out / "views" / "sizing.md": sizing_report(kit, spec, sizing)}
+
+    # the layout first, so that a generator that refuses the sizing leaves every view as it was
     written = []
-    for name, text in (("comparator_preamp.spice", netlist.spice(kit, preamp)),
-                       ("comparator_bias.spice", netlist.spice(kit, netlist.bias_cell(sizing))),
-                       ("bench_cells.spice", netlist.spice(kit, netlist.phase_driver_cell(kit))),
-                       ("timing.inc", timing_text(sizing))):
-        netlist.write(out / name, text)
-        written.append(out / name)
     if layout:
         from .layout import draw
         draw(kit, preamp, out / "comparator_preamp.gds")
         written.append(out / "comparator_preamp.gds")
-    views = root / "views" / kit.name
-    netlist.write(views / "comparator_preamp.spice", netlist.spice(kit, preamp))
-    netlist.write(views / "comparator_bias.spice", netlist.spice(kit, netlist.bias_cell(sizing)))
-    netlist.write(views / "sizing.md", sizing_report(kit, spec, sizing))
+    for path, text in texts.items():
+        netlist.write(path, text)
+        written.append(path)
     return written
 
 

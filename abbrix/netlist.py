@@ -99,8 +99,12 @@ def bias_cell(sizing) -> Cell:
     return Cell("comparator_bias", BIAS_PORTS, tuple(devices))
 
 
-def spice(kit: Kit, cell: Cell, header: str = "") -> str:
-    """One .subckt with the kit's device names. No m= is used; fingers split the width."""
+def spice(kit: Kit, cell: Cell, header: str = "", wiring: dict | None = None) -> str:
+    """One .subckt with the kit's device names. No m= is used; fingers split the width.
+
+    wiring adds an estimated capacitance to ground on named nets, for simulations
+    ahead of layout only; a view never carries it.
+    """
     lines = [f"* {cell.name}, written by abbrix from the sizing; edit the sizing, not this file"]
     if header:
         lines += [f"* {line}" for line in header.splitlines()]
@@ -112,6 +116,8 @@ def spice(kit: Kit, cell: Cell, header: str = "") -> str:
                          f"w={device.w:.3f}u l={device.l:.3f}u {model.fingers}={device.fingers}")
         else:
             lines.append(f"X{device.name} {device.top} {device.bottom} {kit.cap} w={device.w:.3f}u l={device.l:.3f}u")
+    for net, capacitance in (wiring or {}).items():
+        lines.append(f"Cwiring_{net} {net} VSS {capacitance * 1e15:.3f}f")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

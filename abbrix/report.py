@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from .sizing import (GATE_RESET_LEVEL, GATE_RESET_MATCH, OFFSET_SIGMAS, PREAMP_GAIN_MIN, SATURATION_MARGIN, VCM_DROOP,
-                     Sizing, gate_gap)
+                     Sizing, gate_charge, gate_gap)
 
 
 def _row(*cells) -> str:
@@ -54,7 +54,7 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
             for name, point in sizing.points.items()}
     worst_held = max(held, key=held.get)
     lines.append(_row("offset range", "<= 100% of the linear range", worst_held, f"{held[worst_held] * 100:.0f}%", "met"))
-    droop = max(2 * (sizing.cin + point.gate_cap) * point.vcm / sizing.reservoir for point in sizing.points.values())
+    droop = max(gate_charge(point, sizing.cin) / sizing.reservoir for point in sizing.points.values())
     lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV", "all", f"{droop * 1e3:.1f} mV", "met"))
     gain = sizing.points[sizing.worst].gain_db
     lines.append(_row("gain (prediction)", f">= {PREAMP_GAIN_MIN:g} dB", sizing.worst, f"{gain:.2f} dB",

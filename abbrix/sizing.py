@@ -128,6 +128,7 @@ class Sizing:
     fault_db: dict                      # corner -> predicted gain with M3 and M4 at half width
     energy: dict
     notes: tuple = ()
+    wiring: dict = field(default_factory=dict)   # net -> F, the layout's expected wiring
     simulated: dict = field(default_factory=dict)
 
     def halved(self) -> Sizing:
@@ -341,7 +342,9 @@ class Designer:
         on_p = self.bias("pmos", name, self.lmin, 0.05, vdd - vcm, vgs=vcm)
         reset_ohms = 1 / ((on_n.id * w["SZ1N"] + on_p.id * w["SZ1P"]) / 0.05)
         reset_time = self.reset_time(reset_ohms, cin, gate_common, vcm)
-        standby_current = self.standby(w, l, name, vdd, vx, cx) if full else math.nan
+        # powered down, stage 2 gives no Miller gain
+        cx_off = cx - m3.cgd * a2 * w["M3"]
+        standby_current = self.standby(w, l, name, vdd, vx, cx_off) if full else math.nan
 
         return Point(name, vdd, itail, 2 * i3, vbn, vcm, vt, vx, vp, a1, a2, gate, gate_common, divider, gain_db, cx, cp,
                      tau1, tau2, saturation, offset_sigma, output_range, reset_time, reset_ohms, standby_current)
@@ -419,7 +422,12 @@ class Designer:
             time += step
             step = min(step * 1.05, 0.2e-9)
         vsg = max(vdd - level, 0.0)
-        stage2 = self.bias("pmos", name, l["M3"], 0.3, vgs=vsg).id * w["M3"]
+
+        # P sinks the small M3 current through its own diode, far below its powered level
+        vp, stage2 = 0.3, 0.0
+        for _ in range(6):
+            stage2 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vsg).id * w["M3"]
+            vp = self.vgs_for("nmos", name, l["MN1"], max(stage2, 1e-15) / (w["MN1"] + w["MY1"]), 0, diode=True)
         stage1 = self.bias("pmos", name, l["ML1"], max(vsg, 0.05), vgs=vsg).id * loads
         inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"]) \
             + self.bias("pmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZP"] + w["IAZEP"])
@@ -434,15 +442,8 @@ class Designer:
         notes = []
 
         # protecting checks
-        for point in points.values():
-            for device, margin in point.saturation.items():
-                if margin < SATURATION_MARGIN:
-                    _fail(self, f"saturation: {device} at {point.corner} has {margin * 1e3:.0f} mV beyond its "
-                                      f"saturation voltage, under {SATURATION_MARGIN * 1e3:.0f} mV")
-            held = OFFSET_SIGMAS * point.offset_sigma * point.a1 * point.a2
-            if held > point.output_range:
-                _fail(self, f"offset range: {device_pair('M3', 'M4')} at {point.corner} must hold "
-                                  f"{held * 1e3:.0f} mV but stays linear over {point.output_range * 1e3:.0f} mV")
+        for message in check_saturation(points) + check_offset_range(points):
+            _fail(self, message)
 
         # phases: auto-zero long enough for the offset budget and the gate reset
         slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
@@ -457,22 +458,24 @@ class Designer:
         phases = {"t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
                   "t_pd": max(c.on_fraction * spec.period, t_lat + 0.075 * spec.period),
                   "t_latf": c.latfall_fraction * spec.period, "t_on90": t_amp + t90}
-        for point in points.values():
-            gap = gate_gap(point, cin, phases["t_aze"], c.tap_ohms)
-            if gap[0] > GATE_RESET_LEVEL or gap[1] > GATE_RESET_MATCH:
-                _fail(self, f"gate reset: at {point.corner} the gates are {gap[0] * 1e3:.1f} mV from VCM and "
-                                  f"{gap[1] * 1e3:.2f} mV apart when AZE falls")
+        for message in check_gate_reset(points, cin, phases["t_aze"], c.tap_ohms):
+            _fail(self, message)
 
-        # bias reservoirs
-        worst_charge = max(2 * (cin + point.gate_cap) * point.vcm for point in points.values())
-        reservoir = worst_charge / (0.5 * VCM_DROOP)
+        # bias reservoirs, split into MIMs the rules allow
+        worst_charge = max(gate_charge(point, cin) for point in points.values())
+        unit = self.kit.cap_density * 1e-12 * self.kit.cap_max_side ** 2
+        count = math.ceil(worst_charge / (0.5 * VCM_DROOP) / unit)
+        reservoir_side = mim_side(self.kit, worst_charge / (0.5 * VCM_DROOP) / count)
+        reservoir = count * mim_capacitance(self.kit, reservoir_side)
+        for message in check_vcm_droop(points, cin, reservoir):
+            _fail(self, message)
         reservoir_vcml = 2 * c.cout * 0.05 / (0.5 * VCM_DROOP)
 
         devices = finger(widths, c.finger_max, self.kit)
 
         # predictions of the rows
         listed = [corner.name for corner in spec.corners]
-        worst = min(listed, key=lambda name: points[name].gain_db)
+        worst = worst_gain(points, listed)
         halved = dict(widths)
         for name in ("M3", "M4"):
             halved[name] = (widths[name][0] / 2, widths[name][1])
@@ -491,9 +494,9 @@ class Designer:
                          f"{spec.row('energy').max:g} pJ")
 
         side = lambda capacitance: mim_side(self.kit, capacitance)
-        count = math.ceil(reservoir / (self.kit.cap_density * 1e-12 * self.kit.cap_max_side ** 2))
-        return Sizing(self.kit.name, devices, side(cin), side(c.cout), side(reservoir / count), count, side(reservoir_vcml),
-                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy, tuple(notes))
+        return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
+                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy, tuple(notes),
+                      wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y", "P", "N")})
 
     def energy(self, point, widths, cin, phases):
         """Energy of one conversion at the typical corner, counted at VDD."""
@@ -508,10 +511,57 @@ class Designer:
                 "total": static + recharge + stage_nodes + switched}
 
 
-# helpers
+# checks, each a list of failures
 
-def device_pair(first, second):
-    return f"{first} and {second}"
+def check_saturation(points) -> list[str]:
+    failures = []
+    for point in points.values():
+        for device, margin in point.saturation.items():
+            if margin < SATURATION_MARGIN:
+                failures.append(f"saturation: {device} at {point.corner} has {margin * 1e3:.1f} mV beyond its "
+                                f"saturation voltage, under {SATURATION_MARGIN * 1e3:.0f} mV")
+    return failures
+
+
+def check_offset_range(points) -> list[str]:
+    failures = []
+    for point in points.values():
+        held = OFFSET_SIGMAS * point.offset_sigma * point.a1 * point.a2
+        if not held <= point.output_range:
+            failures.append(f"offset range: stage 2 at {point.corner} must hold {held * 1e3:.0f} mV but stays "
+                            f"linear over {point.output_range * 1e3:.0f} mV")
+    return failures
+
+
+def check_gate_reset(points, cin, time, tap) -> list[str]:
+    failures = []
+    for point in points.values():
+        level, match = gate_gap(point, cin, time, tap)
+        if level > GATE_RESET_LEVEL or match > GATE_RESET_MATCH:
+            failures.append(f"gate reset: at {point.corner} the gates are {level * 1e3:.1f} mV from VCM and "
+                            f"{match * 1e3:.3f} mV apart when AZE falls")
+    return failures
+
+
+def check_vcm_droop(points, cin, reservoir) -> list[str]:
+    failures = []
+    for point in points.values():
+        droop = gate_charge(point, cin) / reservoir
+        if droop > VCM_DROOP:
+            failures.append(f"VCM droop: at {point.corner} a slice pulls the reservoir down {droop * 1e3:.1f} mV")
+    return failures
+
+
+def gate_charge(point, cin):
+    """Charge that one power-on draws from VCM, both gates moving from VSS."""
+    return 2 * (cin + point.gate_common) * point.vcm
+
+
+def worst_gain(points, names):
+    return min(names, key=lambda name: points[name].gain_db)
+
+
+# helpers
 
 
 def settle_time(tau1, tau2, fraction):
@@ -551,6 +601,10 @@ def finger(widths, finger_max, kit):
         each = max(round(width / fingers, 2), round(kit.nmos.wmin * 1e6, 2))
         devices[name] = (round(each * fingers, 3), round(length * 1e6, 3), fingers)
     return devices
+
+
+def mim_capacitance(kit, side):
+    return kit.cap_density * 1e-12 * side ** 2 + kit.cap_perimeter * 1e-6 * 4 * side
 
 
 def mim_side(kit, capacitance):

@@ -1,0 +1,38 @@
+# abbrix
+
+abbrix sizes and draws the front of an ADC-based wireline receiver on open PDKs. The first block is the comparator slice of a 6-bit flash ADC, built on the power-on/off scheme of "A Power Scalable 6-bit 1.2GS/s Flash ADC with Power on/off Track-and-Hold and Preamplifier" (Section III.B). This release holds its two-stage auto-zeroed preamplifier (`comparator_preamp`) on IHP SG13G2 at 1.2 V and 500 MS/s. The rest of the slice and the SKY130 kit are still open; `signoff/pending` lists them.
+
+abbrix measures its own gm/ID tables in ngspice, sizes the preamplifier and its bias cell on them, confirms the gain by a simulation of the sized schematic, and writes the SPICE netlists, the phase times and the GDS. The design is described in `doc/`.
+
+## On a fresh machine
+
+Set up and build every view of every implemented kit:
+
+    python3 -m pip install -e '.[test]' && make
+
+Pass the tests (pytest, then sign-off of each kit):
+
+    make test
+
+`make` runs `python3 -m abbrix build --kit sg13g2`, which prints how many ngspice runs the gm/ID sweeps made and how long they took (14 runs and about 5 s on two workers, or 0 runs when the tables in `build/` are still current), then the sized figures and the files it wrote. `make update-views` copies the small views of a build (netlists and the sizing report) to `views/`, where they are committed and held against every new build.
+
+## Needed tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. |
+| ngspice 45 | gm/ID sweeps, the confirmation of the gain, and every bench |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| KLayout and its Python module `klayout.db` | our layout generators, and the kit's DRC deck |
+| the IHP SG13G2 PDK under `PDK_ROOT` | models and rules |
+
+`.ci/run` installs Debian's `ngspice`, `magic` and `netgen-lvs` where the machine lacks them. Those are older releases than the ones this project was run with, and they are the nearest that Debian serves.
+
+## Commands
+
+| command | does |
+|---|---|
+| `abbrix gmid --kit K` | the gm/ID tables in `build/K/gmid.npz` |
+| `abbrix size --kit K` | the sizing (`build/K/sizing.json`), its report and the netlists, without layout |
+| `abbrix views --kit K` | netlists, phase times and GDS from the saved sizing, with no new sizing |
+| `abbrix build --kit K` | all of the above |
