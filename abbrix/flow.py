@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import AbbrixError, gmid, kits, netlist, simulate
 from . import spec as specs
-from .sizing import Choices, Designer, Point, Sizing
+from .sizing import CheckFailed, Choices, Designer, Point, Sizing, protecting_failures
 from .report import sizing_report
 
 CONFIRM_PASSES = 3
@@ -95,13 +95,16 @@ def load_sizing(path: Path) -> Sizing:
         data["devices"] = {name: tuple(value) for name, value in data["devices"].items()}
         data["notes"] = tuple(data["notes"])
         return Sizing(**data)
-    except (ValueError, TypeError, KeyError) as error:
+    except (ValueError, TypeError, KeyError, AttributeError) as error:
         raise AbbrixError(f"sizing {path} is garbled: {error}") from error
 
 
 def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) -> list[Path]:
     """Netlists, phase times and GDS in build/KIT, the small views in views/KIT."""
     kit, spec = load_spec(root, kit_name)
+    failures = protecting_failures(sizing)
+    if failures:
+        raise CheckFailed(f"{failures[0]} (and {len(failures) - 1} more)" if len(failures) > 1 else failures[0])
     out = build_dir(root, kit)
     preamp = netlist.preamp_cell(sizing)
     texts = {out / "comparator_preamp.spice": netlist.spice(kit, preamp),

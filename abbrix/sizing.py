@@ -517,7 +517,7 @@ def check_saturation(points) -> list[str]:
     failures = []
     for point in points.values():
         for device, margin in point.saturation.items():
-            if margin < SATURATION_MARGIN:
+            if not margin >= SATURATION_MARGIN:
                 failures.append(f"saturation: {device} at {point.corner} has {margin * 1e3:.1f} mV beyond its "
                                 f"saturation voltage, under {SATURATION_MARGIN * 1e3:.0f} mV")
     return failures
@@ -537,7 +537,7 @@ def check_gate_reset(points, cin, time, tap) -> list[str]:
     failures = []
     for point in points.values():
         level, match = gate_gap(point, cin, time, tap)
-        if level > GATE_RESET_LEVEL or match > GATE_RESET_MATCH:
+        if not (level <= GATE_RESET_LEVEL and match <= GATE_RESET_MATCH):
             failures.append(f"gate reset: at {point.corner} the gates are {level * 1e3:.1f} mV from VCM and "
                             f"{match * 1e3:.3f} mV apart when AZE falls")
     return failures
@@ -547,9 +547,17 @@ def check_vcm_droop(points, cin, reservoir) -> list[str]:
     failures = []
     for point in points.values():
         droop = gate_charge(point, cin) / reservoir
-        if droop > VCM_DROOP:
+        if not droop <= VCM_DROOP:
             failures.append(f"VCM droop: at {point.corner} a slice pulls the reservoir down {droop * 1e3:.1f} mV")
     return failures
+
+
+def protecting_failures(sizing) -> list[str]:
+    """The checks that protect the circuit, run again on a saved sizing."""
+    points = sizing.points
+    return (check_saturation(points) + check_offset_range(points)
+            + check_gate_reset(points, sizing.cin, sizing.phases["t_aze"], sizing.tap_ohms)
+            + check_vcm_droop(points, sizing.cin, sizing.reservoir))
 
 
 def gate_charge(point, cin):
@@ -568,6 +576,8 @@ def settle_time(tau1, tau2, fraction):
     """Time at which the step response of two real poles reaches the fraction of its final value."""
     if fraction <= 0:
         return 0.0
+    if not fraction < 1:
+        raise AbbrixError(f"a step response never reaches {fraction:g} of its final value")
     if abs(tau1 - tau2) < 1e-3 * max(tau1, tau2):
         tau2 = tau1 * 1.001
 

@@ -1,0 +1,245 @@
+import dataclasses
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from abbrix import AbbrixError, cli, flow, kits, simulate, spec
+from abbrix.kits.sg13g2 import SG13G2
+from abbrix.report import sizing_report
+from abbrix.sizing import CheckFailed, Choices
+from cases.typical_sizing import at, sizing_of
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "sg13g2"
+BROKEN = {"gm_id_load1": 4.0}
+VIEWS = ("comparator_preamp.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "comparator_preamp.gds",
+         "views/comparator_preamp.spice", "views/comparator_bias.spice", "views/sizing.md")
+
+
+def built(name):
+    path = BUILD / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make views before pytest")
+    return path
+
+
+def limits():
+    return spec.load(spec.limits_path(ROOT, "sg13g2"))
+
+
+def snapshot(root):
+    """Every path under root, with the modification time and digest of each file."""
+    found = {}
+    for path in sorted(root.rglob("*")):
+        if path.is_file():
+            found[str(path.relative_to(root))] = (path.stat().st_mtime_ns, hashlib.sha256(path.read_bytes()).hexdigest())
+        else:
+            found[str(path.relative_to(root))] = None
+    return found
+
+
+def run_cli(*arguments, cwd, env=None):
+    environment = dict(os.environ if env is None else env)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "abbrix", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the project root with the limits, the benches and the built views and tables."""
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy2(spec.limits_path(ROOT, "sg13g2"), root / "signoff")
+    shutil.copytree(ROOT / "benches", root / "benches")
+    for name in ("gmid.npz", "sizing.json", *VIEWS):
+        target = root / "build" / "sg13g2" / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(built(name), target)
+    return root
+
+
+def broken_kit(monkeypatch):
+    sizing = {**SG13G2.extra.get("sizing", {}), **BROKEN}
+    monkeypatch.setitem(kits.KITS, "sg13g2", dataclasses.replace(SG13G2, extra={**SG13G2.extra, "sizing": sizing}))
+
+
+# refused sizings leave every view as it was
+
+def test_size_raises_on_a_failed_check(project):
+    before = snapshot(project)
+    with pytest.raises(CheckFailed, match=r"saturation: M1 at tt"):
+        flow.size(project, "sg13g2", Choices(**BROKEN))
+    assert snapshot(project) == before
+
+
+def test_cli_size_writes_no_view_when_a_check_fails(project, monkeypatch, capsys):
+    broken_kit(monkeypatch)
+    before = snapshot(project)
+    assert cli.main(["size", "--kit", "sg13g2", "--root", str(project)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("abbrix: saturation: M1 at tt") and error.count("\n") == 1
+    assert snapshot(project) == before
+
+
+def test_views_refused_by_the_layout_change_no_view(project, capsys):
+    sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
+    devices = dict(sizing.devices, ML1=(0.2, 0.13, 1), ML2=(0.2, 0.13, 1))
+    flow.save_sizing(project / "build" / "sg13g2" / "sizing.json", dataclasses.replace(sizing, devices=devices))
+    before = snapshot(project)
+    assert cli.main(["views", "--kit", "sg13g2", "--root", str(project)]) == 1
+    assert "too narrow" in capsys.readouterr().err
+    assert snapshot(project) == before
+
+
+# A sizing on disk that fails a protecting check must be refused like a fresh one.
+def test_views_refuses_a_saved_sizing_that_fails_a_check(project, capsys):
+    sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
+    point = sizing.points["tt"]
+    points = dict(sizing.points, tt=dataclasses.replace(point, saturation=dict(point.saturation, M1=0.03)))
+    flow.save_sizing(project / "build" / "sg13g2" / "sizing.json", dataclasses.replace(sizing, points=points))
+    before = snapshot(project)
+    status = cli.main(["views", "--kit", "sg13g2", "--root", str(project), "--no-layout"])
+    assert status == 1, "abbrix views wrote the views of a sizing whose M1 has 30 mV of saturation margin"
+    assert "saturation" in capsys.readouterr().err
+    assert snapshot(project) == before
+
+
+# sizing on disk
+
+def test_sizing_round_trip(tmp_path):
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=24.7))
+    path = tmp_path / "sizing.json"
+    flow.save_sizing(path, sizing)
+    assert flow.load_sizing(path) == sizing
+    assert [item.name for item in tmp_path.iterdir()] == ["sizing.json"]
+
+
+def test_built_sizing_round_trip(tmp_path):
+    sizing = flow.load_sizing(built("sizing.json"))
+    flow.save_sizing(tmp_path / "sizing.json", sizing)
+    assert flow.load_sizing(tmp_path / "sizing.json") == sizing
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(AbbrixError, match="no sizing at .*run abbrix size first"):
+        flow.load_sizing(tmp_path / "sizing.json")
+
+
+def garbled():
+    text = json.dumps(dataclasses.asdict(sizing_of(at("tt"))), indent=1)
+    lacking = json.loads(text)
+    del lacking["points"]["tt"]["vcm"]
+    listed = json.loads(text)
+    listed["points"] = list(listed["points"].values())
+    texts = {"empty": "", "truncated": text[:len(text) // 2], "list": "[]", "point lacking vcm": json.dumps(lacking),
+             "points as a list": json.dumps(listed)}
+    return {name: text.encode() for name, text in texts.items()} | {"binary": bytes(range(256))}
+
+
+@pytest.mark.parametrize("case", garbled())
+def test_garbled_sizing_fails(tmp_path, case):
+    path = tmp_path / "sizing.json"
+    path.write_bytes(garbled()[case])
+    with pytest.raises(AbbrixError, match="garbled"):
+        flow.load_sizing(path)
+
+
+def test_timing_text_holds_every_phase():
+    sizing = sizing_of(at("tt"))
+    values = dict(re.findall(r"(\w+)=([\d.eE+-]+)[nu]", flow.timing_text(sizing)))
+    for name, seconds in sizing.phases.items():
+        assert float(values[name]) * 1e-9 == pytest.approx(seconds, rel=1e-3)
+    assert float(values["iref"]) * 1e-6 == pytest.approx(sizing.iref)
+
+
+@pytest.mark.parametrize("margins, worst", [((0.06, 0.07), "ss_hot"), ((0.07, 0.06), "fs_low")])
+def test_report_names_the_corner_of_least_saturation_margin(margins, worst):
+    points = [at(corner, gain_db=25.0, saturation={"MT": margin}) for corner, margin in zip(("ss_hot", "fs_low"), margins)]
+    report = sizing_report(SG13G2, limits(), sizing_of(at("tt"), *points))
+    row = next(line for line in report.splitlines() if line.startswith("| saturation |"))
+    assert f"| {worst} |" in row and "(MT)" in row
+
+
+@pytest.mark.parametrize("gains, worst", [((24.6, 24.8), "ss_hot"), ((24.8, 24.6), "fs_low")])
+def test_report_names_the_corner_of_least_gain(gains, worst):
+    points = [at(corner, gain_db=gain) for corner, gain in zip(("ss_hot", "fs_low"), gains)]
+    report = sizing_report(SG13G2, limits(), sizing_of(at("tt"), *points))
+    row = next(line for line in report.splitlines() if line.startswith("| gain (prediction) |"))
+    assert f"| {worst} |" in row
+
+
+# command line
+
+@pytest.mark.parametrize("command", ["gmid", "size", "views", "build"])
+def test_unknown_kit_fails_and_writes_nothing(tmp_path, command):
+    done = run_cli(command, "--kit", "nokit", "--root", str(tmp_path), cwd=tmp_path)
+    assert done.returncode == 1
+    assert done.stderr == "abbrix: unknown kit 'nokit'; abbrix knows sg13g2\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command, pdk_root, message", [("gmid", None, "PDK_ROOT is not set"),
+                                                      ("gmid", "missing", "is not a folder"),
+                                                      ("size", None, "PDK_ROOT is not set")])
+def test_cli_without_the_pdk_fails_clearly(project, command, pdk_root, message):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if pdk_root is not None:
+        environment["PDK_ROOT"] = str(project / pdk_root)
+    before = snapshot(project)
+    done = run_cli(command, "--kit", "sg13g2", "--root", str(project), cwd=project, env=environment)
+    assert done.returncode == 1
+    assert done.stderr.startswith("abbrix: ") and message in done.stderr and "Traceback" not in done.stderr
+    assert snapshot(project) == before
+
+
+# ngspice runs
+
+def device_deck(model):
+    return "\n".join(["* one device", *SG13G2.models.lines("tt"), ".temp 27", "VD d 0 0.6", "VG g 0 0.6",
+                      f"XM1 d g 0 0 {model} w=1u l=0.13u ng=1", ".tran 1p 10p", ".meas tran drain find v(d) at=5p",
+                      ".end"]) + "\n"
+
+
+def test_run_returns_the_measures(tmp_path):
+    assert simulate.run(SG13G2, tmp_path / "good", device_deck("sg13_lv_nmos"))["drain"] == pytest.approx(0.6)
+
+
+def test_run_with_a_bad_model_name_fails(tmp_path):
+    with pytest.raises(AbbrixError, match="ngspice failed"):
+        simulate.run(SG13G2, tmp_path / "bad", device_deck("sg13_lv_nmos_misspelt"))
+
+
+def test_run_with_a_failed_measure_fails(tmp_path):
+    text = device_deck("sg13_lv_nmos").replace("at=5p", "at=1n")
+    with pytest.raises(AbbrixError, match="ngspice failed"):
+        simulate.run(SG13G2, tmp_path / "measure", text)
+
+
+# predictions against the sized schematic
+
+def test_predicted_gain_agrees_with_the_last_simulation():
+    sizing = flow.load_sizing(built("sizing.json"))
+    assert sizing.simulated, "the built sizing holds no simulated gain"
+    last = sizing.simulated["passes"][-1]
+    assert last["corner"] == sizing.worst
+    assert abs(last["predicted"] - last["clean"]) <= 1.0, \
+        f"predicted {last['predicted']:.2f} dB, simulated {last['clean']:.2f} dB at {last['corner']}"
+
+
+def test_standby_current_agrees_with_the_powerdown_bench(tmp_path):
+    sizing = flow.load_sizing(built("sizing.json"))
+    kit, limits_spec = SG13G2, limits()
+    text = simulate.deck(kit, limits_spec, limits_spec.nominal, ROOT / "benches" / "powerdown.sp",
+                         flow.cells_text(kit, sizing))
+    simulated = simulate.run(kit, tmp_path / "powerdown", text)["idd_ua"] * 1e-6
+    predicted = sizing.points["tt"].standby_current
+    assert 0.5 <= simulated / predicted <= 2.0, \
+        f"predicted {predicted * 1e6:.3f} uA, simulated {simulated * 1e6:.3f} uA at tt"
