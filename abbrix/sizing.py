@@ -56,7 +56,7 @@ class Choices:
     lat_fraction: float = 0.20
     amp_gap: float = 150e-12            # from AZE falling to VIN, so that SZ is off before the step
     latfall_fraction: float = 0.50
-    divider_db: float = 2.5             # planned loss of CIN against the gate node
+    divider_db: float = 3.5             # planned loss of CIN against the gate node
     gain_margin_db: float = 0.7         # worst-corner gain above the row
     r2: float = 0.8
     reset_ratio: float = 2.0            # SZ PMOS width over M1 width
@@ -67,8 +67,13 @@ class Choices:
     fanout: float = 4.0                 # of the inverter that drives the SZ PMOS gates
     cout: float = 25e-15
     latch_input: float = 3e-15          # latch input and SL drain on each COUT
-    wiring_gate: float = 2e-15          # wiring on each gate node
-    wiring_stage: float = 3e-15         # wiring on X, Y, P and N
+    # expected wiring of our own layout, from its extraction on SG13G2
+    wiring_gate: float = 11e-15         # on GP and GN
+    wiring_stage: float = 14e-15        # on X and Y
+    wiring_output: float = 9e-15        # on P and N
+    # drain junctions of the switches on each gate, per um of their width; the kit's
+    # schematic devices carry no junction area, so neither do the tables
+    junction: float = 0.74e-15
     tap_ohms: float = 250.0
     iref: float = 50e-6
     vcm_margin: float = 0.10            # V above the tail's saturation voltage
@@ -223,18 +228,17 @@ class Designer:
 
         # r1 sets the gain: find the value that puts the worst corner on target
         target = PREAMP_GAIN_MIN + c.gain_margin_db
-        cin = self._cin_for(base, wd1, 0.8, c.r2, c.divider_db)
         low, high = 0.3, 0.95
         for _ in range(14):
             r1 = (low + high) / 2
-            widths = self._with_loads(base, wd1, r1, wn, c.r2)
-            cin = self._cin_for(widths, wd1, r1, c.r2, c.divider_db)
+            widths = self._with_loads(base, wd1, r1, c.r2)
+            cin = self._cin_for(widths, r1, c.r2, c.divider_db)
             worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.corners)
             low, high = (r1, high) if worst < target else (low, r1)
-        return self.finish(widths, r1, c.r2, cin, itail, istage2)
+        return self.finish(widths, r1, c.r2, cin)
 
-    def _with_loads(self, base, wd1, r1, wn, r2):
-        # the diode keeps its width; the cross-coupled half is r times it
+    def _with_loads(self, base, wd1, r1, r2):
+        # the loads keep their total width, which r splits between diode and cross-coupled half
         widths = dict(base)
         for side in "12":
             widths[f"ML{side}"] = (wd1 / (1 + r1), self.choices.l_load1)
@@ -242,8 +246,7 @@ class Designer:
             widths[f"MY{side}"] = (base[f"MN{side}"][0] * r2, self.choices.l_load2)
         return widths
 
-    def _cin_for(self, widths, wd1, r1, r2, loss_db):
-        widths = widths if "ML1" in widths else self._with_loads(widths, wd1, r1, widths["MN1"][0], r2)
+    def _cin_for(self, widths, r1, r2, loss_db):
         gate = self.solve(widths, r1, r2, 100e-15, self.spec.nominal.name).gate_cap
         share = 10 ** (-loss_db / 20)
         return gate * share / (1 - share)
@@ -304,8 +307,9 @@ class Designer:
         # node capacitances, Miller included
         off_n = self.bias("nmos", name, self.lmin, vcm, vgs=0.0)
         off_p = self.bias("pmos", name, self.lmin, vdd - vcm, vgs=0.0)
-        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
-        fixed = switches + c.wiring_gate + self._mim_parasitic(cin)
+        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd) \
+            + (w["S1"] + w["SZ1N"] + w["SZ1P"]) * c.junction
+        fixed = switches + c.wiring_gate
         gate = (pair.cgs + pair.cgb + pair.cgd * (1 + a1)) * w["M1"] + fixed
         # the reset moves both gates together, which stage 1 hardly amplifies
         gate_common = (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + fixed
@@ -314,7 +318,7 @@ class Designer:
         cx = (pair.cdb + pair.cgd) * w["M1"] + (diode1.cgg + diode1.cdb) * (w["ML1"] + w["MX1"]) \
             + (m3.cgs + m3.cgb + m3.cgd * (1 + a2)) * w["M3"] + c.wiring_stage
         series = c.cout * c.latch_input / (c.cout + c.latch_input)
-        cp = (m3.cdb + m3.cgd) * w["M3"] + (diode2.cgg + diode2.cdb) * (w["MN1"] + w["MY1"]) + series + c.wiring_stage
+        cp = (m3.cdb + m3.cgd) * w["M3"] + (diode2.cgg + diode2.cdb) * (w["MN1"] + w["MY1"]) + series + c.wiring_output
         tau1, tau2 = cx * a1 / gm1, cp * a2 / gm3
 
         # saturation of the stage devices, with 2/(gm/ID) as the saturation voltage
@@ -354,10 +358,6 @@ class Designer:
             if corner.name == name:
                 return corner
         raise AbbrixError(f"no corner {name}")
-
-    def _mim_parasitic(self, cin):
-        # the top plate faces the gate; its fringe to the substrate is a few percent
-        return 0.02 * cin
 
     def reset_time(self, ohms, cin, gate, vcm):
         """Time until the gate is within the level bound of VCM and the two gates within the match bound."""
@@ -435,7 +435,7 @@ class Designer:
 
     # all corners, checks, phases and energy
 
-    def finish(self, widths, r1, r2, cin, itail, istage2) -> Sizing:
+    def finish(self, widths, r1, r2, cin) -> Sizing:
         c, spec = self.choices, self.spec
         points = {corner.name: self.solve(widths, r1, r2, cin, corner.name, full=True)
                   for corner in self.corners}
@@ -496,7 +496,9 @@ class Designer:
         side = lambda capacitance: mim_side(self.kit, capacitance)
         return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
                       r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy, tuple(notes),
-                      wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y", "P", "N")})
+                      wiring={net: c.wiring_gate + c.junction * sum(widths[name][0] for name in ("S1", "SZ1N", "SZ1P"))
+                              for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
+                      | {net: c.wiring_output for net in ("P", "N")})
 
     def energy(self, point, widths, cin, phases):
         """Energy of one conversion at the typical corner, counted at VDD."""

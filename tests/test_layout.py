@@ -7,8 +7,10 @@ from abbrix import AbbrixError
 from abbrix.circuit import Cap, Cell, Mos
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.layout import Canvas, draw, mim, mos
-from abbrix.layout.place import _cap_units
+from abbrix.layout.place import LEFT, RIGHT, _ends, _mos_unit, _plan
 from cases.example_preamp import EXAMPLE
+
+BODIES = {"pmos": "VDD", "nmos": "VSS"}
 
 
 def flat(path, name):
@@ -37,6 +39,33 @@ def texts(layout, top, datatype):
     return found
 
 
+def wiring(layout, top):
+    """Metal of every named net, by metal, joined through the vias only, so that devices keep their nets apart."""
+    layers = SG13G2.layers
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {}
+    for number in range(1, 7):
+        name = f"metal{number}"
+        number_on_map = getattr(layers, name)[0]
+        metals[name] = extractor.make_layer(layout.layer(*getattr(layers, name)), name)
+        extractor.connect(metals[name])
+        for datatype in (layers.pin_datatype, layers.text_datatype):
+            extractor.connect(metals[name], extractor.make_text_layer(layout.layer(number_on_map, datatype), f"{name}_{datatype}"))
+    for number in range(1, 6):
+        via = extractor.make_layer(layout.layer(*getattr(layers, f"via{number}")), f"via{number}")
+        extractor.connect(via)
+        extractor.connect(metals[f"metal{number}"], via)
+        extractor.connect(via, metals[f"metal{number + 1}"])
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+
+    def shapes(net):
+        found = circuit.net_by_name(net)
+        assert found is not None, net
+        return {name: extractor.shapes_of_net(found, metal, True) for name, metal in metals.items()}
+    return shapes
+
+
 def replaced(cell, **devices):
     return dataclasses.replace(cell, devices=tuple(devices.get(device.name, device) for device in cell.devices))
 
@@ -45,7 +74,7 @@ def replaced(cell, **devices):
 
 def test_mos_gates_have_the_drawn_width_length_and_count():
     canvas = Canvas(SG13G2)
-    drawn = mos(canvas, "nmos", 0.5, 0.18, ((0, 0, 1), (0, 1, 0), (0, 0, 1)))
+    drawn = mos(canvas, "nmos", 0.5, 0.18, ((0, 1), (1, 0), (0, 1)))
     layout = canvas.layout
     found = gates(layout, drawn.cell)
     assert found.count() == 3
@@ -55,26 +84,53 @@ def test_mos_gates_have_the_drawn_width_length_and_count():
 
 def test_mos_finger_just_too_narrow_for_a_contact():
     canvas = Canvas(SG13G2)
-    mos(canvas, "pmos", 0.30, 0.13, ((0, 0, 1),))
+    mos(canvas, "pmos", 0.30, 0.13, ((0, 1),))
     with pytest.raises(AbbrixError, match="too narrow"):
-        mos(canvas, "pmos", 0.295, 0.13, ((0, 0, 1),))
+        mos(canvas, "pmos", 0.295, 0.13, ((0, 1),))
 
 
 def test_mos_shorter_than_the_kit_allows():
     with pytest.raises(AbbrixError, match="shorter"):
-        mos(Canvas(SG13G2), "nmos", 1.0, 0.125, ((0, 0, 1),))
+        mos(Canvas(SG13G2), "nmos", 1.0, 0.125, ((0, 1),))
 
 
 def test_mos_of_unknown_kind():
     with pytest.raises(AbbrixError, match="unknown MOS kind"):
-        mos(Canvas(SG13G2), "xmos", 1.0, 0.13, ((0, 0, 1),))
+        mos(Canvas(SG13G2), "xmos", 1.0, 0.13, ((0, 1),))
+
+
+def test_mos_fingers_that_share_no_diffusion_fail():
+    with pytest.raises(AbbrixError, match="do not share"):
+        mos(Canvas(SG13G2), "nmos", 1.0, 0.13, ((0, 1), (0, 1)))
 
 
 def test_mos_cells_are_cached_on_their_parameters():
     canvas = Canvas(SG13G2)
-    first = mos(canvas, "nmos", 1.0, 0.13, ((0, 0, 1),))
-    assert mos(canvas, "nmos", 1.0, 0.13, ((0, 0, 1),)) is first
-    assert mos(canvas, "nmos", 1.0, 0.18, ((0, 0, 1),)) is not first
+    first = mos(canvas, "nmos", 1.0, 0.13, ((0, 1),))
+    assert mos(canvas, "nmos", 1.0, 0.13, ((0, 1),)) is first
+    assert mos(canvas, "nmos", 1.0, 0.18, ((0, 1),)) is not first
+    assert mos(canvas, "nmos", 1.0, 0.13, ((0, 1),), below=(0,)) is not first
+
+
+def test_mos_bars_below_and_above_the_active():
+    canvas = Canvas(SG13G2)
+    drawn = mos(canvas, "nmos", 2.0, 0.13, ((0, 1), (1, 0)), below=(0,))
+    bars = {terminal.slot: terminal.box for terminal in drawn.terminals}
+    assert bars["d", 0].top < 0 < 2000 < bars["d", 1].bottom < bars["g"].bottom
+
+
+def test_mos_short_contacts_cover_the_half_next_to_their_bar():
+    canvas = Canvas(SG13G2)
+    full = mos(canvas, "nmos", 2.0, 0.13, ((0, 1),), below=(0,))
+    short = mos(canvas, "nmos", 2.0, 0.13, ((0, 1),), below=(0,), short=(0, 1))
+    contacts = {name: db.Region(drawn.cell.begin_shapes_rec(canvas.index("contact"))) & db.Region(drawn.active)
+                for name, drawn in (("full", full), ("short", short))}
+    assert contacts["short"].count() < contacts["full"].count()
+    columns = {}
+    for polygon in contacts["short"].each():
+        columns.setdefault(polygon.bbox().left, []).append(polygon.bbox())
+    below, above = (columns[left] for left in sorted(columns))
+    assert max(box.top for box in below) <= 1000 <= min(box.bottom for box in above)
 
 
 def test_mim_limits():
@@ -96,12 +152,21 @@ def test_mim_plate_is_drawn_at_its_size():
     assert plate.bbox() == db.Box(0, 0, 9000, 4000)
 
 
+def test_mim_top_metal_covers_one_corner_only():
+    canvas = Canvas(SG13G2)
+    drawn = mim(canvas, 12.0, 12.0)
+    top = db.Region(drawn.cell.begin_shapes_rec(canvas.index("metal6"))) & db.Region(db.Box(0, 0, 12_000, 12_000))
+    vias = db.Region(drawn.cell.begin_shapes_rec(canvas.index("mim_via")))
+    assert vias.count() == 2
+    assert top.area() < 0.05 * 12_000 * 12_000
+
+
 # kit
 
 def test_missing_rule_is_named():
     kit = dataclasses.replace(SG13G2, rules=dataclasses.replace(SG13G2.rules, poly_space=None))
     with pytest.raises(AbbrixError, match="gives no rule poly_space"):
-        mos(Canvas(kit), "nmos", 1.0, 0.13, ((0, 0, 1),))
+        mos(Canvas(kit), "nmos", 1.0, 0.13, ((0, 1),))
 
 
 def test_missing_layer_is_named():
@@ -113,13 +178,59 @@ def test_missing_layer_is_named():
 def test_missing_metal_rules_are_named():
     kit = dataclasses.replace(SG13G2, rules=dataclasses.replace(SG13G2.rules, wires={}))
     with pytest.raises(AbbrixError, match="no rules for metal1"):
-        mos(Canvas(kit), "nmos", 1.0, 0.13, ((0, 0, 1),))
+        mos(Canvas(kit), "nmos", 1.0, 0.13, ((0, 1),))
 
 
 def test_kit_without_layout_rules():
     kit = dataclasses.replace(SG13G2, name="nokit", rules=None)
     with pytest.raises(AbbrixError, match="nokit has no layout rules"):
         draw(kit, EXAMPLE, "unused.gds")
+
+
+# halves
+
+def test_pairs_make_halves_and_twin_nets():
+    plan = _plan(EXAMPLE, BODIES)
+    assert (plan.halves["M1"], plan.halves["M2"], plan.halves["CIN2"]) == (LEFT, RIGHT, RIGHT)
+    assert {net: plan.twin[net] for net in ("GP", "X", "P", "LP", "INP")} == {"GP": "GN", "X": "Y", "P": "N", "LP": "LN", "INP": "INN"}
+    assert not any(plan.sided(net) for net in ("T", "VCM", "AZE", "VDD", "VSS"))
+    assert plan.tail == {"MT"}
+
+
+def test_a_net_with_two_twins_is_common():
+    cell = Cell("two", ("A", "B", "C", "VSS"), (
+        Mos("M1", "nmos", "A", "B", "VSS", "VSS", 1.0, 0.13), Mos("M2", "nmos", "B", "A", "VSS", "VSS", 1.0, 0.13),
+        Mos("M3", "nmos", "A", "C", "VSS", "VSS", 1.0, 0.13), Mos("M4", "nmos", "C", "C", "VSS", "VSS", 1.0, 0.13)),
+        pairs=(("M1", "M2"), ("M3", "M4")))
+    plan = _plan(cell, BODIES)
+    assert not plan.sided("A") and not plan.sided("C")
+
+
+def test_supply_and_switch_sources_face_away_from_the_channel():
+    canvas, plan = Canvas(SG13G2), _plan(EXAMPLE, BODIES)
+    for name, outer in (("ML1", "VDD"), ("SZ1P", "VCM"), ("M1", "T"), ("MT", "VSS")):
+        device = EXAMPLE.device(name)
+        unit = _mos_unit(canvas, plan, device, device.kind, BODIES[device.kind], {"T", "VSS"} if name == "M1" else set(), 0)
+        assert [unit.nets[slot] for slot in unit.outer] == [outer]
+
+
+@pytest.mark.parametrize("fingers", [(1, 4), (4, 1)])
+def test_unpaired_devices_split_between_the_ends_either_order(fingers):
+    devices = [Mos(f"I{index}", "nmos", f"out{index}", f"in{index}", "VSS", "VSS", float(count), 0.13, count)
+               for index, count in enumerate(fingers)]
+    canvas, plan = Canvas(SG13G2), _plan(Cell("ends", (), tuple(devices)), BODIES)
+    units = [_mos_unit(canvas, plan, device, "nmos", "VSS", set(), 0) for device in devices]
+    sides = _ends(units, {"VSS"})
+    assert sorted(sides.values()) == [LEFT, RIGHT]
+    assert sides[f"I{fingers.index(4)}"] == LEFT
+
+
+def test_unpaired_devices_that_share_a_net_stay_together():
+    devices = [Mos("I0", "nmos", "mid", "in", "VSS", "VSS", 1.0, 0.13), Mos("I1", "nmos", "out", "mid", "VSS", "VSS", 4.0, 0.13),
+               Mos("I2", "nmos", "far", "x", "VSS", "VSS", 1.0, 0.13)]
+    canvas, plan = Canvas(SG13G2), _plan(Cell("ends", (), tuple(devices)), BODIES)
+    sides = _ends([_mos_unit(canvas, plan, device, "nmos", "VSS", set(), 0) for device in devices], {"VSS"})
+    assert sides["I0"] == sides["I1"] != sides["I2"]
 
 
 # placed cell
@@ -156,11 +267,27 @@ def test_every_port_has_a_pin_and_every_probe_a_name_on_metal(example):
     assert all(layers <= metals for layers in named.values())
 
 
-def test_matched_input_pair_shares_one_active(example):
+def test_example_halves_are_mirror_images(example):
     _, layout, top = example
-    found = gates(layout, top)
-    most = max(found.interacting(db.Region(polygon)).count() for polygon in region(layout, top, SG13G2.layers.active).each())
-    assert most == EXAMPLE.device("M1").fingers + EXAMPLE.device("M2").fingers
+    shapes = wiring(layout, top)
+    for net, twin in (("GP", "GN"), ("LP", "LN"), ("INP", "INN")):
+        ours, theirs = shapes(net), shapes(twin)
+        assert sum(part.area() for part in ours.values()) > 0
+        for metal, part in ours.items():
+            assert (part ^ theirs[metal].transformed(db.Trans(db.Trans.M90))).is_empty(), (net, metal)
+
+
+def test_cross_coupled_nets_have_tracks_and_devices_alike(example):
+    # X and Y, and P and N, cross the axis to their partner's gates, so they meet on two levels of the
+    # channel and their risers differ by the level spacing; the rest of their wiring is alike.
+    _, layout, top = example
+    shapes = wiring(layout, top)
+    for net, twin in (("X", "Y"), ("P", "N")):
+        ours, theirs = shapes(net), shapes(twin)
+        for metal in ("metal1", "metal2", "metal4"):
+            assert ours[metal].area() == theirs[metal].area(), (net, metal)
+        lengths = [sum(part.perimeter() for part in found.values()) / 2 for found in (ours, theirs)]
+        assert lengths[0] == pytest.approx(lengths[1], rel=0.05)
 
 
 def test_example_lies_on_the_grid(example):
@@ -169,6 +296,13 @@ def test_example_lies_on_the_grid(example):
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each(db.Shapes.SBoxes | db.Shapes.SPolygons):
             assert all(point.x % grid == 0 and point.y % grid == 0 for point in shape.polygon.each_point_hull())
+
+
+def test_example_has_one_top_cell(tmp_path):
+    draw(SG13G2, EXAMPLE, tmp_path / "one.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "one.gds"))
+    assert [cell.name for cell in layout.top_cells()] == [EXAMPLE.name]
 
 
 @pytest.mark.parametrize("bigger", ["M1", "M2"])
@@ -181,20 +315,18 @@ def test_unequal_pair_is_drawn_side_by_side(tmp_path, bigger):
     assert gates(layout, top).area() == pytest.approx(sum(device.w * device.l for device in wanted) * 1e6)
 
 
-@pytest.mark.parametrize("order", [(9.0, 4.0), (4.0, 9.0)])
-def test_capacitors_split_into_two_groups_either_order(order):
-    caps = [Cap(f"C{index}", f"a{index}", f"b{index}", side, side) for index, side in enumerate(order)]
-    cell = Cell("caps", (), tuple(caps))
-    halves = _cap_units(Canvas(SG13G2), cell, caps)
-    assert sorted(len(half) for half in halves) == [1, 1]
-
-
 def test_pmos_bodies_on_two_nets_fail(tmp_path):
     device = EXAMPLE.device("SL1")
     cell = replaced(EXAMPLE, SL1=dataclasses.replace(device, b="VCML"))
     with pytest.raises(AbbrixError, match="pmos bodies"):
         draw(SG13G2, cell, tmp_path / "bodies.gds")
     assert not (tmp_path / "bodies.gds").exists()
+
+
+def test_gate_on_a_supply_fails(tmp_path):
+    cell = replaced(EXAMPLE, IAZN=dataclasses.replace(EXAMPLE.device("IAZN"), g="VSS"))
+    with pytest.raises(AbbrixError, match="joins VSS only through sources next to its tie, and IAZN has its gate on it"):
+        draw(SG13G2, cell, tmp_path / "tied.gds")
 
 
 def test_port_that_reaches_no_device_fails(tmp_path):

@@ -18,7 +18,7 @@ TRACK = "metal4"
 @dataclass(frozen=True)
 class Terminal:
     """A bar that spans the device's footprint, so that a via can land anywhere along it."""
-    slot: object        # ("d", n) diffusion, ("g", n) gate, "top" or "bottom" plate
+    slot: object        # ("d", n) diffusion, "g" gate, "top" or "bottom" plate
     metal: str
     box: db.Box
 
@@ -89,22 +89,25 @@ def _centred(canvas: Canvas, outer: int, inner: int) -> int:
     return canvas.down((outer - inner) // 2)
 
 
-def mos(canvas: Canvas, kind: str, width: float, length: float, pattern: tuple[tuple[int, int, int], ...]) -> Drawn:
-    """A row of gates over one or more active islands.
+def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[tuple[int, int], ...],
+        below: tuple[int, ...] = (), spread: float = 0.0, least: float = 0.0, short: tuple[int, ...] = ()) -> Drawn:
+    """A row of gates over one active island, from x = 0, the active from y = 0 to width.
 
-    pattern holds one (gate, left, right) per finger: gate 0 is joined on the bar side, gate 1 on the far
-    side, and left and right name the diffusion on either side. Neighbouring fingers share their diffusion
-    where left meets the previous right, and start a new island elsewhere. The active runs from y = 0 to
-    width; the diffusion bars lie above it, one a net, and the gate bars above them (gate 0) or below the
-    active (gate 1).
+    fingers holds one (left, right) pair of diffusion slots per gate, and every finger starts on the slot
+    that the one before it ended on. The slots in below get their bars under the active, the others above
+    it, each side in slot order away from the active, and the gate bar lies above the upper bars. Bars of
+    different nets stand spread um apart at least, and are least um long at least. The contacts of the slots
+    in short cover only the half of the finger next to their bar.
     """
-    key = ("mos", kind, width, length, pattern)
+    key = ("mos", kind, width, length, fingers, below, spread, least, short)
     if key in canvas.cells:
         return canvas.cells[key]
     if kind not in ("nmos", "pmos"):
         raise AbbrixError(f"unknown MOS kind {kind}")
-    if not pattern:
+    if not fingers:
         raise AbbrixError("a MOS needs one finger at least")
+    if any(left != right for (_, left), (right, _) in zip(fingers, fingers[1:])):
+        raise AbbrixError(f"the fingers {fingers} do not share their diffusions")
     rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
     metal1, metal2 = canvas.wire("metal1"), canvas.wire(BAR)
     finger, gate = nm(width), nm(length)
@@ -115,104 +118,90 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, pattern: tuple[t
     narrowest = max(rules.active_width, contact.size + 2 * rules.contact_active_enclosure)
     if finger < narrowest:
         raise AbbrixError(f"a {kind} finger of {width} um is too narrow for a contact; it must be {narrowest / 1000} um at least")
-    gate_slots = sorted({slot for slot, _, _ in pattern})
-    if len(gate_slots) > 2 or not set(gate_slots) <= {0, 1}:
-        raise AbbrixError(f"a strip joins gate 0 and gate 1 at most, not {gate_slots}")
-    name = f"{kind}_w{_name(finger)}_l{_name(gate)}_" + "_".join(f"{g}{left}{right}" for g, left, right in pattern)
+    slots = sorted({slot for pair in fingers for slot in pair})
+    name = (f"{kind}_w{_name(finger)}_l{_name(gate)}_" + "".join(f"{left}{right}" for left, right in fingers)
+            + (f"_b{''.join(map(str, below))}" if below else "") + (f"_s{_name(nm(spread))}" if spread else "")
+            + (f"_r{_name(nm(least))}" if least else "") + (f"_h{''.join(map(str, short))}" if short else ""))
     cell = canvas.cell(name)
 
     # fingers along x
     end = max(rules.active_extension, rules.contact_active_enclosure + contact.size + rules.contact_gate_space)
     inner = contact.size + 2 * rules.contact_gate_space
-    column = canvas.up(max(contact.size + 2 * contact.above, via1.size + 2 * via1.below, metal1.width))
-    overhang = _centred(canvas, column, contact.size)
-    island_space = max(rules.active_space, metal1.wide_space + 2 * (overhang - rules.contact_active_enclosure))
-    x, islands, columns, gates, start, last = 0, [], [], [], 0, None
-    for gate_slot, left, right in pattern:
-        if last is not None and last != left:
-            columns.append((last, x + rules.contact_gate_space))
-            x += end
-            islands.append((start, x))
-            x += island_space
-            last = None
-        if last is None:
-            start = x
-            columns.append((left, x + end - rules.contact_gate_space - contact.size))
-            x += end
-        else:
-            columns.append((left, x + rules.contact_gate_space))
-            x += inner
-        gates.append((gate_slot, x))
+    columns = [(fingers[0][0], end - rules.contact_gate_space - contact.size)]
+    gates, x = [], end
+    for index, (_, right) in enumerate(fingers):
+        gates.append(x)
         x += gate
-        last = right
-    columns.append((last, x + rules.contact_gate_space))
-    x += end
-    islands.append((start, x))
-
-    for left, right in islands:
-        canvas.box(cell, "active", db.Box(left, 0, right, finger))
+        columns.append((right, x + rules.contact_gate_space))
+        x += inner if index < len(fingers) - 1 else end
+    canvas.box(cell, "active", db.Box(0, 0, x, finger))
     contact_pitch = contact.size + contact.space
-    contacts = [box for _, left in columns
-                for box in _column(canvas, cell, left, rules.contact_active_enclosure, finger - rules.contact_active_enclosure, contact_pitch)]
-    lowest = min(box.bottom for box in contacts) - contact.above_end
+    inside = (rules.contact_active_enclosure, finger - rules.contact_active_enclosure)
+    half_way = canvas.down(finger // 2)
+    reach = {slot: inside for slot in slots}
+    for slot in short:
+        if slot in below:
+            reach[slot] = (inside[0], max(half_way, inside[0] + contact.size))
+        else:
+            reach[slot] = (min(half_way, inside[1] - contact.size), inside[1])
+    contacts = [_column(canvas, cell, left, *reach[slot], contact_pitch) for slot, left in columns]
+    highest = max(box.top for column in contacts for box in column) + contact.above_end
 
-    # diffusion bars above the active, in slot order, each fed by metal1 columns
+    # bars above and below the active, each fed by metal1 columns that end in a via1 pad
     bar = bar_height(canvas)
-    bar_space = max(metal2.space, metal2.wide_space)
-    slots = sorted({slot for slot, _ in columns})
-    bars = {slot: finger + via1.space + index * (bar + bar_space) for index, slot in enumerate(slots)}
+    gap = canvas.up(max(metal2.space, metal2.wide_space, nm(spread)))
+    upper = [slot for slot in slots if slot not in below]
+    lower = [slot for slot in slots if slot in below]
+    bars = {slot: finger + via1.space + index * (bar + gap) for index, slot in enumerate(upper)}
+    bars |= {slot: -via1.space - bar - index * (bar + gap) for index, slot in enumerate(lower)}
+    strip = canvas.up(max(contact.size + 2 * contact.above, metal1.width))
+    pad = (canvas.up(via1.size + 2 * via1.below), canvas.up(via1.size + 2 * via1.below_end))
     tops = []
-    for slot, left in columns:
+    for (slot, left), column in zip(columns, contacts):
+        lowest = min(box.bottom for box in column) - contact.above_end
+        topmost = max(box.top for box in column) + contact.above_end
+        middle = left + contact.size // 2
         via_bottom = bars[slot] + _centred(canvas, bar, via1.size)
-        strip = db.Box(left - overhang, lowest, left - overhang + column, via_bottom + via1.size + via1.below_end)
-        canvas.box(cell, "metal1", strip)
-        via_left = strip.left + _centred(canvas, column, via1.size)
+        via_left = canvas.down(middle - via1.size // 2)
         canvas.box(cell, "via1", db.Box(via_left, via_bottom, via_left + via1.size, via_bottom + via1.size))
-        tops.append(strip.top)
+        pad_box = db.Box(via_left - (pad[0] - via1.size) // 2, via_bottom - via1.below_end,
+                         via_left - (pad[0] - via1.size) // 2 + pad[0], via_bottom - via1.below_end + pad[1])
+        canvas.box(cell, "metal1", pad_box)
+        left_edge = canvas.down(middle - strip // 2)
+        if slot in below:
+            canvas.box(cell, "metal1", db.Box(left_edge, pad_box.bottom, left_edge + strip, topmost))
+        else:
+            canvas.box(cell, "metal1", db.Box(left_edge, lowest, left_edge + strip, pad_box.top))
+            tops.append(pad_box.top)
 
-    # gate bars: poly with contacts under metal1, and a metal2 bar over that
+    # gate bar above the upper bars: poly with contacts under metal1, and a metal2 bar over that
     poly_bar = contact.size + 2 * rules.contact_poly_enclosure
     metal_bar = canvas.up(max(contact.size + 2 * contact.above, via1.size + 2 * via1.below, metal1.width))
     halves = {"poly": canvas.down(poly_bar // 2), "metal1": canvas.down(metal_bar // 2), BAR: canvas.down(bar // 2)}
     poly_floor = max(rules.poly_active_space, rules.poly_contact_active_space - rules.contact_poly_enclosure)
-    middles = {0: canvas.up(max(
-        max(tops) + metal1.wide_space + halves["metal1"],
-        bars[slots[-1]] + bar + bar_space + halves[BAR],
+    middle = canvas.up(max(
+        max(tops, default=highest) + metal1.wide_space + halves["metal1"],
+        max([bars[slot] + bar for slot in upper], default=finger) + gap + halves[BAR],
         finger + max(poly_floor, rules.poly_endcap + rules.poly_space) + halves["poly"],
-    )), 1: canvas.down(min(
-        lowest - metal1.wide_space - (metal_bar - halves["metal1"]),
-        -max(poly_floor, rules.poly_endcap + rules.poly_space) - (poly_bar - halves["poly"]),
-    ))}
-    spans = {}
-    for slot in gate_slots:
-        xs = [left for g, left in gates if g == slot]
-        span = _widen(canvas, db.Box(min(xs), 0, max(xs) + gate, 1), poly_bar)
-        bottom = middles[slot] - halves["poly"]
-        spans[slot] = canvas.box(cell, "poly", db.Box(span.left, bottom, span.right, bottom + poly_bar))
-        _row(canvas, cell, "contact", contact.size, span.left + rules.contact_poly_enclosure,
-             span.right - rules.contact_poly_enclosure, bottom + rules.contact_poly_enclosure, contact_pitch)
-    for slot, left in gates:
-        if slot == 0:
-            canvas.box(cell, "poly", db.Box(left, -rules.poly_endcap, left + gate, spans[0].top))
-        else:
-            canvas.box(cell, "poly", db.Box(left, spans[1].bottom, left + gate, finger + rules.poly_endcap))
+    ))
+    span = _widen(canvas, db.Box(min(gates), 0, max(gates) + gate, 1), poly_bar)
+    poly_bottom = middle - halves["poly"]
+    poly = canvas.box(cell, "poly", db.Box(span.left, poly_bottom, span.right, poly_bottom + poly_bar))
+    _row(canvas, cell, "contact", contact.size, span.left + rules.contact_poly_enclosure,
+         span.right - rules.contact_poly_enclosure, poly_bottom + rules.contact_poly_enclosure, contact_pitch)
+    for left in gates:
+        canvas.box(cell, "poly", db.Box(left, -rules.poly_endcap, left + gate, poly.top))
 
     # bars across the footprint
-    footprint = _widen(canvas, db.Box(0, 0, x, finger), _bars_room(canvas, len(slots) + len(spans)))
-    found = []
-    for slot in slots:
-        box = canvas.box(cell, BAR, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar))
-        found.append(Terminal(("d", slot), BAR, box))
-    via_pitch = via1.size + via1.space
-    for slot, span in spans.items():
-        middle = middles[slot]
-        canvas.box(cell, "metal1", db.Box(footprint.left, middle - halves["metal1"], footprint.right,
-                                          middle - halves["metal1"] + metal_bar))
-        strap = canvas.box(cell, BAR, db.Box(footprint.left, middle - halves[BAR], footprint.right, middle - halves[BAR] + bar))
-        _row(canvas, cell, "via1", via1.size, span.left, span.right, middle - canvas.down(via1.size // 2), via_pitch)
-        found.append(Terminal(("g", slot), BAR, strap))
-    poly = cell.bbox_per_layer(canvas.index("poly"))
-    drawn = Drawn(cell, tuple(found), footprint + cell.bbox(), active=db.Box(0, 0, x, finger), poly=poly)
+    footprint = _widen(canvas, db.Box(0, 0, x, finger), max(_bars_room(canvas, len(slots) + 1), canvas.up(nm(least))))
+    found = [Terminal(("d", slot), BAR, canvas.box(cell, BAR, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar)))
+             for slot in slots]
+    canvas.box(cell, "metal1", db.Box(footprint.left, middle - halves["metal1"], footprint.right, middle - halves["metal1"] + metal_bar))
+    strap = canvas.box(cell, BAR, db.Box(footprint.left, middle - halves[BAR], footprint.right, middle - halves[BAR] + bar))
+    _row(canvas, cell, "via1", via1.size, span.left, span.right, middle - canvas.down(via1.size // 2), via1.size + via1.space)
+    found.append(Terminal("g", BAR, strap))
+    drawn = Drawn(cell, tuple(found), footprint + cell.bbox(), active=db.Box(0, 0, x, finger),
+                  poly=cell.bbox_per_layer(canvas.index("poly")))
     canvas.cells[key] = drawn
     return drawn
 
@@ -257,7 +246,9 @@ def mim(canvas: Canvas, width: float, length: float) -> Drawn:
     """A MIM capacitor of width x length um, the MIM from (0, 0).
 
     Both plates come out below the capacitor: the bottom plate as its own margin, the top plate as a strap
-    of top metal down to an island of bottom-plate metal past the margin.
+    of top metal down to an island of bottom-plate metal past the margin. The top metal covers only the
+    corner where its vias sit, because every um of its edge over the bottom plate is wiring capacitance on
+    the top plate's net.
     """
     key = ("mim", width, length)
     if key in canvas.cells:
@@ -278,25 +269,21 @@ def mim(canvas: Canvas, width: float, length: float) -> Drawn:
     margin = rules.mim_bottom_enclosure
     plate = canvas.box(cell, bottom_metal, db.Box(-margin, -margin, w + margin, l + margin))
 
-    # top plate vias and metal
+    # two top plate vias up the left edge where the MIM is long enough, else one
+    upper, lower = canvas.wire(top_metal), canvas.wire(bottom_metal)
+    strap_width = canvas.up(max(upper.width, down.size + 2 * down.above, via.size + 2 * via.above))
     pitch = via.size + via.space
-    inside = []
-    for axis in (w, l):
-        count = (axis - 2 * via.below - via.size) // pitch + 1
-        if count < 1:
-            raise AbbrixError(f"a capacitor of {width} x {length} um takes no via to its top plate")
-        start = canvas.down((axis - via.size - (count - 1) * pitch) // 2)
-        inside.append(range(start, start + count * pitch, pitch))
-    for x in inside[0]:
-        for y in inside[1]:
-            canvas.box(cell, "mim_via", db.Box(x, y, x + via.size, y + via.size))
-    top = db.Box(inside[0][0] - via.above, inside[1][0] - via.above, inside[0][-1] + via.size + via.above,
-                 inside[1][-1] + via.size + via.above)
-    canvas.box(cell, top_metal, top)
+    room = [(side - 2 * via.below - via.size) // pitch + 1 for side in (w, l)]
+    if min(room) < 1:
+        raise AbbrixError(f"a capacitor of {width} x {length} um takes no via to its top plate")
+    left = via.below
+    bottoms = [via.below + index * pitch for index in range(min(room[1], 2))]
+    for bottom in bottoms:
+        canvas.box(cell, "mim_via", db.Box(left, bottom, left + via.size, bottom + via.size))
+    top = db.Box(left - via.above, bottoms[0] - via.above, left - via.above + strap_width,
+                 max(bottoms[-1] + via.size + via.above, bottoms[0] - via.above + upper.width))
 
     # top plate strap down to its island
-    upper, lower = canvas.wire(top_metal), canvas.wire(bottom_metal)
-    strap_width = canvas.up(max(upper.width, down.size + 2 * down.above))
     island_height = canvas.up(max(lower.width, down.size + 2 * down.below))
     gap = max(lower.space, lower.wide_space, lower.huge_space)
     island = db.Box(top.left, plate.bottom - gap - island_height, top.left + strap_width, plate.bottom - gap)
@@ -304,11 +291,10 @@ def mim(canvas: Canvas, width: float, length: float) -> Drawn:
     via_left = island.left + _centred(canvas, strap_width, down.size)
     via_bottom = island.bottom + _centred(canvas, island_height, down.size)
     canvas.box(cell, canvas.via_between(bottom_metal, top_metal), db.Box(via_left, via_bottom, via_left + down.size, via_bottom + down.size))
-    strap = db.Box(island.left, min(island.bottom, via_bottom - down.above), island.right, top.bottom + upper.width)
-    canvas.box(cell, top_metal, strap)
+    strap = canvas.box(cell, top_metal, db.Box(island.left, min(island.bottom, via_bottom - down.above), island.right, top.top))
 
     margin_bar = db.Box(plate.left, plate.bottom, plate.right, 0)
-    footprint = db.Box(plate.left, strap.bottom, plate.right, plate.top) + top
+    footprint = db.Box(plate.left, strap.bottom, plate.right, plate.top) + strap
     drawn = Drawn(cell, (Terminal("top", bottom_metal, island), Terminal("bottom", bottom_metal, margin_bar)), footprint)
     canvas.cells[key] = drawn
     return drawn
@@ -320,10 +306,10 @@ def via_stack(canvas: Canvas, lower: str, upper: str) -> Drawn:
     The pads are as narrow as the vias allow and long in y, so that stacks side by side keep the pitch of
     the vertical wires that leave them.
     """
-    key = ("stack", lower, upper)
+    first, last = sorted((int(lower.removeprefix("metal")), int(upper.removeprefix("metal"))))
+    key = ("stack", first, last)
     if key in canvas.cells:
         return canvas.cells[key]
-    first, last = sorted((int(lower.removeprefix("metal")), int(upper.removeprefix("metal"))))
     cell = canvas.cell(f"stack_m{first}_m{last}")
     outline = db.Box()
     for number in range(first, last):

@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The architecture of the comparator slice was reviewed once before any circuit was drawn, for faults at the limits (L), in ordinary operation (O) and against the budgets (B), with one fault found before the review (E). The plan was changed for each finding. This table keeps, for each one, the test or run that must show it closed and where that stands. "Open" means the part that closes it is not built yet and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Fix in the design
+     - Test or run
+     - State
+   * - L1
+     - Self-biased loads (diode in parallel with a cross-coupled half) in both stages; the auto-zero time comes from the two-stage response.
+     - The sizing's settling check, and the power-on bench with the stage-1 level at the end of auto-zero.
+     - Sizing part done: the auto-zero time is derived from the offset budget and the gate reset, and the settling margin is printed in the sizing report. The power-on bench is open.
+   * - L2
+     - Stage 2 has no tail; M3 and M4 mirror the stage-1 diodes.
+     - The sizing's saturation check at every corner and crossing, with a unit case 1 mV past the margin.
+     - Done. The check holds at the five corners and both crossings (``views/sg13g2/sizing.md``); ``tests/test_sizing.py`` fails a case at 49 mV and passes one at 51 mV.
+   * - L3
+     - Bootstrapped VIN switch; the decision and power-on benches run after conversions at both ends of the range.
+     - The input-switch check, the decision bench and the power-on bench.
+     - Open, with the whole slice.
+   * - L4
+     - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
+     - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
+     - See the datasheet for the measured corners and the fault.
+   * - L5
+     - Every bench runs the bias cell from its own supply.
+     - The powered-down bench at tt and the fault open_s1_powerdown.
+     - Done in the benches; the figures are in the datasheet.
+   * - O1
+     - A gate-reset check, with SZ sized to pass it and its capacitance carried into the gate node.
+     - The check with unit cases just past each bound, and the gate level when AZE falls in the power-on bench.
+     - Check done, with cases at 20.1 and 19.9 mV and 0.31 and 0.29 mV. It sets the auto-zero time near 0.7 ns at ss and 125 C, far longer than planned. The power-on bench is open.
+   * - O2
+     - A settling check for both windows at every corner; speed bought with current.
+     - The settling check and the power-on bench at every corner.
+     - Sizing part done: the predicted power-on time is printed as a predicted miss. The power-on bench is open.
+   * - O3
+     - One output node (P, N), the full gate node, a simulation of the sized schematic.
+     - The prediction held to the simulation within 1 dB in pytest, and the gain bench on the extracted netlist.
+     - Done (``tests/test_flow.py``); the last confirmation is in the sizing report.
+   * - O4
+     - A reservoir capacitor on VCM with a droop check; the charge counts in the energy.
+     - The droop check, and the energy bench counting the charge on VCM.
+     - Check done with cases just past 20 mV. The energy bench is open.
+   * - B1
+     - As O2, with a stage time constant near 60 ps as the budget line.
+     - As O2.
+     - Sizing part done. The sized stage-1 time constant is several times the budget line, which the sizing report shows.
+   * - B2
+     - CIN sized against the full gate node; the offset-range check kept.
+     - As O3, and the offset-range check with a case just past it.
+     - Done, with cases at 100.1% and 99.9% of the range.
+   * - B3
+     - The clean and the faulted gain are confirmed by simulation and both margins stated.
+     - The fault half_second_pair in sign-off and the comparison of O3.
+     - See the datasheet.
+   * - B4
+     - One real bench timed per kit and the CI sum written from it.
+     - The time of each sign-off group in the closing note.
+     - Done for SG13G2 in ``doc/ci_time.md``.
+   * - E1
+     - The self-biased loads of L1.
+     - The saturation check of L2.
+     - Done, as L2.
