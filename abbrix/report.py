@@ -71,8 +71,9 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("energy (prediction)", f"<= {0.8 * limit:.2f} pJ (20% under {limit:g} pJ)", spec.nominal.name,
                       f"{energy * 1e12:.3f} pJ", "met" if energy <= 0.8 * limit * 1e-12 else "predicted miss"))
     standby = sizing.points[spec.nominal.name].standby_current
-    lines.append(_row("powered-down current (prediction)", f"<= {spec.row('powerdown_current').max:g} uA",
-                      spec.nominal.name, f"{standby * 1e6:.3f} uA", "met"))
+    bound = spec.row("powerdown_current").max
+    lines.append(_row("powered-down current (prediction)", f"<= {bound:g} uA", spec.nominal.name, f"{standby * 1e6:.3f} uA",
+                      "met" if standby <= bound * 1e-6 else "predicted miss"))
     lines.append("")
 
     # phases and energy

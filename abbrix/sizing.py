@@ -489,6 +489,10 @@ class Designer:
                          f"so the gain row would not catch it")
         if phases["t_on90"] > spec.row("power_on").max * 1e-9:
             notes.append(f"power-on predicted at {phases['t_on90'] * 1e9:.3f} ns against {spec.row('power_on').max:g} ns")
+        standby = points[spec.nominal.name].standby_current
+        if not standby <= spec.row("powerdown_current").max * 1e-6:
+            notes.append(f"powered-down current predicted at {standby * 1e6:.2f} uA at {spec.nominal.name}, over "
+                         f"{spec.row('powerdown_current').max:g} uA")
         if energy["total"] > (1 - ENERGY_SPARE) * spec.row("energy").max * 1e-12:
             notes.append(f"energy predicted at {energy['total'] * 1e12:.2f} pJ, without the 20% spare under "
                          f"{spec.row('energy').max:g} pJ")

@@ -51,7 +51,7 @@ def main(kit):
              "the gain bench on the extracted netlist.", "",
              row("corner", "predicted (dB)", "measured (dB)", "predicted, M3 and M4 at half width (dB)"), row(*["---"] * 4)]
     for name in fault:
-        value = measured.get(("gain", name, "extracted"))
+        value = measured.get(("gain", name, "layout"))
         lines.append(row(name, f"{points[name]['gain_db']:.2f}", "" if value is None else f"{value:.2f}", f"{fault[name]:.2f}"))
     simulated = sizing.get("simulated", {})
     if simulated:
@@ -59,7 +59,7 @@ def main(kit):
                   f"{simulated['clean']:.2f} dB, and {simulated['half_second_pair']:.2f} dB with M3 and M4 at half width "
                   f"(predicted {simulated['predicted']:.2f} dB)."]
 
-    standby = measured.get(("powerdown_current", "tt", "extracted"))
+    standby = measured.get(("powerdown_current", "tt", "layout"))
     phases, energy = sizing["phases"], sizing["energy"]
     lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4),
               row("powered-down current at tt, 20 ns after the edge", f"{points['tt']['standby_current'] * 1e6:.2f} uA",

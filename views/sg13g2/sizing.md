@@ -79,7 +79,7 @@ The least predicted gain among the specification's corners is at ss_hot. The cro
 | fault (prediction) | < 24 dB | ss_hot | 23.59 dB | met |
 | settling, power-on (prediction) | <= 0.4 ns | slowest | 2.382 ns | predicted miss |
 | energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 3.136 pJ | predicted miss |
-| powered-down current (prediction) | <= 1 uA | tt | 1.146 uA | met |
+| powered-down current (prediction) | <= 1 uA | tt | 1.146 uA | predicted miss |
 
 ## Phase times
 
@@ -114,4 +114,5 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 ## Predicted misses
 
 - power-on predicted at 2.382 ns against 0.4 ns
+- powered-down current predicted at 1.15 uA at tt, over 1 uA
 - energy predicted at 3.14 pJ, without the 20% spare under 1.5 pJ
