@@ -59,6 +59,12 @@ def main(kit):
                   f"{simulated['clean']:.2f} dB, and {simulated['half_second_pair']:.2f} dB with M3 and M4 at half width "
                   f"(predicted {simulated['predicted']:.2f} dB)."]
 
+    faults = report["checks"].get("faults", {}).get("items", [])
+    if faults:
+        lines += ["", "## Planted faults", "", row("fault", "state", "what sign-off saw"), row(*["---"] * 3)]
+        lines += [row(item["name"], "caught" if item["status"] == "pass" else item["status"],
+                      item["text"].split(";")[0]) for item in faults]
+
     standby = measured.get(("powerdown_current", "tt", "layout"))
     phases, energy = sizing["phases"], sizing["energy"]
     lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4),
