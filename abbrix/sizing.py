@@ -487,6 +487,9 @@ class Designer:
         if min(fault_db.values()) >= PREAMP_GAIN_MIN:
             notes.append(f"half_second_pair predicted at {min(fault_db.values()):.2f} dB at its worst corner, "
                          f"so the gain row would not catch it")
+        if phases["t_pd"] > spec.period:
+            notes.append(f"the phases end at {phases['t_pd'] * 1e9:.2f} ns, past the clock period of "
+                         f"{spec.period * 1e9:g} ns, so a conversion does not fit the clock rate")
         if phases["t_on90"] > spec.row("power_on").max * 1e-9:
             notes.append(f"power-on predicted at {phases['t_on90'] * 1e9:.3f} ns against {spec.row('power_on').max:g} ns")
         standby = points[spec.nominal.name].standby_current

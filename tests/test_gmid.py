@@ -300,3 +300,27 @@ def test_table_with_no_current_fails():
     arrays = dict(tables.arrays, id=np.zeros_like(tables.arrays["id"]))
     with pytest.raises(AbbrixError, match="not positive"):
         gmid.Tables("sg13g2", "", ["nmos"], ["tt"], [LENGTH], tables.vgs, [0.0, 1.0], [0.0, 1.0], arrays)
+
+
+# VGS for a current density, as the sizing asks
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("vgs", [0.35, 0.55, 0.8])
+def test_vgs_for_a_density_round_trips(tables, device, vgs):
+    density = tables.lookup(device, "tt", LENGTH, "id", vgs, 0.6, 0.1)
+    assert tables.vgs_at(device, "tt", LENGTH, density, 0.6, 0.1) == pytest.approx(vgs, abs=1e-3)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_diode_vgs_has_its_drain_at_its_gate(tables, device):
+    vgs = 0.6
+    density = tables.lookup(device, "tt", LENGTH, "id", vgs, vgs)
+    assert tables.vgs_at(device, "tt", LENGTH, density, 0.0, diode=True) == pytest.approx(vgs, abs=2e-3)
+
+
+def test_density_outside_the_table_fails(tables):
+    top = tables.lookup("nmos", "tt", LENGTH, "id", float(gmid.VGS[-1]), 0.6)
+    with pytest.raises(AbbrixError, match="cannot carry"):
+        tables.vgs_at("nmos", "tt", LENGTH, top * 1.01, 0.6)
+    with pytest.raises(AbbrixError, match="cannot carry"):
+        tables.vgs_at("nmos", "tt", LENGTH, -1e-9, 0.6)

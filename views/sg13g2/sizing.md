@@ -113,6 +113,7 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 ## Predicted misses
 
+- the phases end at 2.54 ns, past the clock period of 2 ns, so a conversion does not fit the clock rate
 - power-on predicted at 2.382 ns against 0.4 ns
 - powered-down current predicted at 1.15 uA at tt, over 1 uA
 - energy predicted at 3.14 pJ, without the 20% spare under 1.5 pJ
