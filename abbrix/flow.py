@@ -83,7 +83,7 @@ def size(root: Path, kit_name: str, choices: Choices | None = None, simulate_gai
 # sizing on disk
 
 def save_sizing(path: Path, sizing: Sizing) -> None:
-    netlist.write(path, json.dumps(dataclasses.asdict(sizing), indent=1, sort_keys=True) + "\n")
+    netlist.write(path, json.dumps(dataclasses.asdict(sizing), indent=1) + "\n")
 
 
 def load_sizing(path: Path) -> Sizing:

@@ -128,6 +128,15 @@ def test_built_sizing_round_trip(tmp_path):
     assert flow.load_sizing(tmp_path / "sizing.json") == sizing
 
 
+def test_saved_sizing_gives_the_same_report(tmp_path):
+    # the committed report is held against every build, so a sizing read back from disk must
+    # give it line for line, corners in the same order
+    kit, limits = flow.load_spec(ROOT, "sg13g2")
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=24.7), at("ff_cold"))
+    flow.save_sizing(tmp_path / "sizing.json", sizing)
+    assert sizing_report(kit, limits, flow.load_sizing(tmp_path / "sizing.json")) == sizing_report(kit, limits, sizing)
+
+
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(AbbrixError, match="no sizing at .*run abbrix size first"):
         flow.load_sizing(tmp_path / "sizing.json")

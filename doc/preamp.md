@@ -31,3 +31,9 @@ The load ratio r1 of stage 1 is found by bisection so that the least gain over t
 ## The gate reset sets the auto-zero time
 
 The gates start every conversion at VSS and must reach VCM through SZ while the charge of CIN flows through the 250 ohm tap. At ss and 125 C the PMOS half of SZ has about 9 kohm um at this drive. The gate-reset check (within 20 mV of VCM, and within 0.3 mV between the gates with a 5% width difference between the two halves' switches) therefore needs several time constants of the tap, SZ and CIN, and no width of SZ brings that under the 0.15 ns of the starting phase table, because a wider switch adds its own drain capacitance to the gate node and so to CIN. The sizing takes the auto-zero time from this check, which puts AZE at about 0.7 ns. The power-on row is not measured in this release, and the sizing report predicts it far above its 0.4 ns. That is the hard corner of the design, and it is taken up with the power-on bench.
+
+## Layout
+
+The layout is drawn by our own generators as two mirrored halves about a vertical axis. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The extracted wiring is about 11 fF on each gate, 14 fF on X and Y and 9 fF on P and N, with every pair of twin nets within 0.15 fF of each other, and the sizing takes these figures as its wiring estimate. The switches' drain junctions, which the kit's schematic devices do not carry, add about 0.74 fF per um of switch width on each gate, measured on the same extraction.
+
+The matched pairs are placed side by side, mirrored, and not common-centroid, so a process gradient across the pair is not cancelled. Trial placements with M1 and M2 interleaved on one strip (same gate centroid) passed DRC, LVS and the faults, but the best of them put 12.2 and 12.8 fF on GP and GN and 15.3 and 16.0 fF on X and Y, and in its sign-off run the gain margin at ss_hot fell from 0.47 to 0.36 dB. Common-centroid pairs need either a separate routing channel for the pair or a sizing with a larger wiring allowance, and they are left for the whole-slice layout.
