@@ -1,6 +1,6 @@
 # Comparator preamplifier on sg13g2: datasheet
 
-Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 7fa23aa, which ended OPEN. Regenerate it after a run; do not edit it.
+Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit e707ebd, which ended OPEN. Regenerate it after a run; do not edit it.
 
 ## Specification rows
 
@@ -25,11 +25,11 @@ The prediction comes from the gm/ID tables with the full gate node and the expec
 
 | corner | predicted (dB) | measured (dB) | predicted, M3 and M4 at half width (dB) |
 | --- | --- | --- | --- |
-| ff_cold | 28.44 | 28.47 | 27.09 |
-| fs_low | 26.12 | 26.49 | 24.89 |
-| sf_low | 26.54 | 26.99 | 25.42 |
-| ss_hot | 24.70 | 24.47 | 23.59 |
 | tt | 27.19 | 27.49 | 25.85 |
+| ss_hot | 24.70 | 24.47 | 23.59 |
+| ff_cold | 28.44 | 28.47 | 27.09 |
+| sf_low | 26.54 | 26.99 | 25.42 |
+| fs_low | 26.12 | 26.49 | 24.89 |
 
 On the sized schematic at ss_hot, with the expected wiring, the gain bench gave 24.64 dB, and 23.38 dB with M3 and M4 at half width (predicted 24.70 dB).
 
@@ -51,6 +51,7 @@ On the sized schematic at ss_hot, with the expected wiring, the gain bench gave 
 
 ## Predicted misses
 
+- the phases end at 2.54 ns, past the clock period of 2 ns, so a conversion does not fit the clock rate
 - power-on predicted at 2.382 ns against 0.4 ns
 - powered-down current predicted at 1.15 uA at tt, over 1 uA
 - energy predicted at 3.14 pJ, without the 20% spare under 1.5 pJ
