@@ -57,7 +57,7 @@ class Choices:
     amp_gap: float = 150e-12            # from AZE falling to VIN, so that SZ is off before the step
     latfall_fraction: float = 0.50
     divider_db: float = 3.5             # planned loss of CIN against the gate node
-    gain_margin_db: float = 0.7         # worst-corner gain above the row
+    gain_margin_db: float = 0.9         # worst-corner gain above the row
     r2: float = 0.8
     reset_ratio: float = 2.0            # SZ PMOS width over M1 width
     s1_width: float = 0.5               # um
@@ -68,9 +68,9 @@ class Choices:
     cout: float = 25e-15
     latch_input: float = 3e-15          # latch input and SL drain on each COUT
     # expected wiring of our own layout, from its extraction on SG13G2
-    wiring_gate: float = 11e-15         # on GP and GN
-    wiring_stage: float = 14e-15        # on X and Y
-    wiring_output: float = 9e-15        # on P and N
+    wiring_gate: float = 12.5e-15       # on GP and GN
+    wiring_stage: float = 15.7e-15      # on X and Y
+    wiring_output: float = 11e-15       # on P and N
     # drain junctions of the switches on each gate, per um of their width; the kit's
     # schematic devices carry no junction area, so neither do the tables
     junction: float = 0.74e-15

@@ -355,3 +355,40 @@ def test_tie_reach(tmp_path, finger, fails):
             draw(SG13G2, cell, tmp_path / "reach.gds")
     else:
         draw(SG13G2, cell, tmp_path / "reach.gds")
+
+
+# the input pair, common-centroid across the axis
+
+@pytest.mark.parametrize("count", range(1, 13))
+def test_interleaved_pair_shares_its_centroid(count):
+    from abbrix.layout import devices
+    from abbrix.layout.canvas import nm
+
+    canvas = Canvas(SG13G2)
+    found = devices.interleave(canvas, count, 0.13)
+    if found is None:
+        return
+    owners, edge = found
+    gate = nm(0.13)
+    pitch = gate + canvas.cut("contact").size + 2 * canvas.rules.contact_gate_space
+    centres = [edge + gate / 2 + index * pitch for index in range(count)]
+
+    # one half from the axis outwards, the other its mirror with the owners swapped
+    first = [x for x, owner in zip(centres, owners) if owner == 0] + [-x for x, owner in zip(centres, owners) if owner == 1]
+    second = [x for x, owner in zip(centres, owners) if owner == 1] + [-x for x, owner in zip(centres, owners) if owner == 0]
+    assert len(first) == len(second) == count
+    assert sum(first) == pytest.approx(0.0, abs=1e-6)
+    assert sum(second) == pytest.approx(0.0, abs=1e-6)
+    assert 2 * edge >= canvas.cut("contact").size + 2 * canvas.rules.contact_gate_space
+
+
+def test_built_input_pair_is_interleaved():
+    import json
+    from pathlib import Path
+
+    from abbrix.layout import devices
+
+    path = Path(__file__).resolve().parents[1] / "build" / "sg13g2" / "sizing.json"
+    assert path.is_file(), f"{path} is missing; run make views first"
+    width, length, fingers = json.loads(path.read_text())["devices"]["M1"]
+    assert devices.interleave(Canvas(SG13G2), fingers, length) is not None

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import itertools
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -323,5 +325,183 @@ def via_stack(canvas: Canvas, lower: str, upper: str) -> Drawn:
         width, height = (canvas.up(-(-side // 2)) for side in (width, height))
         outline += canvas.box(cell, f"metal{number}", db.Box(-width, -height, width, height))
     drawn = Drawn(cell, (), outline)
+    canvas.cells[key] = drawn
+    return drawn
+
+
+
+
+def interleave(canvas: Canvas, count: int, length: float) -> tuple[tuple[int, ...], int] | None:
+    """Owners (0 or 1) of the fingers of one half of a common-centroid pair, from the axis outwards, and the
+    distance of the innermost gates from the axis, or None when no order puts both centroids on the axis.
+
+    The fingers pair up around shared drains from the axis outwards, and the other half is the mirror image
+    with the owners swapped. Both centroids then lie on the axis only for some orders and some widths of
+    the middle source, of which the narrowest is taken.
+    """
+    rules, contact = canvas.rules, canvas.cut("contact")
+    gate = nm(length)
+    inner = contact.size + 2 * rules.contact_gate_space
+    pitch = gate + inner
+    groups = [min(2, count - start) for start in range(0, count, 2)]
+    best = None
+    for choice in itertools.product((0, 1), repeat=len(groups)):
+        owners = tuple(owner for owner, size in zip(choice, groups) for _ in range(size))
+        first = [index for index, owner in enumerate(owners) if owner == 0]
+        second = [index for index, owner in enumerate(owners) if owner == 1]
+        surplus, fewer = 2 * pitch * (sum(first) - sum(second)), len(second) - len(first)
+        if fewer == 0:
+            if surplus:
+                continue
+            edge = canvas.up(inner // 2)
+        else:
+            if surplus % fewer or (surplus // fewer - gate) % (2 * canvas.grid):
+                continue
+            edge = (surplus // fewer - gate) // 2
+            if 2 * edge < inner:
+                continue
+        if best is None or (edge, owners) < (best[1], best[0]):
+            best = (owners, edge)
+    return best
+
+
+
+def _head_reach(canvas: Canvas) -> int:
+    """How far a gate head reaches past the inner edge of its group's innermost finger."""
+    return 2 * canvas.rules.contact_gate_space + canvas.cut("contact").size - canvas.rules.poly_space
+
+
+
+def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[int, ...], edge: int, spread: float = 0.0) -> Drawn:
+    """Two devices on one active island about (0, width / 2), interleaved so that their gate centroids meet there.
+
+    owners gives the device (0 or 1) of every finger left of the axis from the axis outwards, and the right
+    half is its mirror image with the devices swapped. edge is the distance of the innermost gates from the
+    axis. The first device takes its gates and drains out above the active and the second below it, and
+    the cell turned by 180 degrees is itself with the devices swapped. The fingers around a drain share a
+    strip of poly past the active's edge, whose head past the inner finger takes the gate contact. The gate
+    bar lies next to the heads and the drain bar beyond it. The common source runs on a bar across the
+    middle of the active. The slots are ("d", 0) for the source, ("d", n) and ("g", n) for the drain and
+    gate of device n - 1.
+    """
+    key = ("pair", kind, width, length, owners, edge, spread)
+    if key in canvas.cells:
+        return canvas.cells[key]
+    if kind not in ("nmos", "pmos"):
+        raise AbbrixError(f"unknown MOS kind {kind}")
+    count = len(owners)
+    if any(owners[index] != owners[index + 1] for index in range(0, count - 1, 2)):
+        raise AbbrixError(f"the fingers {owners} do not pair up around their drains")
+    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
+    metal1, metal2 = canvas.wire("metal1"), canvas.wire(BAR)
+    finger, gate = nm(width), nm(length)
+    bar = bar_height(canvas)
+    if any(value % canvas.grid for value in (finger // 2, gate, edge, contact.size // 2, bar // 2)):
+        raise AbbrixError(f"an interleaved {kind} pair of {width} x {length} um is off the {canvas.kit.grid} um grid")
+    if 2 * (edge - _head_reach(canvas)) < rules.poly_space:
+        raise AbbrixError(f"the gate heads of an interleaved {kind} pair meet on the axis")
+    contact_pitch = contact.size + contact.space
+    narrowest = max(rules.active_width, 2 * contact.size + contact.space + 2 * rules.contact_active_enclosure, 2 * bar)
+    if finger < narrowest:
+        raise AbbrixError(f"an interleaved {kind} finger of {width} um is too narrow; it must be {narrowest / 1000} um at least")
+    cell = canvas.cell(f"{kind}_w{_name(finger)}_l{_name(gate)}_x{''.join(map(str, owners))}_e{_name(edge)}"
+                       + (f"_s{_name(nm(spread))}" if spread else ""))
+    pitch = gate + contact.size + 2 * rules.contact_gate_space
+    end = max(rules.active_extension, rules.contact_active_enclosure + contact.size + rules.contact_gate_space)
+    half = edge + (count - 1) * pitch + gate + end
+
+    def turned(box: db.Box) -> db.Box:
+        return db.Box(-box.right, finger - box.top, -box.left, finger - box.bottom)
+
+    def both(layer: str, box: db.Box) -> None:
+        canvas.box(cell, layer, box)
+        canvas.box(cell, layer, turned(box))
+
+    # the first device's side is drawn, and turned for the second's; columns run from the axis outwards
+    canvas.box(cell, "active", db.Box(-half, 0, half, finger))
+    middle = finger // 2
+    columns = [(-(contact.size // 2), 0)]
+    for index, owner in enumerate(owners):
+        columns.append((-(edge + index * pitch + gate + rules.contact_gate_space + contact.size), 1 - 2 * owner if index % 2 == 0 else 0))
+    columns += [(-left - contact.size, -net) for left, net in columns[1:]]
+    inside = (rules.contact_active_enclosure, finger - rules.contact_active_enclosure)
+    reach = {0: inside, 1: (min(canvas.down(middle), inside[1] - contact.size), inside[1]),
+             -1: (inside[0], max(canvas.up(middle), inside[0] + contact.size))}
+    contacts = [(left, net, _column(canvas, cell, left, *reach[net], contact_pitch)) for left, net in columns if net >= 0]
+    for box in [box for _, net, column in contacts if net > 0 for box in column]:
+        canvas.box(cell, "contact", turned(box))
+    highest = max(box.top for _, _, column in contacts for box in column) + contact.above_end
+
+    # poly over each group of the first device's fingers, with its head
+    enclosure = rules.contact_poly_enclosure
+    head = contact.size + 2 * enclosure
+    floor = canvas.up(max(finger + rules.poly_active_space, finger + rules.poly_contact_active_space - enclosure,
+                          highest + metal1.space + contact.above_end - enclosure, finger + rules.poly_endcap))
+    heads = []
+    for side in (-1, 1):
+        for start in range(0, count, 2):
+            if (owners[start] if side < 0 else 1 - owners[start]) != 0:
+                continue
+            outer = edge + min(start + 1, count - 1) * pitch + gate
+            inner = edge + start * pitch - _head_reach(canvas)
+            low, high = sorted((side * outer, side * inner))
+            both("poly", db.Box(low, floor, high, floor + head))
+            left = -inner - enclosure - contact.size if side < 0 else inner + enclosure
+            both("contact", db.Box(left, floor + enclosure, left + contact.size, floor + enclosure + contact.size))
+            heads.append(left)
+    for index, owner in enumerate(owners):
+        left = -(edge + index * pitch + gate)
+        for x in (left, -left - gate):
+            if (owner == 0) == (x < 0):
+                canvas.box(cell, "poly", db.Box(x, -rules.poly_endcap, x + gate, floor + head))
+            else:
+                canvas.box(cell, "poly", db.Box(x, finger - floor - head, x + gate, finger + rules.poly_endcap))
+
+    # metal1 columns onto the bars
+    gap = canvas.up(max(metal2.space, metal2.wide_space, nm(spread)))
+    pad = (canvas.up(via1.size + 2 * via1.below), canvas.up(via1.size + 2 * via1.below_end))
+    strip = canvas.up(max(contact.size + 2 * contact.above, metal1.width))
+    head_top = floor + enclosure + contact.size + contact.above_end
+    first = canvas.up(head_top + metal1.wide_space + via1.below_end - _centred(canvas, bar, via1.size))
+    heights = {"g": first, "d": first + bar + gap, "s": middle - bar // 2}
+    vias = {"g": [], "d": [], "s": []}
+
+    def feed(x: int, bottom: int, top: int, net: str, turn: bool) -> None:
+        via_bottom = heights[net] + _centred(canvas, bar, via1.size)
+        via_left = canvas.down(x - via1.size // 2)
+        pad_left = via_left - (pad[0] - via1.size) // 2
+        pad_box = db.Box(pad_left, via_bottom - via1.below_end, pad_left + pad[0], via_bottom - via1.below_end + pad[1])
+        left = canvas.down(x - strip // 2)
+        for layer, box in (("via1", db.Box(via_left, via_bottom, via_left + via1.size, via_bottom + via1.size)), ("metal1", pad_box),
+                           ("metal1", db.Box(left, min(bottom, pad_box.bottom), left + strip, max(top, pad_box.top)))):
+            if turn:
+                both(layer, box)
+            else:
+                canvas.box(cell, layer, box)
+        vias[net].append(via_left)
+
+    for left, net, column in contacts:
+        low = min(box.bottom for box in column) - contact.above_end
+        high = max(box.top for box in column) + contact.above_end
+        if net == 0:
+            feed(left + contact.size // 2, low, high, "s", False)
+        elif net > 0:
+            feed(left + contact.size // 2, low, high, "d", True)
+    for left in heads:
+        feed(left + contact.size // 2, floor + enclosure - contact.above_end, head_top, "g", True)
+
+    # bars as long as their vias need, the source's across the island
+    terminals = []
+    for net in ("s", "d", "g"):
+        low, high = min(vias[net]) - via1.above_end, max(vias[net]) + via1.size + via1.above_end
+        box = _widen(canvas, db.Box(low, heights[net], high, heights[net] + bar), _bars_room(canvas, 2))
+        if net == "s":
+            terminals.append(Terminal(("d", 0), BAR, canvas.box(cell, BAR, db.Box(-half, box.bottom, half, box.top))))
+            continue
+        both(BAR, box)
+        terminals += [Terminal((net, 1), BAR, box), Terminal((net, 2), BAR, turned(box))]
+    footprint = db.Box(-half, 0, half, finger) + cell.bbox()
+    drawn = Drawn(cell, tuple(terminals), footprint, active=db.Box(-half, 0, half, finger),
+                  poly=cell.bbox_per_layer(canvas.index("poly")))
     canvas.cells[key] = drawn
     return drawn

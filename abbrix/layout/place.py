@@ -20,6 +20,8 @@ TRACK = devices.TRACK
 UPPER, LOWER = devices.RISERS    # risers of the PMOS row and capacitors, and of the NMOS and tail rows
 QUIET = 1.0                      # um kept along the wires of a half's own nets from other nets' wires
 SPREAD = 0.5                     # um between the bars of a device
+BELOW = 1.0
+PAIRGAP = 1.0
 LEFT, CENTRE, RIGHT = -1, 0, 1
 TERMINALS = {"g": "gate", "top": "top plate", "bottom": "bottom plate"}
 FLIPS = {(False, False): db.Trans.R0, (False, True): db.Trans.M0, (True, False): db.Trans.M90, (True, True): db.Trans.R180}
@@ -37,6 +39,7 @@ class Unit:
     ways: dict = dataclasses.field(default_factory=dict)    # terminal slot: rail, tail or track
     mirror: bool = False
     trans: db.Trans = dataclasses.field(default_factory=db.Trans)
+    pair: tuple = ()     # an interleaved pair across the axis: both devices
 
     @property
     def name(self) -> str:
@@ -102,6 +105,7 @@ class _Plan:
     partner: dict        # device name: its pair's other device
     twin: dict           # net: the net in the same place of the other half
     tail: set            # names of the devices under the input pair
+    merged: dict = dataclasses.field(default_factory=dict)    # first device of an interleaved pair: its partner
 
     def sided(self, net: str) -> bool:
         return self.twin.get(net, net) != net
@@ -148,6 +152,26 @@ def _plan(cell: Cell, bodies: dict) -> _Plan:
     return _Plan(halves, partner, twin, tail)
 
 
+def _interleave(canvas: Canvas, plan: _Plan, cell: Cell) -> None:
+    """Draw a pair as one interleaved strip across the axis where the two share their source, match in size,
+    and have four other nets. The pair leaves the halves, and its nets stay twins."""
+    names = {device.name: device for device in cell.devices}
+    for first, second in cell.pairs:
+        if plan.partner.get(first) != second or plan.halves[first] != LEFT:
+            continue
+        one, other = names[first], names[second]
+        if not isinstance(one, Mos) or (one.s, one.b, one.w, one.l, one.fingers) != (other.s, other.b, other.w, other.l, other.fingers):
+            continue
+        if len({one.d, one.g, other.d, other.g, one.s}) < 5 or plan.sided(one.s) or one.kind != "nmos":
+            continue
+        pattern = devices.interleave(canvas, one.fingers, one.l)
+        if pattern is None:
+            continue
+        plan.merged[first] = (second, *pattern)
+        plan.halves[first] = plan.halves[second] = CENTRE
+        del plan.partner[first], plan.partner[second]
+
+
 # units
 
 def _finger(canvas: Canvas, device: Mos) -> float:
@@ -191,6 +215,17 @@ def _mos_unit(canvas: Canvas, plan: _Plan, device: Mos, row: str, rail: str, out
                 mirror=plan.halves[device.name] == RIGHT)
 
 
+def _pair_unit(canvas: Canvas, plan: _Plan, one: Mos, other: Mos, row: str, rail: str, outward: set) -> Unit:
+    """An interleaved pair, its source facing away from the channel where it is the rail or the tail's."""
+    _, owners, edge = plan.merged[one.name]
+    drawn = devices.pair(canvas, one.kind, _finger(canvas, one), one.l, owners, edge, PAIRGAP)
+    footprint = drawn.footprint
+    drawn = dataclasses.replace(drawn, footprint=db.Box(footprint.left, footprint.bottom - canvas.up(nm(BELOW)), footprint.right, footprint.top))
+    nets = {("d", 0): one.s, ("d", 1): one.d, ("d", 2): other.d, ("g", 1): one.g, ("g", 2): other.g}
+    outer = (("d", 0),) if one.s == rail or one.s in outward else ()
+    return Unit(one, drawn, nets, row, CENTRE, outer, pair=(one, other))
+
+
 def _cap_unit(canvas: Canvas, plan: _Plan, cap: Cap) -> Unit:
     drawn = devices.mim(canvas, cap.w, cap.l)
     return Unit(cap, drawn, {"top": cap.top, "bottom": cap.bottom}, "caps", plan.halves[cap.name],
@@ -210,9 +245,10 @@ class _Row:
     gap: int = 0         # between units
     axis: int = 0        # between the halves
     offset: int = 0      # from the axis to the halves
+    middle: list = dataclasses.field(default_factory=list)    # interleaved pairs across the axis of a half row
 
     def units(self) -> list[Unit]:
-        return self.left + self.right + self.ends[0] + self.ends[1] + self.centre
+        return self.left + self.right + self.ends[0] + self.ends[1] + self.centre + self.middle
 
 
 def _width(unit: Unit) -> int:
@@ -222,6 +258,9 @@ def _width(unit: Unit) -> int:
 def _place_row(row: _Row) -> None:
     """Left half outwards from -axis / 2, its partners mirrored, then the ends, or the centre units side by side."""
     gap, axis = row.gap, row.axis
+    x = -sum(_width(unit) for unit in row.middle) // 2 - (len(row.middle) - 1) * gap // 2
+    for unit in row.middle:
+        x = _put(unit, x, row.upside_down) + gap
     if row.centre:
         x = -sum(_width(unit) for unit in row.centre) // 2 - (len(row.centre) - 1) * gap // 2
         for unit in row.centre:
@@ -308,6 +347,8 @@ class _Estimate:
                 reach += max(0, self.tail[0] - left) + max(0, left + width - self.tail[1])
             return width
 
+        for unit in row.middle:
+            add(unit, False, unit.span()[0])
         partner = dict(zip(map(id, row.left), row.right))
         edge = {LEFT: row.axis // 2 + offset, RIGHT: row.axis - row.axis // 2 + offset}
         for unit, mirror in zip(order, flips):
@@ -632,9 +673,17 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
     # units and rows
     units = []
     shared = {net for device in cell.devices if device.name in plan.tail for net in (device.d, device.s)}
+    _interleave(canvas, plan, cell)
+    skipped = {merged[0] for merged in plan.merged.values()}
     for device in cell.devices:
+        if device.name in skipped:
+            continue
         if isinstance(device, Cap):
             units.append(_cap_unit(canvas, plan, device))
+        elif device.name in plan.merged:
+            outward = shared if device.kind == "nmos" else set()
+            other = cell.device(plan.merged[device.name][0])
+            units.append(_pair_unit(canvas, plan, device, other, device.kind, bodies[device.kind], outward))
         elif device.name in plan.tail:
             units.append(_mos_unit(canvas, plan, device, "tail", bodies["nmos"], set(), gap_steps * pitch))
         else:
@@ -642,7 +691,8 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             units.append(_mos_unit(canvas, plan, device, device.kind, bodies[device.kind], outward, gap_steps * pitch))
     by_name = {unit.name: unit for unit in units}
     rows = {}
-    sides = _ends([unit for unit in units if unit.half == CENTRE and unit.row in ("pmos", "nmos", "caps")], set(bodies.values()))
+    sides = _ends([unit for unit in units if unit.half == CENTRE and not unit.pair and unit.row in ("pmos", "nmos", "caps")],
+                  set(bodies.values()))
     for name, upside_down in (("caps", False), ("pmos", True), ("nmos", False), ("tail", True)):
         members = [unit for unit in units if unit.row == name]
         left = [unit for unit in members if unit.half == LEFT]
@@ -655,7 +705,9 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             ends = tuple(sorted((unit for unit in members if sides.get(unit.name) == side), key=lambda unit: unit.name)
                          for side in (LEFT, RIGHT))
             spacing = cap_gap if name == "caps" else gap
-            rows[name] = _Row(name, upside_down, left, right, ends, [], spacing, max(axis, spacing))
+            middle = [unit for unit in members if unit.pair]
+            across = sum(_width(unit) + spacing for unit in middle) + spacing
+            rows[name] = _Row(name, upside_down, left, right, ends, [], spacing, max(axis, spacing, 2 * canvas.up(across // 2)), middle=middle)
     rows = {name: row for name, row in rows.items() if row.units()}
 
     # how every terminal is joined: straight onto its row's tie, down to the tail, or through the channel
@@ -680,7 +732,7 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
         for slot, way in unit.ways.items():
             if way == "track" and unit.nets[slot] in rail.values():
                 raise AbbrixError(f"the placer joins {unit.nets[slot]} only through sources next to its tie, "
-                                  f"and {unit.name} has its {TERMINALS.get(slot, 'diffusion')} on it")
+                                  f"and {unit.name} has its {TERMINALS.get(slot if isinstance(slot, str) else slot[0], 'diffusion')} on it")
     routed = {net for (net, way), number in count.items() if way == "track" and number > 1}
     tails = rows["tail"].units() if "tail" in rows else []
     for row in rows.values():
@@ -765,8 +817,13 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
                 stubs.append(_to_tail(canvas, top, unit, unit.nets[terminal.slot], unit.box(terminal.box), tails))
                 keys[unit.name, terminal.slot] = stubs[-1]
     for (name, slot), stub in keys.items():
-        other = keys.get((plan.partner.get(name), slot))
-        if plan.halves[name] == LEFT and other and other.bar == db.Trans(db.Trans.M90) * stub.bar:
+        if name in plan.merged:
+            other = keys.get((name, (slot[0], 2))) if slot in (("d", 1), ("g", 1)) else None
+            mirrored = other and (other.bar.left, other.bar.right) == (-stub.bar.right, -stub.bar.left)
+        else:
+            other = keys.get((plan.partner.get(name), slot)) if plan.halves[name] == LEFT else None
+            mirrored = other and other.bar == db.Trans(db.Trans.M90) * stub.bar
+        if mirrored:
             stub.twin, other.twin = other, stub
 
     for stub in _assign(canvas, plan, stubs):

@@ -12,14 +12,14 @@ XMRB VDDB RA TR VSS sg13_lv_nmos w=13.440u l=0.500u ng=7
 XMP3 VCML PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMLC VCML VCML LM VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
 XMLD LM LM VSS VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
-XCRES1 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES2 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES3 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES4 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES5 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES6 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES7 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES8 VCM VSS cap_cmim w=67.050u l=67.050u
-XCRES9 VCM VSS cap_cmim w=67.050u l=67.050u
+XCRES1 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES2 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES3 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES4 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES5 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES6 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES7 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES8 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES9 VCM VSS cap_cmim w=67.710u l=67.710u
 XCRESL VCML VSS cap_cmim w=12.860u l=12.860u
 .ends comparator_bias

@@ -34,6 +34,6 @@ The gates start every conversion at VSS and must reach VCM through SZ while the 
 
 ## Layout
 
-The layout is drawn by our own generators as two mirrored halves about a vertical axis. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The extracted wiring is about 11 fF on each gate, 14 fF on X and Y and 9 fF on P and N, with every pair of twin nets within 0.15 fF of each other, and the sizing takes these figures as its wiring estimate. The switches' drain junctions, which the kit's schematic devices do not carry, add about 0.74 fF per um of switch width on each gate, measured on the same extraction.
+The layout is drawn by our own generators as two halves about a vertical axis. The input pair M1, M2 is one strip across the axis, its fingers interleaved so that both devices share their centroid and their source T in the middle. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The other pairs sit side by side as mirror images, so a process gradient across them is not cancelled. The interleaving needs at least three fingers per device (and not four or five), and with fewer the pair falls back to mirror images too.
 
-The matched pairs are placed side by side, mirrored, and not common-centroid, so a process gradient across the pair is not cancelled. Trial placements with M1 and M2 interleaved on one strip (same gate centroid) passed DRC, LVS and the faults, but the best of them put 12.2 and 12.8 fF on GP and GN and 15.3 and 16.0 fF on X and Y, and in its sign-off run the gain margin at ss_hot fell from 0.47 to 0.36 dB. Common-centroid pairs need either a separate routing channel for the pair or a sizing with a larger wiring allowance, and they are left for the whole-slice layout.
+The extracted wiring is about 12.2 and 12.8 fF on the two gates, 15.3 and 16.0 fF on X and Y, 11 fF on P and N and 15 fF on T, and the sizing takes 12.5, 15.7 and 11 fF as its wiring estimate. The switches' drain junctions, which the kit's schematic devices do not carry, add about 0.74 fF per um of switch width on each gate. Both figures come from extractions of this layout in `signoff run`, and they must be measured again whenever the placement changes. With the pair side by side the gates carried about 11 fF each and the gain at ss_hot was about 0.1 dB higher.
