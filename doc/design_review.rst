@@ -26,11 +26,11 @@ The architecture of the comparator slice was reviewed once before any circuit wa
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
-     - Done for the preamplifier. On the extracted netlist the gain row holds at all five corners, least 24.47 dB at ss_hot, and half_second_pair takes ss_hot to 23.19 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
+     - Done for the preamplifier. On the extracted netlist the gain row holds at all five corners, least 24.55 dB at ss_hot, and half_second_pair takes ss_hot to 23.27 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
    * - L5
      - Every bench runs the bias cell from its own supply.
      - The powered-down bench at tt and the fault open_s1_powerdown.
-     - Done. The powered-down current is 0.81 uA at tt on the extracted netlist, and with S1 open it reads 741 uA.
+     - Done. The powered-down current is 0.83 uA at tt on the extracted netlist, and with S1 open it reads 741 uA.
    * - O1
      - A gate-reset check, with SZ sized to pass it and its capacitance carried into the gate node.
      - The check with unit cases just past each bound, and the gate level when AZE falls in the power-on bench.
@@ -58,7 +58,7 @@ The architecture of the comparator slice was reviewed once before any circuit wa
    * - B3
      - The clean and the faulted gain are confirmed by simulation and both margins stated.
      - The fault half_second_pair in sign-off and the comparison of O3.
-     - Done. The sizing aims the worst corner at 24.7 dB. With the expected wiring the sized schematic gave 24.64 dB clean and 23.38 dB with M3 and M4 halved, and the extracted netlist 24.47 and 23.19 dB. The window is about 1.3 dB wide, so the clean worst corner clears the row by 0.47 dB and the faulted one misses it by 0.81 dB.
+     - Done. The sizing aims the worst corner at 24.9 dB. With the expected wiring the sized schematic gave 24.81 dB clean and 23.54 dB with M3 and M4 halved, and the extracted netlist 24.55 and 23.27 dB. The window is about 1.3 dB wide, so the clean worst corner clears the row by 0.55 dB and the faulted one misses it by 0.73 dB.
    * - B4
      - One real bench timed per kit and the CI sum written from it.
      - The time of each sign-off group in the closing note.
