@@ -12,7 +12,7 @@ CI must end within 60 minutes on two cores. The times below were taken on the SG
 | gain bench, one corner, extracted | 10.9 s | ss_hot, from the run folder of `signoff run` |
 | powered-down bench, tt, sized schematic | 2.4 s | |
 | powered-down bench, tt, extracted | 8.9 s | |
-| pytest, all tests | 55 s | 163 tests |
+| pytest, all tests | 51 s | 186 tests, in a run of `.ci/run` on a clean clone |
 | `signoff run signoff/slice_sg13g2.toml` | 50 s | 146 s of CPU |
 
 The sign-off groups of that run took: lock 0 s, drc 5 s, lvs 1 s, pex 1 s, rebuilt 0 s, spec 14 s (five gain corners and one powered-down run in parallel), faults 35 s (three faults, each a patched copy, a new netlist and GDS, and LVS or one row).
