@@ -13,7 +13,6 @@ from .sizing import CheckFailed, Choices, Designer, Point, Sizing, protecting_fa
 from .report import sizing_report
 
 CONFIRM_PASSES = 3
-AGREEMENT_DB = 1.0
 
 
 def load_spec(root: Path, kit_name: str):
@@ -107,13 +106,14 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
         raise CheckFailed(f"{failures[0]} (and {len(failures) - 1} more)" if len(failures) > 1 else failures[0])
     out = build_dir(root, kit)
     preamp = netlist.preamp_cell(sizing)
-    texts = {out / "comparator_preamp.spice": netlist.spice(kit, preamp),
-             out / "comparator_bias.spice": netlist.spice(kit, netlist.bias_cell(sizing)),
+    preamp_text, bias_text = netlist.spice(kit, preamp), netlist.spice(kit, netlist.bias_cell(sizing))
+    texts = {out / "comparator_preamp.spice": preamp_text,
+             out / "comparator_bias.spice": bias_text,
              out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)),
              out / "timing.inc": timing_text(sizing),
              # small views, which `make update-views` copies to views/KIT for committing
-             out / "views" / "comparator_preamp.spice": netlist.spice(kit, preamp),
-             out / "views" / "comparator_bias.spice": netlist.spice(kit, netlist.bias_cell(sizing)),
+             out / "views" / "comparator_preamp.spice": preamp_text,
+             out / "views" / "comparator_bias.spice": bias_text,
              out / "views" / "sizing.md": sizing_report(kit, spec, sizing)}
 
     # the layout first, so that a generator that refuses the sizing leaves every view as it was

@@ -30,7 +30,7 @@ VGS_STEP = 0.01
 VGS = np.round(np.arange(136) * VGS_STEP, 6)
 VDS = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35])
 VSB_STEP = 0.15
-VSB = np.round(np.arange(4) * VSB_STEP, 6)
+VSB = np.round(np.arange(5) * VSB_STEP, 6)
 
 # every quantity is per um of total width, at 1 um per finger
 WIDTH = 2e-6

@@ -162,12 +162,10 @@ class Designer:
         self.corners = tuple(spec.corners) + tuple(spec.crossings())
 
     def bias(self, device, corner, length, vds, vsb=0.0, **given):
-        vsb = min(max(vsb, 0.0), float(self.tables.vsb[-1]))
         return self.tables.bias(device, corner, length, _volts(vds), vsb, **given)
 
     def vgs_for(self, device, corner, length, density, vds, vsb=0.0, diode=False):
         """VGS at which one um of width carries the given current."""
-        vsb = min(max(vsb, 0.0), float(self.tables.vsb[-1]))
         return self.tables.vgs_at(device, corner, length, density, _volts(vds), vsb, diode)
 
     # nominal design
@@ -511,7 +509,7 @@ class Designer:
         """Energy of one conversion at the typical corner, counted at VDD."""
         c, vdd = self.choices, point.vdd
         static = (point.itail + point.istage2) * vdd * phases["t_pd"]
-        recharge = 2 * (cin + point.gate_cap) * point.vcm * vdd
+        recharge = gate_charge(point, cin) * vdd
         stage_nodes = 2 * (point.cx * (vdd - point.vx) + point.cp * point.vp) * vdd
         gate_per_um = self.bias("nmos", point.corner, self.lmin, vdd / 2, vgs=vdd / 2).cgg
         switched = sum(widths[name][0] for name in ("S1", "S2", "SZ1N", "SZ2N", "SZ1P", "SZ2P", "SL1", "SL2",

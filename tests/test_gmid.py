@@ -214,14 +214,14 @@ def test_garbled_table_is_rebuilt(built, tmp_path):
 # lookups
 
 def test_lookup_at_the_table_edges(tables):
-    for vgs, vds, vsb in ((0.0, 0.05, 0.0), (1.35, 1.35, 0.45)):
+    for vgs, vds, vsb in ((0.0, 0.05, 0.0), (1.35, 1.35, 0.6)):
         assert tables.lookup("nmos", "tt", LENGTH, "id", vgs, vds, vsb) > 0
 
 
 @pytest.mark.parametrize("vgs, vds, vsb, axis", [
     (-0.001, 0.6, 0.0, "VGS"), (1.351, 0.6, 0.0, "VGS"),
     (0.6, 0.049, 0.0, "VDS"), (0.6, 1.351, 0.0, "VDS"),
-    (0.6, 0.6, -0.001, "VSB"), (0.6, 0.6, 0.451, "VSB"),
+    (0.6, 0.6, -0.001, "VSB"), (0.6, 0.6, 0.601, "VSB"),
 ])
 def test_lookup_just_outside_fails(tables, vgs, vds, vsb, axis):
     with pytest.raises(AbbrixError, match=axis):

@@ -78,7 +78,7 @@ The least predicted gain among the specification's corners is at ss_hot. The cro
 | gain (prediction) | >= 24 dB | ss_hot | 24.90 dB | met |
 | fault (prediction) | < 24 dB | ss_hot | 23.79 dB | met |
 | settling, power-on (prediction) | <= 0.4 ns | slowest | 2.457 ns | predicted miss |
-| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 3.213 pJ | predicted miss |
+| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 3.136 pJ | predicted miss |
 | powered-down current (prediction) | <= 1 uA | tt | 1.166 uA | predicted miss |
 
 ## Phase times
@@ -98,10 +98,10 @@ The least predicted gain among the specification's corners is at ss_hot. The cro
 | part | pJ |
 | --- | --- |
 | static | 1.958 |
-| recharge | 0.763 |
+| recharge | 0.686 |
 | nodes | 0.288 |
 | switches | 0.204 |
-| total | 3.213 |
+| total | 3.136 |
 
 ## Confirmation by simulation
 
@@ -116,4 +116,4 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 - the phases end at 2.61 ns, past the clock period of 2 ns, so a conversion does not fit the clock rate
 - power-on predicted at 2.457 ns against 0.4 ns
 - powered-down current predicted at 1.17 uA at tt, over 1 uA
-- energy predicted at 3.21 pJ, without the 20% spare under 1.5 pJ
+- energy predicted at 3.14 pJ, without the 20% spare under 1.5 pJ
