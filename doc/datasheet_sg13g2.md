@@ -1,6 +1,6 @@
 # Comparator preamplifier on sg13g2: datasheet
 
-Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit e65db1b, which ended OPEN. Regenerate it after a run; do not edit it.
+Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit d841b5b, which ended OPEN. Regenerate it after a run; do not edit it.
 
 ## Specification rows
 
@@ -47,13 +47,13 @@ On the sized schematic at ss_hot, with the expected wiring, the gain bench gave 
 | --- | --- | --- | --- |
 | powered-down current at tt, 20 ns after the edge | 1.17 uA | 0.83 uA | at most 1 uA |
 | power-on time, AMP plus 90% settling at the slowest corner | 2.457 ns | no bench yet | at most 0.4 ns |
-| energy per conversion at tt | 3.21 pJ | no bench yet |  |
+| energy per conversion at tt | 3.14 pJ | no bench yet |  |
 
 ## Predicted misses
 
 - the phases end at 2.61 ns, past the clock period of 2 ns, so a conversion does not fit the clock rate
 - power-on predicted at 2.457 ns against 0.4 ns
 - powered-down current predicted at 1.17 uA at tt, over 1 uA
-- energy predicted at 3.21 pJ, without the 20% spare under 1.5 pJ
+- energy predicted at 3.14 pJ, without the 20% spare under 1.5 pJ
 
 The full sizing, with every device, operating point and check, is in `views/sg13g2/sizing.md`.
