@@ -30,8 +30,8 @@ def main(argv=None) -> int:
         elif args.command == "size":
             sizing = flow.size(root, args.kit)
             kit, _ = flow.load_spec(root, args.kit)
-            flow.save_sizing(flow.build_dir(root, kit) / "sizing.json", sizing)
             flow.write_views(root, args.kit, sizing, layout=False)
+            flow.save_sizing(flow.build_dir(root, kit) / "sizing.json", sizing)
             _summary(sizing)
         elif args.command == "views":
             kit, _ = flow.load_spec(root, args.kit)

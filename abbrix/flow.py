@@ -13,6 +13,7 @@ from .sizing import CheckFailed, Choices, Designer, Point, Sizing, protecting_fa
 from .report import sizing_report
 
 CONFIRM_PASSES = 3
+CONFIRM_BOUND = 0.25        # dB between the simulated gain and its target
 
 
 def load_spec(root: Path, kit_name: str):
@@ -65,18 +66,37 @@ def size(root: Path, kit_name: str, choices: Choices | None = None, simulate_gai
 
     # The table prediction misses the gain by a dB or more, and the fault window is
     # only about 1.5 dB wide, so the target is moved by the simulated error.
-    history = []
-    desired = 24.0 + designer.choices.gain_margin_db
+    limit = spec.row("gain").min
     margin = designer.choices.gain_margin_db
+    desired = limit + margin
+    history = []
     for attempt in range(CONFIRM_PASSES):
         simulated = confirm(root, kit, spec, sizing)
         history.append({"gain_margin_db": margin, "predicted": sizing.points[sizing.worst].gain_db, **simulated})
-        if abs(simulated["clean"] - desired) < 0.25 or attempt == CONFIRM_PASSES - 1:
+        error = desired - simulated["clean"]
+        if abs(error) < CONFIRM_BOUND or attempt == CONFIRM_PASSES - 1:
             break
-        margin += desired - simulated["clean"]
+        margin += error
         designer = Designer(kit, spec, table, dataclasses.replace(designer.choices, gain_margin_db=margin))
         sizing = designer.design()
-    return dataclasses.replace(sizing, simulated={"passes": history, **history[-1]})
+    return dataclasses.replace(sizing, notes=sizing.notes + tuple(confirmation_notes(history, limit, desired)),
+                               simulated={"passes": history, **history[-1]})
+
+
+def confirmation_notes(history: list[dict], limit: float, desired: float) -> list[str]:
+    """Stops the build when the last pass misses the gain row; notes a target still off or a fault that escapes."""
+    last = history[-1]
+    if not last["clean"] >= limit:
+        raise CheckFailed(f"gain: the sized schematic gives {last['clean']:.2f} dB at {last['corner']} after "
+                          f"{len(history)} passes, under the row's {limit:g} dB")
+    notes = []
+    if not abs(last["clean"] - desired) < CONFIRM_BOUND:
+        notes.append(f"the sized schematic gives {last['clean']:.2f} dB at {last['corner']}, "
+                     f"{last['clean'] - desired:+.2f} dB from the target after {len(history)} passes")
+    if not last["half_second_pair"] < limit:
+        notes.append(f"half_second_pair gives {last['half_second_pair']:.2f} dB on the sized schematic at "
+                     f"{last['corner']}, so the gain row would not catch it")
+    return notes
 
 
 # sizing on disk
@@ -101,7 +121,7 @@ def load_sizing(path: Path) -> Sizing:
 def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) -> list[Path]:
     """Netlists, phase times and GDS in build/KIT, the small views in views/KIT."""
     kit, spec = load_spec(root, kit_name)
-    failures = protecting_failures(sizing)
+    failures = protecting_failures(sizing, spec)
     if failures:
         raise CheckFailed(f"{failures[0]} (and {len(failures) - 1} more)" if len(failures) > 1 else failures[0])
     out = build_dir(root, kit)
@@ -116,12 +136,16 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
              out / "views" / "comparator_bias.spice": bias_text,
              out / "views" / "sizing.md": sizing_report(kit, spec, sizing)}
 
-    # the layout first, so that a generator that refuses the sizing leaves every view as it was
+    # the layout first, so that a generator that refuses the sizing leaves every view as it was; without
+    # a layout the old GDS goes, so that it is never paired with the new netlist
     written = []
+    gds = out / "comparator_preamp.gds"
     if layout:
         from .layout import draw
-        draw(kit, preamp, out / "comparator_preamp.gds")
-        written.append(out / "comparator_preamp.gds")
+        draw(kit, preamp, gds)
+        written.append(gds)
+    else:
+        gds.unlink(missing_ok=True)
     for path, text in texts.items():
         netlist.write(path, text)
         written.append(path)
@@ -133,6 +157,6 @@ def build(root: Path, kit_name: str, workers: int = 2, layout: bool = True) -> d
     swept = tables(root, kit_name, workers)
     sizing = size(root, kit_name)
     kit = kits.get(kit_name)
-    save_sizing(build_dir(root, kit) / "sizing.json", sizing)
     written = write_views(root, kit_name, sizing, layout)
+    save_sizing(build_dir(root, kit) / "sizing.json", sizing)
     return {"sweeps": swept, "sizing": sizing, "written": written, "seconds": time.monotonic() - started}

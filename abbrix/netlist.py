@@ -22,9 +22,9 @@ def preamp_cell(sizing) -> Cell:
         devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
 
     # stage 1
-    mos("M1", "nmos", "X", "GP", "T")
-    mos("M2", "nmos", "Y", "GN", "T")
-    mos("MT", "nmos", "T", "VBN", "VSS")
+    mos("M1", "nmos", "X", "GP", "TAIL")
+    mos("M2", "nmos", "Y", "GN", "TAIL")
+    mos("MT", "nmos", "TAIL", "VBN", "VSS")
     mos("ML1", "pmos", "X", "X", "VDD")
     mos("ML2", "pmos", "Y", "Y", "VDD")
     mos("MX1", "pmos", "X", "Y", "VDD")
@@ -60,7 +60,7 @@ def preamp_cell(sizing) -> Cell:
 
     pairs = (("M1", "M2"), ("ML1", "ML2"), ("MX1", "MX2"), ("M3", "M4"), ("MN1", "MN2"), ("MY1", "MY2"),
              ("S1", "S2"), ("SZ1N", "SZ2N"), ("SZ1P", "SZ2P"), ("SL1", "SL2"), ("CIN1", "CIN2"), ("COUT1", "COUT2"))
-    return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs, probes=("X", "Y", "GP", "GN", "T"))
+    return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs, probes=("X", "Y", "GP", "GN", "TAIL"))
 
 
 def bias_cell(sizing) -> Cell:

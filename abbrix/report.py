@@ -2,12 +2,18 @@
 
 from __future__ import annotations
 
-from .sizing import (GATE_RESET_LEVEL, GATE_RESET_MATCH, OFFSET_SIGMAS, PREAMP_GAIN_MIN, SATURATION_MARGIN, VCM_DROOP,
-                     Sizing, gate_charge, gate_gap)
+from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, GATE_RESET_MATCH, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
+                     SATURATION_MARGIN, VCM_DROOP, Sizing, check_phases, conversion_end, gate_gap, greatest, least,
+                     vcm_droop)
 
 
 def _row(*cells) -> str:
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
+
+
+def _state(met: bool, miss: str = "predicted miss") -> str:
+    """A comparison with a figure that is not a number is false, so it reads as a miss."""
+    return "met" if met else miss
 
 
 def sizing_report(kit, spec, sizing: Sizing) -> str:
@@ -26,13 +32,13 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
 
     # operating points
     lines += ["## Operating point and predicted figures", "",
-              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "V(T)", "V(X)", "V(P)", "A1", "A2",
+              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "V(TAIL)", "V(X)", "V(P)", "A1", "A2",
                    "gate node (fF)", "divider", "gain (dB)", "half M3, M4 (dB)", "tau1 (ps)", "tau2 (ps)"),
               _row(*["---"] * 16)]
     for name, point in sizing.points.items():
         fault = sizing.fault_db.get(name)
         lines.append(_row(name, f"{point.vdd:.2f}", f"{point.itail * 1e6:.0f}", f"{point.istage2 * 1e6:.0f}",
-                          f"{point.vcm:.3f}", f"{point.vt:.3f}", f"{point.vx:.3f}", f"{point.vp:.3f}",
+                          f"{point.vcm:.3f}", f"{point.vtail:.3f}", f"{point.vx:.3f}", f"{point.vp:.3f}",
                           f"{point.a1:.2f}", f"{point.a2:.2f}", f"{point.gate_cap * 1e15:.1f}", f"{point.divider:.3f}",
                           f"{point.gain_db:.2f}", "" if fault is None else f"{fault:.2f}",
                           f"{point.tau1 * 1e12:.0f}", f"{point.tau2 * 1e12:.0f}"))
@@ -41,39 +47,54 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
 
     # checks
     lines += ["## Checks", "", _row("check", "bound", "worst corner", "worst value", "state"), _row(*["---"] * 5)]
-    saturation = min(((margin, name, device) for name, point in sizing.points.items()
-                      for device, margin in point.saturation.items()))
-    lines.append(_row("saturation", f">= {SATURATION_MARGIN * 1e3:.0f} mV", saturation[1],
-                      f"{saturation[0] * 1e3:.0f} mV ({saturation[2]})", "met"))
-    gaps = {name: gate_gap(point, sizing.cin, sizing.phases["t_aze"], sizing.tap_ohms) for name, point in sizing.points.items()}
-    level = max(gaps, key=lambda name: gaps[name][0])
-    match = max(gaps, key=lambda name: gaps[name][1])
-    lines.append(_row("gate reset, level", f"<= {GATE_RESET_LEVEL * 1e3:.0f} mV", level, f"{gaps[level][0] * 1e3:.2f} mV", "met"))
-    lines.append(_row("gate reset, match", f"<= {GATE_RESET_MATCH * 1e3:.1f} mV", match, f"{gaps[match][1] * 1e3:.3f} mV", "met"))
+    names = list(sizing.points)
+    margins = {(name, device): margin for name, point in sizing.points.items()
+               for device, margin in point.saturation.items()}
+    corner, device = least(margins, list(margins))
+    lines.append(_row("saturation", f">= {SATURATION_MARGIN * 1e3:.0f} mV", corner,
+                      f"{margins[corner, device] * 1e3:.0f} mV ({device})",
+                      _state(margins[corner, device] >= SATURATION_MARGIN, "fails")))
+    gaps = {name: gate_gap(point, sizing.phases["t_aze"], sizing.tap_ohms) for name, point in sizing.points.items()}
+    level = greatest({name: gap[0] for name, gap in gaps.items()}, names)
+    match = greatest({name: gap[1] for name, gap in gaps.items()}, names)
+    lines.append(_row("gate reset, level", f"<= {GATE_RESET_LEVEL * 1e3:.0f} mV", level, f"{gaps[level][0] * 1e3:.2f} mV",
+                      _state(gaps[level][0] <= GATE_RESET_LEVEL, "fails")))
+    lines.append(_row("gate reset, match", f"<= {GATE_RESET_MATCH * 1e3:.1f} mV", match, f"{gaps[match][1] * 1e3:.3f} mV",
+                      _state(gaps[match][1] <= GATE_RESET_MATCH, "fails")))
     held = {name: OFFSET_SIGMAS * point.offset_sigma * point.a1 * point.a2 / point.output_range
             for name, point in sizing.points.items()}
-    worst_held = max(held, key=held.get)
-    lines.append(_row("offset range", "<= 100% of the linear range", worst_held, f"{held[worst_held] * 100:.0f}%", "met"))
-    droop = max(gate_charge(point, sizing.cin) / sizing.reservoir for point in sizing.points.values())
-    lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV", "all", f"{droop * 1e3:.1f} mV", "met"))
+    worst_held = greatest(held, names)
+    lines.append(_row("offset range", "<= 100% of the linear range on one side", worst_held,
+                      f"{held[worst_held] * 100:.0f}%", _state(held[worst_held] <= 1, "fails")))
+    loops = {name: point.loop_gain for name, point in sizing.points.items()}
+    worst_loop = greatest(loops, names)
+    lines.append(_row(f"stage-1 loop gain, {OFFSET_SIGMAS:g} sigma", f"<= {LOOP_GAIN_MAX:g}", worst_loop,
+                      f"{loops[worst_loop]:.3f}", _state(loops[worst_loop] <= LOOP_GAIN_MAX, "fails")))
+    droops = {name: vcm_droop(point, sizing.reservoir) for name, point in sizing.points.items()}
+    worst_droop = greatest(droops, names)
+    lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV", worst_droop, f"{droops[worst_droop] * 1e3:.1f} mV",
+                      _state(droops[worst_droop] <= VCM_DROOP, "fails")))
+    end, room = conversion_end(sizing.phases), (1 - PERIOD_SPARE) * spec.period
+    lines.append(_row("phases", f"in order, end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",
+                      _state(not check_phases(sizing.phases, spec.period), "fails")))
+
+    limit = spec.row("gain").min
     gain = sizing.points[sizing.worst].gain_db
-    lines.append(_row("gain (prediction)", f">= {PREAMP_GAIN_MIN:g} dB", sizing.worst, f"{gain:.2f} dB",
-                      "met" if gain >= PREAMP_GAIN_MIN else "predicted miss"))
-    fault = min(sizing.fault_db.values())
-    fault_corner = min(sizing.fault_db, key=sizing.fault_db.get)
-    lines.append(_row("fault (prediction)", f"< {PREAMP_GAIN_MIN:g} dB", fault_corner, f"{fault:.2f} dB",
-                      "met" if fault < PREAMP_GAIN_MIN else "predicted miss"))
-    on = sizing.phases["t_on90"]
-    lines.append(_row("settling, power-on (prediction)", f"<= {spec.row('power_on').max:g} ns", "slowest",
-                      f"{on * 1e9:.3f} ns", "met" if on <= spec.row("power_on").max * 1e-9 else "predicted miss"))
-    energy = sizing.energy["total"]
-    limit = spec.row("energy").max
-    lines.append(_row("energy (prediction)", f"<= {0.8 * limit:.2f} pJ (20% under {limit:g} pJ)", spec.nominal.name,
-                      f"{energy * 1e12:.3f} pJ", "met" if energy <= 0.8 * limit * 1e-12 else "predicted miss"))
-    standby = sizing.points[spec.nominal.name].standby_current
-    bound = spec.row("powerdown_current").max
-    lines.append(_row("powered-down current (prediction)", f"<= {bound:g} uA", spec.nominal.name, f"{standby * 1e6:.3f} uA",
-                      "met" if standby <= bound * 1e-6 else "predicted miss"))
+    lines.append(_row("gain (prediction)", f">= {limit:g} dB", sizing.worst, f"{gain:.2f} dB", _state(gain >= limit)))
+    listed = list(sizing.fault_db)
+    fault_corner = least(sizing.fault_db, listed)
+    fault = sizing.fault_db[fault_corner]
+    lines.append(_row("fault (prediction)", f"< {limit:g} dB", fault_corner, f"{fault:.2f} dB", _state(fault < limit)))
+    on, bound = sizing.phases["t_on90"], spec.row("power_on").max
+    lines.append(_row("settling, power-on (prediction)", f"<= {bound:g} ns", "slowest", f"{on * 1e9:.3f} ns",
+                      _state(on <= bound * 1e-9)))
+    energy, bound = sizing.energy["total"], spec.row("energy").max
+    spared = (1 - ENERGY_SPARE) * bound
+    lines.append(_row("energy (prediction)", f"<= {spared:.2f} pJ ({ENERGY_SPARE:.0%} under {bound:g} pJ)",
+                      spec.nominal.name, f"{energy * 1e12:.3f} pJ", _state(energy <= spared * 1e-12)))
+    standby, bound = sizing.points[spec.nominal.name].standby_current, spec.row("powerdown_current").max
+    lines.append(_row("powered-down current (prediction)", f"<= {bound:g} uA", spec.nominal.name,
+                      f"{standby * 1e6:.3f} uA", _state(standby <= bound * 1e-6)))
     lines.append("")
 
     # phases and energy

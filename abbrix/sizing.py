@@ -1,15 +1,14 @@
 """Sizing of the comparator preamplifier and its bias cell from the gm/ID tables.
 
-The design is set at the typical corner from a few choices (currents from the
-energy row, inversion levels, load ratios), then every corner and crossing is
-solved again on the tables with the same widths. The checks that protect the
-circuit stop the sizing; the checks that predict a row only print a margin.
+The design is set at the typical corner from the kit's sizing choices, then every corner and crossing is solved
+again on the tables with the same widths. The checks that protect the circuit stop the sizing; the checks that
+predict a row only write a note.
 """
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 
 from . import AbbrixError
 from .gmid import Tables
@@ -23,62 +22,67 @@ SWITCH_SKEW = 0.05              # width difference between the halves' switches
 UNSTORED_OFFSET = 1.5e-3        # V at the input after auto-zero
 OFFSET_SIGMAS = 4.0
 LINEAR_GAIN = 0.9               # incremental gain over small-signal gain at the range edge
+LOOP_GAIN_MAX = 0.9             # cross-coupled loop of stage 1, with OFFSET_SIGMAS of mismatch
 VCM_DROOP = 0.020               # V
 ENERGY_SPARE = 0.20
-PREAMP_GAIN_MIN = 24.0          # dB, the gain row
+PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
+GATE_DOWN_LEVEL = 0.10          # of VCM, where S1 and S2 have cut the pair off
 STANDBY_TIME = 20e-9            # s after the power-down edge
+PHASE_ORDER = ("t_aze", "t_az", "t_amp", "t_lat", "t_pd", "t_latf")
 
 
 class CheckFailed(AbbrixError):
     """A check that protects the circuit failed, so no view is written."""
 
 
-def _fail(designer, message):
-    if designer.strict:
-        raise CheckFailed(message)
-    designer.failures.append(message)
-
-
 @dataclass(frozen=True)
 class Choices:
-    gm_id_input: float = 12.0
-    gm_id_load1: float = 12.0
-    gm_id_load2: float = 7.0
-    l_input: float = 0.13e-6
-    l_load1: float = 0.13e-6            # stage-1 loads and M3, M4, which mirror them
-    l_load2: float = 0.13e-6
-    gm_id_tail: float = 14.0
-    gm_id_mirror: float = 8.0
-    gm_id_follower: float = 14.0
-    energy_share: float = 0.3           # of the energy row spent in the two stages' static current
-    stage2_share: float = 0.55          # of that current in stage 2
-    on_fraction: float = 0.275          # PD rises at this fraction of the period
-    lat_fraction: float = 0.20
-    amp_gap: float = 150e-12            # from AZE falling to VIN, so that SZ is off before the step
-    latfall_fraction: float = 0.50
-    divider_db: float = 3.5             # planned loss of CIN against the gate node
-    gain_margin_db: float = 0.9         # worst-corner gain above the row
-    r2: float = 0.8
-    reset_ratio: float = 2.0            # SZ PMOS width over M1 width
-    s1_width: float = 0.5               # um
-    sl_width: float = 1.0               # um
-    inverter_n: float = 0.6             # um
-    inverter_p: float = 1.2             # um
-    fanout: float = 4.0                 # of the inverter that drives the SZ PMOS gates
-    cout: float = 25e-15
-    latch_input: float = 3e-15          # latch input and SL drain on each COUT
-    # expected wiring of our own layout, from its extraction on SG13G2
-    wiring_gate: float = 12.5e-15       # on GP and GN
-    wiring_stage: float = 15.7e-15      # on X and Y
-    wiring_output: float = 11e-15       # on P and N
-    # drain junctions of the switches on each gate, per um of their width; the kit's
-    # schematic devices carry no junction area, so neither do the tables
-    junction: float = 0.74e-15
-    tap_ohms: float = 250.0
-    iref: float = 50e-6
-    vcm_margin: float = 0.10            # V above the tail's saturation voltage
-    finger_max: float = 2.0             # um
-    vcml_fraction: float = 0.75
+    """The kit's sizing choices. Every kit gives all of them, so none has a default."""
+    gm_id_input: float
+    gm_id_load1: float
+    gm_id_load2: float
+    l_input: float
+    l_load1: float                      # stage-1 loads and M3, M4, which mirror them
+    l_load2: float
+    gm_id_tail: float
+    gm_id_mirror: float
+    gm_id_follower: float
+    energy_share: float                 # of the energy row spent in the two stages' static current
+    stage2_share: float                 # of that current in stage 2
+    on_fraction: float                  # of the period, the on-time that the currents are budgeted for
+    amp_gap: float                      # from AZE falling to VIN, so that SZ is off before the step
+    latch_hold: float                   # from LAT rising to PD rising, while the latch takes its input
+    latch_time: float                   # from LAT rising until Q is held
+    divider_db: float                   # planned loss of CIN against the gate node
+    gain_margin_db: float               # worst-corner gain above the row
+    r1_max: float                       # upper end of the search for r1
+    r2: float
+    reset_ratio: float                  # SZ PMOS width over M1 width
+    s1_width: float                     # um
+    sl_width: float                     # um
+    inverter_n: float                   # um
+    inverter_p: float                   # um
+    fanout: float                       # of the inverter that drives the SZ PMOS gates
+    cout: float
+    latch_input: float                  # latch input and SL drain on each COUT
+    wiring_gate: float                  # on GP and GN
+    wiring_stage: float                 # on X and Y
+    wiring_output: float                # on P and N
+    tap_ohms: float
+    iref: float
+    vcm_margin: float                   # V above the tail's saturation voltage
+    finger_max: float                   # um
+    vcml_fraction: float
+
+    @classmethod
+    def of(cls, kit: Kit, **changes) -> Choices:
+        given = dict(kit.extra.get("sizing", {}))
+        names = {item.name for item in fields(cls)}
+        if missing := sorted(names - set(given)):
+            raise AbbrixError(f"kit {kit.name} gives no sizing choice {', '.join(missing)}")
+        if unknown := sorted(set(given) - names):
+            raise AbbrixError(f"kit {kit.name} gives unknown sizing choices {', '.join(unknown)}")
+        return replace(cls(**given), **changes)
 
 
 @dataclass(frozen=True)
@@ -90,11 +94,13 @@ class Point:
     istage2: float                      # both sides
     vbn: float
     vcm: float
-    vt: float
+    vtail: float
     vx: float
     vp: float
     a1: float
     a2: float
+    cin: float                          # at this corner's capacitor corner
+    cap_scale: float                    # of every MIM at this corner
     gate_cap: float
     gate_common: float                  # without Miller, for the common-mode reset
     divider: float
@@ -105,9 +111,11 @@ class Point:
     tau2: float
     saturation: dict                    # device -> margin in V
     offset_sigma: float                 # raw, at the gate
-    output_range: float                 # differential, at P, N
+    output_range: float                 # one-sided, differential, at P, N
+    loop_gain: float                    # stage-1 cross-coupled loop with mismatch
     reset_time: float                   # gate reset to both bounds
     reset_ohms: float
+    down_ohms: float                    # S1, pulling a gate to VSS
     standby_current: float
 
 
@@ -122,7 +130,7 @@ class Sizing:
     reservoir_vcml_side: float
     r1: float
     r2: float
-    cin: float                          # F
+    cin: float                          # F, typical
     cout: float
     reservoir: float
     iref: float
@@ -140,38 +148,54 @@ class Sizing:
         """The same sizing with M3 and M4 at half width."""
         devices = dict(self.devices)
         for name in ("M3", "M4"):
-            w, l, fingers = devices[name]
-            devices[name] = (round(w / 2, 3), l, fingers)
+            width, length, fingers = devices[name]
+            devices[name] = (round(width / 2, 3), length, fingers)
         return replace(self, devices=devices)
 
 
-# table access
+@dataclass
+class _Stage1:
+    vbn: float
+    vcm: float
+    vtail: float
+    vx: float
+    itail: float
+    pair: object
+    tail: object
+    diode: object
 
-def _volts(value: float, low: float = 0.05, high: float = 1.35) -> float:
-    """Diode-connected devices near cut-off are read at the table's lowest VDS."""
-    return min(max(value, low), high)
+
+@dataclass
+class _Stage2:
+    vp: float
+    current: float                      # one side
+    mirror: object
+    diode: object
 
 
 class Designer:
-    def __init__(self, kit: Kit, spec: SliceSpec, tables: Tables, choices: Choices | None = None, strict: bool = True):
-        self.kit, self.spec, self.tables, self.strict = kit, spec, tables, strict
-        self.failures = []
-        self.choices = choices or Choices(**kit.extra.get("sizing", {}))
+    def __init__(self, kit: Kit, spec: SliceSpec, tables: Tables, choices: Choices | None = None):
+        self.kit, self.spec, self.tables = kit, spec, tables
+        self.choices = choices or Choices.of(kit)
         self.lmin = kit.nmos.lmin
         self.ltail = min((length for length in kit.lengths if length >= 0.45e-6), default=kit.lengths[-1])
         self.corners = tuple(spec.corners) + tuple(spec.crossings())
 
     def bias(self, device, corner, length, vds, vsb=0.0, **given):
-        return self.tables.bias(device, corner, length, _volts(vds), vsb, **given)
+        return self.tables.bias(device, corner, length, vds, vsb, **given)
 
     def vgs_for(self, device, corner, length, density, vds, vsb=0.0, diode=False):
         """VGS at which one um of width carries the given current."""
-        return self.tables.vgs_at(device, corner, length, density, _volts(vds), vsb, diode)
+        return self.tables.vgs_at(device, corner, length, density, vds, vsb, diode)
+
+    def near_cutoff(self, vds):
+        """A diode near cut-off is read at the table's least VDS; nothing else is clamped."""
+        return min(max(vds, float(self.tables.vds[0])), float(self.tables.vds[-1]))
 
     # nominal design
 
     def design(self) -> Sizing:
-        c, kit, spec = self.choices, self.kit, self.spec
+        c, spec = self.choices, self.spec
         tt = spec.nominal.name
         vdd = spec.nominal.vdd
         t_on = c.on_fraction * spec.period
@@ -183,173 +207,143 @@ class Designer:
         load1 = self.bias("pmos", tt, c.l_load1, 0.4, gm_id=c.gm_id_load1)
         vx = vdd - load1.vgs
         tail = self.bias("nmos", tt, self.ltail, 0.25, gm_id=c.gm_id_tail)
-        vt = 2 / c.gm_id_tail + c.vcm_margin
-        pair = self.bias("nmos", tt, c.l_input, vx - vt, vt, gm_id=c.gm_id_input)
-        w1 = pair.width(itail / 2)
-        wt = tail.width(itail)
+        vtail = 2 / c.gm_id_tail + c.vcm_margin
+        pair = self.bias("nmos", tt, c.l_input, vx - vtail, vtail, gm_id=c.gm_id_input)
+        input_width = pair.width(itail / 2)
+        tail_width = tail.width(itail)
 
         # stage 2: M3 mirrors the stage-1 diode, NMOS loads set P
         load2 = self.bias("nmos", tt, c.l_load2, 0.5, gm_id=c.gm_id_load2)
         vp = load2.vgs
-        m3 = self.bias("pmos", tt, c.l_load1, vdd - vp, vgs=vdd - vx)
-        w3 = m3.width(istage2 / 2)
-        wn = self.bias("nmos", tt, c.l_load2, vp, vgs=vp).width(istage2 / 2) / (1 + c.r2)
+        mirror = self.bias("pmos", tt, c.l_load1, vdd - vp, vgs=vdd - vx)
+        mirror_width = mirror.width(istage2 / 2)
+        diode2_width = self.bias("nmos", tt, c.l_load2, vp, vgs=vp).width(istage2 / 2) / (1 + c.r2)
 
         # bias: VBN mirror, VCM replica at the pair's density on a copy of the tail
-        wb0 = wt * c.iref / itail
-        wr1 = w1 * c.iref / (itail / 2)
-        follower = self.bias("nmos", tt, self.ltail, vdd - vt, vt, gm_id=c.gm_id_follower)
-        wrb = follower.width(c.iref)
-        level = self.bias("nmos", tt, self.ltail, vt + follower.vgs, vgs=vt + follower.vgs)
-        wra = level.width(c.iref)
-        wp0 = self.bias("pmos", tt, self.ltail, 0.5, gm_id=c.gm_id_mirror).width(c.iref)
+        reference_width = tail_width * c.iref / itail
+        replica_width = input_width * c.iref / (itail / 2)
+        follower = self.bias("nmos", tt, self.ltail, vdd - vtail, vtail, gm_id=c.gm_id_follower)
+        follower_width = follower.width(c.iref)
+        level = self.bias("nmos", tt, self.ltail, vtail + follower.vgs, vgs=vtail + follower.vgs)
+        level_width = level.width(c.iref)
+        source_width = self.bias("pmos", tt, self.ltail, 0.5, gm_id=c.gm_id_mirror).width(c.iref)
         vcml = c.vcml_fraction * vdd
-        wlc = self.bias("nmos", tt, self.ltail, vcml / 2, vgs=vcml / 2).width(c.iref)
+        stack_width = self.bias("nmos", tt, self.ltail, vcml / 2, vgs=vcml / 2).width(c.iref)
 
+        reset_n, reset_p = c.reset_ratio * input_width / 2, c.reset_ratio * input_width
         devices = {
-            "M1": w1, "M2": w1, "MT": wt, "M3": w3, "M4": w3, "MN1": wn, "MN2": wn,
-            "S1": c.s1_width, "S2": c.s1_width, "SZ1N": c.reset_ratio * w1 / 2, "SZ2N": c.reset_ratio * w1 / 2,
-            "SZ1P": c.reset_ratio * w1, "SZ2P": c.reset_ratio * w1, "SL1": c.sl_width, "SL2": c.sl_width,
+            "M1": input_width, "M2": input_width, "MT": tail_width, "M3": mirror_width, "M4": mirror_width,
+            "MN1": diode2_width, "MN2": diode2_width,
+            "S1": c.s1_width, "S2": c.s1_width, "SZ1N": reset_n, "SZ2N": reset_n, "SZ1P": reset_p, "SZ2P": reset_p,
+            "SL1": c.sl_width, "SL2": c.sl_width,
             "IAZN": c.inverter_n, "IAZP": c.inverter_p,
-            "IAZEN": max(c.inverter_n, 2 * c.reset_ratio * w1 / c.fanout / 3),
-            "IAZEP": max(c.inverter_p, 2 * c.reset_ratio * w1 / c.fanout * 2 / 3),
-            "MB0": wb0, "MB1": wb0, "MP0": wp0, "MP1": wp0, "MP2": wp0, "MR1": wr1, "MRT": 2 * wb0,
-            "MRA": wra, "MRB": wrb,
-            "MP3": wp0, "MLC": wlc, "MLD": wlc,
+            "IAZEN": max(c.inverter_n, 2 * reset_p / c.fanout / 3),
+            "IAZEP": max(c.inverter_p, 2 * reset_p / c.fanout * 2 / 3),
+            "MB0": reference_width, "MB1": reference_width, "MP0": source_width, "MP1": source_width,
+            "MP2": source_width, "MR1": replica_width, "MRT": 2 * reference_width,
+            "MRA": level_width, "MRB": follower_width,
+            "MP3": source_width, "MLC": stack_width, "MLD": stack_width,
         }
-        lengths = {"M1": c.l_input, "M2": c.l_input, "M3": c.l_load1, "M4": c.l_load1, "MN1": c.l_load2, "MN2": c.l_load2,
-                   "MR1": c.l_input}
+        lengths = {"M1": c.l_input, "M2": c.l_input, "M3": c.l_load1, "M4": c.l_load1, "MN1": c.l_load2,
+                   "MN2": c.l_load2, "MR1": c.l_input}
         lengths |= {name: self.ltail for name in ("MT", "MB0", "MB1", "MP0", "MP1", "MP2", "MP3", "MRT", "MRA", "MRB",
                                                  "MLC", "MLD")}
         base = {name: (width, lengths.get(name, self.lmin)) for name, width in devices.items()}
-        wd1 = self.bias("pmos", tt, c.l_load1, vdd - vx, vgs=vdd - vx).width(itail / 2)
+        load_width = self.bias("pmos", tt, c.l_load1, vdd - vx, vgs=vdd - vx).width(itail / 2)
 
         # r1 sets the gain: find the value that puts the worst corner on target
-        target = PREAMP_GAIN_MIN + c.gain_margin_db
-        low, high = 0.3, 0.95
+        target = self.gain_limit + c.gain_margin_db
+        low, high = 0.3, self.choices.r1_max
         for _ in range(14):
             r1 = (low + high) / 2
-            widths = self._with_loads(base, wd1, r1, c.r2)
+            widths = self._with_loads(base, load_width, r1, c.r2)
             cin = self._cin_for(widths, r1, c.r2, c.divider_db)
             worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.corners)
             low, high = (r1, high) if worst < target else (low, r1)
         return self.finish(widths, r1, c.r2, cin)
 
-    def _with_loads(self, base, wd1, r1, r2):
+    @property
+    def gain_limit(self) -> float:
+        return self.spec.row("gain").min
+
+    def _with_loads(self, base, load_width, r1, r2):
         # the loads keep their total width, which r splits between diode and cross-coupled half
         widths = dict(base)
         for side in "12":
-            widths[f"ML{side}"] = (wd1 / (1 + r1), self.choices.l_load1)
-            widths[f"MX{side}"] = (wd1 / (1 + r1) * r1, self.choices.l_load1)
+            widths[f"ML{side}"] = (load_width / (1 + r1), self.choices.l_load1)
+            widths[f"MX{side}"] = (load_width / (1 + r1) * r1, self.choices.l_load1)
             widths[f"MY{side}"] = (base[f"MN{side}"][0] * r2, self.choices.l_load2)
         return widths
 
     def _cin_for(self, widths, r1, r2, loss_db):
-        gate = self.solve(widths, r1, r2, 100e-15, self.spec.nominal.name).gate_cap
+        point = self.solve(widths, r1, r2, 100e-15, self.spec.nominal.name)
         share = 10 ** (-loss_db / 20)
-        return gate * share / (1 - share)
+        return point.gate_cap * share / (1 - share) / point.cap_scale
 
     # one corner
 
     def solve(self, widths, r1, r2, cin, corner_name, full=False) -> Point:
         c = self.choices
         corner = self._corner(corner_name)
-        vdd = corner.vdd
         w = {name: value[0] for name, value in widths.items()}
         l = {name: value[1] for name, value in widths.items()}
-        name = corner.name
+        scale = self.kit.cap_scale(corner.cap)
 
-        # bias lines
-        vbn = self.vgs_for("nmos", name, l["MB0"], c.iref / w["MB0"], 0, diode=True)
-        ir = c.iref * w["MB1"] / w["MB0"]
-        vra = self.vgs_for("nmos", name, l["MRA"], ir / w["MRA"], 0, diode=True)
-        vtr = 0.2
-        for _ in range(40):
-            sunk = self.bias("nmos", name, l["MRT"], vtr, vgs=vbn).id * w["MRT"]
-            follows = max(sunk - ir, 1e-9)
-            vgs = self.vgs_for("nmos", name, l["MRB"], follows / w["MRB"], vdd - vtr, vtr)
-            vtr = 0.5 * vtr + 0.5 * max(vra - vgs, 0.0)
-        vcm = vtr + 0.5
-        for _ in range(30):
-            vcm = vtr + self.vgs_for("nmos", name, l["MR1"], ir / w["MR1"], vcm - vtr, vtr)
-
-        # stage 1
-        vt, vx, itail = 0.15, vdd - 0.45, c.iref * w["MT"] / w["MB0"]
-        for _ in range(60):
-            itail = self.bias("nmos", name, l["MT"], vt, vgs=vbn).id * w["MT"]
-            load = itail / 2 / (w["ML1"] + w["MX1"])
-            vx = vdd - self.vgs_for("pmos", name, l["ML1"], load, 0, diode=True)
-            vgs1 = self.vgs_for("nmos", name, l["M1"], itail / 2 / w["M1"], max(vx - vt, 0.05), vt)
-            vt = 0.5 * vt + 0.5 * max(vcm - vgs1, 0.0)
-        pair = self.bias("nmos", name, l["M1"], vx - vt, vt, vgs=vcm - vt)
-        tail = self.bias("nmos", name, l["MT"], vt, vgs=vbn)
-        diode1 = self.bias("pmos", name, l["ML1"], vdd - vx, vgs=vdd - vx)
-
-        # stage 2
-        vp, i3 = 0.5, 0.0
-        for _ in range(60):
-            i3 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vdd - vx).id * w["M3"]
-            vp_new = self.vgs_for("nmos", name, l["MN1"], i3 / (w["MN1"] + w["MY1"]), 0, diode=True)
-            vp = 0.5 * vp + 0.5 * vp_new
-        m3 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vdd - vx)
-        diode2 = self.bias("nmos", name, l["MN1"], vp, vgs=vp)
+        first = self._stage1(w, l, corner)
+        second = self._stage2(w, l, corner, first.vx)
+        pair, diode1, mirror, diode2 = first.pair, first.diode, second.mirror, second.diode
+        vdd, name = corner.vdd, corner.name
 
         # small signal
         gm1, gds1 = pair.gm * w["M1"], pair.gds * w["M1"]
         g_load1 = diode1.gm * (w["ML1"] - w["MX1"]) + diode1.gds * (w["ML1"] + w["MX1"])
         a1 = gm1 / (g_load1 + gds1)
-        gm3, gds3 = m3.gm * w["M3"], m3.gds * w["M3"]
+        gm3, gds3 = mirror.gm * w["M3"], mirror.gds * w["M3"]
         g_load2 = diode2.gm * (w["MN1"] - w["MY1"]) + diode2.gds * (w["MN1"] + w["MY1"])
         a2 = gm3 / (g_load2 + gds3)
 
-        # node capacitances, Miller included
-        off_n = self.bias("nmos", name, self.lmin, vcm, vgs=0.0)
-        off_p = self.bias("pmos", name, self.lmin, vdd - vcm, vgs=0.0)
-        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd) \
-            + (w["S1"] + w["SZ1N"] + w["SZ1P"]) * c.junction
+        # gate node, counted once: the tables' devices carry their own junctions
+        corner_cin = cin * scale
+        off_n = self.bias("nmos", name, self.lmin, first.vcm, vgs=0.0)
+        off_p = self.bias("pmos", name, self.lmin, vdd - first.vcm, vgs=0.0)
+        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
         fixed = switches + c.wiring_gate
         gate = (pair.cgs + pair.cgb + pair.cgd * (1 + a1)) * w["M1"] + fixed
         # the reset moves both gates together, which stage 1 hardly amplifies
         gate_common = (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + fixed
-        divider = cin / (cin + gate)
+        divider = corner_cin / (corner_cin + gate)
         gain_db = 20 * math.log10(divider * a1 * a2)
+
+        # stage nodes, Miller included
         cx = (pair.cdb + pair.cgd) * w["M1"] + (diode1.cgg + diode1.cdb) * (w["ML1"] + w["MX1"]) \
-            + (m3.cgs + m3.cgb + m3.cgd * (1 + a2)) * w["M3"] + c.wiring_stage
-        series = c.cout * c.latch_input / (c.cout + c.latch_input)
-        cp = (m3.cdb + m3.cgd) * w["M3"] + (diode2.cgg + diode2.cdb) * (w["MN1"] + w["MY1"]) + series + c.wiring_output
+            + (mirror.cgs + mirror.cgb + mirror.cgd * (1 + a2)) * w["M3"] + c.wiring_stage
+        cout = c.cout * scale
+        series = cout * c.latch_input / (cout + c.latch_input)
+        cp = (mirror.cdb + mirror.cgd) * w["M3"] + (diode2.cgg + diode2.cdb) * (w["MN1"] + w["MY1"]) + series \
+            + c.wiring_output
         tau1, tau2 = cx * a1 / gm1, cp * a2 / gm3
 
-        # saturation of the stage devices, with 2/(gm/ID) as the saturation voltage
-        saturation = {
-            "M1": (vx - vt) - 2 / pair.gm_id, "M2": (vx - vt) - 2 / pair.gm_id,
-            "MT": vt - 2 / tail.gm_id,
-            "M3": (vdd - vp) - 2 / m3.gm_id, "M4": (vdd - vp) - 2 / m3.gm_id,
-            "ML1": (vdd - vx) - 2 / diode1.gm_id, "ML2": (vdd - vx) - 2 / diode1.gm_id,
-            "MX1": (vdd - vx) - 2 / diode1.gm_id, "MX2": (vdd - vx) - 2 / diode1.gm_id,
-            "MN1": vp - 2 / diode2.gm_id, "MN2": vp - 2 / diode2.gm_id,
-            "MY1": vp - 2 / diode2.gm_id, "MY2": vp - 2 / diode2.gm_id,
-        }
+        saturation = self._saturation(corner, first, second)
+        offset_sigma = self._offset_sigma(w, l, pair, diode1)
+        loop_gain = self._loop_gain(w, l, first)
+        output_range = self.output_range(w, l, corner, first.vx, second.vp, a2) if full else math.nan
 
-        # raw offset at the gate: the pair, and the loads of stage 1 referred through gm
-        avt_n, avt_p = self.kit.nmos.avt, self.kit.pmos.avt
-        pair_sigma = math.sqrt(2) * avt_n / math.sqrt(w["M1"] * l["M1"] * 1e6)
-        load_area = (w["ML1"] + w["MX1"]) * l["ML1"] * 1e6
-        load_sigma = math.sqrt(2) * avt_p / math.sqrt(load_area) * diode1.gm * (w["ML1"] + w["MX1"]) / gm1
-        offset_sigma = math.hypot(pair_sigma, load_sigma)
-
-        output_range = self.output_range(w, l, r2, name, vdd, vx, vp, a2) if full else math.nan
-
-        # gate reset through SZ and the tap: the exponential tail of a first-order charge
-        on_n = self.bias("nmos", name, self.lmin, 0.05, vgs=max(vdd - vcm, 0.0))
-        on_p = self.bias("pmos", name, self.lmin, 0.05, vdd - vcm, vgs=vcm)
+        # gate reset through SZ and the tap, and S1 pulling the gate down
+        on_n = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd - first.vcm)
+        on_p = self.bias("pmos", name, self.lmin, 0.05, vdd - first.vcm, vgs=first.vcm)
         reset_ohms = 1 / ((on_n.id * w["SZ1N"] + on_p.id * w["SZ1P"]) / 0.05)
-        reset_time = self.reset_time(reset_ohms, cin, gate_common, vcm)
-        # powered down, stage 2 gives no Miller gain
-        cx_off = cx - m3.cgd * a2 * w["M3"]
-        standby_current = self.standby(w, l, name, vdd, vx, cx_off) if full else math.nan
+        reset_time = self.reset_time(reset_ohms, corner_cin, gate_common, first.vcm)
+        down = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd)
+        down_ohms = 0.05 / (down.id * w["S1"])
 
-        return Point(name, vdd, itail, 2 * i3, vbn, vcm, vt, vx, vp, a1, a2, gate, gate_common, divider, gain_db, cx, cp,
-                     tau1, tau2, saturation, offset_sigma, output_range, reset_time, reset_ohms, standby_current)
+        # powered down, stage 2 gives no Miller gain
+        cx_off = cx - mirror.cgd * a2 * w["M3"]
+        standby_current = self.standby(w, l, name, vdd, first.vx, cx_off) if full else math.nan
+
+        return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.vtail, first.vx,
+                     second.vp, a1, a2, corner_cin, scale, gate, gate_common, divider, gain_db, cx, cp, tau1, tau2,
+                     saturation, offset_sigma, output_range, loop_gain, reset_time, reset_ohms, down_ohms,
+                     standby_current)
 
     def _corner(self, name) -> Corner:
         for corner in self.corners:
@@ -357,10 +351,89 @@ class Designer:
                 return corner
         raise AbbrixError(f"no corner {name}")
 
+    def _bias_lines(self, w, l, corner):
+        """VBN from the reference, and VCM from the replica of M1 on its copy of the tail."""
+        c, name, vdd = self.choices, corner.name, corner.vdd
+        vbn = self.vgs_for("nmos", name, l["MB0"], c.iref / w["MB0"], 0, diode=True)
+        replica = c.iref * w["MB1"] / w["MB0"]
+        level = self.vgs_for("nmos", name, l["MRA"], replica / w["MRA"], 0, diode=True)
+        vtail = 0.2
+        for _ in range(40):
+            sunk = self.bias("nmos", name, l["MRT"], vtail, vgs=vbn).id * w["MRT"]
+            follows = max(sunk - replica, 1e-9)
+            vgs = self.vgs_for("nmos", name, l["MRB"], follows / w["MRB"], vdd - vtail, vtail)
+            vtail = 0.5 * vtail + 0.5 * max(level - vgs, 0.0)
+        vcm = vtail + 0.5
+        for _ in range(30):
+            vcm = vtail + self.vgs_for("nmos", name, l["MR1"], replica / w["MR1"], vcm - vtail, vtail)
+        return vbn, vcm
+
+    def _stage1(self, w, l, corner) -> _Stage1:
+        name, vdd = corner.name, corner.vdd
+        vbn, vcm = self._bias_lines(w, l, corner)
+        vtail, vx, itail = 0.15, vdd - 0.45, self.choices.iref * w["MT"] / w["MB0"]
+        for _ in range(60):
+            itail = self.bias("nmos", name, l["MT"], vtail, vgs=vbn).id * w["MT"]
+            load = itail / 2 / (w["ML1"] + w["MX1"])
+            vx = vdd - self.vgs_for("pmos", name, l["ML1"], load, 0, diode=True)
+            vgs1 = self.vgs_for("nmos", name, l["M1"], itail / 2 / w["M1"], vx - vtail, vtail)
+            vtail = 0.5 * vtail + 0.5 * max(vcm - vgs1, 0.0)
+        pair = self.bias("nmos", name, l["M1"], vx - vtail, vtail, vgs=vcm - vtail)
+        tail = self.bias("nmos", name, l["MT"], vtail, vgs=vbn)
+        diode = self.bias("pmos", name, l["ML1"], vdd - vx, vgs=vdd - vx)
+        return _Stage1(vbn, vcm, vtail, vx, itail, pair, tail, diode)
+
+    def _stage2(self, w, l, corner, vx) -> _Stage2:
+        name, vdd = corner.name, corner.vdd
+        vp, current = 0.5, 0.0
+        for _ in range(60):
+            current = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vdd - vx).id * w["M3"]
+            level = self.vgs_for("nmos", name, l["MN1"], current / (w["MN1"] + w["MY1"]), 0, diode=True)
+            vp = 0.5 * vp + 0.5 * level
+        mirror = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vdd - vx)
+        diode = self.bias("nmos", name, l["MN1"], vp, vgs=vp)
+        return _Stage2(vp, current, mirror, diode)
+
+    @staticmethod
+    def _saturation(corner, first: _Stage1, second: _Stage2) -> dict:
+        """Drain-source voltage beyond 2/(gm/ID), the saturation voltage, of each stage device."""
+        vdd, vx, vtail, vp = corner.vdd, first.vx, first.vtail, second.vp
+        pair = (vx - vtail) - 2 / first.pair.gm_id
+        mirror = (vdd - vp) - 2 / second.mirror.gm_id
+        load1 = (vdd - vx) - 2 / first.diode.gm_id
+        load2 = vp - 2 / second.diode.gm_id
+        return {"M1": pair, "M2": pair, "MT": vtail - 2 / first.tail.gm_id, "M3": mirror, "M4": mirror,
+                "ML1": load1, "ML2": load1, "MX1": load1, "MX2": load1,
+                "MN1": load2, "MN2": load2, "MY1": load2, "MY2": load2}
+
+    def _offset_sigma(self, w, l, pair, diode):
+        """Raw offset at the gate: the pair, and the stage-1 loads referred through gm."""
+        avt_n, avt_p = self.kit.nmos.avt, self.kit.pmos.avt
+        pair_sigma = math.sqrt(2) * avt_n / math.sqrt(w["M1"] * l["M1"] * 1e6)
+        load_area = (w["ML1"] + w["MX1"]) * l["ML1"] * 1e6
+        load_sigma = math.sqrt(2) * avt_p / math.sqrt(load_area) * diode.gm * (w["ML1"] + w["MX1"]) \
+            / (pair.gm * w["M1"])
+        return math.hypot(pair_sigma, load_sigma)
+
+    def _loop_gain(self, w, l, first: _Stage1):
+        """Gain around the cross-coupled loads of stage 1, each half's ratio raised by its mismatch.
+
+        Each half's cross device drives the other side's node, whose own diode, output conductances and M1's
+        hold it, so the loop latches when the product of the two ratios reaches one. A threshold step moves a
+        cross device's current against its diode by gm/ID times the step, and the two halves are independent.
+        """
+        diode, pair = first.diode, first.pair
+        length = l["ML1"] * 1e6
+        sigma_vt = self.kit.pmos.avt * math.hypot(1 / math.sqrt(w["ML1"] * length), 1 / math.sqrt(w["MX1"] * length))
+        held = diode.gm * w["ML1"] + diode.gds * (w["ML1"] + w["MX1"]) + pair.gds * w["M1"]
+        ratio = diode.gm * w["MX1"] / held
+        return ratio ** 2 * (1 + OFFSET_SIGMAS * math.sqrt(2) * diode.gm_id * sigma_vt)
+
     def reset_time(self, ohms, cin, gate, vcm):
         """Time until the gate is within the level bound of VCM and the two gates within the match bound."""
-        tau = (ohms + self.choices.tap_ohms) * cin + ohms * gate
-        skewed = (ohms / (1 - SWITCH_SKEW) + self.choices.tap_ohms) * cin + ohms / (1 - SWITCH_SKEW) * gate
+        tap = self.choices.tap_ohms
+        tau = (ohms + tap) * cin + ohms * gate
+        skewed = (ohms / (1 - SWITCH_SKEW) + tap) * cin + ohms / (1 - SWITCH_SKEW) * gate
         level = tau * math.log(vcm / GATE_RESET_LEVEL)
         low, high = 0.0, 50 * skewed
         for _ in range(60):
@@ -372,16 +445,18 @@ class Designer:
                 high = middle
         return max(level, high)
 
-    def output_range(self, w, l, r2, name, vdd, vx, vp, gain):
-        """Differential output of stage 2 where its incremental gain falls to 90% of the small-signal value."""
+    def output_range(self, w, l, corner, vx, vp, gain):
+        """Differential output of stage 2, on one side, where its incremental gain falls to 90% of the
+        small-signal value."""
+        name, vdd = corner.name, corner.vdd
 
         def outputs(delta):
             p, n = vp, vp
             for _ in range(60):
                 ip = self.bias("pmos", name, l["M3"], vdd - p, vgs=vdd - (vx - delta / 2)).id * w["M3"]
                 i_n = self.bias("pmos", name, l["M4"], vdd - n, vgs=vdd - (vx + delta / 2)).id * w["M4"]
-                p_new = self._load_level(w, l, name, ip, n)
-                n_new = self._load_level(w, l, name, i_n, p_new)
+                p_new = self._load_level(w, l, corner, ip, n)
+                n_new = self._load_level(w, l, corner, i_n, p_new)
                 if abs(p_new - p) < 1e-5 and abs(n_new - n) < 1e-5:
                     break
                 p, n = 0.5 * (p + p_new), 0.5 * (n + n_new)
@@ -394,13 +469,14 @@ class Designer:
         for index in range(1, 200):
             here = outputs(index * step)
             if (here - last) / step < LINEAR_GAIN * small:
-                return 2 * last
+                return last
             last = here
-        return 2 * last
+        return last
 
-    def _load_level(self, w, l, name, current, other):
+    def _load_level(self, w, l, corner, current, other):
         """Level of one stage-2 output where its diode and the cross device (gate on the other side) sink the current."""
-        low, high = 0.05, 1.3
+        name = corner.name
+        low, high = float(self.tables.vds[0]), corner.vdd
         for _ in range(22):
             middle = (low + high) / 2
             sunk = self.bias("nmos", name, l["MN1"], middle, vgs=middle).id * w["MN1"] \
@@ -413,7 +489,7 @@ class Designer:
         loads = w["ML1"] + w["MX1"]
         level, time, step = vx, 0.0, 1e-12
         while time < STANDBY_TIME:
-            current = self.bias("pmos", name, l["ML1"], vdd - level, vgs=max(vdd - level, 0.0)).id * loads
+            current = self.bias("pmos", name, l["ML1"], self.near_cutoff(vdd - level), vgs=max(vdd - level, 0.0)).id * loads
             leak = self.bias("nmos", name, l["M1"], level, vgs=0.0).id * w["M1"]
             rise = max(current - leak, 0.0) / cx * step
             level = min(level + rise, vdd)
@@ -426,7 +502,7 @@ class Designer:
         for _ in range(6):
             stage2 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vsg).id * w["M3"]
             vp = self.vgs_for("nmos", name, l["MN1"], max(stage2, 1e-15) / (w["MN1"] + w["MY1"]), 0, diode=True)
-        stage1 = self.bias("pmos", name, l["ML1"], max(vsg, 0.05), vgs=vsg).id * loads
+        stage1 = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg).id * loads
         inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"]) \
             + self.bias("pmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZP"] + w["IAZEP"])
         return 2 * (stage1 + stage2) + inverters
@@ -437,37 +513,21 @@ class Designer:
         c, spec = self.choices, self.spec
         points = {corner.name: self.solve(widths, r1, r2, cin, corner.name, full=True)
                   for corner in self.corners}
-        notes = []
+        phases = self.phases(points)
 
-        # protecting checks
-        for message in check_saturation(points) + check_offset_range(points):
-            _fail(self, message)
-
-        # phases: auto-zero long enough for the offset budget and the gate reset
-        slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
-        t_offset = settle_time(slow.tau1, slow.tau2, 1 - UNSTORED_OFFSET / max(slow.offset_sigma, UNSTORED_OFFSET))
-        t_reset = max(point.reset_time for point in points.values())
-        t_aze = round_ps(max(t_offset, t_reset, c.lat_fraction * spec.period * 0.3))
-        if t_aze >= c.latfall_fraction * spec.period:
-            _fail(self, f"gate reset: the gates need {t_reset * 1e9:.3f} ns to reach VCM, past the end of the conversion")
-        t_amp = t_aze + c.amp_gap
-        t90 = max(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
-        t_lat = max(c.lat_fraction * spec.period, round_ps(t_amp + t90))
-        phases = {"t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
-                  "t_pd": max(c.on_fraction * spec.period, t_lat + 0.075 * spec.period),
-                  "t_latf": c.latfall_fraction * spec.period, "t_on90": t_amp + t90}
-        for message in check_gate_reset(points, cin, phases["t_aze"], c.tap_ohms):
-            _fail(self, message)
-
-        # bias reservoirs, split into MIMs the rules allow
-        worst_charge = max(gate_charge(point, cin) for point in points.values())
+        # bias reservoirs, split into MIMs the rules allow, sized at the smallest capacitors
+        least_scale = min(point.cap_scale for point in points.values())
+        worst_charge = max(gate_charge(point) for point in points.values())
+        needed = worst_charge / (0.5 * VCM_DROOP) / least_scale
         unit = self.kit.cap_density * 1e-12 * self.kit.cap_max_side ** 2
-        count = math.ceil(worst_charge / (0.5 * VCM_DROOP) / unit)
-        reservoir_side = mim_side(self.kit, worst_charge / (0.5 * VCM_DROOP) / count)
+        count = math.ceil(needed / unit)
+        reservoir_side = mim_side(self.kit, needed / count)
         reservoir = count * mim_capacitance(self.kit, reservoir_side)
-        for message in check_vcm_droop(points, cin, reservoir):
-            _fail(self, message)
         reservoir_vcml = 2 * c.cout * 0.05 / (0.5 * VCM_DROOP)
+
+        failures = protecting_checks(points, phases, spec.period, reservoir, c.tap_ohms)
+        if failures:
+            raise CheckFailed(_summary(failures))
 
         devices = finger(widths, c.finger_max, self.kit)
 
@@ -478,44 +538,48 @@ class Designer:
         for name in ("M3", "M4"):
             halved[name] = (widths[name][0] / 2, widths[name][1])
         fault_db = {name: self.solve(halved, r1, r2, cin, name).gain_db for name in listed}
-        energy = self.energy(points[spec.nominal.name], widths, cin, phases)
-        for name in listed:
-            if points[name].gain_db < PREAMP_GAIN_MIN:
-                notes.append(f"gain predicted at {points[name].gain_db:.2f} dB at {name}, under {PREAMP_GAIN_MIN:g} dB")
-        if min(fault_db.values()) >= PREAMP_GAIN_MIN:
-            notes.append(f"half_second_pair predicted at {min(fault_db.values()):.2f} dB at its worst corner, "
-                         f"so the gain row would not catch it")
-        if phases["t_pd"] > spec.period:
-            notes.append(f"the phases end at {phases['t_pd'] * 1e9:.2f} ns, past the clock period of "
-                         f"{spec.period * 1e9:g} ns, so a conversion does not fit the clock rate")
-        if phases["t_on90"] > spec.row("power_on").max * 1e-9:
-            notes.append(f"power-on predicted at {phases['t_on90'] * 1e9:.3f} ns against {spec.row('power_on').max:g} ns")
-        standby = points[spec.nominal.name].standby_current
-        if not standby <= spec.row("powerdown_current").max * 1e-6:
-            notes.append(f"powered-down current predicted at {standby * 1e6:.2f} uA at {spec.nominal.name}, over "
-                         f"{spec.row('powerdown_current').max:g} uA")
-        if energy["total"] > (1 - ENERGY_SPARE) * spec.row("energy").max * 1e-12:
-            notes.append(f"energy predicted at {energy['total'] * 1e12:.2f} pJ, without the 20% spare under "
-                         f"{spec.row('energy').max:g} pJ")
+        energy = self.energy(points[spec.nominal.name], widths, phases)
+        notes = predicted_misses(spec, points, fault_db, phases, energy)
 
         side = lambda capacitance: mim_side(self.kit, capacitance)
         return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
-                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy, tuple(notes),
-                      wiring={net: c.wiring_gate + c.junction * sum(widths[name][0] for name in ("S1", "SZ1N", "SZ1P"))
-                              for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
+                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy,
+                      tuple(notes),
+                      wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
                       | {net: c.wiring_output for net in ("P", "N")})
 
-    def energy(self, point, widths, cin, phases):
+    def phases(self, points) -> dict:
+        """Phase times from the slowest corner: auto-zero long enough for the offset budget and the gate reset,
+        LAT once the amplify step has settled to 90%, PD after the latch has taken its input."""
+        c = self.choices
+        slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
+        stored = 1 - UNSTORED_OFFSET / max(slow.offset_sigma, UNSTORED_OFFSET)
+        t_offset = settle_time(slow.tau1, slow.tau2, stored)
+        t_reset = max(point.reset_time for point in points.values())
+        t_aze = round_ps(max(t_offset, t_reset))
+        t_amp = t_aze + c.amp_gap
+        t90 = max(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
+        t_lat = round_ps(t_amp + t90)
+        t_down = max(gate_down_time(point) for point in points.values())
+        return {"t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
+                "t_pd": t_lat + c.latch_hold, "t_latf": t_lat + c.latch_time, "t_on90": t_amp + t90,
+                "t_down": t_down}
+
+    def energy(self, point, widths, phases):
         """Energy of one conversion at the typical corner, counted at VDD."""
-        c, vdd = self.choices, point.vdd
+        vdd = point.vdd
         static = (point.itail + point.istage2) * vdd * phases["t_pd"]
-        recharge = gate_charge(point, cin) * vdd
+        recharge = gate_charge(point) * vdd
         stage_nodes = 2 * (point.cx * (vdd - point.vx) + point.cp * point.vp) * vdd
         gate_per_um = self.bias("nmos", point.corner, self.lmin, vdd / 2, vgs=vdd / 2).cgg
         switched = sum(widths[name][0] for name in ("S1", "S2", "SZ1N", "SZ2N", "SZ1P", "SZ2P", "SL1", "SL2",
                                                     "IAZN", "IAZP", "IAZEN", "IAZEP")) * gate_per_um * vdd ** 2
         return {"static": static, "recharge": recharge, "nodes": stage_nodes, "switches": switched,
                 "total": static + recharge + stage_nodes + switched}
+
+
+def _summary(failures):
+    return f"{failures[0]} (and {len(failures) - 1} more)" if len(failures) > 1 else failures[0]
 
 
 # checks, each a list of failures
@@ -540,44 +604,124 @@ def check_offset_range(points) -> list[str]:
     return failures
 
 
-def check_gate_reset(points, cin, time, tap) -> list[str]:
+def check_loop_gain(points) -> list[str]:
     failures = []
     for point in points.values():
-        level, match = gate_gap(point, cin, time, tap)
+        if not point.loop_gain <= LOOP_GAIN_MAX:
+            failures.append(f"loop gain: the cross-coupled loads of stage 1 at {point.corner} reach "
+                            f"{point.loop_gain:.3f} with {OFFSET_SIGMAS:g} sigma of mismatch, over {LOOP_GAIN_MAX:g}")
+    return failures
+
+
+def check_gate_reset(points, time, tap) -> list[str]:
+    failures = []
+    for point in points.values():
+        level, match = gate_gap(point, time, tap)
         if not (level <= GATE_RESET_LEVEL and match <= GATE_RESET_MATCH):
             failures.append(f"gate reset: at {point.corner} the gates are {level * 1e3:.1f} mV from VCM and "
                             f"{match * 1e3:.3f} mV apart when AZE falls")
     return failures
 
 
-def check_vcm_droop(points, cin, reservoir) -> list[str]:
+def check_vcm_droop(points, reservoir) -> list[str]:
     failures = []
     for point in points.values():
-        droop = gate_charge(point, cin) / reservoir
+        droop = vcm_droop(point, reservoir)
         if not droop <= VCM_DROOP:
             failures.append(f"VCM droop: at {point.corner} a slice pulls the reservoir down {droop * 1e3:.1f} mV")
     return failures
 
 
-def protecting_failures(sizing) -> list[str]:
+def check_phases(phases, period) -> list[str]:
+    """The phases in their order, and the conversion, with the gates pulled down after it, inside the period
+    with its spare."""
+    failures = []
+    times = [phases.get(name, math.nan) for name in PHASE_ORDER]
+    for (first, early), (second, late) in zip(zip(PHASE_ORDER, times), zip(PHASE_ORDER[1:], times[1:])):
+        if not 0 < early < late:
+            failures.append(f"phases: {first} at {early * 1e9:.3f} ns is not before {second} at {late * 1e9:.3f} ns")
+    end = conversion_end(phases)
+    room = (1 - PERIOD_SPARE) * period
+    if not end <= room:
+        failures.append(f"phases: the conversion ends at {end * 1e9:.3f} ns, past {room * 1e9:.3f} ns "
+                        f"({PERIOD_SPARE:.0%} spare in a period of {period * 1e9:g} ns)")
+    return failures
+
+
+def protecting_checks(points, phases, period, reservoir, tap) -> list[str]:
+    return (check_saturation(points) + check_offset_range(points) + check_loop_gain(points)
+            + check_gate_reset(points, phases.get("t_aze", math.nan), tap) + check_vcm_droop(points, reservoir)
+            + check_phases(phases, period))
+
+
+def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
-    points = sizing.points
-    return (check_saturation(points) + check_offset_range(points)
-            + check_gate_reset(points, sizing.cin, sizing.phases["t_aze"], sizing.tap_ohms)
-            + check_vcm_droop(points, sizing.cin, sizing.reservoir))
+    return protecting_checks(sizing.points, sizing.phases, spec.period, sizing.reservoir, sizing.tap_ohms)
 
 
-def gate_charge(point, cin):
+# predictions, each a note when the row would be missed
+
+def predicted_misses(spec, points, fault_db, phases, energy) -> list[str]:
+    listed = [corner.name for corner in spec.corners]
+    gain_min = spec.row("gain").min
+    notes = []
+    for name in listed:
+        if not points[name].gain_db >= gain_min:
+            notes.append(f"gain predicted at {points[name].gain_db:.2f} dB at {name}, under {gain_min:g} dB")
+    fault = least(fault_db, listed)
+    if not fault_db[fault] < gain_min:
+        notes.append(f"half_second_pair predicted at {fault_db[fault]:.2f} dB at {fault}, "
+                     f"so the gain row would not catch it")
+    power_on = spec.row("power_on").max
+    if not phases["t_on90"] <= power_on * 1e-9:
+        notes.append(f"power-on predicted at {phases['t_on90'] * 1e9:.3f} ns against {power_on:g} ns")
+    standby, bound = points[spec.nominal.name].standby_current, spec.row("powerdown_current").max
+    if not standby <= bound * 1e-6:
+        notes.append(f"powered-down current predicted at {standby * 1e6:.2f} uA at {spec.nominal.name}, over {bound:g} uA")
+    limit = spec.row("energy").max
+    if not energy["total"] <= (1 - ENERGY_SPARE) * limit * 1e-12:
+        notes.append(f"energy predicted at {energy['total'] * 1e12:.2f} pJ, without the {ENERGY_SPARE:.0%} spare "
+                     f"under {limit:g} pJ")
+    return notes
+
+
+# figures
+
+def gate_charge(point):
     """Charge that one power-on draws from VCM, both gates moving from VSS."""
-    return 2 * (cin + point.gate_common) * point.vcm
+    return 2 * (point.cin + point.gate_common) * point.vcm
+
+
+def vcm_droop(point, reservoir):
+    return gate_charge(point) / (reservoir * point.cap_scale)
+
+
+def gate_down_time(point):
+    """Time for S1 to pull a gate from VCM to GATE_DOWN_LEVEL of it, the plate held."""
+    return point.down_ohms * (point.cin + point.gate_common) * math.log(1 / GATE_DOWN_LEVEL)
+
+
+def conversion_end(phases):
+    """LAT falls once Q is held, and the gates must be down before the next power-on edge."""
+    ends = (phases.get("t_latf", math.nan), phases.get("t_pd", math.nan) + phases.get("t_down", math.nan))
+    return math.nan if any(math.isnan(end) for end in ends) else max(ends)
+
+
+def least(values, names):
+    """The name of the least value; a value that is not a number is the least of all."""
+    return min(names, key=lambda name: (not math.isnan(values[name]), values[name]))
+
+
+def greatest(values, names):
+    """The name of the greatest value; a value that is not a number is the greatest of all."""
+    return max(names, key=lambda name: (math.isnan(values[name]), values[name]))
 
 
 def worst_gain(points, names):
-    return min(names, key=lambda name: points[name].gain_db)
+    return least({name: points[name].gain_db for name in names}, names)
 
 
 # helpers
-
 
 def settle_time(tau1, tau2, fraction):
     """Time at which the step response of two real poles reaches the fraction of its final value."""
@@ -598,8 +742,8 @@ def settle_time(tau1, tau2, fraction):
     return high
 
 
-def gate_gap(point, cin, time, tap):
-    ohms = point.reset_ohms
+def gate_gap(point, time, tap):
+    ohms, cin = point.reset_ohms, point.cin
     tau = (ohms + tap) * cin + ohms * point.gate_common
     skewed = (ohms / (1 - SWITCH_SKEW) + tap) * cin + ohms / (1 - SWITCH_SKEW) * point.gate_common
     level = point.vcm * math.exp(-time / tau)

@@ -162,9 +162,15 @@ class Kit:
     cap_density: float               # F/m2
     cap_perimeter: float             # F/m
     cap_max_side: float              # um, largest square MIM the rules allow
+    cap_corners: dict                # capacitor corner -> scale of every MIM against typical
     models: Models
     lengths: tuple[float, ...]       # channel lengths of the sweep tables, metres
     layers: Layers | None = None
     rules: Rules | None = None
     grid: float = 0.005              # um
     extra: dict = field(default_factory=dict)
+
+    def cap_scale(self, corner: str) -> float:
+        if corner not in self.cap_corners:
+            raise AbbrixError(f"kit {self.name} has no capacitor corner {corner!r}; it knows {', '.join(self.cap_corners)}")
+        return self.cap_corners[corner]

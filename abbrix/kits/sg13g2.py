@@ -39,6 +39,19 @@ RULES = Rules(
     },
 )
 
+# Sizing choices. The wiring figures come from extractions of our own layout of the preamplifier.
+SIZING = dict(
+    gm_id_input=12.0, gm_id_load1=12.0, gm_id_load2=7.0, gm_id_tail=14.0, gm_id_mirror=8.0, gm_id_follower=14.0,
+    l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.13e-6,
+    energy_share=0.3, stage2_share=0.55, on_fraction=0.275,
+    amp_gap=150e-12, latch_hold=150e-12, latch_time=300e-12,
+    divider_db=3.5, gain_margin_db=0.9, r1_max=0.95, r2=0.8, reset_ratio=2.0,
+    s1_width=0.5, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=4.0,
+    cout=25e-15, latch_input=3e-15,
+    wiring_gate=12.5e-15, wiring_stage=15.7e-15, wiring_output=11e-15,
+    tap_ohms=250.0, iref=50e-6, vcm_margin=0.10, finger_max=2.0, vcml_fraction=0.75,
+)
+
 SG13G2 = Kit(
     name="sg13g2",
     signoff_kit="ihp-sg13g2",
@@ -49,6 +62,8 @@ SG13G2 = Kit(
     cap_density=1.5e-3,
     cap_perimeter=40e-12,
     cap_max_side=70.0,
+    # cap_carea and cap_cpara of the corner sections in the kit's cornerCAP.lib
+    cap_corners={"typ": 1.0, "bcs": 0.9, "wcs": 1.1},
     models=Models(
         folder="ihp-sg13g2/libs.tech/ngspice/models",
         mos_lib="cornerMOSlv.lib",
@@ -60,4 +75,5 @@ SG13G2 = Kit(
     lengths=(0.13e-6, 0.18e-6, 0.26e-6, 0.5e-6, 1.0e-6),
     layers=LAYERS,
     rules=RULES,
+    extra={"sizing": SIZING},
 )
