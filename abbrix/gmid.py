@@ -6,8 +6,6 @@ import hashlib
 import math
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 import time
 import zipfile
@@ -18,23 +16,14 @@ from pathlib import Path
 import numpy as np
 
 from . import AbbrixError
-from . import kits
+from . import kits, ngspice
 from . import spec as specs
 from .kits.base import Device, Kit
 
 FORMAT = 1
 DEVICES = ("nmos", "pmos")
 
-# PMOS voltages are magnitudes (VSG, VSD, VBS), so both tables read the same way
-VGS_STEP = 0.01
-VGS = np.round(np.arange(136) * VGS_STEP, 6)
-VDS = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35])
-VSB_STEP = 0.15
-VSB = np.round(np.arange(5) * VSB_STEP, 6)
-
-# every quantity is per um of total width, at 1 um per finger
-WIDTH = 2e-6
-FINGERS = 2
+# every quantity is per um of total width
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdb")
 DERIVED = ("cgg", "ft", "gm_id", "gds_id", "cgg_id", "gain")
 
@@ -62,6 +51,21 @@ def sweep_corners(spec: specs.SliceSpec) -> tuple[specs.Corner, ...]:
     return tuple(spec.corners) + tuple(spec.crossings())
 
 
+def axes(kit: Kit) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """VGS, VDS and VSB of the kit's tables, as magnitudes for either device."""
+    sweep = kit.gmid
+    vgs = np.round(np.arange(sweep.vgs_points) * sweep.vgs_step, 6)
+    vds = np.array(sweep.vds, float)
+    vsb = np.round(np.arange(sweep.vsb_points) * sweep.vsb_step, 6)
+    for name, axis in (("VGS", vgs), ("VDS", vds), ("VSB", vsb)):
+        if axis.size < 2 or np.any(np.diff(axis) <= 0) or axis[0] < 0:
+            raise AbbrixError(f"the {name} axis of kit {kit.name} must have two points at least, "
+                              "rising from zero or above")
+    if not (sweep.width > 0 and sweep.fingers >= 1):
+        raise AbbrixError(f"the gm/ID sweep of kit {kit.name} needs a positive width and one finger at least")
+    return vgs, vds, vsb
+
+
 def _device(kit: Kit, device: str) -> Device:
     if device not in DEVICES:
         raise AbbrixError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
@@ -76,20 +80,21 @@ def sweep_deck(kit: Kit, device: str, process: str, temp: float, lengths) -> tup
     """The deck of one device type at one process and temperature, with one instance per length."""
     mos = _device(kit, device)
     sign = mos.polarity
+    vgs, vds, vsb = axes(kit)
     lines = [f"* gm/ID sweep of {mos.model}, {process} at {_volts(temp)} C", *kit.models.lines(process), f".temp {_volts(temp)}"]
     lines += ["VD d 0 0", "VG g 0 0", "VB b 0 0"]
 
     probes = []
     for index, length in enumerate(lengths, 1):
         instance = f"{mos.prefix}M{index}"
-        lines.append(f"{instance} d g 0 b {mos.model} w={_volts(WIDTH * 1e6)}u l={_volts(length * 1e6)}u "
-                     f"{mos.fingers}={FINGERS}")
+        lines.append(f"{instance} d g 0 b {mos.model} w={_volts(kit.gmid.width * 1e6)}u l={_volts(length * 1e6)}u "
+                     f"{mos.fingers}={kit.gmid.fingers}")
         probes.append(mos.probe.format(name=instance.lower()))
 
     vectors = " ".join(f"{probe}[{parameter}]" for probe in probes for parameter in PARAMETERS)
-    drains = " ".join(_volts(sign * vds) for vds in VDS)
-    gate = f"VG 0 {_volts(sign * VGS[-1])} {_volts(sign * VGS_STEP)}"
-    bulk = f"VB 0 {_volts(-sign * VSB[-1])} {_volts(-sign * VSB_STEP)}"
+    drains = " ".join(_volts(sign * drain) for drain in vds)
+    gate = f"VG 0 {_volts(sign * vgs[-1])} {_volts(sign * kit.gmid.vgs_step)}"
+    bulk = f"VB 0 {_volts(-sign * vsb[-1])} {_volts(-sign * kit.gmid.vsb_step)}"
     lines += [
         ".control",
         f"save v(g) v(d) v(b) {vectors}",
@@ -121,34 +126,6 @@ def plan(kit: Kit, spec: specs.SliceSpec) -> list[Sweep]:
 
 
 # ngspice runs
-
-def run_deck(folder: Path, deck: str, spiceinit: str, name: str = "sweep") -> str:
-    """Runs one deck in its own folder and returns the log. Raises on any sign of failure."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise AbbrixError("ngspice is not on PATH")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit)
-    (folder / f"{name}.cir").write_text(deck)
-
-    # The deck appends every plot to the raw file, so a file left from an
-    # earlier run must go first or its plots would be read as ours.
-    for stale in (folder / f"{name}.raw", folder / f"{name}.log"):
-        stale.unlink(missing_ok=True)
-
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run([executable, "-b", f"{name}.cir"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-
-    errors = [line.strip() for line in log.splitlines() if "Error" in line]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
-        raise AbbrixError(f"ngspice failed in {folder}: {first} (see {name}.log)")
-    return log
-
 
 def read_raw(path: Path) -> list[dict[str, np.ndarray]]:
     """The plots of an ngspice binary raw file, each a dict of real vectors."""
@@ -196,20 +173,21 @@ def _vector_name(name: str) -> str:
     return (match.group(1) if match else name).lower()
 
 
-def run_sweep(sweep: Sweep, folder: Path, spiceinit: str) -> dict[str, np.ndarray]:
+def run_sweep(kit: Kit, sweep: Sweep, folder: Path, spiceinit: str) -> dict[str, np.ndarray]:
     """Runs one sweep and returns each quantity as (length, vsb, vds, vgs), per um of width."""
-    run_deck(folder, sweep.deck, spiceinit)
+    ngspice.run(folder, sweep.deck, spiceinit, name="sweep")
     plots = read_raw(folder / "sweep.raw")
-    if len(plots) != len(VDS):
-        raise AbbrixError(f"{folder}: {len(plots)} of {len(VDS)} drain sweeps ran")
+    vgs, vds, vsb = axes(kit)
+    if len(plots) != len(vds):
+        raise AbbrixError(f"{folder}: {len(plots)} of {len(vds)} drain sweeps ran")
 
     sign = +1 if sweep.device == "nmos" else -1
-    shape = (len(VSB), len(VGS))
-    gate = np.tile(sign * VGS, len(VSB))
-    bulk = np.repeat(-sign * VSB, len(VGS))
-    raw = {parameter: np.empty((len(sweep.probes), len(VSB), len(VDS), len(VGS))) for parameter in PARAMETERS}
-    for column, (plot, vds) in enumerate(zip(plots, VDS)):
-        for node, expected in (("v(g)", gate), ("v(b)", bulk), ("v(d)", np.full(gate.size, sign * vds))):
+    shape = (len(vsb), len(vgs))
+    gate = np.tile(sign * vgs, len(vsb))
+    bulk = np.repeat(-sign * vsb, len(vgs))
+    raw = {parameter: np.empty((len(sweep.probes), len(vsb), len(vds), len(vgs))) for parameter in PARAMETERS}
+    for column, (plot, drain) in enumerate(zip(plots, vds)):
+        for node, expected in (("v(g)", gate), ("v(b)", bulk), ("v(d)", np.full(gate.size, sign * drain))):
             if node not in plot or plot[node].size != expected.size:
                 raise AbbrixError(f"{folder}: drain sweep {column + 1} has {plot.get(node, np.empty(0)).size} "
                                   f"points of {expected.size}")
@@ -234,7 +212,7 @@ def run_sweep(sweep: Sweep, folder: Path, spiceinit: str) -> dict[str, np.ndarra
     if np.any(np.abs(total - raw["cgg"]) > 0.01 * np.abs(raw["cgg"]) + 1e-21):
         raise AbbrixError(f"{folder}: cgs + cgd + cgb differs from cgg by more than 1%")
 
-    width = WIDTH * 1e6
+    width = kit.gmid.width * 1e6
     return {
         "id": raw["ids"] / width,
         "gm": raw["gm"] / width,
@@ -294,7 +272,7 @@ def build(kit: Kit | str, spec: specs.SliceSpec | None, root: Path, workers: int
     folder = target.parent / "gmid_runs"
     started = time.perf_counter()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_sweep, sweep, folder / sweep.name, spiceinit): sweep for sweep in sweeps}
+        futures = {pool.submit(run_sweep, kit, sweep, folder / sweep.name, spiceinit): sweep for sweep in sweeps}
         done, _ = wait(futures, return_when=FIRST_EXCEPTION)
         failed = [future for future in done if future.exception() is not None]
         if failed:
@@ -305,7 +283,8 @@ def build(kit: Kit | str, spec: specs.SliceSpec | None, root: Path, workers: int
                    for future in futures}
     seconds = time.perf_counter() - started
 
-    shape = (len(DEVICES), len(corners), len(kit.lengths), len(VSB), len(VDS), len(VGS))
+    vgs, vds, vsb = axes(kit)
+    shape = (len(DEVICES), len(corners), len(kit.lengths), len(vsb), len(vds), len(vgs))
     arrays = {quantity: np.empty(shape, np.float32) for quantity in QUANTITIES}
     for row, device in enumerate(DEVICES):
         for column, corner in enumerate(corners):
@@ -313,7 +292,7 @@ def build(kit: Kit | str, spec: specs.SliceSpec | None, root: Path, workers: int
             for quantity in QUANTITIES:
                 arrays[quantity][row, column] = swept[quantity]
 
-    tables = Tables(kit.name, inputs, DEVICES, tuple(names), tuple(kit.lengths), VGS, VDS, VSB, arrays,
+    tables = Tables(kit.name, inputs, DEVICES, tuple(names), tuple(kit.lengths), vgs, vds, vsb, arrays,
                     processes=tuple(corner.process for corner in corners),
                     temps=tuple(corner.temp for corner in corners))
     tables.save(target)

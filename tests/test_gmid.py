@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abbrix import AbbrixError, gmid, kits, spec
+from abbrix import AbbrixError, gmid, kits, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 LENGTH = 0.13e-6
@@ -58,7 +58,7 @@ def operating_point(tmp_path, device, vgs, vds, vsb):
         ".endc",
         ".end",
     ]) + "\n"
-    log = gmid.run_deck(tmp_path / "op", deck, kit.models.spiceinit(), name="op")
+    log = ngspice.run(tmp_path / "op", deck, kit.models.spiceinit(), name="op")
     values = [float(value) for value in re.findall(r"^(?:@|imag).*=\s*(\S+)\s*$", log, re.MULTILINE)]
     assert len(values) == 3, log
     current, transconductance, gate = values
@@ -82,6 +82,13 @@ def test_unchanged_table_is_reused(built):
     assert again["runs"] == 0 and again["reused"]
 
 
+def test_table_axes_are_the_kits(tables):
+    sweep = kits.get("sg13g2").gmid
+    assert tables.vgs.size == sweep.vgs_points and tables.vgs[1] == pytest.approx(sweep.vgs_step)
+    assert tuple(tables.vds) == sweep.vds
+    assert tables.vsb.size == sweep.vsb_points and tables.vsb[-1] == pytest.approx(0.6)
+
+
 def test_full_plan_sweeps_every_corner_in_few_runs():
     sweeps = gmid.plan(kits.get("sg13g2"), spec.load(spec.limits_path(ROOT, "sg13g2")))
     assert len(sweeps) == 14
@@ -100,10 +107,20 @@ def test_bad_model_fails_and_leaves_no_table(tmp_path):
     assert not list(gmid.table_path(tmp_path, "sg13g2").parent.glob("*.tmp"))
 
 
-def test_error_in_log_fails_despite_zero_exit(tmp_path):
-    deck = "* error in control\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet broken = 'nothing'\n.endc\n.end\n"
-    with pytest.raises(AbbrixError, match="Error"):
-        gmid.run_deck(tmp_path, deck, "set num_threads=1\n")
+@pytest.mark.parametrize("change, match", [
+    ({"vds": (0.05,)}, "VDS"),
+    ({"vds": (0.1, 0.05, 0.2)}, "VDS"),
+    ({"vgs_points": 1}, "VGS"),
+    ({"vsb_step": -0.15}, "VSB"),
+    ({"width": 0.0}, "width"),
+    ({"fingers": 0}, "finger"),
+])
+def test_garbled_sweep_of_the_kit_fails(tmp_path, change, match):
+    kit = small_kit()
+    kit = dataclasses.replace(kit, gmid=dataclasses.replace(kit.gmid, **change))
+    with pytest.raises(AbbrixError, match=match):
+        gmid.build(kit, small_spec(), tmp_path, workers=2)
+    assert not gmid.table_path(tmp_path, "sg13g2").exists()
 
 
 def test_missing_raw_fails(tmp_path):
@@ -115,7 +132,7 @@ def test_missing_raw_fails(tmp_path):
 def test_truncated_raw_fails(built, tmp_path, keep):
     root, _ = built
     raw = (root / "build/sg13g2/gmid_runs/nmos_tt/sweep.raw").read_bytes()
-    assert len(gmid.read_raw(root / "build/sg13g2/gmid_runs/nmos_tt/sweep.raw")) == len(gmid.VDS)
+    assert len(gmid.read_raw(root / "build/sg13g2/gmid_runs/nmos_tt/sweep.raw")) == len(kits.get("sg13g2").gmid.vds)
     cut = tmp_path / "sweep.raw"
     cut.write_bytes(raw[:keep] if keep else b"")
     with pytest.raises(AbbrixError):
@@ -264,7 +281,7 @@ def test_inverse_lookup_is_ordered(tables):
 
 
 def test_inverse_lookup_outside_fails(tables):
-    ratio = [tables.lookup("nmos", "tt", LENGTH, "gm_id", vgs, 0.6) for vgs in gmid.VGS]
+    ratio = [tables.lookup("nmos", "tt", LENGTH, "gm_id", vgs, 0.6) for vgs in tables.vgs]
     with pytest.raises(AbbrixError, match="outside"):
         tables.bias("nmos", "tt", LENGTH, 0.6, gm_id=max(ratio) * 1.01)
     with pytest.raises(AbbrixError, match="outside"):
@@ -319,7 +336,7 @@ def test_diode_vgs_has_its_drain_at_its_gate(tables, device):
 
 
 def test_density_outside_the_table_fails(tables):
-    top = tables.lookup("nmos", "tt", LENGTH, "id", float(gmid.VGS[-1]), 0.6)
+    top = tables.lookup("nmos", "tt", LENGTH, "id", float(tables.vgs[-1]), 0.6)
     with pytest.raises(AbbrixError, match="cannot carry"):
         tables.vgs_at("nmos", "tt", LENGTH, top * 1.01, 0.6)
     with pytest.raises(AbbrixError, match="cannot carry"):

@@ -65,6 +65,21 @@ class Device:
 
 
 @dataclass(frozen=True)
+class GmidSweep:
+    """The device that the gm/ID tables sweep and their axes. VGS and VSB rise from zero in equal steps.
+
+    Voltages are in V, and PMOS voltages are magnitudes (VSG, VSD, VBS), so both tables read the same way.
+    """
+    vgs_step: float
+    vgs_points: int
+    vds: tuple[float, ...]
+    vsb_step: float
+    vsb_points: int
+    width: float                     # metres, total
+    fingers: int
+
+
+@dataclass(frozen=True)
 class Layers:
     """GDS (layer, datatype) of each drawn layer. Pins and texts sit on a metal's own layer number."""
     active: tuple[int, int] | None = None
@@ -164,6 +179,7 @@ class Kit:
     cap_max_side: float              # um, largest square MIM the rules allow
     models: Models
     lengths: tuple[float, ...]       # channel lengths of the sweep tables, metres
+    gmid: GmidSweep
     layers: Layers | None = None
     rules: Rules | None = None
     grid: float = 0.005              # um

@@ -1,6 +1,6 @@
 """IHP SG13G2, low-voltage devices at 1.2 V."""
 
-from .base import Cut, Device, Kit, Layers, Models, Rules, Wire
+from .base import Cut, Device, GmidSweep, Kit, Layers, Models, Rules, Wire
 
 # Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
 LAYERS = Layers(
@@ -58,6 +58,12 @@ SG13G2 = Kit(
         osdi=("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",),
     ),
     lengths=(0.13e-6, 0.18e-6, 0.26e-6, 0.5e-6, 1.0e-6),
+    gmid=GmidSweep(
+        vgs_step=0.01, vgs_points=136,
+        vds=(0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35),
+        vsb_step=0.15, vsb_points=5,
+        width=2e-6, fingers=2,       # 1 um per finger
+    ),
     layers=LAYERS,
     rules=RULES,
 )
