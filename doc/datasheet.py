@@ -1,18 +1,23 @@
-"""Writes doc/datasheet_KIT.md from a sign-off run and the sizing it signed off.
-
-    python3 doc/datasheet.py sg13g2
-
-It reads build/signoff/slice_KIT/ (report.json and spec/) and build/KIT/sizing.json,
-so run it right after `make test` on the commit that the datasheet names.
-"""
+"""Writes doc/datasheet_KIT.md from a sign-off run and the sizing it signed off."""
 
 import csv
+import hashlib
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+USAGE = "usage: python3 doc/datasheet.py KIT [COMMIT], where COMMIT (default HEAD) holds the views that the run used"
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
+
+# figure, specification row, corner (None for the row's worst), unit, scale from SI, digits, where in the sizing
+FIGURES = [("powered-down current at tt, 20 ns after the edge", "powerdown_current", "tt", "uA", 1e6, 2,
+            ("points", "tt", "standby_current")),
+           ("power-on time, AMP plus 90% settling at the slowest corner", "power_on", None, "ns", 1e9, 3,
+            ("phases", "t_on90")),
+           ("energy per conversion at tt", "energy", "tt", "pJ", 1e12, 2, ("energy", "total"))]
 
 
 def fail(message):
@@ -21,67 +26,225 @@ def fail(message):
 
 def read(path):
     if not path.is_file():
-        fail(f"{path.relative_to(ROOT)} is missing; run make test first")
+        fail(f"{path} is missing")
     return path.read_text()
+
+
+def read_json(path):
+    try:
+        return json.loads(read(path))
+    except json.JSONDecodeError as error:
+        fail(f"{path} is not JSON: {error}")
+
+
+def field(data, keys, source):
+    for key in keys:
+        if not isinstance(data, dict) or key not in data:
+            fail(f"{source} has no {'/'.join(keys)}")
+        data = data[key]
+    return data
+
+
+def number(data, keys, source):
+    value = field(data, keys, source)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        fail(f"{source}: {'/'.join(keys)} is not a number")
+    return value
 
 
 def row(*cells):
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
 
 
-def main(kit):
-    run = ROOT / "build" / "signoff" / f"slice_{kit}"
-    report = json.loads(read(run / "report.json"))
-    table = read(run / "spec" / "table.md").strip()
-    values = list(csv.DictReader(read(run / "spec" / "values.csv").splitlines()))
-    sizing = json.loads(read(ROOT / "build" / kit / "sizing.json"))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    made_by = f"`signoff run signoff/slice_{kit}.toml` (signoff {report['version']}) on commit {commit or 'unknown'}"
+def parse_table(path):
+    lines = [line.strip() for line in read(path).splitlines() if line.strip()]
+    cells = []
+    for line in lines:
+        if not (line.startswith("|") and line.endswith("|") and len(line) > 1):
+            fail(f"{path}: unparsed line {line!r}")
+        cells.append([cell.strip() for cell in line[1:-1].split("|")])
+    if len(cells) < 3 or any(set(cell) - {"-", ":"} for cell in cells[1]):
+        fail(f"{path} holds no table")
+    header = cells[0]
+    missing = [name for name in TABLE_COLUMNS if name not in header]
+    if missing:
+        fail(f"{path} has no column {', '.join(missing)}")
 
-    measured = {(entry["row"], entry["where"], entry["netlist"]): float(entry["value"]) for entry in values}
-    points, fault = sizing["points"], sizing["fault_db"]
+    rows = {}
+    for line, found in zip(lines[2:], cells[2:]):
+        if len(found) != len(header):
+            fail(f"{path}: unparsed line {line!r}")
+        entry = dict(zip(header, found))
+        if entry["Row"] in rows:
+            fail(f"{path} holds the row {entry['Row']!r} twice")
+        rows[entry["Row"]] = entry
+    return "\n".join(lines), rows
 
+
+def parse_values(path):
+    measured = {}
+    reader = csv.DictReader(read(path).splitlines())
+    if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+        fail(f"{path} lacks the columns row, where, value and netlist")
+    for entry in reader:
+        if None in entry or None in entry.values():
+            fail(f"{path}: unparsed line {reader.line_num}")
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            fail(f"{path}: line {reader.line_num} has no number")
+        measured.setdefault((entry["row"], entry["where"], entry["netlist"]), []).append(value)
+    return measured
+
+
+def git(root, *args):
+    try:
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True)
+    except FileNotFoundError:
+        fail("git is not installed")
+
+
+def run_commit(root, commit, kit, inputs):
+    """The full and short name of commit, after checking that its views are exactly those the run used."""
+    found = git(root, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}")
+    if found.returncode:
+        fail(f"git cannot read commit {commit} in {root}")
+    full = found.stdout.decode().strip()
+
+    prefix = f"views/{kit}/"
+    listed = {path: digest for path, digest in inputs.items() if path.startswith(prefix)}
+    if not listed:
+        fail(f"the run lists no input {prefix}*, so no commit can be tied to it")
+    tree = git(root, "ls-tree", "--name-only", full, prefix)
+    if tree.returncode:
+        fail(f"git cannot list {prefix} in commit {commit}")
+    committed = set(tree.stdout.decode().splitlines())
+
+    differ = []
+    for path in sorted(listed.keys() | committed):
+        if path not in listed:
+            differ.append(f"{path} is committed but the run did not use it")
+            continue
+        shown = git(root, "show", f"{full}:{path}") if path in committed else None
+        if shown is None or shown.returncode:
+            differ.append(f"{path} is not in the commit")
+        elif hashlib.sha256(shown.stdout).hexdigest() != listed[path]:
+            differ.append(f"{path} differs from the one the run used")
+    if differ:
+        fail(f"commit {commit} does not hold the views of the run: " + ", ".join(differ)
+             + "; name the commit the run was made on")
+    return full, git(root, "rev-parse", "--short", full).stdout.decode().strip()
+
+
+def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT):
+    run = Path(run) if run else root / "build" / "signoff" / f"slice_{kit}"
+    sizing_path = Path(sizing_path) if sizing_path else root / "build" / kit / "sizing.json"
+    output = Path(output) if output else root / "doc" / f"datasheet_{kit}.md"
+
+    # the run
+    report_path = run / "report.json"
+    report = read_json(report_path)
+    if field(report, ("name",), report_path) != f"slice_{kit}":
+        fail(f"{report_path} is the run of {report['name']}, not of slice_{kit}")
+    inputs = field(report, ("inputs",), report_path)
+    if not isinstance(inputs, dict):
+        fail(f"{report_path}: inputs is not a table of files")
+    faults = field(report, ("checks", "faults", "items"), report_path)
+    if not isinstance(faults, list) or not faults:
+        fail(f"{report_path} lists no planted fault")
+    table_path = run / "spec" / "table.md"
+    table, rows = parse_table(table_path)
+    values_path = run / "spec" / "values.csv"
+    measured = parse_values(values_path)
+    sizing = read_json(sizing_path)
+
+    full, short = run_commit(root, commit, kit, inputs)
+    limits_name = f"signoff/slice_{kit}.limits.toml"
+    limits_text = git(root, "show", f"{full}:{limits_name}")
+    if limits_text.returncode:
+        fail(f"{limits_name} is not in commit {short}")
+    try:
+        spec = tomllib.loads(limits_text.stdout.decode()).get("spec", [])
+        about = {entry["name"]: entry.get("about", entry["name"]) for entry in spec}
+    except (tomllib.TOMLDecodeError, TypeError, KeyError, AttributeError) as error:
+        fail(f"{limits_name} in commit {short} is garbled: {error}")
+
+    def table_row(name):
+        if name not in about:
+            fail(f"{limits_name} has no row {name}")
+        if about[name] not in rows:
+            fail(f"{table_path} has no row for {name} ({about[name]!r})")
+        return rows[about[name]]
+
+    def value(name, corner):
+        found = measured.get((name, corner, "layout"), [])
+        if len(found) != 1:
+            fail(f"{values_path} holds {len(found)} values of {name} at {corner} on the layout, not one")
+        return found[0]
+
+    # gain at every corner of the prediction
+    fault_db = field(sizing, ("fault_db",), sizing_path)
+    if not isinstance(fault_db, dict) or not fault_db:
+        fail(f"{sizing_path} predicts no corner")
+    gains = [row(name, f"{number(sizing, ('points', name, 'gain_db'), sizing_path):.2f}", f"{value('gain', name):.2f}",
+                 f"{number(fault_db, (name,), sizing_path):.2f}") for name in fault_db]
+
+    # other figures, measured where the table has a bench for them
+    figures = []
+    for label, name, corner, unit, scale, digits, keys in FIGURES:
+        entry = table_row(name)
+        if entry["Unit"] != unit:
+            fail(f"{table_path} gives {name} in {entry['Unit'] or 'no unit'}, not {unit}")
+        if not entry["Limit"]:
+            fail(f"{table_path} gives {name} no limit")
+        predicted = f"{number(sizing, keys, sizing_path) * scale:.{digits}f} {unit}"
+        if entry["Status"].startswith("not measured"):
+            shown = "no bench yet"
+        elif corner is None:
+            if not entry["Where"]:
+                fail(f"{table_path} gives {name} no corner")
+            shown = f"{value(name, entry['Where']):.{digits}f} {unit} at {entry['Where']}"
+        else:
+            shown = f"{value(name, corner):.{digits}f} {unit}"
+        figures.append(row(label, predicted, shown, f"{entry['Limit']} {unit}"))
+
+    made_by = (f"`signoff run signoff/slice_{kit}.toml` (signoff {field(report, ('version',), report_path)}) "
+               f"on commit {short}")
     lines = [f"# Comparator preamplifier on {kit}: datasheet", "",
-             f"Written by `doc/datasheet.py` from the run {made_by}, which ended {report['verdict']}. "
+             f"Written by `doc/datasheet.py` from the run {made_by}, which ended {field(report, ('verdict',), report_path)}. "
              "Regenerate it after a run; do not edit it.", "",
-             "## Specification rows", "", table, "",
-             "Rows that name no bench yet belong to the parts of the slice that are not built; `signoff/pending` lists them.", "",
-             "## Gain, predicted and measured", "",
-             "The prediction comes from the gm/ID tables with the full gate node and the expected wiring. The measurement is "
-             "the gain bench on the extracted netlist.", "",
-             row("corner", "predicted (dB)", "measured (dB)", "predicted, M3 and M4 at half width (dB)"), row(*["---"] * 4)]
-    for name in fault:
-        value = measured.get(("gain", name, "layout"))
-        lines.append(row(name, f"{points[name]['gain_db']:.2f}", "" if value is None else f"{value:.2f}", f"{fault[name]:.2f}"))
-    simulated = sizing.get("simulated", {})
+             "## Specification rows", "", table, ""]
+    if any(entry["Status"].startswith("not measured") for entry in rows.values()):
+        lines += ["Rows that name no bench yet belong to the parts of the slice that are not built; "
+                  "`signoff/pending` lists them.", ""]
+    lines += ["## Gain, predicted and measured", "",
+              "The prediction comes from the gm/ID tables with the full gate node and the expected wiring. The measurement is "
+              "the gain bench on the extracted netlist.", "",
+              row("corner", "predicted (dB)", "measured (dB)", "predicted, M3 and M4 at half width (dB)"), row(*["---"] * 4)]
+    lines += gains
+    simulated = sizing.get("simulated") or {}
     if simulated:
-        lines += ["", f"On the sized schematic at {simulated['corner']}, with the expected wiring, the gain bench gave "
-                  f"{simulated['clean']:.2f} dB, and {simulated['half_second_pair']:.2f} dB with M3 and M4 at half width "
-                  f"(predicted {simulated['predicted']:.2f} dB)."]
+        lines += ["", f"On the sized schematic at {field(simulated, ('corner',), sizing_path)}, with the expected wiring, "
+                  f"the gain bench gave {number(simulated, ('clean',), sizing_path):.2f} dB, and "
+                  f"{number(simulated, ('half_second_pair',), sizing_path):.2f} dB with M3 and M4 at half width "
+                  f"(predicted {number(simulated, ('predicted',), sizing_path):.2f} dB)."]
 
-    faults = report["checks"].get("faults", {}).get("items", [])
-    if faults:
-        lines += ["", "## Planted faults", "", row("fault", "state", "what sign-off saw"), row(*["---"] * 3)]
-        lines += [row(item["name"], "caught" if item["status"] == "pass" else item["status"],
-                      item["text"].split(";")[0]) for item in faults]
+    lines += ["", "## Planted faults", "", row("fault", "state", "what sign-off saw"), row(*["---"] * 3)]
+    for item in faults:
+        name, status, text = (field(item, (key,), f"{report_path}: a fault") for key in ("name", "status", "text"))
+        lines.append(row(name, "caught" if status == "pass" else status, str(text).split(";")[0]))
 
-    standby = measured.get(("powerdown_current", "tt", "layout"))
-    phases, energy = sizing["phases"], sizing["energy"]
-    lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4),
-              row("powered-down current at tt, 20 ns after the edge", f"{points['tt']['standby_current'] * 1e6:.2f} uA",
-                  "" if standby is None else f"{standby:.2f} uA", "at most 1 uA"),
-              row("power-on time, AMP plus 90% settling at the slowest corner", f"{phases['t_on90'] * 1e9:.3f} ns",
-                  "no bench yet", "at most 0.4 ns" if kit == "sg13g2" else ""),
-              row("energy per conversion at tt", f"{energy['total'] * 1e12:.2f} pJ", "no bench yet", ""),
-              ""]
-    if sizing.get("notes"):
-        lines += ["## Predicted misses", ""] + [f"- {note}" for note in sizing["notes"]] + [""]
+    lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4)]
+    lines += figures + [""]
+    notes = sizing.get("notes") or []
+    if notes:
+        lines += ["## Predicted misses", ""] + [f"- {note}" for note in notes] + [""]
     lines += ["The full sizing, with every device, operating point and check, is in "
               f"`views/{kit}/sizing.md`.", ""]
-    (ROOT / "doc" / f"datasheet_{kit}.md").write_text("\n".join(lines))
+    output.write_text("\n".join(lines))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        fail("usage: python3 doc/datasheet.py KIT")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        fail(USAGE)
+    main(*sys.argv[1:])

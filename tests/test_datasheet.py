@@ -1,0 +1,140 @@
+import importlib.util
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+loader = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(datasheet)
+
+
+def git(repo, *args):
+    command = ["git", "-C", str(repo), "-c", "user.name=datasheet test", "-c", "user.email=test@localhost",
+               "-c", "commit.gpgsign=false", *args]
+    return subprocess.run(command, check=True, capture_output=True, text=True).stdout.strip()
+
+
+def commit_view(repo, text, message):
+    view = repo / "views" / "sg13g2" / "comparator_preamp.spice"
+    view.write_text(text)
+    git(repo, "add", "-A")
+    git(repo, "commit", "-q", "-m", message)
+    return git(repo, "rev-parse", "--short", "HEAD")
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A repository whose HEAD holds the view the run used, and the run's files beside it."""
+    repo = tmp_path / "repo"
+    (repo / "views" / "sg13g2").mkdir(parents=True)
+    (repo / "signoff").mkdir()
+    git(repo, "init", "-q")
+    shutil.copy(CASE / "limits.toml", repo / "signoff" / "slice_sg13g2.limits.toml")
+    commit_view(repo, (CASE / "comparator_preamp.spice").read_text(), "views")
+
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASE / "report.json", run / "report.json")
+    for name in ("table.md", "values.csv"):
+        shutil.copy(CASE / name, run / "spec" / name)
+    shutil.copy(CASE / "sizing.json", tmp_path / "sizing.json")
+    return {"run": run, "sizing_path": tmp_path / "sizing.json", "output": tmp_path / "datasheet.md", "root": repo}
+
+
+def write(case, commit="HEAD"):
+    datasheet.main("sg13g2", commit, **case)
+    return case["output"].read_text()
+
+
+def edit_report(case, change):
+    path = case["run"] / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def refused(case, match, commit="HEAD"):
+    with pytest.raises(SystemExit, match=f"^datasheet: .*{match}"):
+        datasheet.main("sg13g2", commit, **case)
+    assert not case["output"].exists()
+
+
+def test_good_run_takes_limits_and_benches_from_table(case):
+    text = write(case)
+    commit = git(case["root"], "rev-parse", "--short", "HEAD")
+    assert f"on commit {commit}, which ended PASS" in text
+    assert "| ss_hot | 22.90 | 22.40 | 19.50 |" in text
+    assert "| powered-down current at tt, 20 ns after the edge | 0.75 uA | 0.61 uA | at most 2 uA |" in text
+    assert "| power-on time, AMP plus 90% settling at the slowest corner | 0.620 ns | no bench yet | at most 0.7 ns |" in text
+    assert "| energy per conversion at tt | 2.05 pJ | 2.20 pJ | at most 2.5 pJ |" in text
+    assert "| half_second_pair | caught | caught by spec:gain: 19.6 dB (at least 20) at ss_hot |" in text
+
+
+def test_measured_row_shows_its_worst_corner(case):
+    table = case["run"] / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| at most 0.7 |  | ns |  |  |  | not measured |",
+                                               "| at most 0.7 | 0.66 | ns | ss_hot | 0.52 | 0.66 | met |"))
+    refused(case, "0 values of power_on at ss_hot")
+
+    with open(case["run"] / "spec" / "values.csv", "a") as values:
+        values.write("power_on,tt,0.52,ns,layout\npower_on,ss_hot,0.66,ns,layout\n")
+    assert "| 0.620 ns | 0.660 ns at ss_hot | at most 0.7 ns |" in write(case)
+
+
+def test_corner_without_measured_gain_fails(case):
+    values = case["run"] / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,ss_hot,22.4,dB,layout\n", ""))
+    refused(case, "0 values of gain at ss_hot")
+
+
+def test_report_without_faults_section_fails(case):
+    edit_report(case, lambda report: report["checks"].pop("faults"))
+    refused(case, "has no checks/faults/items")
+
+
+def test_commit_must_hold_the_views_of_the_run(case):
+    run_commit = git(case["root"], "rev-parse", "--short", "HEAD")
+    commit_view(case["root"], "* a later view\n", "later views")
+    refused(case, "comparator_preamp.spice differs from the one the run used")
+    assert f"on commit {run_commit}," in write(case, run_commit)
+
+
+def test_view_missing_from_run_or_commit_fails(case):
+    edit_report(case, lambda report: report["inputs"].update({"views/sg13g2/sizing.md": "0" * 64}))
+    refused(case, "views/sg13g2/sizing.md is not in the commit")
+
+    edit_report(case, lambda report: report["inputs"].clear())
+    refused(case, r"the run lists no input views/sg13g2/\*")
+
+
+@pytest.mark.parametrize("commit", ["nosuch", "0" * 40])
+def test_unreadable_commit_fails(case, commit):
+    refused(case, f"git cannot read commit {commit}", commit)
+
+
+@pytest.mark.parametrize("name, text, match", [
+    ("report.json", '{"version": "1.6c",', "is not JSON"),
+    ("spec/table.md", "| gain | at least 20 |\nnot a table line\n", "unparsed line .not a table line."),
+    ("spec/values.csv", "row,where,value,unit,netlist\ngain,tt,n/a,dB,layout\n", "line 2 has no number"),
+    ("spec/values.csv", None, "values.csv is missing"),
+])
+def test_garbled_or_missing_run_file_fails(case, name, text, match):
+    path = case["run"] / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    refused(case, match)
+
+
+def test_sizing_without_prediction_fails(case):
+    sizing = json.loads(case["sizing_path"].read_text())
+    del sizing["points"]["ss_hot"]
+    case["sizing_path"].write_text(json.dumps(sizing))
+    refused(case, "has no points/ss_hot/gain_db")
