@@ -87,13 +87,19 @@ def test_measured_row_shows_its_worst_corner(case):
     assert "| 0.620 ns | 0.660 ns at ss_hot | at most 0.7 ns |" in write(case)
 
 
-def test_corner_without_measured_gain_fails(case):
+@pytest.mark.parametrize("line, match", [("", "0 values of gain at ss_hot"),
+                                         ("gain,ss_hot,22.4,dB,layout\ngain,ss_hot,22.5,dB,layout\n", "2 values of gain at ss_hot")],
+                         ids=["missing", "twice"])
+def test_corner_needs_exactly_one_measured_gain(case, line, match):
     values = case["run"] / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("gain,ss_hot,22.4,dB,layout\n", ""))
-    refused(case, "0 values of gain at ss_hot")
+    values.write_text(values.read_text().replace("gain,ss_hot,22.4,dB,layout\n", line))
+    refused(case, match)
 
 
-def test_report_without_faults_section_fails(case):
+def test_report_without_faults_fails(case):
+    edit_report(case, lambda report: report["checks"]["faults"].update(items=[]))
+    refused(case, "lists no planted fault")
+
     edit_report(case, lambda report: report["checks"].pop("faults"))
     refused(case, "has no checks/faults/items")
 
