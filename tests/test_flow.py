@@ -1,6 +1,7 @@
 import dataclasses
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -18,7 +19,7 @@ from cases.typical_sizing import at, sizing_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "sg13g2"
-BROKEN = {"gm_id_load1": 4.0}
+BROKEN = {"gm_id_load1": 8.0}
 VIEWS = ("comparator_preamp.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "comparator_preamp.gds",
          "views/comparator_preamp.spice", "views/comparator_bias.spice", "views/sizing.md")
 
@@ -67,7 +68,7 @@ def project(tmp_path):
 
 
 def broken_kit(monkeypatch):
-    sizing = {**SG13G2.extra.get("sizing", {}), **BROKEN}
+    sizing = {**SG13G2.extra["sizing"], **BROKEN}
     monkeypatch.setitem(kits.KITS, "sg13g2", dataclasses.replace(SG13G2, extra={**SG13G2.extra, "sizing": sizing}))
 
 
@@ -75,8 +76,8 @@ def broken_kit(monkeypatch):
 
 def test_size_raises_on_a_failed_check(project):
     before = snapshot(project)
-    with pytest.raises(CheckFailed, match=r"saturation: M1 at tt"):
-        flow.size(project, "sg13g2", Choices(**BROKEN))
+    with pytest.raises(CheckFailed, match=r"saturation: M1 at \w+"):
+        flow.size(project, "sg13g2", Choices.of(SG13G2, **BROKEN))
     assert snapshot(project) == before
 
 
@@ -85,7 +86,7 @@ def test_cli_size_writes_no_view_when_a_check_fails(project, monkeypatch, capsys
     before = snapshot(project)
     assert cli.main(["size", "--kit", "sg13g2", "--root", str(project)]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("abbrix: saturation: M1 at tt") and error.count("\n") == 1
+    assert error.startswith("abbrix: saturation: M1 at ") and error.count("\n") == 1
     assert snapshot(project) == before
 
 
@@ -185,6 +186,104 @@ def test_report_names_the_corner_of_least_gain(gains, worst):
     assert f"| {worst} |" in row
 
 
+@pytest.mark.parametrize("corner_first", [True, False])
+def test_report_names_the_corner_of_the_greatest_droop(corner_first):
+    points = [at("ss_hot", vcm=0.9 if corner_first else 0.8), at("fs_low", vcm=0.8 if corner_first else 0.9)]
+    report = sizing_report(SG13G2, limits(), sizing_of(at("tt", vcm=0.7), *points))
+    row = next(line for line in report.splitlines() if line.startswith("| VCM droop |"))
+    assert f"| {'ss_hot' if corner_first else 'fs_low'} |" in row and "| all |" not in row
+
+
+@pytest.mark.parametrize("change", ["gain", "fault", "standby", "energy", "power-on"])
+def test_report_reads_a_figure_that_is_not_a_number_as_a_miss(change):
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=25.0))
+    if change == "gain":
+        sizing = dataclasses.replace(sizing, points=dict(sizing.points, ss_hot=at("ss_hot", gain_db=math.nan)))
+    elif change == "fault":
+        sizing = dataclasses.replace(sizing, fault_db=dict(sizing.fault_db, ss_hot=math.nan))
+    elif change == "standby":
+        sizing = dataclasses.replace(sizing, points=dict(sizing.points, tt=at("tt", standby_current=math.nan)))
+    elif change == "energy":
+        sizing = dataclasses.replace(sizing, energy=dict(sizing.energy, total=math.nan))
+    else:
+        sizing = dataclasses.replace(sizing, phases=dict(sizing.phases, t_on90=math.nan))
+    prefix = {"gain": "| gain (prediction)", "fault": "| fault (prediction)", "standby": "| powered-down current",
+              "energy": "| energy (prediction)", "power-on": "| settling, power-on"}[change]
+    row = next(line for line in sizing_report(SG13G2, limits(), sizing).splitlines() if line.startswith(prefix))
+    assert row.endswith("| predicted miss |")
+
+
+# confirmation of the gain by simulation
+
+def passes(*figures, corner="ss_hot_bcs"):
+    return [{"gain_margin_db": 0.9, "predicted": 24.9, "corner": corner, "clean": clean, "half_second_pair": halved}
+            for clean, halved in figures]
+
+
+def test_confirmation_that_meets_its_target_writes_no_note():
+    assert flow.confirmation_notes(passes((24.9, 23.5)), 24.0, 24.9) == []
+
+
+@pytest.mark.parametrize("clean", [24.0 * 0.99, math.nan])
+def test_confirmation_whose_last_pass_misses_the_row_stops(clean):
+    with pytest.raises(CheckFailed, match="gain: the sized schematic gives .* under the row's 24 dB"):
+        flow.confirmation_notes(passes((25.5, 24.0), (clean, 23.0)), 24.0, 24.9)
+
+
+@pytest.mark.parametrize("halved, noted", [(24.0 * 1.01, True), (24.0, True), (24.0 * 0.99, False), (math.nan, True)])
+def test_confirmation_notes_a_fault_that_the_row_would_not_catch(halved, noted):
+    notes = flow.confirmation_notes(passes((24.9, halved)), 24.0, 24.9)
+    assert any("half_second_pair" in note for note in notes) == noted
+
+
+@pytest.mark.parametrize("clean, noted", [(24.9 + 0.26, True), (24.9 + 0.24, False), (24.9 - 0.26, True)])
+def test_confirmation_notes_a_last_pass_off_its_target(clean, noted):
+    notes = flow.confirmation_notes(passes((clean, 23.5)), 24.0, 24.9)
+    assert any("from the target" in note for note in notes) == noted
+
+
+def test_confirmation_reads_the_limit_from_the_specification(project, monkeypatch):
+    # a made-up gain row of 30 dB must stop a build whose schematic gives 28 dB
+    figures = iter([{"corner": "ss_hot_bcs", "clean": 28.0, "half_second_pair": 26.5}] * 3)
+    sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
+
+    class Fixed:
+        def __init__(self, kit, limits_spec, table, choices=None):
+            self.choices = choices or Choices.of(kit)
+
+        def design(self):
+            return sizing
+
+    monkeypatch.setattr(flow, "Designer", Fixed)
+    monkeypatch.setattr(flow, "confirm", lambda *arguments: next(figures))
+    text = (project / "signoff" / "slice_sg13g2.limits.toml").read_text()
+    limits_file = project / "signoff" / "slice_sg13g2.limits.toml"
+    limits_file.write_text(re.sub(r'(name = "gain"\n(?:.*\n)*?min = )24', r"\g<1>30", text, count=1))
+    assert spec.load(limits_file).row("gain").min == 30
+    with pytest.raises(CheckFailed, match="under the row's 30 dB"):
+        flow.size(project, "sg13g2")
+
+
+# views from one sizing only
+
+def test_size_removes_the_gds_of_an_earlier_sizing(project):
+    sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
+    assert (project / "build" / "sg13g2" / "comparator_preamp.gds").is_file()
+    flow.write_views(project, "sg13g2", sizing, layout=False)
+    assert not (project / "build" / "sg13g2" / "comparator_preamp.gds").exists()
+
+
+def test_build_saves_no_sizing_that_the_layout_refused(project, monkeypatch):
+    sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
+    devices = dict(sizing.devices, ML1=(0.2, 0.13, 1), ML2=(0.2, 0.13, 1))
+    monkeypatch.setattr(flow, "size", lambda *arguments, **options: dataclasses.replace(sizing, devices=devices))
+    monkeypatch.setattr(flow, "tables", lambda *arguments, **options: {"runs": 0, "seconds": 0.0, "reused": True})
+    before = snapshot(project)
+    with pytest.raises(AbbrixError, match="too narrow"):
+        flow.build(project, "sg13g2")
+    assert snapshot(project) == before
+
+
 # command line
 
 @pytest.mark.parametrize("command", ["gmid", "size", "views", "build"])
@@ -250,5 +349,5 @@ def test_standby_current_agrees_with_the_powerdown_bench(tmp_path):
                          flow.cells_text(kit, sizing))
     simulated = simulate.run(kit, tmp_path / "powerdown", text)["idd_ua"] * 1e-6
     predicted = sizing.points["tt"].standby_current
-    assert 0.5 <= simulated / predicted <= 2.0, \
+    assert 0.6 <= simulated / predicted <= 1.6, \
         f"predicted {predicted * 1e6:.3f} uA, simulated {simulated * 1e6:.3f} uA at tt"
