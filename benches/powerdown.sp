@@ -1,4 +1,4 @@
-* powerdown: slice VDD current 20 ns into the powered-down state
+* powerdown: slice current 20 ns into power-down, the magnitudes of the average power into VDD, VBN, VCM and VCML, summed and divided by VDD
 * One real conversion (power-on, auto-zero, amplify with VIN above VREF) comes
 * first, so that an open S1 would leave its gate charged. The bias cell runs
 * from VDDB and the phase drivers from VDDP, so VDD carries the slice alone.
@@ -12,7 +12,11 @@ VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
 
+* bias lines reach the slice through zero-volt sources that sense their current
 XBIAS vddb 0 vbn vcm vcml comparator_bias
+VSVBN vbn vbn_pin 0
+VSVCM vcm vcm_pin 0
+VSVCML vcml vcml_pin 0
 
 * phases, each through two inverters
 VPD pd_i 0 PWL(0 {vdd} {t1} {vdd} {t1+20p} 0 {tdown} 0 {tdown+20p} {vdd})
@@ -28,11 +32,33 @@ RIN vin_s inp 250
 VREFD vrefd_s 0 {vref}
 RREFD vrefd_s inn 250
 
-XDUT vdd 0 inp inn vbn vcm vcml pd az aze p n lp ln comparator_preamp
+XDUT vdd 0 inp inn vbn_pin vcm_pin vcml_pin pd az aze p n lp ln comparator_preamp
+
+* power into each pin, in uW
+* The step-by-step ringing of the trapezoidal method swings the bias pin
+* currents through zero, so each power is averaged first and its magnitude
+* taken after. The scale keeps these nodes well above the voltage tolerance.
+BPVDD p_vdd 0 V=-1e6*v(vdd)*i(VDD)
+BPVBN p_vbn 0 V=1e6*v(vbn)*i(VSVBN)
+BPVCM p_vcm 0 V=1e6*v(vcm)*i(VSVCM)
+BPVCML p_vcml 0 V=1e6*v(vcml)*i(VSVCML)
 
 .tran 5p {tdown+21n}
+
+* amplifying, VDD alone
 .meas tran ion avg i(vdd) from={t1+t_amp} to={tdown}
-.meas tran ioff avg i(vdd) from={tdown+19.5n} to={tdown+20.5n}
 .meas tran idd_on_ua param='-ion*1e6'
-.meas tran idd_ua param='-ioff*1e6'
+
+* powered down, each part as a current from VDD
+* A pin that returns current to its line counts by magnitude as well, so it
+* adds to the total instead of cancelling the draw from VDD.
+.meas tran p_vdd_uw avg v(p_vdd) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran p_vbn_uw avg v(p_vbn) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran p_vcm_uw avg v(p_vcm) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran p_vcml_uw avg v(p_vcml) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran idd_vdd_ua param='abs(p_vdd_uw)/vdd'
+.meas tran idd_vbn_ua param='abs(p_vbn_uw)/vdd'
+.meas tran idd_vcm_ua param='abs(p_vcm_uw)/vdd'
+.meas tran idd_vcml_ua param='abs(p_vcml_uw)/vdd'
+.meas tran idd_ua param='idd_vdd_ua+idd_vbn_ua+idd_vcm_ua+idd_vcml_ua'
 .end

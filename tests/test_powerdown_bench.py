@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import pytest
+
+from abbrix import AbbrixError, flow, simulate, spec
+from abbrix.kits.sg13g2 import SG13G2
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "build" / "sg13g2" / "sizing.json"
+PORTS = "VDD VSS INP INN VBN VCM VCML PD AZ AZE P N LP LN"
+LINES = (".meas tran v_vcm avg v(vcm) from={tdown+19.5n} to={tdown+20.5n}",
+         ".meas tran v_vcml avg v(vcml) from={tdown+19.5n} to={tdown+20.5n}")
+
+
+def stand_in(vcm_ua, vcml_ua, ports=PORTS):
+    """A preamplifier of fixed currents: 1 uA from VDD, and a current into each of VCM and VCML (negative: out of it)."""
+    return "\n".join([f".subckt comparator_preamp {ports}", "RDRAW VDD VSS 1.2meg",
+                      f"IVCM VCM VSS {vcm_ua}u", f"IVCML VCML VSS {vcml_ua}u",
+                      *[f"R{net} {net} VSS 1meg" for net in ("P", "N", "LP", "LN")], ".ends comparator_preamp"]) + "\n"
+
+
+def bench(tmp_path, preamp):
+    if not SIZING.is_file():
+        pytest.fail(f"{SIZING} is missing; run make views before pytest")
+    limits = spec.load(spec.limits_path(ROOT, "sg13g2"))
+    cells = flow.cells_text(SG13G2, flow.load_sizing(SIZING))[1:]
+    if preamp:
+        cells.insert(0, preamp)
+    text = simulate.deck(SG13G2, limits, limits.nominal, ROOT / "benches" / "powerdown.sp", cells)
+    body = text.splitlines()
+    return simulate.run(SG13G2, tmp_path / "powerdown", "\n".join(body[:-1] + list(LINES) + body[-1:]) + "\n")
+
+
+# a pin that returns current to its line adds to the total, whichever line it is
+@pytest.mark.parametrize("vcm_ua, vcml_ua", [(-0.5, 0.25), (0.25, -0.5)])
+def test_every_pin_counts_by_its_magnitude(tmp_path, vcm_ua, vcml_ua):
+    values = bench(tmp_path, stand_in(vcm_ua, vcml_ua))
+    vdd = spec.load(spec.limits_path(ROOT, "sg13g2")).nominal.vdd
+
+    assert values["idd_vdd_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert values["p_vcm_uw"] == pytest.approx(vcm_ua * values["v_vcm"], rel=1e-2)
+    assert values["p_vcml_uw"] == pytest.approx(vcml_ua * values["v_vcml"], rel=1e-2)
+    assert abs(values["idd_vbn_ua"]) < 1e-3
+
+    expected = 1.0 + (abs(vcm_ua) * values["v_vcm"] + abs(vcml_ua) * values["v_vcml"]) / vdd
+    assert values["idd_ua"] == pytest.approx(expected, rel=1e-2)
+
+
+@pytest.mark.parametrize("preamp", [None, stand_in(0.5, 0.5, ports=PORTS.replace(" LN", ""))],
+                         ids=["missing", "short_of_a_port"])
+def test_bench_without_a_usable_preamp_fails(tmp_path, preamp):
+    with pytest.raises(AbbrixError, match="ngspice failed"):
+        bench(tmp_path, preamp)
