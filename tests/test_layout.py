@@ -187,6 +187,24 @@ def test_kit_without_layout_rules():
         draw(kit, EXAMPLE, "unused.gds")
 
 
+def test_kit_without_metal_roles():
+    kit = dataclasses.replace(SG13G2, name="nokit", metal_roles=None)
+    with pytest.raises(AbbrixError, match="nokit gives no metal roles"):
+        draw(kit, EXAMPLE, "unused.gds")
+
+
+def test_metal_role_without_a_layer():
+    kit = dataclasses.replace(SG13G2, metal_roles=dataclasses.replace(SG13G2.metal_roles, track="metal9"))
+    with pytest.raises(AbbrixError, match="metal9 as its track metal and no layer"):
+        Canvas(kit)
+
+
+def test_two_metal_roles_on_one_metal():
+    kit = dataclasses.replace(SG13G2, metal_roles=dataclasses.replace(SG13G2.metal_roles, lower="metal3"))
+    with pytest.raises(AbbrixError, match="metal3 to more than one metal role"):
+        Canvas(kit)
+
+
 # halves
 
 def test_pairs_make_halves_and_twin_nets():

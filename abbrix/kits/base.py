@@ -92,6 +92,16 @@ class Layers:
 
 
 @dataclass(frozen=True)
+class MetalRoles:
+    """The metal that the layout generators use for each of their wires."""
+    local: str                       # over the contacts, from the diffusions and gates to the bars
+    bar: str                         # terminal bars of the devices and ties, one via above local
+    upper: str                       # risers from the rows above the channel (PMOS, capacitors)
+    lower: str                       # risers from the rows below it (NMOS, tail)
+    track: str                       # tracks along the channel
+
+
+@dataclass(frozen=True)
 class Wire:
     """Rules of one metal, in um and um2. The generators keep wide_space between all their shapes and
     huge_space next to capacitor plates, the spacings that the kit asks next to wide and very wide metal."""
@@ -165,6 +175,7 @@ class Kit:
     models: Models
     lengths: tuple[float, ...]       # channel lengths of the sweep tables, metres
     layers: Layers | None = None
+    metal_roles: MetalRoles | None = None
     rules: Rules | None = None
     grid: float = 0.005              # um
     extra: dict = field(default_factory=dict)

@@ -1,6 +1,7 @@
 """IHP SG13G2, low-voltage devices at 1.2 V."""
 
 from .base import Cut, Device, Kit, Layers, Models, Rules, Wire
+from .base import MetalRoles
 
 # Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
 LAYERS = Layers(
@@ -10,6 +11,8 @@ LAYERS = Layers(
     mim=(36, 0), mim_via=(129, 0), mim_bottom="metal5", mim_top="metal6",
     pin_datatype=2, text_datatype=25,
 )
+
+METAL_ROLES = MetalRoles(local="metal1", bar="metal2", upper="metal3", lower="metal5", track="metal4")
 
 _METAL = Wire(0.20, 0.21, 0.144, wide_space=0.24, huge_space=0.6)
 _VIA = Cut(0.19, 0.22, 0.005, 0.05, 0.005, 0.05)
@@ -59,5 +62,6 @@ SG13G2 = Kit(
     ),
     lengths=(0.13e-6, 0.18e-6, 0.26e-6, 0.5e-6, 1.0e-6),
     layers=LAYERS,
+    metal_roles=METAL_ROLES,
     rules=RULES,
 )

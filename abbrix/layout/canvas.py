@@ -7,7 +7,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import AbbrixError
-from ..kits.base import Cut, Kit, Wire
+from ..kits.base import Cut, Kit, MetalRoles, Wire
 
 DBU = 0.001
 
@@ -60,8 +60,21 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cells: dict[tuple, object] = {}
+        self.roles = self._roles(kit)
 
     # kit
+    def _roles(self, kit: Kit) -> MetalRoles:
+        roles = kit.metal_roles
+        if roles is None:
+            raise AbbrixError(f"the kit {kit.name} gives no metal roles for the layout")
+        metals = [getattr(roles, field.name) for field in dataclasses.fields(roles)]
+        for field, metal in zip(dataclasses.fields(roles), metals):
+            if metal not in self.metals():
+                raise AbbrixError(f"the kit {kit.name} gives {metal} as its {field.name} metal and no layer for it")
+            if metals.count(metal) > 1:
+                raise AbbrixError(f"the kit {kit.name} gives {metal} to more than one metal role")
+        return roles
+
     def wire(self, metal: str) -> Wire:
         if metal not in self._wires:
             raise AbbrixError(f"the kit {self.kit.name} gives no rules for {metal}")

@@ -11,11 +11,6 @@ import klayout.db as db
 from .. import AbbrixError
 from .canvas import Canvas, nm
 
-# Terminals come out on bars, risers leave the bars upright and end on horizontal tracks.
-BAR = "metal2"
-RISERS = ("metal3", "metal5")
-TRACK = "metal4"
-
 
 @dataclass(frozen=True)
 class Terminal:
@@ -38,7 +33,7 @@ def _name(number: int) -> str:
     return f"{number / 1000:g}".replace(".", "p").replace("-", "m")
 
 
-def bar_height(canvas: Canvas, metal: str = BAR) -> int:
+def bar_height(canvas: Canvas, metal: str) -> int:
     number = int(metal.removeprefix("metal"))
     below, above = canvas.cut(f"via{number - 1}"), canvas.cut(f"via{number}")
     return canvas.up(max(canvas.wire(metal).width, below.size + 2 * below.above, above.size + 2 * above.below))
@@ -46,7 +41,7 @@ def bar_height(canvas: Canvas, metal: str = BAR) -> int:
 
 def wire_width(canvas: Canvas, metal: str) -> int:
     """The width of a riser on metal, which ends in vias to the metals towards the bars and the tracks."""
-    number, track = int(metal.removeprefix("metal")), int(TRACK.removeprefix("metal"))
+    number, track = int(metal.removeprefix("metal")), int(canvas.roles.track.removeprefix("metal"))
     cuts = [(canvas.cut(f"via{number - 1}"), "above")] + ([(canvas.cut(f"via{number}"), "below")] if number < track else [])
     return canvas.up(max([canvas.wire(metal).width] + [cut.size + 2 * getattr(cut, side) for cut, side in cuts]))
 
@@ -56,10 +51,14 @@ def wire_pitch(canvas: Canvas, metal: str) -> int:
     return canvas.up(wire_width(canvas, metal) + max(wire.space, wire.wide_space))
 
 
+def via_above(metal: str) -> str:
+    return f"via{int(metal.removeprefix('metal'))}"
+
+
 def _bars_room(canvas: Canvas, count: int) -> int:
     """The least bar length that takes count vias side by side, at the pitch of the wires that leave them."""
-    via = canvas.cut("via2")
-    pitch = max(wire_pitch(canvas, metal) for metal in RISERS)
+    via = canvas.cut(via_above(canvas.roles.bar))
+    pitch = max(wire_pitch(canvas, metal) for metal in (canvas.roles.upper, canvas.roles.lower))
     return (count - 1) * pitch + via.size + 2 * via.below_end
 
 
@@ -110,8 +109,10 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
         raise AbbrixError("a MOS needs one finger at least")
     if any(left != right for (_, left), (right, _) in zip(fingers, fingers[1:])):
         raise AbbrixError(f"the fingers {fingers} do not share their diffusions")
-    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
-    metal1, metal2 = canvas.wire("metal1"), canvas.wire(BAR)
+    rules, roles, contact = canvas.rules, canvas.roles, canvas.cut("contact")
+    local, bar_metal = roles.local, roles.bar
+    via_layer = canvas.via_between(local, bar_metal)
+    via, local_wire, bar_wire = canvas.cut(via_layer), canvas.wire(local), canvas.wire(bar_metal)
     finger, gate = nm(width), nm(length)
     if finger % canvas.grid or gate % canvas.grid:
         raise AbbrixError(f"a {kind} finger of {width} x {length} um is off the {canvas.kit.grid} um grid")
@@ -149,41 +150,41 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
     contacts = [_column(canvas, cell, left, *reach[slot], contact_pitch) for slot, left in columns]
     highest = max(box.top for column in contacts for box in column) + contact.above_end
 
-    # bars above and below the active, each fed by metal1 columns that end in a via1 pad
-    bar = bar_height(canvas)
-    gap = canvas.up(max(metal2.space, metal2.wide_space, nm(spread)))
+    # bars above and below the active, each fed by local columns that end in a via pad
+    bar = bar_height(canvas, bar_metal)
+    gap = canvas.up(max(bar_wire.space, bar_wire.wide_space, nm(spread)))
     upper = [slot for slot in slots if slot not in below]
     lower = [slot for slot in slots if slot in below]
-    bars = {slot: finger + via1.space + index * (bar + gap) for index, slot in enumerate(upper)}
-    bars |= {slot: -via1.space - bar - index * (bar + gap) for index, slot in enumerate(lower)}
-    strip = canvas.up(max(contact.size + 2 * contact.above, metal1.width))
-    pad = (canvas.up(via1.size + 2 * via1.below), canvas.up(via1.size + 2 * via1.below_end))
+    bars = {slot: finger + via.space + index * (bar + gap) for index, slot in enumerate(upper)}
+    bars |= {slot: -via.space - bar - index * (bar + gap) for index, slot in enumerate(lower)}
+    strip = canvas.up(max(contact.size + 2 * contact.above, local_wire.width))
+    pad = (canvas.up(via.size + 2 * via.below), canvas.up(via.size + 2 * via.below_end))
     tops = []
     for (slot, left), column in zip(columns, contacts):
         lowest = min(box.bottom for box in column) - contact.above_end
         topmost = max(box.top for box in column) + contact.above_end
         middle = left + contact.size // 2
-        via_bottom = bars[slot] + _centred(canvas, bar, via1.size)
-        via_left = canvas.down(middle - via1.size // 2)
-        canvas.box(cell, "via1", db.Box(via_left, via_bottom, via_left + via1.size, via_bottom + via1.size))
-        pad_box = db.Box(via_left - (pad[0] - via1.size) // 2, via_bottom - via1.below_end,
-                         via_left - (pad[0] - via1.size) // 2 + pad[0], via_bottom - via1.below_end + pad[1])
-        canvas.box(cell, "metal1", pad_box)
+        via_bottom = bars[slot] + _centred(canvas, bar, via.size)
+        via_left = canvas.down(middle - via.size // 2)
+        canvas.box(cell, via_layer, db.Box(via_left, via_bottom, via_left + via.size, via_bottom + via.size))
+        pad_box = db.Box(via_left - (pad[0] - via.size) // 2, via_bottom - via.below_end,
+                         via_left - (pad[0] - via.size) // 2 + pad[0], via_bottom - via.below_end + pad[1])
+        canvas.box(cell, local, pad_box)
         left_edge = canvas.down(middle - strip // 2)
         if slot in below:
-            canvas.box(cell, "metal1", db.Box(left_edge, pad_box.bottom, left_edge + strip, topmost))
+            canvas.box(cell, local, db.Box(left_edge, pad_box.bottom, left_edge + strip, topmost))
         else:
-            canvas.box(cell, "metal1", db.Box(left_edge, lowest, left_edge + strip, pad_box.top))
+            canvas.box(cell, local, db.Box(left_edge, lowest, left_edge + strip, pad_box.top))
             tops.append(pad_box.top)
 
-    # gate bar above the upper bars: poly with contacts under metal1, and a metal2 bar over that
+    # gate bar above the upper bars: poly with contacts under the local metal, and a bar over that
     poly_bar = contact.size + 2 * rules.contact_poly_enclosure
-    metal_bar = canvas.up(max(contact.size + 2 * contact.above, via1.size + 2 * via1.below, metal1.width))
-    halves = {"poly": canvas.down(poly_bar // 2), "metal1": canvas.down(metal_bar // 2), BAR: canvas.down(bar // 2)}
+    metal_bar = canvas.up(max(contact.size + 2 * contact.above, via.size + 2 * via.below, local_wire.width))
+    halves = {"poly": canvas.down(poly_bar // 2), local: canvas.down(metal_bar // 2), bar_metal: canvas.down(bar // 2)}
     poly_floor = max(rules.poly_active_space, rules.poly_contact_active_space - rules.contact_poly_enclosure)
     middle = canvas.up(max(
-        max(tops, default=highest) + metal1.wide_space + halves["metal1"],
-        max([bars[slot] + bar for slot in upper], default=finger) + gap + halves[BAR],
+        max(tops, default=highest) + local_wire.wide_space + halves[local],
+        max([bars[slot] + bar for slot in upper], default=finger) + gap + halves[bar_metal],
         finger + max(poly_floor, rules.poly_endcap + rules.poly_space) + halves["poly"],
     ))
     span = _widen(canvas, db.Box(min(gates), 0, max(gates) + gate, 1), poly_bar)
@@ -196,12 +197,14 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
 
     # bars across the footprint
     footprint = _widen(canvas, db.Box(0, 0, x, finger), max(_bars_room(canvas, len(slots) + 1), canvas.up(nm(least))))
-    found = [Terminal(("d", slot), BAR, canvas.box(cell, BAR, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar)))
+    found = [Terminal(("d", slot), bar_metal,
+                      canvas.box(cell, bar_metal, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar)))
              for slot in slots]
-    canvas.box(cell, "metal1", db.Box(footprint.left, middle - halves["metal1"], footprint.right, middle - halves["metal1"] + metal_bar))
-    strap = canvas.box(cell, BAR, db.Box(footprint.left, middle - halves[BAR], footprint.right, middle - halves[BAR] + bar))
-    _row(canvas, cell, "via1", via1.size, span.left, span.right, middle - canvas.down(via1.size // 2), via1.size + via1.space)
-    found.append(Terminal("g", BAR, strap))
+    canvas.box(cell, local, db.Box(footprint.left, middle - halves[local], footprint.right, middle - halves[local] + metal_bar))
+    strap_bottom = middle - halves[bar_metal]
+    strap = canvas.box(cell, bar_metal, db.Box(footprint.left, strap_bottom, footprint.right, strap_bottom + bar))
+    _row(canvas, cell, via_layer, via.size, span.left, span.right, middle - canvas.down(via.size // 2), via.size + via.space)
+    found.append(Terminal("g", bar_metal, strap))
     drawn = Drawn(cell, tuple(found), footprint + cell.bbox(), active=db.Box(0, 0, x, finger),
                   poly=cell.bbox_per_layer(canvas.index("poly")))
     canvas.cells[key] = drawn
@@ -212,14 +215,16 @@ def tie(canvas: Canvas, kind: str, length: float) -> Drawn:
     """A strip of substrate tie (ptap) or well tie (ntap) from x = 0 to length, its active from y = 0 up.
 
     Contacts run along the whole strip, so that no part of it is farther than the kit allows from one.
-    Its metal2 bar is the terminal.
+    Its bar is the terminal.
     """
     key = ("tie", kind, length)
     if key in canvas.cells:
         return canvas.cells[key]
     if kind not in ("ptap", "ntap"):
         raise AbbrixError(f"unknown tie {kind}")
-    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
+    rules, roles, contact = canvas.rules, canvas.roles, canvas.cut("contact")
+    via_layer = canvas.via_between(roles.local, roles.bar)
+    via = canvas.cut(via_layer)
     span = nm(length)
     cell = canvas.cell(f"{kind}_{_name(span)}")
     height = max(rules.active_width, contact.size + 2 * rules.contact_active_enclosure)
@@ -229,17 +234,17 @@ def tie(canvas: Canvas, kind: str, length: float) -> Drawn:
         raise AbbrixError("the kit's contact pitch is longer than its tie reach")
     _row(canvas, cell, "contact", contact.size, rules.contact_active_enclosure, span - rules.contact_active_enclosure,
          rules.contact_active_enclosure, pitch)
-    strip = canvas.up(max(height, via1.size + 2 * via1.below))
-    canvas.box(cell, "metal1", db.Box(0, 0, span, strip))
-    bar = bar_height(canvas)
+    strip = canvas.up(max(height, via.size + 2 * via.below))
+    canvas.box(cell, roles.local, db.Box(0, 0, span, strip))
+    bar = bar_height(canvas, roles.bar)
     bottom = _centred(canvas, strip, bar)
-    box = canvas.box(cell, BAR, db.Box(0, bottom, span, bottom + bar))
-    _row(canvas, cell, "via1", via1.size, via1.below_end, span - via1.below_end, bottom + _centred(canvas, bar, via1.size),
-         via1.size + via1.space)
+    box = canvas.box(cell, roles.bar, db.Box(0, bottom, span, bottom + bar))
+    _row(canvas, cell, via_layer, via.size, via.below_end, span - via.below_end, bottom + _centred(canvas, bar, via.size),
+         via.size + via.space)
     if kind == "ptap":
         grow = max(rules.pplus_tap_enclosure, rules.pplus_contact_enclosure - rules.contact_active_enclosure)
         canvas.box(cell, "pplus", db.Box(-grow, -grow, span + grow, height + grow))
-    drawn = Drawn(cell, (Terminal("tie", BAR, box),), db.Box(0, 0, span, max(height, strip)), active=db.Box(0, 0, span, height))
+    drawn = Drawn(cell, (Terminal("tie", roles.bar, box),), db.Box(0, 0, span, max(height, strip)), active=db.Box(0, 0, span, height))
     canvas.cells[key] = drawn
     return drawn
 
@@ -392,10 +397,12 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
     count = len(owners)
     if any(owners[index] != owners[index + 1] for index in range(0, count - 1, 2)):
         raise AbbrixError(f"the fingers {owners} do not pair up around their drains")
-    rules, contact, via1 = canvas.rules, canvas.cut("contact"), canvas.cut("via1")
-    metal1, metal2 = canvas.wire("metal1"), canvas.wire(BAR)
+    rules, roles, contact = canvas.rules, canvas.roles, canvas.cut("contact")
+    local, bar_metal = roles.local, roles.bar
+    via_layer = canvas.via_between(local, bar_metal)
+    via, local_wire, bar_wire = canvas.cut(via_layer), canvas.wire(local), canvas.wire(bar_metal)
     finger, gate = nm(width), nm(length)
-    bar = bar_height(canvas)
+    bar = bar_height(canvas, bar_metal)
     if any(value % canvas.grid for value in (finger // 2, gate, edge, contact.size // 2, bar // 2)):
         raise AbbrixError(f"an interleaved {kind} pair of {width} x {length} um is off the {canvas.kit.grid} um grid")
     if 2 * (edge - _head_reach(canvas)) < rules.poly_space:
@@ -436,7 +443,7 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
     enclosure = rules.contact_poly_enclosure
     head = contact.size + 2 * enclosure
     floor = canvas.up(max(finger + rules.poly_active_space, finger + rules.poly_contact_active_space - enclosure,
-                          highest + metal1.space + contact.above_end - enclosure, finger + rules.poly_endcap))
+                          highest + local_wire.space + contact.above_end - enclosure, finger + rules.poly_endcap))
     heads = []
     for side in (-1, 1):
         for start in range(0, count, 2):
@@ -457,23 +464,23 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
             else:
                 canvas.box(cell, "poly", db.Box(x, finger - floor - head, x + gate, finger + rules.poly_endcap))
 
-    # metal1 columns onto the bars
-    gap = canvas.up(max(metal2.space, metal2.wide_space, nm(spread)))
-    pad = (canvas.up(via1.size + 2 * via1.below), canvas.up(via1.size + 2 * via1.below_end))
-    strip = canvas.up(max(contact.size + 2 * contact.above, metal1.width))
+    # local columns onto the bars
+    gap = canvas.up(max(bar_wire.space, bar_wire.wide_space, nm(spread)))
+    pad = (canvas.up(via.size + 2 * via.below), canvas.up(via.size + 2 * via.below_end))
+    strip = canvas.up(max(contact.size + 2 * contact.above, local_wire.width))
     head_top = floor + enclosure + contact.size + contact.above_end
-    first = canvas.up(head_top + metal1.wide_space + via1.below_end - _centred(canvas, bar, via1.size))
+    first = canvas.up(head_top + local_wire.wide_space + via.below_end - _centred(canvas, bar, via.size))
     heights = {"g": first, "d": first + bar + gap, "s": middle - bar // 2}
     vias = {"g": [], "d": [], "s": []}
 
     def feed(x: int, bottom: int, top: int, net: str, turn: bool) -> None:
-        via_bottom = heights[net] + _centred(canvas, bar, via1.size)
-        via_left = canvas.down(x - via1.size // 2)
-        pad_left = via_left - (pad[0] - via1.size) // 2
-        pad_box = db.Box(pad_left, via_bottom - via1.below_end, pad_left + pad[0], via_bottom - via1.below_end + pad[1])
+        via_bottom = heights[net] + _centred(canvas, bar, via.size)
+        via_left = canvas.down(x - via.size // 2)
+        pad_left = via_left - (pad[0] - via.size) // 2
+        pad_box = db.Box(pad_left, via_bottom - via.below_end, pad_left + pad[0], via_bottom - via.below_end + pad[1])
         left = canvas.down(x - strip // 2)
-        for layer, box in (("via1", db.Box(via_left, via_bottom, via_left + via1.size, via_bottom + via1.size)), ("metal1", pad_box),
-                           ("metal1", db.Box(left, min(bottom, pad_box.bottom), left + strip, max(top, pad_box.top)))):
+        for layer, box in ((via_layer, db.Box(via_left, via_bottom, via_left + via.size, via_bottom + via.size)), (local, pad_box),
+                           (local, db.Box(left, min(bottom, pad_box.bottom), left + strip, max(top, pad_box.top)))):
             if turn:
                 both(layer, box)
             else:
@@ -493,13 +500,13 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
     # bars as long as their vias need, the source's across the island
     terminals = []
     for net in ("s", "d", "g"):
-        low, high = min(vias[net]) - via1.above_end, max(vias[net]) + via1.size + via1.above_end
+        low, high = min(vias[net]) - via.above_end, max(vias[net]) + via.size + via.above_end
         box = _widen(canvas, db.Box(low, heights[net], high, heights[net] + bar), _bars_room(canvas, 2))
         if net == "s":
-            terminals.append(Terminal(("d", 0), BAR, canvas.box(cell, BAR, db.Box(-half, box.bottom, half, box.top))))
+            terminals.append(Terminal(("d", 0), bar_metal, canvas.box(cell, bar_metal, db.Box(-half, box.bottom, half, box.top))))
             continue
-        both(BAR, box)
-        terminals += [Terminal((net, 1), BAR, box), Terminal((net, 2), BAR, turned(box))]
+        both(bar_metal, box)
+        terminals += [Terminal((net, 1), bar_metal, box), Terminal((net, 2), bar_metal, turned(box))]
     footprint = db.Box(-half, 0, half, finger) + cell.bbox()
     drawn = Drawn(cell, tuple(terminals), footprint, active=db.Box(-half, 0, half, finger),
                   poly=cell.bbox_per_layer(canvas.index("poly")))

@@ -16,8 +16,6 @@ from ..kits.base import Kit
 from . import devices
 from .canvas import Canvas, nm
 
-TRACK = devices.TRACK
-UPPER, LOWER = devices.RISERS    # risers of the PMOS row and capacitors, and of the NMOS and tail rows
 QUIET = 1.0                      # um kept along the wires of a half's own nets from other nets' wires
 SPREAD = 0.5                     # um between the bars of a device
 BELOW = 1.0
@@ -64,7 +62,7 @@ class Stub:
     high: int
     track: int           # y of the far end
     riser: str
-    far: str = TRACK     # the metal at the far end
+    far: str             # the metal at the far end, the track's or the bar's
     target: int = 0
     twin: Stub | None = None
     x: int | None = None
@@ -206,8 +204,8 @@ def _mos_unit(canvas: Canvas, plan: _Plan, device: Mos, row: str, rail: str, out
     risers = len(nets) + 1 - sum(1 for net in outer if net == rail or net in outward)
     least = 0.0
     if any(plan.sided(net) for net in upper + [device.g]):
-        via = canvas.cut("via2")
-        least = (risers * (devices.wire_width(canvas, UPPER) + canvas.up(nm(QUIET))) + via.size + 2 * via.below_end + extra) / 1000
+        via, width = canvas.cut(devices.via_above(canvas.roles.bar)), devices.wire_width(canvas, canvas.roles.upper)
+        least = (risers * (width + canvas.up(nm(QUIET))) + via.size + 2 * via.below_end + extra) / 1000
     short = tuple(sorted(slots[net] for net in nets if plan.sided(net) or net in outer and any(map(plan.sided, upper))))
     drawn = devices.mos(canvas, device.kind, _finger(canvas, device), device.l, fingers, below, SPREAD, least, short)
     terminals = {("d", slot): net for net, slot in slots.items()} | {"g": device.g}
@@ -490,7 +488,7 @@ def _pads(canvas: Canvas, lower: str, upper: str) -> list[tuple[str, db.Box]]:
 def _pad_reach(canvas: Canvas, riser: str) -> int:
     """How far the pads of a riser's via stacks reach past the via at their centre."""
     reach = 0
-    for lower, upper in ((devices.BAR, riser), (riser, TRACK)):
+    for lower, upper in ((canvas.roles.bar, riser), (riser, canvas.roles.track)):
         for _, box in _pads(canvas, lower, upper):
             reach = max(reach, box.top)
     return reach
@@ -586,8 +584,8 @@ def _levels(canvas: Canvas, lanes: list[Lane], scores: dict) -> list[int]:
     """Stack the tracks top to bottom, those mostly fed from above first, a track sharing the last level
     where it fits. Returns the y of every level, the first at 0.
     """
-    wire = canvas.wire(TRACK)
-    track = devices.bar_height(canvas, TRACK)
+    wire = canvas.wire(canvas.roles.track)
+    track = devices.bar_height(canvas, canvas.roles.track)
     space = max(wire.space, wire.wide_space)
     quiet = canvas.up(nm(QUIET))
     levels: list[list[Lane]] = []
@@ -633,9 +631,11 @@ def draw(kit: Kit, cell: Cell, path: Path) -> Result:
     matched pair on the left, its partner on the right. The PMOS stand in one row in an n-well with its tie
     along the top, the NMOS in a row below with the substrate tie under it, and a pair's tail in a row
     under that tie. Sources on a row's supply face the tie and join it directly. The capacitors stand in a
-    row above the n-well. Between the PMOS and NMOS rows runs a channel of metal4 tracks, each only as long
-    as its pins' span, and every other terminal bar sends a riser to its net's track: metal3 from above,
-    metal5 from below, so that the rows never cross. A half's own nets keep a wider space from other wires.
+    row above the n-well. Between the PMOS and NMOS rows runs a channel of tracks, each only as long as its
+    pins' span, and every other terminal bar sends a riser to its net's track. The kit's metal roles name
+    the metals, and the risers from above and from below are on different metals, so that the rows never
+    cross (metal4 tracks, metal3 from above and metal5 from below on SG13G2). A half's own nets keep a
+    wider space from other wires.
     """
     mos = [device for device in cell.devices if isinstance(device, Mos)]
     caps = [device for device in cell.devices if isinstance(device, Cap)]
@@ -660,17 +660,38 @@ def draw(kit: Kit, cell: Cell, path: Path) -> Result:
 
 
 def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) -> Result:
-    rules = canvas.rules
     top = canvas.cell(cell.name)
     plan = _plan(cell, bodies)
-    pitch = max(devices.wire_pitch(canvas, riser) for riser in devices.RISERS)
-    metal1, metal2 = canvas.wire("metal1"), canvas.wire("metal2")
-    gap = canvas.up(max(metal1.wide_space, metal2.wide_space, rules.active_space, rules.poly_space) + gap_steps * pitch)
-    axis = 2 * canvas.up(gap // 2 + canvas.up(nm(QUIET)) // 2)
-    cap_gap = 2 * canvas.up(max(canvas.wire(canvas.layers.mim_top).space, canvas.wire(canvas.layers.mim_bottom).huge_space,
-                                rules.mim_space, rules.mim_top_space) // 2 + gap_steps * pitch)
+    roles = canvas.roles
+    pitch = max(devices.wire_pitch(canvas, riser) for riser in (roles.upper, roles.lower))
 
-    # units and rows
+    units, shared = _units(canvas, plan, cell, bodies, gap_steps * pitch)
+    rows = _rows(canvas, plan, units, bodies, gap_steps, pitch)
+    routed = _ways(units, bodies, shared)
+    tails = rows["tail"].units() if "tail" in rows else []
+    _place(rows, plan, units, routed, tails)
+
+    stubs, keys, origins = _stubs(canvas, units, routed)
+    lanes, ys = _lanes(canvas, plan, stubs, routed, gap_steps, pitch)
+    ties = _stack(canvas, top, rows, units, bodies, tails, ys, pitch)
+    _supplies(canvas, top, units, ties)
+
+    _far_ends(canvas, top, units, stubs, keys, origins, lanes, tails)
+    _twins(plan, keys)
+    for stub in _assign(canvas, plan, stubs):
+        _join(canvas, top, stub)
+
+    boxes = _tracks(canvas, top, lanes, stubs)
+    _names(canvas, top, cell, units, boxes, ties)
+
+    _write(canvas.layout, top, path)
+    box = top.dbbox()
+    return Result(path, box.width(), box.height(), box.width() * box.height())
+
+
+def _units(canvas: Canvas, plan: _Plan, cell: Cell, bodies: dict, extra: int) -> tuple[list[Unit], set]:
+    """Every device drawn on its own, or with its partner as one interleaved pair. Also returns the nets that
+    the NMOS pairs share with their tail."""
     units = []
     shared = {net for device in cell.devices if device.name in plan.tail for net in (device.d, device.s)}
     _interleave(canvas, plan, cell)
@@ -685,10 +706,20 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             other = cell.device(plan.merged[device.name][0])
             units.append(_pair_unit(canvas, plan, device, other, device.kind, bodies[device.kind], outward))
         elif device.name in plan.tail:
-            units.append(_mos_unit(canvas, plan, device, "tail", bodies["nmos"], set(), gap_steps * pitch))
+            units.append(_mos_unit(canvas, plan, device, "tail", bodies["nmos"], set(), extra))
         else:
             outward = shared if device.kind == "nmos" and plan.halves[device.name] != CENTRE else set()
-            units.append(_mos_unit(canvas, plan, device, device.kind, bodies[device.kind], outward, gap_steps * pitch))
+            units.append(_mos_unit(canvas, plan, device, device.kind, bodies[device.kind], outward, extra))
+    return units, shared
+
+
+def _rows(canvas: Canvas, plan: _Plan, units: list[Unit], bodies: dict, gap_steps: int, pitch: int) -> dict:
+    """The rows that hold any units, with their gaps and the room between their halves."""
+    rules, local, bar = canvas.rules, canvas.wire(canvas.roles.local), canvas.wire(canvas.roles.bar)
+    gap = canvas.up(max(local.wide_space, bar.wide_space, rules.active_space, rules.poly_space) + gap_steps * pitch)
+    axis = 2 * canvas.up(gap // 2 + canvas.up(nm(QUIET)) // 2)
+    cap_gap = 2 * canvas.up(max(canvas.wire(canvas.layers.mim_top).space, canvas.wire(canvas.layers.mim_bottom).huge_space,
+                                rules.mim_space, rules.mim_top_space) // 2 + gap_steps * pitch)
     by_name = {unit.name: unit for unit in units}
     rows = {}
     sides = _ends([unit for unit in units if unit.half == CENTRE and not unit.pair and unit.row in ("pmos", "nmos", "caps")],
@@ -708,9 +739,12 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             middle = [unit for unit in members if unit.pair]
             across = sum(_width(unit) + spacing for unit in middle) + spacing
             rows[name] = _Row(name, upside_down, left, right, ends, [], spacing, max(axis, spacing, 2 * canvas.up(across // 2)), middle=middle)
-    rows = {name: row for name, row in rows.items() if row.units()}
+    return {name: row for name, row in rows.items() if row.units()}
 
-    # how every terminal is joined: straight onto its row's tie, down to the tail, or through the channel
+
+def _ways(units: list[Unit], bodies: dict, shared: set) -> set:
+    """How every terminal is joined: straight onto its row's tie, down to the tail, or through the channel.
+    Returns the nets that take a track."""
     rail = {"pmos": bodies["pmos"], "nmos": bodies["nmos"], "tail": bodies["nmos"], "caps": None}
     for unit in units:
         for slot, net in unit.nets.items():
@@ -733,8 +767,10 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             if way == "track" and unit.nets[slot] in rail.values():
                 raise AbbrixError(f"the placer joins {unit.nets[slot]} only through sources next to its tie, "
                                   f"and {unit.name} has its {TERMINALS.get(slot if isinstance(slot, str) else slot[0], 'diffusion')} on it")
-    routed = {net for (net, way), number in count.items() if way == "track" and number > 1}
-    tails = rows["tail"].units() if "tail" in rows else []
+    return {net for (net, way), number in count.items() if way == "track" and number > 1}
+
+
+def _place(rows: dict, plan: _Plan, units: list[Unit], routed: set, tails: list[Unit]) -> None:
     for row in rows.values():
         _place_row(row)
     reaching = {unit.name for unit in units if "tail" in unit.ways.values()}
@@ -743,22 +779,29 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
     for row in rows.values():
         _place_row(row)
 
-    # stubs without their far ends yet
+
+def _stubs(canvas: Canvas, units: list[Unit], routed: set) -> tuple[list[Stub], dict, list]:
+    """A stub for every terminal that takes a track, without its far end yet. Also returns the stubs by unit
+    name and slot, and each with its unit and bar."""
     stubs, keys, origins = [], {}, []
     for unit in units:
-        riser = UPPER if unit.row in ("pmos", "caps") else LOWER
+        riser = canvas.roles.upper if unit.row in ("pmos", "caps") else canvas.roles.lower
         for terminal in unit.drawn.terminals:
             net = unit.nets[terminal.slot]
             if net not in routed or unit.ways[terminal.slot] != "track":
                 continue
             bar = unit.box(terminal.box)
             low, high = _range(canvas, terminal.metal, riser, bar)
-            stub = Stub(unit.device, net, terminal.metal, bar, low, high, 0, riser)
+            stub = Stub(unit.device, net, terminal.metal, bar, low, high, 0, riser, canvas.roles.track)
             stubs.append(stub)
             keys[unit.name, terminal.slot] = stub
             origins.append((stub, unit, terminal.box))
+    return stubs, keys, origins
 
-    # tracks: the span that their stubs reach, and their levels
+
+def _lanes(canvas: Canvas, plan: _Plan, stubs: list[Stub], routed: set, gap_steps: int, pitch: int) -> tuple[dict, list[int]]:
+    """The tracks: the span that their stubs reach, and their levels. Returns the lanes by net and the y of every level."""
+    roles = canvas.roles
     lanes = {}
     for net in sorted(routed):
         mine = [stub for stub in stubs if stub.net == net]
@@ -767,17 +810,22 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             least = most = canvas.down((least + most) // 2)
         margin = canvas.up(nm(QUIET)) + 2 * (1 + gap_steps) * pitch
         lanes[net] = Lane(net, least - margin, most + margin, plan.sided(net))
-        for riser in devices.RISERS:
+        for riser in (roles.upper, roles.lower):
             _aim(canvas, [stub for stub in mine if stub.riser == riser], least, most)
-    scores = {net: sum(1 if stub.riser == UPPER else -1 for stub in stubs if stub.net == net)
+    scores = {net: sum(1 if stub.riser == roles.upper else -1 for stub in stubs if stub.net == net)
               / max(1, sum(1 for stub in stubs if stub.net == net)) for net in lanes}
-    ys = _levels(canvas, list(lanes.values()), scores)
-    track = devices.bar_height(canvas, TRACK)
+    return lanes, _levels(canvas, list(lanes.values()), scores)
+
+
+def _stack(canvas: Canvas, top: db.Cell, rows: dict, units: list[Unit], bodies: dict, tails: list[Unit],
+           ys: list[int], pitch: int) -> list[_Tie]:
+    """The rows above and below the channel, their ties, the tail and the capacitors. Returns the ties."""
+    roles = canvas.roles
+    track = devices.bar_height(canvas, roles.track)
     channel_top = track - track // 2
     channel_bottom = (ys[-1] if ys else 0) - track // 2
-    clearance = canvas.up(max(canvas.wire(TRACK).wide_space, *(_pad_reach(canvas, riser) for riser in devices.RISERS)) + pitch)
-
-    # rows above and below the channel, their ties, the tail and the capacitors
+    clearance = canvas.up(max(canvas.wire(roles.track).wide_space,
+                              *(_pad_reach(canvas, riser) for riser in (roles.upper, roles.lower))) + pitch)
     ties = []
     if "pmos" in rows:
         members = rows["pmos"].units()
@@ -796,8 +844,11 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
         _shift(members, floor + clearance - _outline(members).bottom)
     for unit in units:
         top.insert(db.CellInstArray(unit.drawn.cell.cell_index(), unit.trans))
+    return ties
 
-    # supply bars straight onto the ties
+
+def _supplies(canvas: Canvas, top: db.Cell, units: list[Unit], ties: list[_Tie]) -> None:
+    """Supply bars straight onto the ties."""
     for tie in ties:
         for unit in units:
             if unit.row not in tie.rows:
@@ -805,9 +856,13 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             for terminal in unit.drawn.terminals:
                 if unit.ways[terminal.slot] == "rail" and unit.nets[terminal.slot] == tie.net:
                     bar = unit.box(terminal.box)
-                    canvas.box(top, devices.BAR, db.Box(bar.left, min(bar.bottom, tie.bar.bottom), bar.right, max(bar.top, tie.bar.top)))
+                    supply = db.Box(bar.left, min(bar.bottom, tie.bar.bottom), bar.right, max(bar.top, tie.bar.top))
+                    canvas.box(top, canvas.roles.bar, supply)
 
-    # far ends: tracks, and the tail's bars for the pair's outer diffusions
+
+def _far_ends(canvas: Canvas, top: db.Cell, units: list[Unit], stubs: list[Stub], keys: dict, origins: list,
+              lanes: dict, tails: list[Unit]) -> None:
+    """The far ends of the stubs on their tracks, and new stubs from the pair's outer diffusions to the tail's bars."""
     for stub, unit, box in origins:
         stub.bar = unit.box(box)
         stub.track = lanes[stub.net].y
@@ -816,6 +871,10 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
             if unit.ways[terminal.slot] == "tail":
                 stubs.append(_to_tail(canvas, top, unit, unit.nets[terminal.slot], unit.box(terminal.box), tails))
                 keys[unit.name, terminal.slot] = stubs[-1]
+
+
+def _twins(plan: _Plan, keys: dict) -> None:
+    """Pair each stub with its mirror image on the other half, where its bar is exactly mirrored."""
     for (name, slot), stub in keys.items():
         if name in plan.merged:
             other = keys.get((name, (slot[0], 2))) if slot in (("d", 1), ("g", 1)) else None
@@ -826,16 +885,19 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
         if mirrored:
             stub.twin, other.twin = other, stub
 
-    for stub in _assign(canvas, plan, stubs):
-        _join(canvas, top, stub)
 
-    # tracks, which must keep clear of the others on their level however far their stubs strayed
+def _tracks(canvas: Canvas, top: db.Cell, lanes: dict, stubs: list[Stub]) -> dict:
+    """The tracks, which must keep clear of the others on their level however far their stubs strayed.
+    Returns their boxes by net."""
+    metal = canvas.roles.track
+    track = devices.bar_height(canvas, metal)
     joints = {}
     for stub in stubs:
-        if stub.far == TRACK:
+        if stub.far == metal:
             joints.setdefault(stub.net, []).append(stub.x)
     end = canvas.up(max(cut.size // 2 + max(cut.above_end, cut.below_end)
-                        for cut in (canvas.cut(canvas.via_between(*sorted((riser, TRACK)))) for riser in devices.RISERS)))
+                        for cut in (canvas.cut(canvas.via_between(*sorted((riser, metal))))
+                                    for riser in (canvas.roles.upper, canvas.roles.lower))))
     least = canvas.up(nm(1.0))
     boxes = {}
     for net, lane in lanes.items():
@@ -843,14 +905,20 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
         y = lane.y - track // 2
         boxes[net] = db.Box(min(xs) - end, y, max(max(xs) + end, min(xs) - end + least), y + track)
     for one, other in itertools.combinations(lanes.values(), 2):
-        if one.level == other.level and _needs(canvas, TRACK, boxes[one.net], boxes[other.net], one.quiet or other.quiet):
+        if one.level == other.level and _needs(canvas, metal, boxes[one.net], boxes[other.net], one.quiet or other.quiet):
             raise _Crowded(f"the tracks of {one.net} and {other.net} run into each other")
+    for box in boxes.values():
+        canvas.box(top, metal, box)
+    return boxes
+
+
+def _names(canvas: Canvas, top: db.Cell, cell: Cell, units: list[Unit], boxes: dict, ties: list[_Tie]) -> None:
+    """Every port and probe named once: on its track, else its tie, else a terminal bar."""
     named = set()
     for net, box in boxes.items():
-        canvas.box(top, TRACK, box)
-        _name_net(canvas, top, cell, TRACK, net, box, named)
+        _name_net(canvas, top, cell, canvas.roles.track, net, box, named)
     for tie in ties:
-        _name_net(canvas, top, cell, devices.BAR, tie.net, tie.bar, named)
+        _name_net(canvas, top, cell, canvas.roles.bar, tie.net, tie.bar, named)
     for unit in units:
         for terminal in unit.drawn.terminals:
             net = unit.nets[terminal.slot]
@@ -858,10 +926,6 @@ def _draw(canvas: Canvas, cell: Cell, bodies: dict, path: Path, gap_steps: int) 
                 _name_net(canvas, top, cell, terminal.metal, net, unit.box(terminal.box), named)
     if unnamed := [net for net in (*cell.ports, *cell.probes) if net not in named]:
         raise AbbrixError(f"the nets {unnamed} of {cell.name} reach no terminal that can take their name")
-
-    _write(canvas.layout, top, path)
-    box = top.dbbox()
-    return Result(path, box.width(), box.height(), box.width() * box.height())
 
 
 def _name_net(canvas: Canvas, top: db.Cell, cell: Cell, metal: str, net: str, box: db.Box, named: set) -> None:
@@ -883,15 +947,16 @@ def _to_tail(canvas: Canvas, top: db.Cell, unit: Unit, net: str, bar: db.Box, ta
     if not targets:
         raise AbbrixError(f"{unit.name} faces its tail with {net}, which no tail terminal carries")
     target = min(targets, key=lambda box: abs(box.center().x - bar.center().x))
-    low, high = _range(canvas, devices.BAR, UPPER, bar)
-    reach_low, reach_high = _range(canvas, devices.BAR, UPPER, target)
+    roles = canvas.roles
+    low, high = _range(canvas, roles.bar, roles.upper, bar)
+    reach_low, reach_high = _range(canvas, roles.bar, roles.upper, target)
     if reach_high < low or reach_low > high:
         extra = db.Box(min(target.left, bar.left), target.bottom, max(target.right, bar.right), target.top)
-        canvas.box(top, devices.BAR, extra)
+        canvas.box(top, roles.bar, extra)
         target = extra
     else:
         low, high = max(low, reach_low), min(high, reach_high)
-    return Stub(unit.device, net, devices.BAR, bar, low, high, target.center().y, UPPER, far=devices.BAR,
+    return Stub(unit.device, net, roles.bar, bar, low, high, target.center().y, roles.upper, roles.bar,
                 target=(low + high) // 2)
 
 
@@ -920,7 +985,7 @@ class _Tie:
 def _tie_above(canvas: Canvas, top: db.Cell, units: list[Unit], net: str) -> _Tie:
     """The PMOS row's well tie along its top, with the n-well and the p-implant that the row needs."""
     rules = canvas.rules
-    clear = max(canvas.wire("metal1").wide_space, canvas.wire("metal2").wide_space, rules.active_space)
+    clear = max(canvas.wire(canvas.roles.local).wide_space, canvas.wire(canvas.roles.bar).wide_space, rules.active_space)
     outline, active = _outline(units), _outline(units, "active")
     tie = devices.tie(canvas, "ntap", (outline.width()) / 1000)
     implant = active.enlarged(max(rules.pplus_active_enclosure, rules.pplus_gate_enclosure)) + _outline(units, "poly")
@@ -937,7 +1002,7 @@ def _tie_above(canvas: Canvas, top: db.Cell, units: list[Unit], net: str) -> _Ti
 def _tie_below(canvas: Canvas, top: db.Cell, units: list[Unit], net: str) -> _Tie:
     """The substrate tie under the NMOS row, as long as the NMOS and the tail rows."""
     rules = canvas.rules
-    clear = max(canvas.wire("metal1").wide_space, canvas.wire("metal2").wide_space, rules.active_space)
+    clear = max(canvas.wire(canvas.roles.local).wide_space, canvas.wire(canvas.roles.bar).wide_space, rules.active_space)
     above = [unit for unit in units if unit.row != "tail"] or units
     outline, active = _outline(above), _outline(above, "active")
     span = _outline(units)
@@ -954,7 +1019,7 @@ def _tie_below(canvas: Canvas, top: db.Cell, units: list[Unit], net: str) -> _Ti
 def _under(canvas: Canvas, tails: list[Unit], tie: _Tie) -> None:
     """The tail row under the substrate tie, its supply side up."""
     rules = canvas.rules
-    clear = max(canvas.wire("metal1").wide_space, canvas.wire("metal2").wide_space, rules.active_space)
+    clear = max(canvas.wire(canvas.roles.local).wide_space, canvas.wire(canvas.roles.bar).wide_space, rules.active_space)
     outline, active = _outline(tails), _outline(tails, "active")
     implant_bottom = tie.footprint.bottom - max(rules.pplus_tap_enclosure, rules.pplus_contact_enclosure - rules.contact_active_enclosure)
     dy = canvas.down(min(tie.footprint.bottom - clear - outline.top,
