@@ -377,16 +377,27 @@ def test_tie_reach(tmp_path, finger, fails):
 
 # the input pair, common-centroid across the axis
 
-@pytest.mark.parametrize("count", range(1, 13))
+# no order of these finger counts brings both centroids onto the axis
+NOT_INTERLEAVED = (1, 2, 4, 5)
+
+
+@pytest.mark.parametrize("count", NOT_INTERLEAVED)
+def test_too_few_fingers_are_not_interleaved(count):
+    from abbrix.layout import devices
+
+    assert devices.interleave(Canvas(SG13G2), count, 0.13) is None
+
+
+@pytest.mark.parametrize("count", [count for count in range(1, 13) if count not in NOT_INTERLEAVED])
 def test_interleaved_pair_shares_its_centroid(count):
     from abbrix.layout import devices
     from abbrix.layout.canvas import nm
 
     canvas = Canvas(SG13G2)
     found = devices.interleave(canvas, count, 0.13)
-    if found is None:
-        return
+    assert found is not None
     owners, edge = found
+    assert len(owners) == count
     gate = nm(0.13)
     pitch = gate + canvas.cut("contact").size + 2 * canvas.rules.contact_gate_space
     centres = [edge + gate / 2 + index * pitch for index in range(count)]
