@@ -1,6 +1,7 @@
 """IHP SG13G2, low-voltage devices at 1.2 V."""
 
 from .base import Cut, Device, Kit, Layers, Models, Rules, Wire
+
 from .base import MetalRoles
 
 # Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
