@@ -2,6 +2,8 @@
 
 from .base import Cut, Device, GmidSweep, Kit, Layers, Models, Rules, Wire
 
+from .base import MetalRoles
+
 # Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
 LAYERS = Layers(
     active=(1, 0), poly=(5, 0), contact=(6, 0), pplus=(14, 0), nwell=(31, 0),
@@ -10,6 +12,8 @@ LAYERS = Layers(
     mim=(36, 0), mim_via=(129, 0), mim_bottom="metal5", mim_top="metal6",
     pin_datatype=2, text_datatype=25,
 )
+
+METAL_ROLES = MetalRoles(local="metal1", bar="metal2", upper="metal3", lower="metal5", track="metal4")
 
 _METAL = Wire(0.20, 0.21, 0.144, wide_space=0.24, huge_space=0.6)
 _VIA = Cut(0.19, 0.22, 0.005, 0.05, 0.005, 0.05)
@@ -80,6 +84,7 @@ SG13G2 = Kit(
         width=2e-6, fingers=2,       # 1 um per finger
     ),
     layers=LAYERS,
+    metal_roles=METAL_ROLES,
     rules=RULES,
     extra={"sizing": SIZING},
 )
