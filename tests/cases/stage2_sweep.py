@@ -1,0 +1,18 @@
+"""Widths of one slice for the stage-2 sweep, stage 2 chosen by hand and the rest near the sg13g2 design."""
+
+SHORT = 0.13e-6
+LONG = 0.5e-6
+
+# w in um, l in m, as Designer.solve takes them
+STAGE2 = {"M3": 16.0, "M4": 16.0, "MN1": 3.0, "MN2": 3.0, "MY1": 2.4, "MY2": 2.4}
+WIDTHS = {name: (width, SHORT) for name, width in STAGE2.items()} | {
+    "M1": (13.72, SHORT), "M2": (13.72, SHORT), "ML1": (12.0, SHORT), "ML2": (12.0, SHORT),
+    "MX1": (10.74, SHORT), "MX2": (10.74, SHORT), "MR1": (4.47, SHORT),
+    "S1": (0.5, SHORT), "S2": (0.5, SHORT), "SZ1N": (13.72, SHORT), "SZ2N": (13.72, SHORT),
+    "SZ1P": (27.44, SHORT), "SZ2P": (27.44, SHORT),
+    "IAZN": (0.6, SHORT), "IAZP": (1.2, SHORT), "IAZEN": (4.56, SHORT), "IAZEP": (9.15, SHORT),
+    "MT": (82.0, LONG), "MB0": (13.37, LONG), "MB1": (13.37, LONG), "MRT": (26.74, LONG), "MRA": (1.36, LONG),
+    "MRB": (13.44, LONG),
+}
+R1, R2 = 0.895, 0.8
+CIN = 250e-15
