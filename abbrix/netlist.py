@@ -131,8 +131,13 @@ def write(path: Path, text: str) -> None:
 
 
 def phase_driver_cell(kit: Kit) -> Cell:
-    """Two inverters of kit transistors that the benches put in front of every phase input."""
+    """Two inverters of kit transistors that the benches put in front of every phase input.
+
+    The last stage stands for the array's phase buffers. It is wide enough that SZ opens about 150 ps after the
+    AZE edge, which the sizing's gap from AZE to AMP allows for; with an 8/16 um stage SZ was still on when VIN
+    stepped and the gain bench lost several dB at ss_hot.
+    """
     l = kit.nmos.lmin * 1e6
-    devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 2.0, l, 2), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 4.0, l, 2),
-               Mos("N2", "nmos", "out", "mid", "vss", "vss", 8.0, l, 4), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 16.0, l, 8))
+    devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 6.0, l, 3), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 12.0, l, 6),
+               Mos("N2", "nmos", "out", "mid", "vss", "vss", 24.0, l, 12), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 48.0, l, 24))
     return Cell("phase_driver", ("in", "out", "vddp", "vss"), devices)

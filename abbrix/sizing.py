@@ -10,6 +10,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field, fields, replace
 
+import numpy as np
+
 from . import AbbrixError
 from .gmid import Tables
 from .kits.base import Kit
@@ -26,7 +28,7 @@ LOOP_GAIN_MAX = 0.9             # cross-coupled loop of stage 1, with OFFSET_SIG
 VCM_DROOP = 0.020               # V
 ENERGY_SPARE = 0.20
 PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
-GATE_DOWN_LEVEL = 0.10          # of VCM, where S1 and S2 have cut the pair off
+GATE_DOWN_LEVEL = 0.25          # of VCM, where S1 and S2 have cut the pair off
 STANDBY_TIME = 20e-9            # s after the power-down edge
 PHASE_ORDER = ("t_aze", "t_az", "t_amp", "t_lat", "t_pd", "t_latf")
 
@@ -66,6 +68,7 @@ class Choices:
     cout: float
     latch_input: float                  # latch input and SL drain on each COUT
     wiring_gate: float                  # on GP and GN
+    wiring_plate: float                 # on INP and INN
     wiring_stage: float                 # on X and Y
     wiring_output: float                # on P and N
     tap_ohms: float
@@ -94,6 +97,7 @@ class Point:
     istage2: float                      # both sides
     vbn: float
     vcm: float
+    injection: float                    # V, the gates' lift above VCM once SZ has opened
     vtail: float
     vx: float
     vp: float
@@ -103,6 +107,7 @@ class Point:
     cap_scale: float                    # of every MIM at this corner
     gate_cap: float
     gate_common: float                  # without Miller, for the common-mode reset
+    plate_cap: float                    # on each input plate beside CIN
     divider: float
     gain_db: float
     cx: float
@@ -157,6 +162,7 @@ class Sizing:
 class _Stage1:
     vbn: float
     vcm: float
+    lift: float                         # of the gates above VCM once SZ has opened
     vtail: float
     vx: float
     itail: float
@@ -289,10 +295,16 @@ class Designer:
         l = {name: value[1] for name, value in widths.items()}
         scale = self.kit.cap_scale(corner.cap)
 
+        vdd, name = corner.vdd, corner.name
+        corner_cin = cin * scale
+
+        # SZ leaves its channel charge on the gates as it opens, so stage 1 amplifies from above VCM
         first = self._stage1(w, l, corner)
+        held = corner_cin + self._gate_common(w, first.pair, first.vcm, name, vdd)
+        injection = self._injection(w, name, vdd, first.vcm) / held
+        first = self._stage1(w, l, corner, injection)
         second = self._stage2(w, l, corner, first.vx)
         pair, diode1, mirror, diode2 = first.pair, first.diode, second.mirror, second.diode
-        vdd, name = corner.vdd, corner.name
 
         # small signal
         gm1, gds1 = pair.gm * w["M1"], pair.gds * w["M1"]
@@ -303,14 +315,8 @@ class Designer:
         a2 = gm3 / (g_load2 + gds3)
 
         # gate node, counted once: the tables' devices carry their own junctions
-        corner_cin = cin * scale
-        off_n = self.bias("nmos", name, self.lmin, first.vcm, vgs=0.0)
-        off_p = self.bias("pmos", name, self.lmin, vdd - first.vcm, vgs=0.0)
-        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
-        fixed = switches + c.wiring_gate
-        gate = (pair.cgs + pair.cgb + pair.cgd * (1 + a1)) * w["M1"] + fixed
-        # the reset moves both gates together, which stage 1 hardly amplifies
-        gate_common = (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + fixed
+        gate_common = self._gate_common(w, pair, first.vcm, name, vdd)
+        gate = gate_common + pair.cgd * a1 * w["M1"]
         divider = corner_cin / (corner_cin + gate)
         gain_db = 20 * math.log10(divider * a1 * a2)
 
@@ -332,18 +338,38 @@ class Designer:
         on_n = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd - first.vcm)
         on_p = self.bias("pmos", name, self.lmin, 0.05, vdd - first.vcm, vgs=first.vcm)
         reset_ohms = 1 / ((on_n.id * w["SZ1N"] + on_p.id * w["SZ1P"]) / 0.05)
-        reset_time = self.reset_time(reset_ohms, corner_cin, gate_common, first.vcm)
+        reset_time = gate_reset_time(corner_cin, c.wiring_plate, gate_common, reset_ohms, c.tap_ohms, first.vcm)
         down = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd)
         down_ohms = 0.05 / (down.id * w["S1"])
 
-        # powered down, stage 2 gives no Miller gain
-        cx_off = cx - mirror.cgd * a2 * w["M3"]
-        standby_current = self.standby(w, l, name, vdd, first.vx, cx_off) if full else math.nan
+        standby_current = self.standby(w, l, name, vdd, first.vx) if full else math.nan
 
-        return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.vtail, first.vx,
-                     second.vp, a1, a2, corner_cin, scale, gate, gate_common, divider, gain_db, cx, cp, tau1, tau2,
+        return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.lift, first.vtail, first.vx,
+                     second.vp, a1, a2, corner_cin, scale, gate, gate_common, c.wiring_plate, divider, gain_db, cx, cp, tau1, tau2,
                      saturation, offset_sigma, output_range, loop_gain, reset_time, reset_ohms, down_ohms,
                      standby_current)
+
+    def _gate_common(self, w, pair, vcm, name, vdd):
+        """The gate node without Miller, as the reset sees it, since it moves both gates together and stage 1
+        hardly amplifies that."""
+        off_n = self.bias("nmos", name, self.lmin, vcm, vgs=0.0)
+        off_p = self.bias("pmos", name, self.lmin, vdd - vcm, vgs=0.0)
+        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
+        return (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + switches + self.choices.wiring_gate
+
+    def _injection(self, w, name, vdd, vcm):
+        """Charge that SZ leaves on a gate as it opens: the gate-to-drain capacitance of each half of the switch,
+        integrated over its gate's swing. The PMOS gate rises by VDD and the NMOS gate falls by VDD, so the larger
+        PMOS leaves the gate higher."""
+        least = float(self.tables.vds[0])
+        step = float(self.tables.vgs[1] - self.tables.vgs[0])
+
+        def swept(device, drive, body):
+            coupled = sum(self.bias(device, name, self.lmin, least, body, vgs=index * step).cgd
+                          for index in range(int(drive / step))) * step
+            return coupled + self.bias(device, name, self.lmin, least, body, vgs=0.0).cgd * (vdd - drive)
+
+        return w["SZ1P"] * swept("pmos", vcm, vdd - vcm) - w["SZ1N"] * swept("nmos", vdd - vcm, vcm)
 
     def _corner(self, name) -> Corner:
         for corner in self.corners:
@@ -368,20 +394,22 @@ class Designer:
             vcm = vtail + self.vgs_for("nmos", name, l["MR1"], replica / w["MR1"], vcm - vtail, vtail)
         return vbn, vcm
 
-    def _stage1(self, w, l, corner) -> _Stage1:
+    def _stage1(self, w, l, corner, lift=0.0) -> _Stage1:
+        """Stage 1 with its gates the given lift above VCM."""
         name, vdd = corner.name, corner.vdd
         vbn, vcm = self._bias_lines(w, l, corner)
+        level = vcm + lift
         vtail, vx, itail = 0.15, vdd - 0.45, self.choices.iref * w["MT"] / w["MB0"]
         for _ in range(60):
             itail = self.bias("nmos", name, l["MT"], vtail, vgs=vbn).id * w["MT"]
             load = itail / 2 / (w["ML1"] + w["MX1"])
             vx = vdd - self.vgs_for("pmos", name, l["ML1"], load, 0, diode=True)
             vgs1 = self.vgs_for("nmos", name, l["M1"], itail / 2 / w["M1"], vx - vtail, vtail)
-            vtail = 0.5 * vtail + 0.5 * max(vcm - vgs1, 0.0)
-        pair = self.bias("nmos", name, l["M1"], vx - vtail, vtail, vgs=vcm - vtail)
+            vtail = 0.5 * vtail + 0.5 * max(level - vgs1, 0.0)
+        pair = self.bias("nmos", name, l["M1"], vx - vtail, vtail, vgs=level - vtail)
         tail = self.bias("nmos", name, l["MT"], vtail, vgs=vbn)
         diode = self.bias("pmos", name, l["ML1"], vdd - vx, vgs=vdd - vx)
-        return _Stage1(vbn, vcm, vtail, vx, itail, pair, tail, diode)
+        return _Stage1(vbn, vcm, lift, vtail, vx, itail, pair, tail, diode)
 
     def _stage2(self, w, l, corner, vx) -> _Stage2:
         name, vdd = corner.name, corner.vdd
@@ -429,22 +457,6 @@ class Designer:
         ratio = diode.gm * w["MX1"] / held
         return ratio ** 2 * (1 + OFFSET_SIGMAS * math.sqrt(2) * diode.gm_id * sigma_vt)
 
-    def reset_time(self, ohms, cin, gate, vcm):
-        """Time until the gate is within the level bound of VCM and the two gates within the match bound."""
-        tap = self.choices.tap_ohms
-        tau = (ohms + tap) * cin + ohms * gate
-        skewed = (ohms / (1 - SWITCH_SKEW) + tap) * cin + ohms / (1 - SWITCH_SKEW) * gate
-        level = tau * math.log(vcm / GATE_RESET_LEVEL)
-        low, high = 0.0, 50 * skewed
-        for _ in range(60):
-            middle = (low + high) / 2
-            gap = vcm * (math.exp(-middle / skewed) - math.exp(-middle / tau))
-            if gap > GATE_RESET_MATCH or middle < tau * 1.0:
-                low = middle
-            else:
-                high = middle
-        return max(level, high)
-
     def output_range(self, w, l, corner, vx, vp, gain):
         """Differential output of stage 2, on one side, where its incremental gain falls to 90% of the
         small-signal value."""
@@ -484,14 +496,25 @@ class Designer:
             low, high = (middle, high) if sunk < current else (low, middle)
         return (low + high) / 2
 
-    def standby(self, w, l, name, vdd, vx, cx):
-        """Slice VDD current a fixed time after power-down: X rises through the diodes' subthreshold current."""
+    def standby(self, w, l, name, vdd, vx):
+        """Slice VDD current a fixed time after power-down: X rises through the diodes' subthreshold current.
+
+        X is charged with the capacitance of the devices as they are while it rises, with the loads and M3 near
+        cut-off and M1 off; their capacitance at the powered bias is several times larger. The loads' and M3's
+        capacitance ties X to VDD, so the charge that the loads put on it returns to VDD and only the share on
+        M1 and the wiring is drawn from the supply.
+        """
         loads = w["ML1"] + w["MX1"]
         level, time, step = vx, 0.0, 1e-12
         while time < STANDBY_TIME:
-            current = self.bias("pmos", name, l["ML1"], self.near_cutoff(vdd - level), vgs=max(vdd - level, 0.0)).id * loads
-            leak = self.bias("nmos", name, l["M1"], level, vgs=0.0).id * w["M1"]
-            rise = max(current - leak, 0.0) / cx * step
+            vsg = max(vdd - level, 0.0)
+            load = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg)
+            mirror = self.bias("pmos", name, l["M3"], self.near_cutoff(vdd), vgs=vsg)
+            pair = self.bias("nmos", name, l["M1"], level, vgs=0.0)
+            grounded = (pair.cdb + pair.cgd) * w["M1"] + self.choices.wiring_stage
+            node = grounded + (load.cgg + load.cdb) * loads + (mirror.cgs + mirror.cgb + mirror.cgd) * w["M3"]
+            current = load.id * loads
+            rise = max(current - pair.id * w["M1"], 0.0) / node * step
             level = min(level + rise, vdd)
             time += step
             step = min(step * 1.05, 0.2e-9)
@@ -502,7 +525,7 @@ class Designer:
         for _ in range(6):
             stage2 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vsg).id * w["M3"]
             vp = self.vgs_for("nmos", name, l["MN1"], max(stage2, 1e-15) / (w["MN1"] + w["MY1"]), 0, diode=True)
-        stage1 = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg).id * loads
+        stage1 = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg).id * loads * grounded / node
         inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"]) \
             + self.bias("pmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZP"] + w["IAZEP"])
         return 2 * (stage1 + stage2) + inverters
@@ -742,12 +765,42 @@ def settle_time(tau1, tau2, fraction):
     return high
 
 
+# Each gate and its plate form a network of two nodes: CIN between them, the plate's own capacitance and the
+# gate's to ground, the plate held at its tap through the tap resistance and the gate pulled to VCM through SZ.
+# The reset is the decay of the two nodes' errors from the gate's start at VSS, solved exactly.
+
+def reset_errors(cin, plate, gate, ohms, tap, vcm, times):
+    """Gate error from VCM after the given times, for a switch of the given resistance."""
+    capacitance = np.array([[cin + plate, -cin], [-cin, cin + gate]])
+    conductance = np.diag([1 / tap, 1 / ohms])
+    rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
+    weights = np.linalg.solve(vectors, np.array([0.0, -vcm]))
+    times = np.atleast_1d(np.asarray(times, float))
+    return np.abs((vectors @ (weights[:, None] * np.exp(np.outer(rates.real, times)))).real[1])
+
+
+def gate_gaps(cin, plate, gate, ohms, tap, vcm, times):
+    """The gate's distance from VCM, and the distance between two gates whose switches differ by SWITCH_SKEW."""
+    level = reset_errors(cin, plate, gate, ohms, tap, vcm, times)
+    skewed = reset_errors(cin, plate, gate, ohms / (1 - SWITCH_SKEW), tap, vcm, times)
+    return level, np.abs(skewed - level)
+
+
 def gate_gap(point, time, tap):
-    ohms, cin = point.reset_ohms, point.cin
-    tau = (ohms + tap) * cin + ohms * point.gate_common
-    skewed = (ohms / (1 - SWITCH_SKEW) + tap) * cin + ohms / (1 - SWITCH_SKEW) * point.gate_common
-    level = point.vcm * math.exp(-time / tau)
-    return level, abs(point.vcm * (math.exp(-time / skewed) - math.exp(-time / tau)))
+    level, match = gate_gaps(point.cin, point.plate_cap, point.gate_common, point.reset_ohms, tap, point.vcm, time)
+    return float(level[0]), float(match[0])
+
+
+def gate_reset_time(cin, plate, gate, ohms, tap, vcm):
+    """First time from which the gate stays within the level bound of VCM and the two gates within the match
+    bound, on a grid of 1 ps."""
+    times = np.arange(1, 10001) * 1e-12
+    level, match = gate_gaps(cin, plate, gate, ohms, tap, vcm, times)
+    within = (level <= GATE_RESET_LEVEL) & (match <= GATE_RESET_MATCH)
+    if not within[-1]:
+        raise AbbrixError(f"the gate reset does not settle within {times[-1] * 1e9:g} ns")
+    outside = np.flatnonzero(~within)
+    return float(times[outside[-1] + 1]) if outside.size else float(times[0])
 
 
 def round_ps(seconds):

@@ -1,4 +1,4 @@
-* powerdown: slice current 20 ns into power-down, the magnitudes of the average power into VDD, VBN, VCM and VCML, summed and divided by VDD
+* powerdown: slice current 20 ns into power-down, the magnitudes of the average currents into VDD, VBN, VCM and VCML, summed
 * One real conversion (power-on, auto-zero, amplify with VIN above VREF) comes
 * first, so that an open S1 would leave its gate charged. The bias cell runs
 * from VDDB and the phase drivers from VDDP, so VDD carries the slice alone.
@@ -34,14 +34,16 @@ RREFD vrefd_s inn 250
 
 XDUT vdd 0 inp inn vbn_pin vcm_pin vcml_pin pd az aze p n lp ln comparator_preamp
 
-* power into each pin, in uW
+* current into each pin, in uA
+* Each bias line's current is counted as a current, not at the line's voltage:
+* a short that pulls a line down would otherwise count for nearly nothing.
 * The step-by-step ringing of the trapezoidal method swings the bias pin
-* currents through zero, so each power is averaged first and its magnitude
+* currents through zero, so each current is averaged first and its magnitude
 * taken after. The scale keeps these nodes well above the voltage tolerance.
-BPVDD p_vdd 0 V=-1e6*v(vdd)*i(VDD)
-BPVBN p_vbn 0 V=1e6*v(vbn)*i(VSVBN)
-BPVCM p_vcm 0 V=1e6*v(vcm)*i(VSVCM)
-BPVCML p_vcml 0 V=1e6*v(vcml)*i(VSVCML)
+BIVDD i_vdd 0 V=-1e6*i(VDD)
+BIVBN i_vbn 0 V=1e6*i(VSVBN)
+BIVCM i_vcm 0 V=1e6*i(VSVCM)
+BIVCML i_vcml 0 V=1e6*i(VSVCML)
 
 .tran 5p {tdown+21n}
 
@@ -49,16 +51,16 @@ BPVCML p_vcml 0 V=1e6*v(vcml)*i(VSVCML)
 .meas tran ion avg i(vdd) from={t1+t_amp} to={tdown}
 .meas tran idd_on_ua param='-ion*1e6'
 
-* powered down, each part as a current from VDD
-* A pin that returns current to its line counts by magnitude as well, so it
-* adds to the total instead of cancelling the draw from VDD.
-.meas tran p_vdd_uw avg v(p_vdd) from={tdown+19.5n} to={tdown+20.5n}
-.meas tran p_vbn_uw avg v(p_vbn) from={tdown+19.5n} to={tdown+20.5n}
-.meas tran p_vcm_uw avg v(p_vcm) from={tdown+19.5n} to={tdown+20.5n}
-.meas tran p_vcml_uw avg v(p_vcml) from={tdown+19.5n} to={tdown+20.5n}
-.meas tran idd_vdd_ua param='abs(p_vdd_uw)/vdd'
-.meas tran idd_vbn_ua param='abs(p_vbn_uw)/vdd'
-.meas tran idd_vcm_ua param='abs(p_vcm_uw)/vdd'
-.meas tran idd_vcml_ua param='abs(p_vcml_uw)/vdd'
+* powered down, each part by its magnitude
+* A pin that returns current to its line counts as well, so it adds to the
+* total instead of cancelling the draw from VDD.
+.meas tran i_vdd_ua avg v(i_vdd) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran i_vbn_ua avg v(i_vbn) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran i_vcm_ua avg v(i_vcm) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran i_vcml_ua avg v(i_vcml) from={tdown+19.5n} to={tdown+20.5n}
+.meas tran idd_vdd_ua param='abs(i_vdd_ua)'
+.meas tran idd_vbn_ua param='abs(i_vbn_ua)'
+.meas tran idd_vcm_ua param='abs(i_vcm_ua)'
+.meas tran idd_vcml_ua param='abs(i_vcml_ua)'
 .meas tran idd_ua param='idd_vdd_ua+idd_vbn_ua+idd_vcm_ua+idd_vcml_ua'
 .end

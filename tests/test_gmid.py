@@ -86,7 +86,7 @@ def test_table_axes_are_the_kits(tables):
     sweep = kits.get("sg13g2").gmid
     assert tables.vgs.size == sweep.vgs_points and tables.vgs[1] == pytest.approx(sweep.vgs_step)
     assert tuple(tables.vds) == sweep.vds
-    assert tables.vsb.size == sweep.vsb_points and tables.vsb[-1] == pytest.approx(0.6)
+    assert tables.vsb.size == sweep.vsb_points and tables.vsb[-1] == pytest.approx(sweep.vsb_step * (sweep.vsb_points - 1))
 
 
 def test_full_plan_sweeps_every_corner_in_few_runs():
@@ -231,14 +231,14 @@ def test_garbled_table_is_rebuilt(built, tmp_path):
 # lookups
 
 def test_lookup_at_the_table_edges(tables):
-    for vgs, vds, vsb in ((0.0, 0.05, 0.0), (1.35, 1.35, 0.6)):
+    for vgs, vds, vsb in ((0.0, 0.05, 0.0), (1.35, 1.35, 1.35)):
         assert tables.lookup("nmos", "tt", LENGTH, "id", vgs, vds, vsb) > 0
 
 
 @pytest.mark.parametrize("vgs, vds, vsb, axis", [
     (-0.001, 0.6, 0.0, "VGS"), (1.351, 0.6, 0.0, "VGS"),
     (0.6, 0.049, 0.0, "VDS"), (0.6, 1.351, 0.0, "VDS"),
-    (0.6, 0.6, -0.001, "VSB"), (0.6, 0.6, 0.601, "VSB"),
+    (0.6, 0.6, -0.001, "VSB"), (0.6, 0.6, 1.351, "VSB"),
 ])
 def test_lookup_just_outside_fails(tables, vgs, vds, vsb, axis):
     with pytest.raises(AbbrixError, match=axis):

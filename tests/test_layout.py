@@ -211,7 +211,7 @@ def test_pairs_make_halves_and_twin_nets():
     plan = _plan(EXAMPLE, BODIES)
     assert (plan.halves["M1"], plan.halves["M2"], plan.halves["CIN2"]) == (LEFT, RIGHT, RIGHT)
     assert {net: plan.twin[net] for net in ("GP", "X", "P", "LP", "INP")} == {"GP": "GN", "X": "Y", "P": "N", "LP": "LN", "INP": "INN"}
-    assert not any(plan.sided(net) for net in ("T", "VCM", "AZE", "VDD", "VSS"))
+    assert not any(plan.sided(net) for net in ("TAIL", "VCM", "AZE", "VDD", "VSS"))
     assert plan.tail == {"MT"}
 
 
@@ -226,9 +226,9 @@ def test_a_net_with_two_twins_is_common():
 
 def test_supply_and_switch_sources_face_away_from_the_channel():
     canvas, plan = Canvas(SG13G2), _plan(EXAMPLE, BODIES)
-    for name, outer in (("ML1", "VDD"), ("SZ1P", "VCM"), ("M1", "T"), ("MT", "VSS")):
+    for name, outer in (("ML1", "VDD"), ("SZ1P", "VCM"), ("M1", "TAIL"), ("MT", "VSS")):
         device = EXAMPLE.device(name)
-        unit = _mos_unit(canvas, plan, device, device.kind, BODIES[device.kind], {"T", "VSS"} if name == "M1" else set(), 0)
+        unit = _mos_unit(canvas, plan, device, device.kind, BODIES[device.kind], {"TAIL", "VSS"} if name == "M1" else set(), 0)
         assert [unit.nets[slot] for slot in unit.outer] == [outer]
 
 

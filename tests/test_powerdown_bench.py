@@ -8,8 +8,6 @@ from abbrix.kits.sg13g2 import SG13G2
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "sg13g2" / "sizing.json"
 PORTS = "VDD VSS INP INN VBN VCM VCML PD AZ AZE P N LP LN"
-LINES = (".meas tran v_vcm avg v(vcm) from={tdown+19.5n} to={tdown+20.5n}",
-         ".meas tran v_vcml avg v(vcml) from={tdown+19.5n} to={tdown+20.5n}")
 
 
 def stand_in(vcm_ua, vcml_ua, ports=PORTS):
@@ -28,22 +26,24 @@ def bench(tmp_path, preamp):
         cells.insert(0, preamp)
     text = simulate.deck(SG13G2, limits, limits.nominal, ROOT / "benches" / "powerdown.sp", cells)
     body = text.splitlines()
-    return simulate.run(SG13G2, tmp_path / "powerdown", "\n".join(body[:-1] + list(LINES) + body[-1:]) + "\n")
+    return simulate.run(SG13G2, tmp_path / "powerdown", text)
 
 
 # a pin that returns current to its line adds to the total, whichever line it is
 @pytest.mark.parametrize("vcm_ua, vcml_ua", [(-0.5, 0.25), (0.25, -0.5)])
 def test_every_pin_counts_by_its_magnitude(tmp_path, vcm_ua, vcml_ua):
     values = bench(tmp_path, stand_in(vcm_ua, vcml_ua))
-    vdd = spec.load(spec.limits_path(ROOT, "sg13g2")).nominal.vdd
-
     assert values["idd_vdd_ua"] == pytest.approx(1.0, rel=1e-3)
-    assert values["p_vcm_uw"] == pytest.approx(vcm_ua * values["v_vcm"], rel=1e-2)
-    assert values["p_vcml_uw"] == pytest.approx(vcml_ua * values["v_vcml"], rel=1e-2)
+    assert values["i_vcm_ua"] == pytest.approx(vcm_ua, rel=1e-2)
+    assert values["i_vcml_ua"] == pytest.approx(vcml_ua, rel=1e-2)
     assert abs(values["idd_vbn_ua"]) < 1e-3
+    assert values["idd_ua"] == pytest.approx(1.0 + abs(vcm_ua) + abs(vcml_ua), rel=1e-2)
 
-    expected = 1.0 + (abs(vcm_ua) * values["v_vcm"] + abs(vcml_ua) * values["v_vcml"]) / vdd
-    assert values["idd_ua"] == pytest.approx(expected, rel=1e-2)
+
+# a short that pulls its bias line down still counts by its whole current
+def test_a_line_pulled_down_counts_by_its_current(tmp_path):
+    values = bench(tmp_path, stand_in(40.0, 0.0))
+    assert values["idd_vcm_ua"] > 10.0 and values["idd_ua"] > 10.0
 
 
 @pytest.mark.parametrize("preamp", [None, stand_in(0.5, 0.5, ports=PORTS.replace(" LN", ""))],

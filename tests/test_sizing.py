@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from abbrix import AbbrixError, gmid, spec
+from abbrix import AbbrixError, gmid, sizing, spec
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.sizing import (LOOP_GAIN_MAX, PERIOD_SPARE, CheckFailed, Choices, Designer, check_gate_reset,
                            check_loop_gain, check_offset_range, check_phases, check_saturation, check_vcm_droop,
@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "sg13g2" / "gmid.npz"
 PERIOD = 2e-9
 
-# The level cases use a 1 ohm switch, whose skew leaves the gates far closer than the match bound.
-# The match cases keep the real switch, and at MATCH_TIME the gates are near 0.3 mV apart and 2 mV from VCM.
+# A skew of 5% moves the gate by at least 5% of its distance from VCM, so the match bound always binds before the
+# level bound. The level cases therefore run without skew. At MATCH_TIME the real switch leaves the gates about
+# 0.30 mV apart and 1.9 mV from VCM.
 LEVEL_TIME = 200e-12
-MATCH_TIME = 650e-12
+MATCH_TIME = 550e-12
 
 
 def corners(*points):
@@ -36,9 +37,19 @@ def offset_held(corner, share):
 
 
 def reset_level(corner, level):
-    point = dataclasses.replace(TYPICAL, corner=corner, reset_ohms=1.0)
+    point = dataclasses.replace(TYPICAL, corner=corner)
     reached, _ = gate_gap(point, LEVEL_TIME, TAP)
     return dataclasses.replace(point, vcm=point.vcm * level / reached)
+
+
+def without_skew(check):
+    def run(points):
+        skew, sizing.SWITCH_SKEW = sizing.SWITCH_SKEW, 0.0
+        try:
+            return check(points)
+        finally:
+            sizing.SWITCH_SKEW = skew
+    return run
 
 
 def reset_match(corner, match):
@@ -62,7 +73,7 @@ def drooped(corner, droop):
 CHECKS = {
     "saturation": (saturated, check_saturation, 0.049, 0.051),
     "offset range": (offset_held, check_offset_range, 1.001, 0.999),
-    "gate level": (reset_level, lambda points: check_gate_reset(points, LEVEL_TIME, TAP), 20.1e-3, 19.9e-3),
+    "gate level": (reset_level, without_skew(lambda points: check_gate_reset(points, LEVEL_TIME, TAP)), 20.1e-3, 19.9e-3),
     "gate match": (reset_match, lambda points: check_gate_reset(points, MATCH_TIME, TAP), 0.31e-3, 0.29e-3),
     "loop gain": (looped, check_loop_gain, LOOP_GAIN_MAX * 1.01, LOOP_GAIN_MAX * 0.99),
     "VCM droop": (drooped, lambda points: check_vcm_droop(points, RESERVOIR), 20.1e-3, 19.9e-3),
@@ -92,11 +103,16 @@ def test_saturation_failure_names_the_device():
 
 
 def test_gate_cases_test_one_bound_each():
-    level, match = gate_gap(reset_level("tt", 20.1e-3), LEVEL_TIME, TAP)
-    assert level == pytest.approx(20.1e-3) and match < 0.1e-3
+    level, match = without_skew(lambda points: gate_gap(points["tt"], LEVEL_TIME, TAP))(corners(reset_level("tt", 20.1e-3)))
+    assert level == pytest.approx(20.1e-3) and match == 0
     level, match = gate_gap(reset_match("tt", 0.31e-3), MATCH_TIME, TAP)
     assert match == pytest.approx(0.31e-3) and level < 10e-3
     assert 0.6 < reset_match("tt", 0.31e-3).vcm < 1.0
+
+
+def test_skew_moves_the_gates_by_at_least_its_share():
+    level, match = gate_gap(TYPICAL, LEVEL_TIME, TAP)
+    assert match >= 0.05 * level
 
 
 def test_gate_reset_charges_the_corner_capacitor():
@@ -272,7 +288,7 @@ def test_fault_note_names_the_corner_of_the_least_faulted_gain(first):
 
 # designer on the built tables
 
-BROKEN = {"vcm_margin": 0.02}
+BROKEN = {"vcm_margin": 0.0}
 
 
 @pytest.fixture(scope="module")
@@ -301,7 +317,8 @@ def test_capacitor_corner_lowers_the_divider(tables):
     hot, small = (designer.solve(widths, 0.9, 0.8, 100e-15, name) for name in ("ss_hot", "ss_hot_bcs"))
     assert hot.cin == pytest.approx(110e-15) and small.cin == pytest.approx(90e-15)
     assert small.divider < hot.divider and small.gain_db < hot.gain_db
-    assert small.a1 == pytest.approx(hot.a1) and small.gate_cap == pytest.approx(hot.gate_cap)
+    # the charge that SZ leaves lifts the smaller gate node further
+    assert small.injection > hot.injection > 0
 
 
 def built_sizing():

@@ -17,7 +17,7 @@ TABLE = ROOT / "build" / "sg13g2" / "gmid.npz"
 # Each figure must lie within its tolerance of the simulated one, and twice or half of it must not.
 RANGE_TOLERANCE = 0.15
 GAIN_TOLERANCE = 0.15
-GAP_TOLERANCE = 0.30
+GAP_TOLERANCE = 0.05
 
 # the stage-2 sweep, in V of differential gate step
 STEP = 0.5e-3
@@ -25,7 +25,7 @@ SPAN = 0.4
 
 # the gate reset, at the level bound and at the match bound of the typical point
 LEVEL_TIME = 400e-12
-MATCH_TIME = 650e-12
+MATCH_TIME = 550e-12
 
 
 def agrees(model, measured, tolerance):
@@ -142,15 +142,16 @@ def test_linear_edge_of_a_sweep_that_stays_linear_fails():
 
 def reset_deck(point, tap, times):
     """Both gates of one reset, the second switch narrower by the skew. The plates start at their own level, so
-    that level does not matter."""
+    that level does not matter; the plate capacitance starts at it too."""
     lines = [f"* gate reset through SZ with a {tap:g} ohm tap",
              f"VCM vcm 0 pwl(0 0 0.1p {point.vcm:.6f})",
              "VPLATE level 0 0.6"]
     for side, ohms in (("1", point.reset_ohms), ("2", point.reset_ohms / (1 - SWITCH_SKEW))):
         lines += [f"RSZ{side} vcm g{side} {ohms:.6g}",
                   f"CGATE{side} g{side} 0 {point.gate_common:.6g}",
-                  f"CIN{side} g{side} plate{side} {point.cin:.6g}"]
-        lines.append(f"RTAP{side} plate{side} level {tap:.6g}" if tap > 0 else f"VTAP{side} plate{side} level 0")
+                  f"CIN{side} g{side} plate{side} {point.cin:.6g}",
+                  f"CPLATE{side} plate{side} 0 {point.plate_cap:.6g}",
+                  f"RTAP{side} plate{side} level {tap:.6g}"]
     lines += [".options reltol=1e-7 abstol=1e-15 vntol=1e-9",
               f".tran 0.05p {1.2 * max(times):.6g} 0 0.2p"]
     for index, time in enumerate(times):
@@ -170,37 +171,13 @@ def simulated_gaps(point, tap, times, folder):
     return gaps
 
 
-# Without a tap the plate is held and the network has the one pole that gate_gap uses, so here they must agree
-# closely. This holds the bench as much as the formula.
-def test_gate_gap_without_a_tap_matches_the_transient(tmp_path):
-    time = 3 * TYPICAL.reset_ohms * (TYPICAL.cin + TYPICAL.gate_common)
-    ((level, match),) = simulated_gaps(TYPICAL, 0.0, [time], tmp_path)
-    model_level, model_match = gate_gap(TYPICAL, time, 0.0)
-    assert model_level == pytest.approx(level, rel=0.01)
-    assert model_match == pytest.approx(match, rel=0.01)
-
-
-# The tap makes a second pole. The gate first jumps through the divider of SZ and the tap, about 60% of the way
-# to VCM, and only the rest follows the slow pole, so from about one time constant on gate_gap overstates both
-# figures. A model that follows both poles may come out 1% under the transient.
-def test_gate_gap_errs_on_the_safe_side(tmp_path):
-    times = [LEVEL_TIME, MATCH_TIME]
-    for time, (level, match) in zip(times, simulated_gaps(TYPICAL, TAP, times, tmp_path)):
-        model_level, model_match = gate_gap(TYPICAL, time, TAP)
-        assert model_level >= 0.99 * level and model_match >= 0.99 * match
-
-
-# Figures of the typical point against the transient:
-#   at 400 ps, level 21.1 mV against 7.7 mV (2.7x), match 1.84 mV against 0.97 mV (1.9x)
-#   at 650 ps, level 2.11 mV against 0.69 mV (3.0x), match 0.31 mV against 0.13 mV (2.4x)
-# Remove the xfail once gate_gap follows both poles.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="gate_gap leaves out the tap's second pole and overstates the gap 1.9x to 3.0x")
-@pytest.mark.parametrize("time", [LEVEL_TIME, MATCH_TIME])
-def test_gate_gap_agrees_with_the_transient(time, tmp_path):
-    ((level, match),) = simulated_gaps(TYPICAL, TAP, [time], tmp_path)
-    model_level, model_match = gate_gap(TYPICAL, time, TAP)
+# The model solves the same two-node network exactly, so it must agree closely, at the level bound and near the
+# match bound of the typical point; at 1 ohm of tap the plate is held and one pole is left.
+@pytest.mark.parametrize("time, tap", [(LEVEL_TIME, TAP), (MATCH_TIME, TAP), (LEVEL_TIME, 1.0)])
+def test_gate_gap_agrees_with_the_transient(time, tap, tmp_path):
+    ((level, match),) = simulated_gaps(TYPICAL, tap, [time], tmp_path)
+    model_level, model_match = gate_gap(TYPICAL, time, tap)
     assert agrees(model_level, level, GAP_TOLERANCE), \
-        f"gate {model_level * 1e3:.2f} mV from VCM by gate_gap, {level * 1e3:.2f} mV in ngspice"
+        f"gate {model_level * 1e3:.3f} mV from VCM by gate_gap, {level * 1e3:.3f} mV in ngspice"
     assert agrees(model_match, match, GAP_TOLERANCE), \
-        f"gates {model_match * 1e3:.3f} mV apart by gate_gap, {match * 1e3:.3f} mV in ngspice"
+        f"gates {model_match * 1e3:.4f} mV apart by gate_gap, {match * 1e3:.4f} mV in ngspice"

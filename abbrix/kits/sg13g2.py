@@ -1,8 +1,6 @@
 """IHP SG13G2, low-voltage devices at 1.2 V."""
 
-from .base import Cut, Device, GmidSweep, Kit, Layers, Models, Rules, Wire
-
-from .base import MetalRoles
+from .base import Cut, Device, GmidSweep, Kit, Layers, MetalRoles, Models, Rules, Wire
 
 # Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
 LAYERS = Layers(
@@ -45,15 +43,15 @@ RULES = Rules(
 
 # Sizing choices. The wiring figures come from extractions of our own layout of the preamplifier.
 SIZING = dict(
-    gm_id_input=12.0, gm_id_load1=12.0, gm_id_load2=7.0, gm_id_tail=14.0, gm_id_mirror=8.0, gm_id_follower=14.0,
-    l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.13e-6,
-    energy_share=0.3, stage2_share=0.55, on_fraction=0.275,
-    amp_gap=150e-12, latch_hold=150e-12, latch_time=300e-12,
-    divider_db=3.5, gain_margin_db=0.9, r1_max=0.95, r2=0.8, reset_ratio=2.0,
-    s1_width=0.5, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=4.0,
+    gm_id_input=12.7, gm_id_load1=12.8, gm_id_load2=6.6, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
+    l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.18e-6,
+    energy_share=0.40, stage2_share=0.26, on_fraction=0.275,
+    amp_gap=150e-12, latch_hold=60e-12, latch_time=120e-12,
+    divider_db=4.0, gain_margin_db=0.7, r1_max=1.05, r2=0.8, reset_ratio=2.25,
+    s1_width=20.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
     cout=25e-15, latch_input=3e-15,
-    wiring_gate=12.5e-15, wiring_stage=15.7e-15, wiring_output=11e-15,
-    tap_ohms=250.0, iref=50e-6, vcm_margin=0.10, finger_max=2.0, vcml_fraction=0.75,
+    wiring_gate=22.8e-15, wiring_plate=4.7e-15, wiring_stage=25.1e-15, wiring_output=10.9e-15,
+    tap_ohms=250.0, iref=50e-6, vcm_margin=0.105, finger_max=2.0, vcml_fraction=0.75,
 )
 
 SG13G2 = Kit(
@@ -80,7 +78,7 @@ SG13G2 = Kit(
     gmid=GmidSweep(
         vgs_step=0.01, vgs_points=136,
         vds=(0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35),
-        vsb_step=0.15, vsb_points=5,
+        vsb_step=0.15, vsb_points=10,
         width=2e-6, fingers=2,       # 1 um per finger
     ),
     layers=LAYERS,

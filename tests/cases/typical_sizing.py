@@ -5,8 +5,8 @@ import dataclasses
 from abbrix.sizing import Point, Sizing
 
 CIN = 242e-15
-TYPICAL = Point(corner="tt", vdd=1.2, itail=280e-6, istage2=346e-6, vbn=0.382, vcm=0.839, vtail=0.251, vx=0.665,
-                vp=0.718, a1=4.6, a2=6.5, cin=CIN, cap_scale=1.0, gate_cap=84e-15, gate_common=51e-15, divider=0.743,
+TYPICAL = Point(corner="tt", vdd=1.2, itail=280e-6, istage2=346e-6, vbn=0.382, vcm=0.839, injection=0.04, vtail=0.251, vx=0.665,
+                vp=0.718, a1=4.6, a2=6.5, cin=CIN, cap_scale=1.0, gate_cap=84e-15, gate_common=51e-15, plate_cap=5e-15, divider=0.743,
                 gain_db=27.0, cx=162e-15, cp=29e-15, tau1=434e-12, tau2=88e-12,
                 saturation={"M1": 0.25, "MT": 0.11, "M3": 0.32, "ML1": 0.37, "MN1": 0.43},
                 offset_sigma=4.5e-3, output_range=0.63, loop_gain=0.6, reset_time=654e-12, reset_ohms=164.0,

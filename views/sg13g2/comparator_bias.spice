@@ -1,25 +1,33 @@
 * comparator_bias, written by abbrix from the sizing; edit the sizing, not this file
 .subckt comparator_bias VDDB VSS VBN VCM VCML
-XMB0 VBN VBN VSS VSS sg13_lv_nmos w=13.370u l=0.500u ng=7
-XMB1 PB VBN VSS VSS sg13_lv_nmos w=13.370u l=0.500u ng=7
+XMB0 VBN VBN VSS VSS sg13_lv_nmos w=35.640u l=0.500u ng=18
+XMB1 PB VBN VSS VSS sg13_lv_nmos w=35.640u l=0.500u ng=18
 XMP0 PB PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMP1 VCM PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMP2 RA PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
-XMR1 VCM VCM TR VSS sg13_lv_nmos w=4.470u l=0.130u ng=3
-XMRT TR VBN VSS VSS sg13_lv_nmos w=26.740u l=0.500u ng=14
-XMRA RA RA VSS VSS sg13_lv_nmos w=1.360u l=0.500u ng=1
-XMRB VDDB RA TR VSS sg13_lv_nmos w=13.440u l=0.500u ng=7
+XMR1 VCM VCM TR VSS sg13_lv_nmos w=5.430u l=0.130u ng=3
+XMRT TR VBN VSS VSS sg13_lv_nmos w=71.280u l=0.500u ng=36
+XMRA RA RA VSS VSS sg13_lv_nmos w=1.700u l=0.500u ng=1
+XMRB VDDB RA TR VSS sg13_lv_nmos w=13.370u l=0.500u ng=7
 XMP3 VCML PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMLC VCML VCML LM VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
 XMLD LM LM VSS VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
-XCRES1 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES2 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES3 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES4 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES5 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES6 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES7 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES8 VCM VSS cap_cmim w=67.710u l=67.710u
-XCRES9 VCM VSS cap_cmim w=67.710u l=67.710u
+XCRES1 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES2 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES3 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES4 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES5 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES6 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES7 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES8 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES9 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES10 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES11 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES12 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES13 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES14 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES15 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES16 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES17 VCM VSS cap_cmim w=67.980u l=67.980u
 XCRESL VCML VSS cap_cmim w=12.860u l=12.860u
 .ends comparator_bias
