@@ -32,18 +32,21 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
 
     # operating points
     lines += ["## Operating point and predicted figures", "",
-              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "V(TAIL)", "V(X)", "V(P)", "A1", "A2",
-                   "gate node (fF)", "divider", "gain (dB)", "half M3, M4 (dB)", "tau1 (ps)", "tau2 (ps)"),
-              _row(*["---"] * 16)]
+              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "SZ lift (mV)", "V(TAIL)", "V(X)", "V(P)",
+                   "A1", "A2", "gate node (fF)", "divider", "gain (dB)", "half M3, M4 (dB)", "tau1 (ps)", "tau2 (ps)"),
+              _row(*["---"] * 17)]
     for name, point in sizing.points.items():
         fault = sizing.fault_db.get(name)
         lines.append(_row(name, f"{point.vdd:.2f}", f"{point.itail * 1e6:.0f}", f"{point.istage2 * 1e6:.0f}",
-                          f"{point.vcm:.3f}", f"{point.vtail:.3f}", f"{point.vx:.3f}", f"{point.vp:.3f}",
+                          f"{point.vcm:.3f}", f"{point.injection * 1e3:.0f}", f"{point.vtail:.3f}", f"{point.vx:.3f}",
+                          f"{point.vp:.3f}",
                           f"{point.a1:.2f}", f"{point.a2:.2f}", f"{point.gate_cap * 1e15:.1f}", f"{point.divider:.3f}",
                           f"{point.gain_db:.2f}", "" if fault is None else f"{fault:.2f}",
                           f"{point.tau1 * 1e12:.0f}", f"{point.tau2 * 1e12:.0f}"))
     lines += ["", f"The least predicted gain among the specification's corners is at {sizing.worst}. "
-              "The crossings (ss_cold, ff_hot_low) are solved with the same widths but gate nothing.", ""]
+              "The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit "
+              "hold at them too, and the predicted rows are judged at the specification's corners only. The SZ lift is "
+              "the charge that SZ leaves on the gates as it opens, over the gate node.", ""]
 
     # checks
     lines += ["## Checks", "", _row("check", "bound", "worst corner", "worst value", "state"), _row(*["---"] * 5)]

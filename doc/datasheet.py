@@ -236,6 +236,21 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
 
     lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4)]
     lines += figures + [""]
+
+    # powered-down current at the hot fast crossings, from doc/crossings.py on the same run
+    crossings_path = run / "crossings.json"
+    crossings = read_json(crossings_path)
+    if not isinstance(crossings, dict) or not crossings:
+        fail(f"{crossings_path} holds no crossing")
+    lines += ["## Powered-down current at the crossings", "",
+              "The row holds at tt only. `doc/crossings.py` runs the same bench on the extracted netlist of this run "
+              "where the leakage is largest.", "",
+              row("crossing", "process", "VDD (V)", "temperature (C)", "measured (uA)"), row(*["---"] * 5)]
+    for name, entry in crossings.items():
+        figures_here = [number(entry, (key,), crossings_path) for key in ("vdd", "temp", "idd_ua")]
+        lines.append(row(name, field(entry, ("process",), crossings_path), f"{figures_here[0]:.2f}",
+                         f"{figures_here[1]:g}", f"{figures_here[2]:.2f}"))
+    lines.append("")
     notes = sizing.get("notes") or []
     if notes:
         lines += ["## Predicted misses", ""] + [f"- {note}" for note in notes] + [""]

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture of the comparator slice was reviewed once before any circuit was drawn, for faults at the limits (L), in ordinary operation (O) and against the budgets (B), with one fault found before the review (E). The plan was changed for each finding. This table keeps, for each one, the test or run that must show it closed and where that stands. "Open" means the part that closes it is not built yet and stands on ``signoff/pending``.
+This table follows each finding against the plan of the comparator slice to the test or run that closes it. The findings are those of "Design review of the architecture" beside the plan: faults at the limits (L), in ordinary operation (O) and against the budgets (B), one found before that review (E), and the cases of its second round (P). The plan was changed for each finding. "Open" means the part that closes it is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +26,15 @@ The architecture of the comparator slice was reviewed once before any circuit wa
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
-     - Done for the preamplifier. On the extracted netlist the gain row holds at all five corners, least 24.55 dB at ss_hot, and half_second_pair takes ss_hot to 23.27 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
+     - Done for the preamplifier. On the extracted netlist the gain row holds at all six corners, least 24.12 dB at ss_hot_bcs (the smallest capacitors), and half_second_pair takes ss_hot_bcs to 22.97 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
    * - L5
      - Every bench runs the bias cell from its own supply.
      - The powered-down bench at tt and the fault open_s1_powerdown.
-     - Done. The powered-down current is 0.83 uA at tt on the extracted netlist, and with S1 open it reads 741 uA.
+     - Done. The powered-down bench counts VDD and the current of every bias pin: 0.50 uA at tt on the extracted netlist. With S1 open it reads 917 uA, and a planted short of VCM in power-down (vcm_short_powerdown) reads 64 uA.
    * - O1
      - A gate-reset check, with SZ sized to pass it and its capacitance carried into the gate node.
      - The check with unit cases just past each bound, and the gate level when AZE falls in the power-on bench.
-     - Check done, with cases at 20.1 and 19.9 mV and 0.31 and 0.29 mV. It sets the auto-zero time near 0.7 ns at ss and 125 C, far longer than planned. The power-on bench is open.
+     - Check done, with cases at 20.1 and 19.9 mV and 0.31 and 0.29 mV. It solves the network of plate and gate exactly, which an ngspice transient confirms within 5%. The match bound sets AZE at 0.68 ns at fs_low. The power-on bench is open.
    * - O2
      - A settling check for both windows at every corner; speed bought with current.
      - The settling check and the power-on bench at every corner.
@@ -42,7 +42,7 @@ The architecture of the comparator slice was reviewed once before any circuit wa
    * - O3
      - One output node (P, N), the full gate node, a simulation of the sized schematic.
      - The prediction held to the simulation within 1 dB in pytest, and the gain bench on the extracted netlist.
-     - Done (``tests/test_flow.py``); the last confirmation is in the sizing report.
+     - Done (``tests/test_flow.py``); the last confirmation is in the sizing report. The sized schematic with the measured wiring gives 24.54 dB at ss_hot_bcs and the extracted netlist 24.12 dB.
    * - O4
      - A reservoir capacitor on VCM with a droop check; the charge counts in the energy.
      - The droop check, and the energy bench counting the charge on VCM.
@@ -54,11 +54,11 @@ The architecture of the comparator slice was reviewed once before any circuit wa
    * - B2
      - CIN sized against the full gate node; the offset-range check kept.
      - As O3, and the offset-range check with a case just past it.
-     - Done, with cases at 100.1% and 99.9% of the range.
+     - Done, with cases at 100.1% and 99.9% of the range. The range is one-sided, as the check defines it, and an ngspice DC sweep of stage 2 holds it within 15%. The sized preamplifier uses 81% of it, at ff_hot_low.
    * - B3
      - The clean and the faulted gain are confirmed by simulation and both margins stated.
      - The fault half_second_pair in sign-off and the comparison of O3.
-     - Done. The sizing aims the worst corner at 24.9 dB. With the expected wiring the sized schematic gave 24.81 dB clean and 23.54 dB with M3 and M4 halved, and the extracted netlist 24.55 and 23.27 dB. The window is about 1.3 dB wide, so the clean worst corner clears the row by 0.55 dB and the faulted one misses it by 0.73 dB.
+     - Done. The sizing aims the worst corner 0.7 dB above the row. The sized schematic gave 24.54 dB clean and 23.38 dB with M3 and M4 halved, and the extracted netlist 24.12 and 22.97 dB, so the clean worst corner clears the row by 0.12 dB and the faulted one misses it by 1.03 dB.
    * - B4
      - One real bench timed per kit and the CI sum written from it.
      - The time of each sign-off group in the closing note.
@@ -67,3 +67,23 @@ The architecture of the comparator slice was reviewed once before any circuit wa
      - The self-biased loads of L1.
      - The saturation check of L2.
      - Done, as L2.
+   * - P1
+     - None in the design. A mismatch sample keeps its devices across ``alterparam`` and ``reset`` in the sign-off flow.
+     - The offset bench prints one device parameter at its first and last step of a sample.
+     - Open, with the offset bench.
+   * - P2
+     - The plates are held on V0 while the gates reset and go to their taps before AZE falls; the reset check judges both plates as well as the gates.
+     - The reset check at thresholds 1, 32 and 63 with cases just past its bounds, and the power-on bench printing plate and gate levels when AZE falls.
+     - Open, with the input switches. It stands on ``signoff/pending``.
+   * - P3
+     - The offset row samples 30 seeds at each of the five transistor corners.
+     - The offset row at five corners in CI, and the time of one sample in ``doc/ci_time.md``.
+     - The specification holds it. The bench is open.
+   * - P4
+     - VCM is driven for the array and its droop is checked for 63 slices at the full rate; every bench loads the bias cell with 62 more slices.
+     - The droop check with 63 slices, and the energy and decision benches with the array's load.
+     - Open, with the array's bias. It stands on ``signoff/pending``.
+   * - P5
+     - No device sees more than the kit's rating across any two terminals, so a bootstrap is used only with a limited gate drive.
+     - The device-voltage bench at the highest supply, held by a row of the project's own configuration.
+     - Open, with the input switches. It stands on ``signoff/pending``.

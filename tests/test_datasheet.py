@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from abbrix import AbbrixError
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -41,6 +43,7 @@ def case(tmp_path):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASE / "report.json", run / "report.json")
+    shutil.copy(CASE / "crossings.json", run / "crossings.json")
     for name in ("table.md", "values.csv"):
         shutil.copy(CASE / name, run / "spec" / name)
     shutil.copy(CASE / "sizing.json", tmp_path / "sizing.json")
@@ -74,6 +77,7 @@ def test_good_run_takes_limits_and_benches_from_table(case):
     assert "| power-on time, AMP plus 90% settling at the slowest corner | 0.620 ns | no bench yet | at most 0.7 ns |" in text
     assert "| energy per conversion at tt | 2.05 pJ | 2.20 pJ | at most 2.5 pJ |" in text
     assert "| half_second_pair | caught | caught by spec:gain: 19.6 dB (at least 20) at ss_hot |" in text
+    assert "| ff_hot_high | ff | 1.32 | 125 | 1.75 |" in text
 
 
 def test_measured_row_shows_its_worst_corner(case):
@@ -129,6 +133,9 @@ def test_unreadable_commit_fails(case, commit):
     ("spec/table.md", "| gain | at least 20 |\nnot a table line\n", "unparsed line .not a table line."),
     ("spec/values.csv", "row,where,value,unit,netlist\ngain,tt,n/a,dB,layout\n", "line 2 has no number"),
     ("spec/values.csv", None, "values.csv is missing"),
+    ("crossings.json", None, "crossings.json is missing"),
+    ("crossings.json", "{}", "holds no crossing"),
+    ("crossings.json", '{"ff_hot_low": {"process": "ff", "vdd": 1.08, "temp": 125}}', "idd_ua"),
 ])
 def test_garbled_or_missing_run_file_fails(case, name, text, match):
     path = case["run"] / name
@@ -144,3 +151,12 @@ def test_sizing_without_prediction_fails(case):
     del sizing["points"]["ss_hot"]
     case["sizing_path"].write_text(json.dumps(sizing))
     refused(case, "has no points/ss_hot/gain_db")
+
+
+def test_crossings_without_an_extracted_netlist_fail(tmp_path):
+    spec_ = importlib.util.spec_from_file_location("crossings", ROOT / "doc" / "crossings.py")
+    crossings = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(crossings)
+    with pytest.raises(AbbrixError, match="cells.spice is missing; run signoff first"):
+        crossings.main("sg13g2", run=tmp_path / "run", sizing_path=tmp_path / "sizing.json", folder=tmp_path / "runs")
+    assert not (tmp_path / "run").exists()

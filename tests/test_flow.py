@@ -213,6 +213,35 @@ def test_report_reads_a_figure_that_is_not_a_number_as_a_miss(change):
     assert row.endswith("| predicted miss |")
 
 
+def report_state(sizing, prefix):
+    row = next(line for line in sizing_report(SG13G2, limits(), sizing).splitlines() if line.startswith(prefix))
+    return row.rsplit("|", 2)[1].strip()
+
+
+@pytest.mark.parametrize("row", ["gain", "fault", "power-on", "energy", "standby"])
+@pytest.mark.parametrize("share, state", [(1.01, "above"), (0.99, "below")])
+def test_report_states_a_prediction_at_its_limit(row, share, state):
+    limit = limits()
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=25.0))
+    if row == "gain":
+        sizing = dataclasses.replace(sizing, points=dict(sizing.points, ss_hot=at("ss_hot", gain_db=24.0 * share)))
+        prefix, met = "| gain (prediction)", state == "above"
+    elif row == "fault":
+        sizing = dataclasses.replace(sizing, fault_db={name: 24.0 * share for name in sizing.fault_db})
+        prefix, met = "| fault (prediction)", state == "below"
+    elif row == "power-on":
+        sizing = dataclasses.replace(sizing, phases=dict(sizing.phases, t_on90=limit.row("power_on").max * 1e-9 * share))
+        prefix, met = "| settling, power-on", state == "below"
+    elif row == "energy":
+        sizing = dataclasses.replace(sizing, energy=dict(sizing.energy, total=0.8 * limit.row("energy").max * 1e-12 * share))
+        prefix, met = "| energy (prediction)", state == "below"
+    else:
+        bound = limit.row("powerdown_current").max * 1e-6
+        sizing = dataclasses.replace(sizing, points=dict(sizing.points, tt=at("tt", standby_current=bound * share)))
+        prefix, met = "| powered-down current", state == "below"
+    assert report_state(sizing, prefix) == ("met" if met else "predicted miss")
+
+
 # confirmation of the gain by simulation
 
 def passes(*figures, corner="ss_hot_bcs"):

@@ -326,6 +326,16 @@ def built_sizing():
     return flow.load_sizing(ROOT / "build" / "sg13g2" / "sizing.json")
 
 
+def test_lookups_outside_the_tables_fail_and_only_cut_off_is_clamped(tables):
+    designer = Designer(SG13G2, limits(), tables)
+    with pytest.raises(AbbrixError, match="VDS"):
+        designer.bias("pmos", "tt", 0.13e-6, 0.02, vgs=0.0)
+    with pytest.raises(AbbrixError, match="VDS"):
+        designer.bias("nmos", "tt", 0.13e-6, 1.4, vgs=0.5)
+    assert designer.near_cutoff(0.0) == tables.vds[0] and designer.near_cutoff(2.0) == tables.vds[-1]
+    assert designer.near_cutoff(0.3) == 0.3
+
+
 def test_choices_come_from_the_kit():
     assert Choices.of(SG13G2).wiring_gate == SG13G2.extra["sizing"]["wiring_gate"]
     assert Choices.of(SG13G2, r2=0.5).r2 == 0.5

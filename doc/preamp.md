@@ -24,16 +24,33 @@ The bias cell (`comparator_bias`) takes one reference current at VBN and gives t
 
 ## Sizing
 
-`abbrix size` sets the design at the typical corner from a few choices and then solves every corner and crossing again on the gm/ID tables with the same widths. The two stages share half of the energy row's budget for the static current over the on-time, with 55% of it in stage 2. The input pair sits at gm/ID 12, the tail at 14 and the stage-1 loads at 12, because at 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, also at ss and -40 C. The stage-2 loads sit at gm/ID 7, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
+`abbrix size` sets the design at the typical corner from the kit's sizing choices (`abbrix/kits/sg13g2.py`) and then solves every corner and crossing again on the gm/ID tables with the same widths. The static current of the two stages is 40% of the energy row's budget over an on-time of 0.55 ns, with 26% of it in stage 2, which gives about 630 uA in the tail and 220 uA in stage 2 at tt. The input pair sits at gm/ID 12.7, the tail at 19 and the stage-1 loads at 12.8. At 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, at every corner and crossing. The stage-2 loads sit at gm/ID 6.6 with 0.18 um length, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
 
-The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands on 24 dB plus a margin, and r2 is fixed at 0.8. CIN is sized against the whole gate node (the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the switches and the expected wiring) for a 2.5 dB loss. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
+The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands 0.7 dB above the gain row, and r2 is fixed at 0.8. The least gain is at ss_hot_bcs, the slow corner with the smallest capacitors, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. CIN is sized against the whole gate node for a 4.0 dB loss at tt. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the switches' junctions and overlaps as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB. A last pass that still misses the gain row stops the build, and a halved figure that does not miss it is written into the sizing report.
+
+SZ leaves the charge of its channel on the gates as it opens. Its PMOS carries the reset at VCM (its NMOS has only 0.25 V of drive at 1.08 V), so the gates end 30 to 45 mV above VCM and stage 1 amplifies from there. The sizing integrates each half's gate-to-drain capacitance over its gate swing and solves stage 1 at the lifted gate level. An early speed sizing that left this out predicted 24.9 dB at ss_hot_bcs, while the sized schematic gave 17 to 18 dB there, because the lift pushed M1 towards triode.
+
+## Phases
+
+The phase table comes from the sizing at the slowest corner or crossing, and the sizing stops when the phases are out of order or the conversion does not end 10% before the next power-on edge. The conversion ends when LAT falls or when S1 and S2 have pulled the gates to a quarter of VCM, where the pair is cut off, whichever is later.
+
+| event | from |
+|---|---|
+| AZE falls | the gate reset, or the storage of all but 1.5 mV of the raw offset, whichever is later |
+| AZ falls | half the AZE-to-AMP gap after AZE |
+| AMP (VIN connected) | 150 ps after AZE, so that SZ has opened |
+| LAT rises | once the amplify step has settled to 90% at the slowest corner |
+| PD rises | 60 ps after LAT, once the latch has taken its input |
+| LAT falls | 120 ps after LAT rises |
+
+The last two are budgets that the phase table leaves the latch, which is not built yet. It must decide and set Q within 120 ps of LAT at the slowest corner, and its input may change 60 ps after LAT. With them the conversion ends at 1.800 ns, exactly on the 10% spare. The AZE-to-AMP gap holds only with phase drivers whose last stage is 24/48 um. With 8/16 um SZ was still on when VIN stepped, and the gain bench lost several dB at ss_hot_bcs.
 
 ## The gate reset sets the auto-zero time
 
-The gates start every conversion at VSS and must reach VCM through SZ while the charge of CIN flows through the 250 ohm tap. At ss and 125 C the PMOS half of SZ has about 9 kohm um at this drive. The gate-reset check (within 20 mV of VCM, and within 0.3 mV between the gates with a 5% width difference between the two halves' switches) therefore needs several time constants of the tap, SZ and CIN, and no width of SZ brings that under the 0.15 ns of the starting phase table, because a wider switch adds its own drain capacitance to the gate node and so to CIN. The sizing takes the auto-zero time from this check, which puts AZE at about 0.7 ns. The power-on row is not measured in this release, and the sizing report predicts it far above its 0.4 ns. That is the hard corner of the design, and it is taken up with the power-on bench.
+The gates start every conversion at VSS and must reach VCM through SZ while the charge of CIN flows through the 250 ohm tap. The sizing solves that network of two nodes (plate and gate) exactly for both halves, with one half's switch 5% narrower. The check asks for the gates within 20 mV of VCM and within 0.3 mV of each other. The second bound decides, because a 5% skew moves a gate by at least 5% of its distance from VCM. It puts AZE at 0.68 ns, set at fs_low, where the PMOS of SZ is weakest. A first-order model of the same network overstated both distances by 1.9 to 3 times against an ngspice transient. The exact solution agrees with it within 5% in `tests/test_sizing_ngspice.py`.
 
 ## Layout
 
-The layout is drawn by our own generators as two halves about a vertical axis. The input pair M1, M2 is one strip across the axis, its fingers interleaved so that both devices share their centroid and their source T in the middle. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The other pairs sit side by side as mirror images, so a process gradient across them is not cancelled. The interleaving needs at least three fingers per device (and not four or five), and with fewer the pair falls back to mirror images too.
+The layout is drawn by our own generators as two halves about a vertical axis. The input pair M1, M2 is one strip across the axis, its fingers interleaved so that both devices share their centroid and their source TAIL in the middle. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The other pairs sit side by side as mirror images, so a process gradient across them is not cancelled. The interleaving needs at least three fingers per device (and not four or five), and with fewer the pair falls back to mirror images too.
 
-The extracted wiring is about 12.2 and 12.8 fF on the two gates, 15.3 and 16.0 fF on X and Y, 11 fF on P and N and 15 fF on T, and the sizing takes 12.5, 15.7 and 11 fF as its wiring estimate. The switches' drain junctions, which the kit's schematic devices do not carry, add about 0.74 fF per um of switch width on each gate. Both figures come from extractions of this layout in `signoff run`, and they must be measured again whenever the placement changes. With the pair side by side the gates carried about 11 fF each and the gain at ss_hot was about 0.1 dB higher.
+The wiring of the layout is the sum of the extracted capacitance that each net carries to all other nets. In the sign-off run on commit 8c29fa3 (the gain bench's extracted netlist) it was 22.6 and 23.0 fF on the two gates, 24.7 and 25.5 fF on X and Y, 11.1 and 10.8 fF on P and N, 4.7 fF on each plate and 73 fF on TAIL. The kit's choices take 22.8, 25.1, 10.9 and 4.7 fF. These figures must be measured again whenever the placement or the device sizes change. With them the sized schematic gives 24.54 dB at ss_hot_bcs and the extracted netlist 24.12 dB. The other 0.42 dB is not accounted for yet. The first suspect is the devices themselves: the extraction splits each into single fingers with the junction areas drawn, which the schematic's finger model does not reproduce.

@@ -54,18 +54,18 @@ Load ratios: r1 = 0.854 in stage 1, r2 = 0.800 in stage 2. Reference current 50 
 
 ## Operating point and predicted figures
 
-| corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 627 | 223 | 0.790 | 0.253 | 0.678 | 0.672 | 4.78 | 7.17 | 249.4 | 0.631 | 26.69 | 25.26 | 265 | 154 |
-| ss_hot | 1.08 | 651 | 208 | 0.844 | 0.277 | 0.545 | 0.700 | 4.20 | 6.69 | 239.1 | 0.662 | 25.38 | 24.16 | 243 | 178 |
-| ff_cold | 1.32 | 624 | 252 | 0.738 | 0.240 | 0.827 | 0.650 | 5.08 | 7.54 | 256.2 | 0.599 | 27.21 | 25.75 | 275 | 131 |
-| sf_low | 1.08 | 610 | 201 | 0.819 | 0.250 | 0.593 | 0.688 | 4.74 | 6.88 | 250.3 | 0.630 | 26.24 | 24.94 | 264 | 162 |
-| fs_low | 1.08 | 630 | 205 | 0.755 | 0.233 | 0.522 | 0.632 | 4.52 | 6.85 | 250.5 | 0.630 | 25.80 | 24.48 | 245 | 157 |
-| ss_hot_bcs | 1.08 | 654 | 209 | 0.844 | 0.281 | 0.545 | 0.700 | 4.17 | 6.68 | 238.9 | 0.616 | 24.70 | 23.49 | 241 | 178 |
-| ss_cold | 1.08 | 553 | 157 | 0.856 | 0.224 | 0.466 | 0.706 | 4.69 | 7.06 | 253.7 | 0.627 | 26.35 |  | 259 | 173 |
-| ff_hot_low | 1.08 | 717 | 263 | 0.713 | 0.277 | 0.681 | 0.619 | 4.34 | 6.75 | 242.4 | 0.637 | 25.42 |  | 245 | 149 |
+| corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.20 | 627 | 223 | 0.790 | 37 | 0.253 | 0.678 | 0.672 | 4.78 | 7.17 | 249.4 | 0.631 | 26.69 | 25.26 | 265 | 154 |
+| ss_hot | 1.08 | 651 | 208 | 0.844 | 34 | 0.277 | 0.545 | 0.700 | 4.20 | 6.69 | 239.1 | 0.662 | 25.38 | 24.16 | 243 | 178 |
+| ff_cold | 1.32 | 624 | 252 | 0.738 | 43 | 0.240 | 0.827 | 0.650 | 5.08 | 7.54 | 256.2 | 0.599 | 27.21 | 25.75 | 275 | 131 |
+| sf_low | 1.08 | 610 | 201 | 0.819 | 39 | 0.250 | 0.593 | 0.688 | 4.74 | 6.88 | 250.3 | 0.630 | 26.24 | 24.94 | 264 | 162 |
+| fs_low | 1.08 | 630 | 205 | 0.755 | 31 | 0.233 | 0.522 | 0.632 | 4.52 | 6.85 | 250.5 | 0.630 | 25.80 | 24.48 | 245 | 157 |
+| ss_hot_bcs | 1.08 | 654 | 209 | 0.844 | 39 | 0.281 | 0.545 | 0.700 | 4.17 | 6.68 | 238.9 | 0.616 | 24.70 | 23.49 | 241 | 178 |
+| ss_cold | 1.08 | 553 | 157 | 0.856 | 34 | 0.224 | 0.466 | 0.706 | 4.69 | 7.06 | 253.7 | 0.627 | 26.35 |  | 259 | 173 |
+| ff_hot_low | 1.08 | 717 | 263 | 0.713 | 37 | 0.277 | 0.681 | 0.619 | 4.34 | 6.75 | 242.4 | 0.637 | 25.42 |  | 245 | 149 |
 
-The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths but gate nothing.
+The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
 ## Checks
 
