@@ -1,25 +1,27 @@
 # CI time
 
-CI must end within 60 minutes on two cores. The times below were taken on the SG13G2 preamplifier with `make test` parts run one by one on an 8-core machine of the project's kind, and the sum for the whole plan is scaled from them. Each issue that adds a bench updates this page.
+CI must end within 60 minutes on two cores. The times below come from `.ci/run` on a clean clone of commit 8fd9529, held to two cores of an 8-core machine of the project's kind (`taskset -c 0,1`), and from single benches run by hand on that clone's build. Each issue that adds a bench updates this page.
 
 ## Measured
 
 | step | wall time | notes |
 |---|---|---|
-| gm/ID sweeps of SG13G2 (`abbrix gmid`) | 5 s | 14 ngspice runs, 3 workers; reused when the tables are current |
-| `abbrix build --kit sg13g2` with current tables | 16 s | sizing about 8 s, one or two confirmation runs of the gain bench, layout 1 s |
-| gain bench, one corner, sized schematic | 2.8 s | ss_hot |
-| gain bench, one corner, extracted | 10.9 s | ss_hot, from the run folder of `signoff run` |
-| powered-down bench, tt, sized schematic | 2.4 s | |
-| powered-down bench, tt, extracted | 8.9 s | |
-| pytest, all tests | 51 s | 186 tests, in a run of `.ci/run` on a clean clone |
-| `signoff run signoff/slice_sg13g2.toml` | 50 s | 146 s of CPU |
+| whole `.ci/run` | 8 min 10 s | 11.7 min of CPU |
+| gm/ID sweeps of SG13G2 (`abbrix gmid`) | 14 s | 14 ngspice runs on 2 workers, VSB now swept to 1.35 V |
+| `abbrix build --kit sg13g2`, sweeps included | 40 s | one confirmation pass of the gain bench, clean and halved |
+| pytest, all tests | 90 s | 319 tests |
+| gain bench, ss_hot_bcs, sized schematic | 2.7 s | one core |
+| gain bench, ss_hot_bcs, extracted | 34.7 s | one core |
+| powered-down bench, tt, sized schematic | 2.6 s | one core |
+| powered-down bench, tt, extracted | 26.8 s | one core |
 
-The sign-off groups of that run took: lock 0 s, drc 5 s, lvs 1 s, pex 1 s, rebuilt 0 s, spec 14 s (five gain corners and one powered-down run in parallel), faults 35 s (three faults, each a patched copy, a new netlist and GDS, and LVS or one row).
+The sign-off groups took: lock 0 s, rebuilt 0 s, drc 48 s, lvs 1 s, pex 1 s, spec 150 s (six gain corners and one powered-down run), faults 203 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row).
+
+The extracted benches take about three times as long as on the first release (10.9 s and 8.9 s). The resized preamplifier has about three times the device width, and its extraction holds 550 devices, one a finger.
 
 ## Sum for the whole plan
 
-The remaining rows are estimated from the extracted gain bench (about 11 s for three conversions of 6 ns) on the whole slice, which has about twice the devices of the preamplifier. The offset row dominates: 30 samples, each one ngspice run of about ten bisection steps of a pre-roll and a conversion.
+The remaining rows were estimated from the extracted gain bench of the first release (about 11 s for three conversions of 6 ns) on the whole slice, which has about twice the devices of the preamplifier. The table below still holds that estimate. With the resized preamplifier the same bench takes 35 s, so the bench rows and the offset row would cost about three times as much, about 65 core-minutes for SG13G2 alone, and the plan no longer fits 60 minutes on two cores. The timed offset sample of the array issue must settle it, by a smaller extracted netlist (merged fingers) or a cheaper search. The offset row dominates: 30 samples, each one ngspice run of about ten bisection steps of a pre-roll and a conversion.
 
 | part | SG13G2, CPU | SKY130, CPU |
 |---|---|---|
