@@ -526,8 +526,8 @@ class Designer:
             stage2 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vsg).id * w["M3"]
             vp = self.vgs_for("nmos", name, l["MN1"], max(stage2, 1e-15) / (w["MN1"] + w["MY1"]), 0, diode=True)
         stage1 = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg).id * loads * grounded / node
-        inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"]) \
-            + self.bias("pmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZP"] + w["IAZEP"])
+        # AZ and AZE are low while powered down, so only the inverters' NMOS are off across the supply
+        inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"])
         return 2 * (stage1 + stage2) + inverters
 
     # all corners, checks, phases and energy

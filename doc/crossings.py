@@ -8,20 +8,20 @@ The result goes to build/signoff/slice_KIT/crossings.json, which doc/datasheet.p
 
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from abbrix import AbbrixError, flow, simulate  # noqa: E402
-from abbrix.spec import Corner  # noqa: E402
 
 
 def crossings(spec):
-    low = min(corner.vdd for corner in spec.corners)
+    """The sizing's fast hot crossing at the low supply, and the same at the high supply."""
+    low = next(corner for corner in spec.crossings() if corner.process == "ff")
     high = max(corner.vdd for corner in spec.corners)
-    hot = max(corner.temp for corner in spec.corners)
-    return (Corner("ff_hot_low", "ff", low, hot), Corner("ff_hot_high", "ff", high, hot))
+    return (low, replace(low, name="ff_hot_high", vdd=high))
 
 
 def main(kit_name, run=None, sizing_path=None, folder=None):

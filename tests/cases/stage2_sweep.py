@@ -1,4 +1,4 @@
-"""Widths of one slice for the stage-2 sweep, stage 2 chosen by hand and the rest near the sg13g2 design."""
+"""Widths of one slice for the stage-2 sweep: stage 2 of fixed round sizes, the rest near the sg13g2 design."""
 
 SHORT = 0.13e-6
 LONG = 0.5e-6

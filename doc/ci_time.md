@@ -1,6 +1,6 @@
 # CI time
 
-CI must end within 60 minutes on two cores. The times below come from `.ci/run` on a clean clone of commit 8fd9529, held to two cores of an 8-core machine of the project's kind (`taskset -c 0,1`), and from single benches run by hand on that clone's build. Each issue that adds a bench updates this page.
+CI must end within 60 minutes on two cores. The times below come from `.ci/run` on a clean clone of commit 8fd9529, held to two cores of an 8-core machine of the project's kind (`taskset -c 0,1`), and from single benches run on that clone's build, one ngspice run each. Each issue that adds a bench updates this page.
 
 ## Measured
 

@@ -82,7 +82,7 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | fault (prediction) | < 24 dB | ss_hot_bcs | 23.49 dB | met |
 | settling, power-on (prediction) | <= 0.4 ns | slowest | 1.675 ns | predicted miss |
 | energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 3.914 pJ | predicted miss |
-| powered-down current (prediction) | <= 1 uA | tt | 0.535 uA | met |
+| powered-down current (prediction) | <= 1 uA | tt | 0.533 uA | met |
 
 ## Phase times
 
