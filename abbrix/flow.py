@@ -39,7 +39,8 @@ def cells_text(kit, sizing: Sizing, halved: bool = False, wiring: bool = False) 
 
 def timing_text(sizing: Sizing) -> str:
     values = " ".join(f"{name}={value * 1e9:.4g}n" for name, value in sizing.phases.items())
-    return f"* phase times and bias current, written by abbrix from the sizing\n.param {values} iref={sizing.iref * 1e6:.4g}u\n"
+    return (f"* phase times, bias current and plate level, written by abbrix from the sizing\n"
+            f".param {values} iref={sizing.iref * 1e6:.4g}u v0={sizing.v0:.4g}\n")
 
 
 def confirm(root: Path, kit, spec, sizing: Sizing) -> dict:

@@ -7,7 +7,8 @@ from pathlib import Path
 from .circuit import Cap, Cell, Mos
 from .kits.base import Kit
 
-PREAMP_PORTS = ("VDD", "VSS", "INP", "INN", "VBN", "VCM", "VCML", "PD", "AZ", "AZE", "P", "N", "LP", "LN")
+PREAMP_PORTS = ("VDD", "VSS", "VIN", "VREF", "VREFD", "VBN", "VCM", "VCML", "V0", "PD", "AZ", "AZE", "AZP", "AMP",
+                "P", "N", "LP", "LN")
 BIAS_PORTS = ("VDDB", "VSS", "VBN", "VCM", "VCML")
 
 
@@ -38,7 +39,7 @@ def preamp_cell(sizing) -> Cell:
     mos("MY1", "nmos", "P", "N", "VSS")
     mos("MY2", "nmos", "N", "P", "VSS")
 
-    # power-down and resets
+    # power-down, resets and equalizers
     mos("S1", "nmos", "GP", "PD", "VSS")
     mos("S2", "nmos", "GN", "PD", "VSS")
     mos("SZ1N", "nmos", "GP", "AZE", "VCM")
@@ -47,20 +48,38 @@ def preamp_cell(sizing) -> Cell:
     mos("SZ2P", "pmos", "GN", "AZEB", "VCM")
     mos("SL1", "pmos", "LP", "AZB", "VCML")
     mos("SL2", "pmos", "LN", "AZB", "VCML")
+    # X and Y sit near VDD while powered down, P and N near VSS
+    mos("EQX", "pmos", "X", "PDB", "Y")
+    mos("EQP", "nmos", "P", "PD", "N")
 
-    # phase complements
-    mos("IAZN", "nmos", "AZB", "AZ", "VSS")
-    mos("IAZP", "pmos", "AZB", "AZ", "VDD")
-    mos("IAZEN", "nmos", "AZEB", "AZE", "VSS")
-    mos("IAZEP", "pmos", "AZEB", "AZE", "VDD")
+    # plate switches, the negative half's all on VREFD
+    for side, plate, reference, signal in (("1", "INP", "VREF", "VIN"), ("2", "INN", "VREFD", "VREFD")):
+        mos(f"SV{side}N", "nmos", plate, "AZP", "V0")
+        mos(f"SV{side}P", "pmos", plate, "AZPB", "V0")
+        mos(f"SR{side}N", "nmos", plate, "TAP", reference)
+        mos(f"SR{side}P", "pmos", plate, "TAPB", reference)
+        mos(f"SI{side}N", "nmos", plate, "AMP", signal)
+        mos(f"SI{side}P", "pmos", plate, "AMPB", signal)
+
+    # phase complements, and TAP while neither AZP nor AMP is high
+    for signal in ("AZ", "AZE", "AZP", "AMP", "PD", "TAP"):
+        mos(f"I{signal}N", "nmos", f"{signal}B", signal, "VSS")
+        mos(f"I{signal}P", "pmos", f"{signal}B", signal, "VDD")
+    mos("NTA", "nmos", "TAP", "AZP", "VSS")
+    mos("NTB", "nmos", "TAP", "AMP", "VSS")
+    mos("PTA", "pmos", "TS", "AZP", "VDD")
+    mos("PTB", "pmos", "TAP", "AMP", "TS")
 
     cin, cout = sizing.cin_side, sizing.cout_side
     devices += [Cap("CIN1", "GP", "INP", cin, cin), Cap("CIN2", "GN", "INN", cin, cin),
                 Cap("COUT1", "LP", "P", cout, cout), Cap("COUT2", "LN", "N", cout, cout)]
 
     pairs = (("M1", "M2"), ("ML1", "ML2"), ("MX1", "MX2"), ("M3", "M4"), ("MN1", "MN2"), ("MY1", "MY2"),
-             ("S1", "S2"), ("SZ1N", "SZ2N"), ("SZ1P", "SZ2P"), ("SL1", "SL2"), ("CIN1", "CIN2"), ("COUT1", "COUT2"))
-    return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs, probes=("X", "Y", "GP", "GN", "TAIL"))
+             ("S1", "S2"), ("SZ1N", "SZ2N"), ("SZ1P", "SZ2P"), ("SL1", "SL2"), ("SV1N", "SV2N"), ("SV1P", "SV2P"),
+             ("SR1N", "SR2N"), ("SR1P", "SR2P"), ("SI1N", "SI2N"), ("SI1P", "SI2P"), ("CIN1", "CIN2"),
+             ("COUT1", "COUT2"))
+    return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs,
+                probes=("X", "Y", "GP", "GN", "TAIL", "INP", "INN"))
 
 
 def bias_cell(sizing) -> Cell:

@@ -2,9 +2,9 @@
 
 from __future__ import annotations
 
-from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, GATE_RESET_MATCH, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
-                     SATURATION_MARGIN, VCM_DROOP, Sizing, check_phases, conversion_end, gate_gap, greatest, least,
-                     vcm_droop)
+from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
+                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_phases, conversion_end, greatest,
+                     input_time, least, reset_gap, thresholds, vcm_droop)
 
 
 def _row(*cells) -> str:
@@ -57,13 +57,21 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("saturation", f">= {SATURATION_MARGIN * 1e3:.0f} mV", corner,
                       f"{margins[corner, device] * 1e3:.0f} mV ({device})",
                       _state(margins[corner, device] >= SATURATION_MARGIN, "fails")))
-    gaps = {name: gate_gap(point, sizing.phases["t_aze"], sizing.tap_ohms) for name, point in sizing.points.items()}
-    level = greatest({name: gap[0] for name, gap in gaps.items()}, names)
-    match = greatest({name: gap[1] for name, gap in gaps.items()}, names)
-    lines.append(_row("gate reset, level", f"<= {GATE_RESET_LEVEL * 1e3:.0f} mV", level, f"{gaps[level][0] * 1e3:.2f} mV",
-                      _state(gaps[level][0] <= GATE_RESET_LEVEL, "fails")))
-    lines.append(_row("gate reset, match", f"<= {GATE_RESET_MATCH * 1e3:.1f} mV", match, f"{gaps[match][1] * 1e3:.3f} mV",
-                      _state(gaps[match][1] <= GATE_RESET_MATCH, "fails")))
+    taps = thresholds(spec)
+    gaps = {(name, k): reset_gap(point, k, vref, sizing.tap_ohms, sizing.v0, sizing.phases["t_tap"],
+                                 sizing.phases["t_aze"])
+            for name, point in sizing.points.items() for k, vref in taps.items()}
+    keys = list(gaps)
+    for label, index, bound, unit, digits in (("reset, plates", 0, PLATE_RESET_LEVEL, "VREF", 3),
+                                              ("reset, gates", 1, GATE_RESET_LEVEL, "VCM", 2)):
+        corner, k = greatest({key: gap[index] for key, gap in gaps.items()}, keys)
+        lines.append(_row(f"{label} from {unit}", f"<= {bound * 1e3:g} mV", f"{corner}, threshold {k}",
+                          f"{gaps[corner, k][index] * 1e3:.{digits}f} mV", _state(gaps[corner, k][index] <= bound, "fails")))
+    window = sizing.phases["t_lat"] - sizing.phases["t_amp"]
+    needs = {(name, k): input_time(point, k, sizing.tap_ohms) for name, point in sizing.points.items() for k in taps}
+    corner, k = greatest(needs, list(needs))
+    lines.append(_row(f"input switch, {INPUT_SETTLED:.0%} of the step", f"<= {window * 1e12:.0f} ps amplify window",
+                      f"{corner}, threshold {k}", f"{needs[corner, k] * 1e12:.0f} ps", _state(needs[corner, k] <= window, "fails")))
     held = {name: OFFSET_SIGMAS * point.offset_sigma * point.a1 * point.a2 / point.output_range
             for name, point in sizing.points.items()}
     worst_held = greatest(held, names)

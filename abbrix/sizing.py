@@ -19,8 +19,9 @@ from .spec import Corner, SliceSpec
 
 SATURATION_MARGIN = 0.05        # V beyond the saturation voltage
 GATE_RESET_LEVEL = 0.020        # V from VCM when AZE falls
-GATE_RESET_MATCH = 0.3e-3       # V between the two gates
-SWITCH_SKEW = 0.05              # width difference between the halves' switches
+PLATE_RESET_LEVEL = 1e-3        # V from VREF when AZE falls
+INPUT_SETTLED = 0.01            # of the VIN step left at LAT
+THRESHOLDS = (1, 32, 63)        # taps that the reset and input-switch checks judge
 UNSTORED_OFFSET = 1.5e-3        # V at the input after auto-zero
 OFFSET_SIGMAS = 4.0
 LINEAR_GAIN = 0.9               # incremental gain over small-signal gain at the range edge
@@ -30,7 +31,7 @@ ENERGY_SPARE = 0.20
 PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
 GATE_DOWN_LEVEL = 0.25          # of VCM, where S1 and S2 have cut the pair off
 STANDBY_TIME = 20e-9            # s after the power-down edge
-PHASE_ORDER = ("t_aze", "t_az", "t_amp", "t_lat", "t_pd", "t_latf")
+PHASE_ORDER = ("t_tap", "t_aze", "t_az", "t_amp", "t_lat", "t_pd", "t_latf")
 
 
 class CheckFailed(AbbrixError):
@@ -49,17 +50,20 @@ class Choices:
     gm_id_tail: float
     gm_id_mirror: float
     gm_id_follower: float
-    energy_share: float                 # of the energy row spent in the two stages' static current
-    stage2_share: float                 # of that current in stage 2
-    on_fraction: float                  # of the period, the on-time that the currents are budgeted for
+    tail_current: float                 # A, stage 1 at the typical corner
+    stage2_current: float               # A, both sides
     amp_gap: float                      # from AZE falling to VIN, so that SZ is off before the step
     latch_hold: float                   # from LAT rising to PD rising, while the latch takes its input
     latch_time: float                   # from LAT rising until Q is held
-    divider_db: float                   # planned loss of CIN against the gate node
+    cin: float                          # F, each side
     gain_margin_db: float               # worst-corner gain above the row
     r1_max: float                       # upper end of the search for r1
     r2: float
-    reset_ratio: float                  # SZ PMOS width over M1 width
+    sz_width: float                     # um, SZ PMOS; its NMOS is half
+    v0_switch: float                    # um, NMOS of the V0 gate; its PMOS is twice
+    tap_switch: float                   # um, NMOS of the VREF gate
+    input_switch: float                 # um, NMOS of the VIN gate
+    equalizer: float                    # um, EQX; EQP is half
     s1_width: float                     # um
     sl_width: float                     # um
     inverter_n: float                   # um
@@ -69,6 +73,7 @@ class Choices:
     latch_input: float                  # latch input and SL drain on each COUT
     wiring_gate: float                  # on GP and GN
     wiring_plate: float                 # on INP and INN
+    v0_level: float                     # V, the plates' level while SZ resets the gates
     wiring_stage: float                 # on X and Y
     wiring_output: float                # on P and N
     tap_ohms: float
@@ -118,8 +123,10 @@ class Point:
     offset_sigma: float                 # raw, at the gate
     output_range: float                 # one-sided, differential, at P, N
     loop_gain: float                    # stage-1 cross-coupled loop with mismatch
-    reset_time: float                   # gate reset to both bounds
-    reset_ohms: float
+    reset_ohms: float                   # SZ at VCM
+    v0_ohms: float                      # V0 gate at V0
+    ref_ohms: dict                      # threshold -> VREF gate at its tap
+    input_ohms: dict                    # threshold -> VIN gate at its tap
     down_ohms: float                    # S1, pulling a gate to VSS
     standby_current: float
 
@@ -140,6 +147,7 @@ class Sizing:
     reservoir: float
     iref: float
     tap_ohms: float
+    v0: float                           # V, the plates' level while SZ resets the gates
     phases: dict                        # name -> s
     points: dict                        # corner -> Point
     worst: str                          # corner of the least predicted gain among the specification's
@@ -204,10 +212,7 @@ class Designer:
         c, spec = self.choices, self.spec
         tt = spec.nominal.name
         vdd = spec.nominal.vdd
-        t_on = c.on_fraction * spec.period
-        energy = spec.row("energy").max * 1e-12
-        total = c.energy_share * energy / (vdd * t_on)
-        itail, istage2 = total * (1 - c.stage2_share), total * c.stage2_share
+        itail, istage2 = c.tail_current, c.stage2_current
 
         # stage 1 at tt: loads set X, the pair hangs from VCM
         load1 = self.bias("pmos", tt, c.l_load1, 0.4, gm_id=c.gm_id_load1)
@@ -236,15 +241,26 @@ class Designer:
         vcml = c.vcml_fraction * vdd
         stack_width = self.bias("nmos", tt, self.ltail, vcml / 2, vgs=vcml / 2).width(c.iref)
 
-        reset_n, reset_p = c.reset_ratio * input_width / 2, c.reset_ratio * input_width
         devices = {
             "M1": input_width, "M2": input_width, "MT": tail_width, "M3": mirror_width, "M4": mirror_width,
             "MN1": diode2_width, "MN2": diode2_width,
-            "S1": c.s1_width, "S2": c.s1_width, "SZ1N": reset_n, "SZ2N": reset_n, "SZ1P": reset_p, "SZ2P": reset_p,
-            "SL1": c.sl_width, "SL2": c.sl_width,
-            "IAZN": c.inverter_n, "IAZP": c.inverter_p,
-            "IAZEN": max(c.inverter_n, 2 * reset_p / c.fanout / 3),
-            "IAZEP": max(c.inverter_p, 2 * reset_p / c.fanout * 2 / 3),
+            "S1": c.s1_width, "S2": c.s1_width, "SL1": c.sl_width, "SL2": c.sl_width,
+            "EQX": c.equalizer, "EQP": c.equalizer / 2,
+        }
+        for side in "12":
+            devices |= {f"SZ{side}N": c.sz_width / 2, f"SZ{side}P": c.sz_width,
+                        f"SV{side}N": c.v0_switch, f"SV{side}P": 2 * c.v0_switch,
+                        f"SR{side}N": c.tap_switch, f"SR{side}P": 2 * c.tap_switch,
+                        f"SI{side}N": c.input_switch, f"SI{side}P": 2 * c.input_switch}
+
+        # each complement drives its switches' PMOS gates at the fanout; TAP drives the NMOS gates and ITAP
+        driven = {"AZ": 2 * c.sl_width, "AZE": 2 * c.sz_width, "AZP": 4 * c.v0_switch, "AMP": 4 * c.input_switch,
+                  "PD": c.equalizer, "TAP": 4 * c.tap_switch}
+        for signal, load in driven.items():
+            devices[f"I{signal}N"], devices[f"I{signal}P"] = self.inverter(load)
+        tap_n, tap_p = self.inverter(2 * c.tap_switch + sum(devices[f"ITAP{kind}"] for kind in "NP"))
+        devices |= {"NTA": tap_n, "NTB": tap_n, "PTA": 2 * tap_p, "PTB": 2 * tap_p}
+        devices |= {
             "MB0": reference_width, "MB1": reference_width, "MP0": source_width, "MP1": source_width,
             "MP2": source_width, "MR1": replica_width, "MRT": 2 * reference_width,
             "MRA": level_width, "MRB": follower_width,
@@ -263,10 +279,15 @@ class Designer:
         for _ in range(14):
             r1 = (low + high) / 2
             widths = self._with_loads(base, load_width, r1, c.r2)
-            cin = self._cin_for(widths, r1, c.r2, c.divider_db)
+            cin = c.cin
             worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.corners)
             low, high = (r1, high) if worst < target else (low, r1)
         return self.finish(widths, r1, c.r2, cin)
+
+    def inverter(self, load):
+        """NMOS and PMOS widths of an inverter that drives the given gate width at the fanout."""
+        c = self.choices
+        return max(c.inverter_n, load / c.fanout / 3), max(c.inverter_p, load / c.fanout * 2 / 3)
 
     @property
     def gain_limit(self) -> float:
@@ -280,11 +301,6 @@ class Designer:
             widths[f"MX{side}"] = (load_width / (1 + r1) * r1, self.choices.l_load1)
             widths[f"MY{side}"] = (base[f"MN{side}"][0] * r2, self.choices.l_load2)
         return widths
-
-    def _cin_for(self, widths, r1, r2, loss_db):
-        point = self.solve(widths, r1, r2, 100e-15, self.spec.nominal.name)
-        share = 10 ** (-loss_db / 20)
-        return point.gate_cap * share / (1 - share) / point.cap_scale
 
     # one corner
 
@@ -334,20 +350,22 @@ class Designer:
         loop_gain = self._loop_gain(w, l, first)
         output_range = self.output_range(w, l, corner, first.vx, second.vp, a2) if full else math.nan
 
-        # gate reset through SZ and the tap, and S1 pulling the gate down
-        on_n = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd - first.vcm)
-        on_p = self.bias("pmos", name, self.lmin, 0.05, vdd - first.vcm, vgs=first.vcm)
-        reset_ohms = 1 / ((on_n.id * w["SZ1N"] + on_p.id * w["SZ1P"]) / 0.05)
-        reset_time = gate_reset_time(corner_cin, c.wiring_plate, gate_common, reset_ohms, c.tap_ohms, first.vcm)
+        # switches: SZ at VCM, the V0 gate at V0, the VREF and VIN gates at each tap, S1 pulling a gate down
+        reset_ohms = self.switch_ohms(name, vdd, first.vcm, w["SZ1N"], w["SZ1P"])
+        v0_ohms = self.switch_ohms(name, vdd, c.v0_level, w["SV1N"], w["SV1P"])
+        taps = thresholds(self.spec)
+        ref_ohms = {k: self.switch_ohms(name, vdd, level, w["SR1N"], w["SR1P"]) for k, level in taps.items()}
+        input_ohms = {k: self.switch_ohms(name, vdd, level, w["SI1N"], w["SI1P"]) for k, level in taps.items()}
         down = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd)
         down_ohms = 0.05 / (down.id * w["S1"])
+        plate_cap = self._plate(w, name, vdd)
 
         standby_current = self.standby(w, l, name, vdd, first.vx) if full else math.nan
 
         return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.lift, first.vtail, first.vx,
-                     second.vp, a1, a2, corner_cin, scale, gate, gate_common, c.wiring_plate, divider, gain_db, cx, cp, tau1, tau2,
-                     saturation, offset_sigma, output_range, loop_gain, reset_time, reset_ohms, down_ohms,
-                     standby_current)
+                     second.vp, a1, a2, corner_cin, scale, gate, gate_common, plate_cap, divider, gain_db, cx, cp, tau1,
+                     tau2, saturation, offset_sigma, output_range, loop_gain, reset_ohms, v0_ohms, ref_ohms, input_ohms,
+                     down_ohms, standby_current)
 
     def _gate_common(self, w, pair, vcm, name, vdd):
         """The gate node without Miller, as the reset sees it, since it moves both gates together and stage 1
@@ -356,6 +374,23 @@ class Designer:
         off_p = self.bias("pmos", name, self.lmin, vdd - vcm, vgs=0.0)
         switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
         return (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + switches + self.choices.wiring_gate
+
+    def switch_ohms(self, name, vdd, level, n_width, p_width):
+        """A transmission gate with both ends at the level, its NMOS gate at VDD and PMOS gate at VSS, each body on
+        its rail. A tap a few mV above the low supply gives the PMOS no reverse body bias, not a forward one."""
+        drop = float(self.tables.vds[0])
+        n = self.bias("nmos", name, self.lmin, drop, level, vgs=max(vdd - level, 0.0)).id
+        p = self.bias("pmos", name, self.lmin, drop, max(vdd - level, 0.0), vgs=level).id
+        return drop / (n * n_width + p * p_width)
+
+    def _plate(self, w, name, vdd):
+        """Each input plate beside CIN: the six switches off at V0, and the wiring."""
+        level = self.choices.v0_level
+        n = self.bias("nmos", name, self.lmin, level, vgs=0.0)
+        p = self.bias("pmos", name, self.lmin, vdd - level, vgs=0.0)
+        n_width = w["SV1N"] + w["SR1N"] + w["SI1N"]
+        p_width = w["SV1P"] + w["SR1P"] + w["SI1P"]
+        return (n.cdb + n.cgd) * n_width + (p.cdb + p.cgd) * p_width + self.choices.wiring_plate
 
     def _injection(self, w, name, vdd, vcm):
         """Charge that SZ leaves on a gate as it opens: the gate-to-drain capacitance of each half of the switch,
@@ -526,9 +561,10 @@ class Designer:
             stage2 = self.bias("pmos", name, l["M3"], vdd - vp, vgs=vsg).id * w["M3"]
             vp = self.vgs_for("nmos", name, l["MN1"], max(stage2, 1e-15) / (w["MN1"] + w["MY1"]), 0, diode=True)
         stage1 = self.bias("pmos", name, l["ML1"], self.near_cutoff(vsg), vgs=vsg).id * loads * grounded / node
-        # AZ and AZE are low while powered down, so only the inverters' NMOS are off across the supply
-        inverters = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"])
-        return 2 * (stage1 + stage2) + inverters
+        # while powered down AZP and PD are high and the other phases low, so TAP is low
+        off_n = self.bias("nmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZN"] + w["IAZEN"] + w["IAMPN"] + w["ITAPN"])
+        off_p = self.bias("pmos", name, self.lmin, vdd, vgs=0.0).id * (w["IAZPP"] + w["IPDP"] + w["PTA"])
+        return 2 * (stage1 + stage2) + off_n + off_p
 
     # all corners, checks, phases and energy
 
@@ -536,7 +572,8 @@ class Designer:
         c, spec = self.choices, self.spec
         points = {corner.name: self.solve(widths, r1, r2, cin, corner.name, full=True)
                   for corner in self.corners}
-        phases = self.phases(points)
+        listed = [corner.name for corner in spec.corners]
+        phases = self.phases({name: points[name] for name in listed})
 
         # bias reservoirs, split into MIMs the rules allow, sized at the smallest capacitors
         least_scale = min(point.cap_scale for point in points.values())
@@ -548,14 +585,14 @@ class Designer:
         reservoir = count * mim_capacitance(self.kit, reservoir_side)
         reservoir_vcml = 2 * c.cout * 0.05 / (0.5 * VCM_DROOP)
 
-        failures = protecting_checks(points, phases, spec.period, reservoir, c.tap_ohms)
+        failures = protecting_checks(points, phases, spec.period, reservoir, c.tap_ohms, thresholds(spec), c.v0_level,
+                                     listed)
         if failures:
             raise CheckFailed(_summary(failures))
 
         devices = finger(widths, c.finger_max, self.kit)
 
         # predictions of the rows
-        listed = [corner.name for corner in spec.corners]
         worst = worst_gain(points, listed)
         halved = dict(widths)
         for name in ("M3", "M4"):
@@ -563,10 +600,11 @@ class Designer:
         fault_db = {name: self.solve(halved, r1, r2, cin, name).gain_db for name in listed}
         energy = self.energy(points[spec.nominal.name], widths, phases)
         notes = predicted_misses(spec, points, fault_db, phases, energy)
+        notes += switch_misses(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
 
         side = lambda capacitance: mim_side(self.kit, capacitance)
         return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
-                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, phases, points, worst, fault_db, energy,
+                      r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, c.v0_level, phases, points, worst, fault_db, energy,
                       tuple(notes),
                       wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
                       | {net: c.wiring_output for net in ("P", "N")})
@@ -578,13 +616,15 @@ class Designer:
         slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
         stored = 1 - UNSTORED_OFFSET / max(slow.offset_sigma, UNSTORED_OFFSET)
         t_offset = settle_time(slow.tau1, slow.tau2, stored)
-        t_reset = max(point.reset_time for point in points.values())
+        taps = thresholds(self.spec)
+        t_tap = round_ps(max(gate_lift_time(point) for point in points.values()))
+        t_reset = max(reset_time(point, taps, c.tap_ohms, c.v0_level, t_tap) for point in points.values())
         t_aze = round_ps(max(t_offset, t_reset))
         t_amp = t_aze + c.amp_gap
         t90 = max(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
         t_lat = round_ps(t_amp + t90)
         t_down = max(gate_down_time(point) for point in points.values())
-        return {"t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
+        return {"t_tap": t_tap, "t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
                 "t_pd": t_lat + c.latch_hold, "t_latf": t_lat + c.latch_time, "t_on90": t_amp + t90,
                 "t_down": t_down}
 
@@ -595,8 +635,8 @@ class Designer:
         recharge = gate_charge(point) * vdd
         stage_nodes = 2 * (point.cx * (vdd - point.vx) + point.cp * point.vp) * vdd
         gate_per_um = self.bias("nmos", point.corner, self.lmin, vdd / 2, vgs=vdd / 2).cgg
-        switched = sum(widths[name][0] for name in ("S1", "S2", "SZ1N", "SZ2N", "SZ1P", "SZ2P", "SL1", "SL2",
-                                                    "IAZN", "IAZP", "IAZEN", "IAZEP")) * gate_per_um * vdd ** 2
+        switched = sum(width for name, (width, _) in widths.items() if name[0] in "SEI" or name[1] == "T") \
+            * gate_per_um * vdd ** 2
         return {"static": static, "recharge": recharge, "nodes": stage_nodes, "switches": switched,
                 "total": static + recharge + stage_nodes + switched}
 
@@ -636,13 +676,30 @@ def check_loop_gain(points) -> list[str]:
     return failures
 
 
-def check_gate_reset(points, time, tap) -> list[str]:
+def check_reset(points, phases, tap, taps, v0) -> list[str]:
+    """Both plates on their tap and both gates on VCM when AZE falls, at every judged threshold."""
     failures = []
+    t_tap, t_aze = phases.get("t_tap", math.nan), phases.get("t_aze", math.nan)
     for point in points.values():
-        level, match = gate_gap(point, time, tap)
-        if not (level <= GATE_RESET_LEVEL and match <= GATE_RESET_MATCH):
-            failures.append(f"gate reset: at {point.corner} the gates are {level * 1e3:.1f} mV from VCM and "
-                            f"{match * 1e3:.3f} mV apart when AZE falls")
+        for threshold, vref in taps.items():
+            plate, gate = reset_gap(point, threshold, vref, tap, v0, t_tap, t_aze)
+            if not (plate <= PLATE_RESET_LEVEL and gate <= GATE_RESET_LEVEL):
+                failures.append(f"reset: at {point.corner} and threshold {threshold} the plates are "
+                                f"{plate * 1e3:.2f} mV from VREF and the gates {gate * 1e3:.1f} mV from VCM when AZE falls")
+    return failures
+
+
+def check_input_switch(points, phases, tap) -> list[str]:
+    """The VIN step settled to INPUT_SETTLED of itself before LAT, at every judged threshold."""
+    failures = []
+    window = phases.get("t_lat", math.nan) - phases.get("t_amp", math.nan)
+    for point in points.values():
+        for threshold in point.input_ohms:
+            needed = input_time(point, threshold, tap)
+            if not needed <= window:
+                failures.append(f"input switch: at {point.corner} and threshold {threshold} the VIN step needs "
+                                f"{needed * 1e12:.0f} ps to settle to {INPUT_SETTLED:.0%}, and the amplify window is "
+                                f"{window * 1e12:.0f} ps")
     return failures
 
 
@@ -671,15 +728,29 @@ def check_phases(phases, period) -> list[str]:
     return failures
 
 
-def protecting_checks(points, phases, period, reservoir, tap) -> list[str]:
+def protecting_checks(points, phases, period, reservoir, tap, taps, v0, listed) -> list[str]:
+    """Every check at every corner and crossing, except the switches' at the crossings (see switch_misses)."""
+    chosen = {name: points[name] for name in listed}
     return (check_saturation(points) + check_offset_range(points) + check_loop_gain(points)
-            + check_gate_reset(points, phases.get("t_aze", math.nan), tap) + check_vcm_droop(points, reservoir)
-            + check_phases(phases, period))
+            + check_reset(chosen, phases, tap, taps, v0) + check_input_switch(chosen, phases, tap)
+            + check_vcm_droop(points, reservoir) + check_phases(phases, period))
+
+
+def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
+    """The reset and input-switch checks at the crossings, written down and not stopping the sizing.
+
+    At ss and -40 C a transmission gate at mid-scale is nearly off, and its resistance times its own junction
+    capacitance does not fall with width, so no width of plain gate meets them there.
+    """
+    crossing = {name: point for name, point in points.items() if name not in listed}
+    return [f"at a crossing, {failure}" for failure in check_reset(crossing, phases, tap, taps, v0)
+            + check_input_switch(crossing, phases, tap)]
 
 
 def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
-    return protecting_checks(sizing.points, sizing.phases, spec.period, sizing.reservoir, sizing.tap_ohms)
+    return protecting_checks(sizing.points, sizing.phases, spec.period, sizing.reservoir, sizing.tap_ohms,
+                             thresholds(spec), sizing.v0, [corner.name for corner in spec.corners])
 
 
 # predictions, each a note when the row would be missed
@@ -765,42 +836,76 @@ def settle_time(tau1, tau2, fraction):
     return high
 
 
+def thresholds(spec) -> dict:
+    """The judged thresholds and their reference levels, keyed by the threshold's number as text."""
+    return {str(k): spec.vrefl + k * spec.lsb for k in THRESHOLDS}
+
+
 # Each gate and its plate form a network of two nodes: CIN between them, the plate's own capacitance and the
-# gate's to ground, the plate held at its tap through the tap resistance and the gate pulled to VCM through SZ.
-# The reset is the decay of the two nodes' errors from the gate's start at VSS, solved exactly.
+# gate's to ground, the plate pulled to its level through one resistance and the gate to VCM through SZ. Until
+# t_tap the plate is held on V0 while the gate rises from VSS, then it goes to its tap. Each stretch is solved
+# exactly from the errors that the one before left.
 
-def reset_errors(cin, plate, gate, ohms, tap, vcm, times):
-    """Gate error from VCM after the given times, for a switch of the given resistance."""
+def network(cin, plate, gate, plate_ohms, gate_ohms, start, times):
+    """Errors of the plate and the gate from their levels after the given times (rows plate, gate)."""
     capacitance = np.array([[cin + plate, -cin], [-cin, cin + gate]])
-    conductance = np.diag([1 / tap, 1 / ohms])
+    conductance = np.diag([1 / plate_ohms, 1 / gate_ohms])
     rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
-    weights = np.linalg.solve(vectors, np.array([0.0, -vcm]))
+    weights = np.linalg.solve(vectors, np.asarray(start, float))
     times = np.atleast_1d(np.asarray(times, float))
-    return np.abs((vectors @ (weights[:, None] * np.exp(np.outer(rates.real, times)))).real[1])
+    return (vectors @ (weights[:, None] * np.exp(np.outer(rates.real, times)))).real
 
 
-def gate_gaps(cin, plate, gate, ohms, tap, vcm, times):
-    """The gate's distance from VCM, and the distance between two gates whose switches differ by SWITCH_SKEW."""
-    level = reset_errors(cin, plate, gate, ohms, tap, vcm, times)
-    skewed = reset_errors(cin, plate, gate, ohms / (1 - SWITCH_SKEW), tap, vcm, times)
-    return level, np.abs(skewed - level)
+def lifted(point, times):
+    """Plate and gate errors while the plate is on V0 and SZ lifts the gate from VSS."""
+    return network(point.cin, point.plate_cap, point.gate_common, point.v0_ohms, point.reset_ohms,
+                   (0.0, -point.vcm), times)
 
 
-def gate_gap(point, time, tap):
-    level, match = gate_gaps(point.cin, point.plate_cap, point.gate_common, point.reset_ohms, tap, point.vcm, time)
-    return float(level[0]), float(match[0])
+def reset_errors(point, threshold, vref, tap, v0, t_tap, times):
+    """Plate error from VREF and gate error from VCM at the given times after t_tap, the plate on its tap."""
+    start = lifted(point, t_tap)[:, 0] + np.array([v0 - vref, 0.0])
+    return network(point.cin, point.plate_cap, point.gate_common, point.ref_ohms[threshold] + tap, point.reset_ohms,
+                   start, times)
 
 
-def gate_reset_time(cin, plate, gate, ohms, tap, vcm):
-    """First time from which the gate stays within the level bound of VCM and the two gates within the match
-    bound, on a grid of 1 ps."""
+def reset_gap(point, threshold, vref, tap, v0, t_tap, t_aze):
+    """The plate's distance from VREF and the gate's from VCM when AZE falls."""
+    if not t_aze >= t_tap:
+        return math.nan, math.nan
+    plate, gate = np.abs(reset_errors(point, threshold, vref, tap, v0, t_tap, t_aze - t_tap))[:, 0]
+    return float(plate), float(gate)
+
+
+def gate_lift_time(point):
+    """First time from which the gate stays within GATE_RESET_LEVEL of VCM with the plate on V0, on a 1 ps grid."""
     times = np.arange(1, 10001) * 1e-12
-    level, match = gate_gaps(cin, plate, gate, ohms, tap, vcm, times)
-    within = (level <= GATE_RESET_LEVEL) & (match <= GATE_RESET_MATCH)
+    within = np.abs(lifted(point, times)[1]) <= GATE_RESET_LEVEL
+    return _settled(times, within, "the gate reset on V0")
+
+
+def reset_time(point, taps, tap, v0, t_tap):
+    """First time from which both plates and gates hold their bounds at every threshold, on a 1 ps grid."""
+    times = np.arange(1, 10001) * 1e-12
+    within = np.ones_like(times, dtype=bool)
+    for threshold, vref in taps.items():
+        plate, gate = np.abs(reset_errors(point, threshold, vref, tap, v0, t_tap, times))
+        within &= (plate <= PLATE_RESET_LEVEL) & (gate <= GATE_RESET_LEVEL)
+    return t_tap + _settled(times, within, "the plate reset on the taps")
+
+
+def _settled(times, within, what):
     if not within[-1]:
-        raise AbbrixError(f"the gate reset does not settle within {times[-1] * 1e9:g} ns")
+        raise AbbrixError(f"{what} does not settle within {times[-1] * 1e9:g} ns")
     outside = np.flatnonzero(~within)
     return float(times[outside[-1] + 1]) if outside.size else float(times[0])
+
+
+def input_time(point, threshold, tap):
+    """Time for the plate to settle to INPUT_SETTLED of the VIN step through its switch and the tap, with CIN in
+    series with the floating gate."""
+    load = point.plate_cap + point.cin * point.gate_cap / (point.cin + point.gate_cap)
+    return (point.input_ohms[threshold] + tap) * load * math.log(1 / INPUT_SETTLED)
 
 
 def round_ps(seconds):

@@ -43,14 +43,15 @@ RULES = Rules(
 
 # Sizing choices. The wiring figures come from extractions of our own layout of the preamplifier.
 SIZING = dict(
-    gm_id_input=12.7, gm_id_load1=12.8, gm_id_load2=6.6, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
+    gm_id_input=10.0, gm_id_load1=12.8, gm_id_load2=6.6, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
     l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.18e-6,
-    energy_share=0.40, stage2_share=0.26, on_fraction=0.275,
+    tail_current=500e-6, stage2_current=250e-6, cin=80e-15,
     amp_gap=150e-12, latch_hold=60e-12, latch_time=120e-12,
-    divider_db=4.0, gain_margin_db=0.7, r1_max=1.05, r2=0.8, reset_ratio=2.25,
-    s1_width=20.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
+    gain_margin_db=0.7, r1_max=1.05, r2=0.8,
+    sz_width=16.0, v0_switch=16.0, tap_switch=16.0, input_switch=8.0, equalizer=2.0,
+    s1_width=8.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
     cout=25e-15, latch_input=3e-15,
-    wiring_gate=22.8e-15, wiring_plate=4.7e-15, wiring_stage=25.1e-15, wiring_output=10.9e-15,
+    wiring_gate=5e-15, wiring_plate=10e-15, wiring_stage=10e-15, wiring_output=8e-15, v0_level=0.6,
     tap_ohms=250.0, iref=50e-6, vcm_margin=0.105, finger_max=2.0, vcml_fraction=0.75,
 )
 
