@@ -42,10 +42,9 @@ def preamp_cell(sizing) -> Cell:
     # power-down, resets and equalizers
     mos("S1", "nmos", "GP", "PD", "VSS")
     mos("S2", "nmos", "GN", "PD", "VSS")
-    mos("SZ1N", "nmos", "GP", "AZE", "VCM")
-    mos("SZ1P", "pmos", "GP", "AZEB", "VCM")
-    mos("SZ2N", "nmos", "GN", "AZE", "VCM")
-    mos("SZ2P", "pmos", "GN", "AZEB", "VCM")
+    # VCM and V0 sit where an NMOS switch has no drive left at the low supply, so both are PMOS alone
+    mos("SZ1", "pmos", "GP", "AZEB", "VCM")
+    mos("SZ2", "pmos", "GN", "AZEB", "VCM")
     mos("SL1", "pmos", "LP", "AZB", "VCML")
     mos("SL2", "pmos", "LN", "AZB", "VCML")
     # X and Y sit near VDD while powered down, P and N near VSS
@@ -54,8 +53,7 @@ def preamp_cell(sizing) -> Cell:
 
     # plate switches, the negative half's all on VREFD
     for side, plate, reference, signal in (("1", "INP", "VREF", "VIN"), ("2", "INN", "VREFD", "VREFD")):
-        mos(f"SV{side}N", "nmos", plate, "AZP", "V0")
-        mos(f"SV{side}P", "pmos", plate, "AZPB", "V0")
+        mos(f"SV{side}", "pmos", plate, "AZPB", "V0")
         mos(f"SR{side}N", "nmos", plate, "TAP", reference)
         mos(f"SR{side}P", "pmos", plate, "TAPB", reference)
         mos(f"SI{side}N", "nmos", plate, "AMP", signal)
@@ -75,7 +73,7 @@ def preamp_cell(sizing) -> Cell:
                 Cap("COUT1", "LP", "P", cout, cout), Cap("COUT2", "LN", "N", cout, cout)]
 
     pairs = (("M1", "M2"), ("ML1", "ML2"), ("MX1", "MX2"), ("M3", "M4"), ("MN1", "MN2"), ("MY1", "MY2"),
-             ("S1", "S2"), ("SZ1N", "SZ2N"), ("SZ1P", "SZ2P"), ("SL1", "SL2"), ("SV1N", "SV2N"), ("SV1P", "SV2P"),
+             ("S1", "S2"), ("SZ1", "SZ2"), ("SL1", "SL2"), ("SV1", "SV2"),
              ("SR1N", "SR2N"), ("SR1P", "SR2P"), ("SI1N", "SI2N"), ("SI1P", "SI2P"), ("CIN1", "CIN2"),
              ("COUT1", "COUT2"))
     return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs,

@@ -59,10 +59,11 @@ class Choices:
     gain_margin_db: float               # worst-corner gain above the row
     r1_max: float                       # upper end of the search for r1
     r2: float
-    sz_width: float                     # um, SZ PMOS; its NMOS is half
-    v0_switch: float                    # um, NMOS of the V0 gate; its PMOS is twice
-    tap_switch: float                   # um, NMOS of the VREF gate
-    input_switch: float                 # um, NMOS of the VIN gate
+    sz_width: float                     # um, PMOS
+    v0_switch: float                    # um, PMOS
+    tap_switch: float                   # um, PMOS of the VREF gate
+    input_switch: float                 # um, PMOS of the VIN gate
+    switch_n_share: float               # NMOS width of the VREF and VIN gates over their PMOS
     equalizer: float                    # um, EQX; EQP is half
     s1_width: float                     # um
     sl_width: float                     # um
@@ -248,17 +249,17 @@ class Designer:
             "EQX": c.equalizer, "EQP": c.equalizer / 2,
         }
         for side in "12":
-            devices |= {f"SZ{side}N": c.sz_width / 2, f"SZ{side}P": c.sz_width,
-                        f"SV{side}N": c.v0_switch, f"SV{side}P": 2 * c.v0_switch,
-                        f"SR{side}N": c.tap_switch, f"SR{side}P": 2 * c.tap_switch,
-                        f"SI{side}N": c.input_switch, f"SI{side}P": 2 * c.input_switch}
+            devices |= {f"SZ{side}": c.sz_width, f"SV{side}": c.v0_switch,
+                        f"SR{side}N": c.switch_n_share * c.tap_switch, f"SR{side}P": c.tap_switch,
+                        f"SI{side}N": c.switch_n_share * c.input_switch, f"SI{side}P": c.input_switch}
 
         # each complement drives its switches' PMOS gates at the fanout; TAP drives the NMOS gates and ITAP
-        driven = {"AZ": 2 * c.sl_width, "AZE": 2 * c.sz_width, "AZP": 4 * c.v0_switch, "AMP": 4 * c.input_switch,
-                  "PD": c.equalizer, "TAP": 4 * c.tap_switch}
+        driven = {"AZ": 2 * c.sl_width, "AZE": 2 * c.sz_width, "AZP": 2 * c.v0_switch, "AMP": 2 * c.input_switch,
+                  "PD": c.equalizer, "TAP": 2 * c.tap_switch}
         for signal, load in driven.items():
             devices[f"I{signal}N"], devices[f"I{signal}P"] = self.inverter(load)
-        tap_n, tap_p = self.inverter(2 * c.tap_switch + sum(devices[f"ITAP{kind}"] for kind in "NP"))
+        gates = 2 * c.switch_n_share * c.tap_switch + sum(devices[f"ITAP{kind}"] for kind in "NP")
+        tap_n, tap_p = self.inverter(gates)
         devices |= {"NTA": tap_n, "NTB": tap_n, "PTA": 2 * tap_p, "PTB": 2 * tap_p}
         devices |= {
             "MB0": reference_width, "MB1": reference_width, "MP0": source_width, "MP1": source_width,
@@ -351,8 +352,8 @@ class Designer:
         output_range = self.output_range(w, l, corner, first.vx, second.vp, a2) if full else math.nan
 
         # switches: SZ at VCM, the V0 gate at V0, the VREF and VIN gates at each tap, S1 pulling a gate down
-        reset_ohms = self.switch_ohms(name, vdd, first.vcm, w["SZ1N"], w["SZ1P"])
-        v0_ohms = self.switch_ohms(name, vdd, c.v0_level, w["SV1N"], w["SV1P"])
+        reset_ohms = self.switch_ohms(name, vdd, first.vcm, 0.0, w["SZ1"])
+        v0_ohms = self.switch_ohms(name, vdd, c.v0_level, 0.0, w["SV1"])
         taps = thresholds(self.spec)
         ref_ohms = {k: self.switch_ohms(name, vdd, level, w["SR1N"], w["SR1P"]) for k, level in taps.items()}
         input_ohms = {k: self.switch_ohms(name, vdd, level, w["SI1N"], w["SI1P"]) for k, level in taps.items()}
@@ -372,7 +373,7 @@ class Designer:
         hardly amplifies that."""
         off_n = self.bias("nmos", name, self.lmin, vcm, vgs=0.0)
         off_p = self.bias("pmos", name, self.lmin, vdd - vcm, vgs=0.0)
-        switches = (w["S1"] + w["SZ1N"]) * (off_n.cdb + off_n.cgd) + w["SZ1P"] * (off_p.cdb + off_p.cgd)
+        switches = w["S1"] * (off_n.cdb + off_n.cgd) + w["SZ1"] * (off_p.cdb + off_p.cgd)
         return (pair.cgs + pair.cgb + pair.cgd) * w["M1"] + switches + self.choices.wiring_gate
 
     def switch_ohms(self, name, vdd, level, n_width, p_width):
@@ -384,27 +385,23 @@ class Designer:
         return drop / (n * n_width + p * p_width)
 
     def _plate(self, w, name, vdd):
-        """Each input plate beside CIN: the six switches off at V0, and the wiring."""
+        """Each input plate beside CIN: the five switches off at V0, and the wiring."""
         level = self.choices.v0_level
         n = self.bias("nmos", name, self.lmin, level, vgs=0.0)
         p = self.bias("pmos", name, self.lmin, vdd - level, vgs=0.0)
-        n_width = w["SV1N"] + w["SR1N"] + w["SI1N"]
-        p_width = w["SV1P"] + w["SR1P"] + w["SI1P"]
+        n_width = w["SR1N"] + w["SI1N"]
+        p_width = w["SV1"] + w["SR1P"] + w["SI1P"]
         return (n.cdb + n.cgd) * n_width + (p.cdb + p.cgd) * p_width + self.choices.wiring_plate
 
     def _injection(self, w, name, vdd, vcm):
-        """Charge that SZ leaves on a gate as it opens: the gate-to-drain capacitance of each half of the switch,
-        integrated over its gate's swing. The PMOS gate rises by VDD and the NMOS gate falls by VDD, so the larger
-        PMOS leaves the gate higher."""
+        """Charge that SZ leaves on a gate as it opens: the PMOS's gate-to-drain capacitance integrated over its
+        gate's rise from VSS to VDD, which leaves the gate higher."""
         least = float(self.tables.vds[0])
         step = float(self.tables.vgs[1] - self.tables.vgs[0])
-
-        def swept(device, drive, body):
-            coupled = sum(self.bias(device, name, self.lmin, least, body, vgs=index * step).cgd
-                          for index in range(int(drive / step))) * step
-            return coupled + self.bias(device, name, self.lmin, least, body, vgs=0.0).cgd * (vdd - drive)
-
-        return w["SZ1P"] * swept("pmos", vcm, vdd - vcm) - w["SZ1N"] * swept("nmos", vdd - vcm, vcm)
+        body = vdd - vcm
+        coupled = sum(self.bias("pmos", name, self.lmin, least, body, vgs=index * step).cgd
+                      for index in range(int(vcm / step))) * step
+        return w["SZ1"] * (coupled + self.bias("pmos", name, self.lmin, least, body, vgs=0.0).cgd * (vdd - vcm))
 
     def _corner(self, name) -> Corner:
         for corner in self.corners:
