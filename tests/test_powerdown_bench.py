@@ -7,13 +7,13 @@ from abbrix.kits.sg13g2 import SG13G2
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "sg13g2" / "sizing.json"
-PORTS = "VDD VSS INP INN VBN VCM VCML PD AZ AZE P N LP LN"
+PORTS = "VDD VSS VIN VREF VREFD VBN VCM VCML V0 PD AZ AZE AZP AMP P N LP LN"
 
 
-def stand_in(vcm_ua, vcml_ua, ports=PORTS):
-    """A preamplifier of fixed currents: 1 uA from VDD, and a current into each of VCM and VCML (negative: out of it)."""
+def stand_in(vcm_ua, vcml_ua, v0_ua=0.0, ports=PORTS):
+    """A preamplifier of fixed currents: 1 uA from VDD, and a current into each of VCM, VCML and V0 (negative: out of it)."""
     return "\n".join([f".subckt comparator_preamp {ports}", "RDRAW VDD VSS 1.2meg",
-                      f"IVCM VCM VSS {vcm_ua}u", f"IVCML VCML VSS {vcml_ua}u",
+                      f"IVCM VCM VSS {vcm_ua}u", f"IVCML VCML VSS {vcml_ua}u", f"IV0 V0 VSS {v0_ua}u",
                       *[f"R{net} {net} VSS 1meg" for net in ("P", "N", "LP", "LN")], ".ends comparator_preamp"]) + "\n"
 
 
@@ -25,19 +25,19 @@ def bench(tmp_path, preamp):
     if preamp:
         cells.insert(0, preamp)
     text = simulate.deck(SG13G2, limits, limits.nominal, ROOT / "benches" / "powerdown.sp", cells)
-    body = text.splitlines()
     return simulate.run(SG13G2, tmp_path / "powerdown", text)
 
 
 # a pin that returns current to its line adds to the total, whichever line it is
-@pytest.mark.parametrize("vcm_ua, vcml_ua", [(-0.5, 0.25), (0.25, -0.5)])
-def test_every_pin_counts_by_its_magnitude(tmp_path, vcm_ua, vcml_ua):
-    values = bench(tmp_path, stand_in(vcm_ua, vcml_ua))
+@pytest.mark.parametrize("vcm_ua, vcml_ua, v0_ua", [(-0.5, 0.25, 0.125), (0.25, -0.5, 0.125), (0.125, 0.25, -0.5)])
+def test_every_pin_counts_by_its_magnitude(tmp_path, vcm_ua, vcml_ua, v0_ua):
+    values = bench(tmp_path, stand_in(vcm_ua, vcml_ua, v0_ua))
     assert values["idd_vdd_ua"] == pytest.approx(1.0, rel=1e-3)
     assert values["i_vcm_ua"] == pytest.approx(vcm_ua, rel=1e-2)
     assert values["i_vcml_ua"] == pytest.approx(vcml_ua, rel=1e-2)
+    assert values["i_v0_ua"] == pytest.approx(v0_ua, rel=1e-2)
     assert abs(values["idd_vbn_ua"]) < 1e-3
-    assert values["idd_ua"] == pytest.approx(1.0 + abs(vcm_ua) + abs(vcml_ua), rel=1e-2)
+    assert values["idd_ua"] == pytest.approx(1.0 + abs(vcm_ua) + abs(vcml_ua) + abs(v0_ua), rel=1e-2)
 
 
 # a short that pulls its bias line down still counts by its whole current
