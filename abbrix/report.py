@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
-                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_phases, conversion_end, greatest,
+                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_period, check_phase_order, conversion_end, greatest,
                      input_time, least, reset_gap, thresholds, vcm_droop)
 
 
@@ -45,7 +45,8 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
                           f"{point.tau1 * 1e12:.0f}", f"{point.tau2 * 1e12:.0f}"))
     lines += ["", f"The least predicted gain among the specification's corners is at {sizing.worst}. "
               "The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit "
-              "hold at them too, and the predicted rows are judged at the specification's corners only. The SZ lift is "
+              "hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the "
+              "predicted rows are judged at the specification's corners only. The SZ lift is "
               "the charge that SZ leaves on the gates as it opens, over the gate node.", ""]
 
     # checks
@@ -86,8 +87,9 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV", worst_droop, f"{droops[worst_droop] * 1e3:.1f} mV",
                       _state(droops[worst_droop] <= VCM_DROOP, "fails")))
     end, room = conversion_end(sizing.phases), (1 - PERIOD_SPARE) * spec.period
-    lines.append(_row("phases", f"in order, end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",
-                      _state(not check_phases(sizing.phases, spec.period), "fails")))
+    lines.append(_row("phase order", "in order", "slowest", "", _state(not check_phase_order(sizing.phases), "fails")))
+    lines.append(_row("conversion in the period", f"end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",
+                      _state(not check_period(sizing.phases, spec.period), "misses")))
 
     limit = spec.row("gain").min
     gain = sizing.points[sizing.worst].gain_db

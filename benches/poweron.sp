@@ -9,10 +9,10 @@
 .param bottom={vrefl} top={vrefl + 64*lsb}
 
 * schedule
-* While the draft phases do not fit the period, the measured conversion waits
-* for the gates to come down after the entering one.
+* Where the conversion does not fit the period, the measured conversion waits
+* until the gates are down and the equalizers have cleared the entering one.
 .param period={1/fclk}
-.param next={max(period, t_pd + t_down)}
+.param next={max(period, t_pd + max(t_down, t_equal))}
 .param hold={t_pd + 3n}
 .param block={next + hold + period}
 .param b1={period} b2={b1 + block} b3={b2 + block} b4={b3 + block}
