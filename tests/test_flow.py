@@ -194,6 +194,50 @@ def test_report_names_the_corner_of_the_greatest_droop(corner_first):
     assert f"| {'ss_hot' if corner_first else 'fs_low'} |" in row and "| all |" not in row
 
 
+def slow_switches(figure, first_worse):
+    """ss_hot slow at threshold 63 and fs_low at threshold 1, the one named first the slower."""
+    slower, slow = (1500.0, 900.0) if first_worse else (900.0, 1500.0)
+    ohms = getattr(at("tt"), figure)
+    return [at("ss_hot", gain_db=25.0, **{figure: dict(ohms, **{"63": slower})}),
+            at("fs_low", gain_db=25.0, **{figure: dict(ohms, **{"1": slow})})]
+
+
+def report_row(sizing, prefix):
+    return next(line for line in sizing_report(SG13G2, limits(), sizing).splitlines() if line.startswith(prefix))
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_report_names_the_corner_and_threshold_of_the_worst_reset(first_worse):
+    sizing = sizing_of(at("tt"), *slow_switches("ref_ohms", first_worse))
+    expected = "| ss_hot, threshold 63 |" if first_worse else "| fs_low, threshold 1 |"
+    plates, gates = report_row(sizing, "| reset, plates"), report_row(sizing, "| reset, gates")
+    assert expected in plates and plates.endswith("| fails |")
+    assert expected in gates and gates.endswith("| met |")
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_report_names_the_corner_and_threshold_of_the_slowest_input_switch(first_worse):
+    sizing = sizing_of(at("tt"), *slow_switches("input_ohms", first_worse))
+    expected = "| ss_hot, threshold 63 |" if first_worse else "| fs_low, threshold 1 |"
+    row = report_row(sizing, "| input switch")
+    assert expected in row and row.endswith("| fails |")
+
+
+def test_report_of_the_typical_sizing_meets_the_switch_checks():
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=25.0))
+    for prefix in ("| reset, plates", "| reset, gates", "| input switch"):
+        assert report_row(sizing, prefix).endswith("| met |")
+
+
+@pytest.mark.parametrize("figure, prefix", [("vcm", "| reset, plates"), ("vcm", "| reset, gates"),
+                                            ("input_ohms", "| input switch")])
+def test_report_reads_an_unknown_switch_figure_as_a_failure(figure, prefix):
+    value = dict(at("tt").input_ohms, **{"1": math.nan}) if figure == "input_ohms" else math.nan
+    sizing = sizing_of(at("tt"), at("ss_hot", gain_db=25.0, **{figure: value}))
+    row = report_row(sizing, prefix)
+    assert "| ss_hot, threshold 1 |" in row and row.endswith("| fails |")
+
+
 @pytest.mark.parametrize("change", ["gain", "fault", "standby", "energy", "power-on"])
 def test_report_reads_a_figure_that_is_not_a_number_as_a_miss(change):
     sizing = sizing_of(at("tt"), at("ss_hot", gain_db=25.0))

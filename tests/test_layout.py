@@ -226,7 +226,7 @@ def test_a_net_with_two_twins_is_common():
 
 def test_supply_and_switch_sources_face_away_from_the_channel():
     canvas, plan = Canvas(SG13G2), _plan(EXAMPLE, BODIES)
-    for name, outer in (("ML1", "VDD"), ("SZ1P", "VCM"), ("M1", "TAIL"), ("MT", "VSS")):
+    for name, outer in (("ML1", "VDD"), ("SZ1", "VCM"), ("M1", "TAIL"), ("MT", "VSS")):
         device = EXAMPLE.device(name)
         unit = _mos_unit(canvas, plan, device, device.kind, BODIES[device.kind], {"TAIL", "VSS"} if name == "M1" else set(), 0)
         assert [unit.nets[slot] for slot in unit.outer] == [outer]

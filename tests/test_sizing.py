@@ -2,25 +2,21 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from abbrix import AbbrixError, gmid, sizing, spec
+from abbrix import AbbrixError, gmid, spec
 from abbrix.kits.sg13g2 import SG13G2
-from abbrix.sizing import (LOOP_GAIN_MAX, PERIOD_SPARE, CheckFailed, Choices, Designer, check_gate_reset,
-                           check_loop_gain, check_offset_range, check_phases, check_saturation, check_vcm_droop,
-                           conversion_end, finger, gate_charge, gate_gap, greatest, least, mim_capacitance, mim_side,
-                           predicted_misses, settle_time, vcm_droop, worst_gain)
-from cases.typical_sizing import PHASES, TAP, TYPICAL
+from abbrix.sizing import (INPUT_SETTLED, LOOP_GAIN_MAX, PERIOD_SPARE, CheckFailed, Choices, Designer,
+                           check_input_switch, check_loop_gain, check_offset_range, check_phases, check_reset,
+                           check_saturation, check_vcm_droop, conversion_end, finger, gate_charge, greatest, least,
+                           lifted, mim_capacitance, mim_side, network, predicted_misses, protecting_checks,
+                           reset_errors, reset_gap, settle_time, switch_misses, thresholds, vcm_droop, worst_gain)
+from cases.typical_sizing import PHASES, TAP, TYPICAL, V0, at
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "sg13g2" / "gmid.npz"
 PERIOD = 2e-9
-
-# A skew of 5% moves the gate by at least 5% of its distance from VCM, so the match bound always binds before the
-# level bound. The level cases therefore run without skew. At MATCH_TIME the real switch leaves the gates about
-# 0.30 mV apart and 1.9 mV from VCM.
-LEVEL_TIME = 200e-12
-MATCH_TIME = 550e-12
 
 
 def corners(*points):
@@ -36,26 +32,32 @@ def offset_held(corner, share):
     return dataclasses.replace(TYPICAL, corner=corner, output_range=held / share)
 
 
-def reset_level(corner, level):
-    point = dataclasses.replace(TYPICAL, corner=corner)
-    reached, _ = gate_gap(point, LEVEL_TIME, TAP)
-    return dataclasses.replace(point, vcm=point.vcm * level / reached)
+# The mid-scale tap sits on V0, so its plate does not step at t_tap and both errors scale with VCM.
+MID = {"32": V0}
+HELD = 0.01
 
 
-def without_skew(check):
-    def run(points):
-        skew, sizing.SWITCH_SKEW = sizing.SWITCH_SKEW, 0.0
-        try:
-            return check(points)
-        finally:
-            sizing.SWITCH_SKEW = skew
-    return run
+def reset_plate(corner, level):
+    point = at(corner)
+    plate, _ = reset_gap(point, "32", V0, TAP, V0, PHASES["t_tap"], PHASES["t_aze"])
+    return dataclasses.replace(point, vcm=point.vcm * level / plate)
 
 
-def reset_match(corner, match):
-    point = dataclasses.replace(TYPICAL, corner=corner)
-    _, reached = gate_gap(point, MATCH_TIME, TAP)
-    return dataclasses.replace(point, vcm=point.vcm * match / reached)
+def reset_gate(corner, level):
+    # with the plate held the gate rises with one time constant, through SZ onto CIN and its own capacitance
+    point = at(corner, v0_ohms=HELD, ref_ohms={"32": HELD})
+    ohms = PHASES["t_aze"] / ((point.cin + point.gate_common) * math.log(point.vcm / level))
+    return dataclasses.replace(point, reset_ohms=ohms)
+
+
+def input_load(point):
+    return point.plate_cap + point.cin * point.gate_cap / (point.cin + point.gate_cap)
+
+
+def input_share(corner, share):
+    window = PHASES["t_lat"] - PHASES["t_amp"]
+    ohms = share * window / (input_load(TYPICAL) * math.log(1 / INPUT_SETTLED)) - TAP
+    return at(corner, input_ohms=dict(TYPICAL.input_ohms, **{"32": ohms}))
 
 
 def looped(corner, loop):
@@ -73,8 +75,9 @@ def drooped(corner, droop):
 CHECKS = {
     "saturation": (saturated, check_saturation, 0.049, 0.051),
     "offset range": (offset_held, check_offset_range, 1.001, 0.999),
-    "gate level": (reset_level, without_skew(lambda points: check_gate_reset(points, LEVEL_TIME, TAP)), 20.1e-3, 19.9e-3),
-    "gate match": (reset_match, lambda points: check_gate_reset(points, MATCH_TIME, TAP), 0.31e-3, 0.29e-3),
+    "reset, plate": (reset_plate, lambda points: check_reset(points, PHASES, TAP, MID, V0), 1.001e-3, 0.999e-3),
+    "reset, gate": (reset_gate, lambda points: check_reset(points, PHASES, 0.0, MID, V0), 20.1e-3, 19.9e-3),
+    "input switch": (input_share, lambda points: check_input_switch(points, PHASES, TAP), 1.01, 0.99),
     "loop gain": (looped, check_loop_gain, LOOP_GAIN_MAX * 1.01, LOOP_GAIN_MAX * 0.99),
     "VCM droop": (drooped, lambda points: check_vcm_droop(points, RESERVOIR), 20.1e-3, 19.9e-3),
 }
@@ -102,24 +105,161 @@ def test_saturation_failure_names_the_device():
     assert failures[0].startswith("saturation") and "MT" in failures[0] and "ss_hot" in failures[0]
 
 
-def test_gate_cases_test_one_bound_each():
-    level, match = without_skew(lambda points: gate_gap(points["tt"], LEVEL_TIME, TAP))(corners(reset_level("tt", 20.1e-3)))
-    assert level == pytest.approx(20.1e-3) and match == 0
-    level, match = gate_gap(reset_match("tt", 0.31e-3), MATCH_TIME, TAP)
-    assert match == pytest.approx(0.31e-3) and level < 10e-3
-    assert 0.6 < reset_match("tt", 0.31e-3).vcm < 1.0
+def test_reset_cases_test_one_bound_each():
+    plate, gate = reset_gap(reset_plate("tt", 1.001e-3), "32", V0, TAP, V0, PHASES["t_tap"], PHASES["t_aze"])
+    assert plate == pytest.approx(1.001e-3, rel=1e-6) and gate < 5e-3
+    assert 0.6 < reset_plate("tt", 1.001e-3).vcm < 1.0
+    # the gate case is solved by hand, so the model must land on it too
+    plate, gate = reset_gap(reset_gate("tt", 20.1e-3), "32", V0, 0.0, V0, PHASES["t_tap"], PHASES["t_aze"])
+    assert gate == pytest.approx(20.1e-3, rel=1e-4) and plate < 0.1e-3
+    assert 1e3 < reset_gate("tt", 20.1e-3).reset_ohms < 3e3
 
 
-def test_skew_moves_the_gates_by_at_least_its_share():
-    level, match = gate_gap(TYPICAL, LEVEL_TIME, TAP)
-    assert match >= 0.05 * level
+def test_input_case_lands_on_the_window():
+    point = input_share("tt", 1.01)
+    needed = (point.input_ohms["32"] + TAP) * input_load(point) * math.log(1 / INPUT_SETTLED)
+    assert needed == pytest.approx(1.01 * (PHASES["t_lat"] - PHASES["t_amp"]))
+    assert 500 < point.input_ohms["32"] < 1000
+
+
+def refused(check, *arguments):
+    """A check refuses its input when it reports a failure or raises, and never passes it."""
+    try:
+        return bool(check(*arguments))
+    except (AbbrixError, KeyError, ValueError):
+        return True
+
+
+def test_typical_sizing_passes_every_protecting_check():
+    points = corners(TYPICAL, at("ss_hot"))
+    assert protecting_checks(points, PHASES, PERIOD, RESERVOIR, TAP, thresholds(limits()), V0, list(points)) == []
+
+
+@pytest.mark.parametrize("figure", ["vcm", "cin", "plate_cap", "gate_common", "reset_ohms", "v0_ohms", "ref_ohms"])
+def test_reset_with_an_unknown_figure_fails(figure):
+    value = dict(TYPICAL.ref_ohms, **{"32": math.nan}) if figure == "ref_ohms" else math.nan
+    point = at("tt", **{figure: value})
+    assert refused(check_reset, corners(point), PHASES, TAP, thresholds(limits()), V0)
+
+
+@pytest.mark.parametrize("argument", ["tap", "v0"])
+def test_reset_with_an_unknown_level_fails(argument):
+    tap, v0 = (math.nan, V0) if argument == "tap" else (TAP, math.nan)
+    assert refused(check_reset, corners(TYPICAL), PHASES, tap, thresholds(limits()), v0)
+
+
+@pytest.mark.parametrize("missing", ["t_tap", "t_aze"])
+def test_reset_without_a_phase_fails(missing):
+    phases = dict(PHASES)
+    del phases[missing]
+    assert check_reset(corners(TYPICAL), phases, TAP, MID, V0)
+
+
+def test_reset_with_aze_before_tap_fails():
+    assert check_reset(corners(TYPICAL), dict(PHASES, t_tap=PHASES["t_aze"] * 1.01), TAP, MID, V0)
+
+
+@pytest.mark.parametrize("figure", ["ref_ohms", "input_ohms"])
+@pytest.mark.parametrize("kept", [("1", "63"), ()])
+def test_point_without_a_judged_threshold_fails(figure, kept):
+    point = at("tt", **{figure: {k: getattr(TYPICAL, figure)[k] for k in kept}})
+    assert refused(protecting_checks, corners(point), PHASES, PERIOD, RESERVOIR, TAP, thresholds(limits()), V0, ["tt"])
+
+
+@pytest.mark.parametrize("failing", ["1", "63"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_reset_names_the_failing_threshold(failing, reverse):
+    taps = thresholds(limits())
+    order = sorted(taps, key=int, reverse=reverse)
+    point = at("tt", ref_ohms=dict(TYPICAL.ref_ohms, **{failing: 2000.0}))
+    failures = check_reset(corners(point), PHASES, TAP, {k: taps[k] for k in order}, V0)
+    assert len(failures) == 1 and f"threshold {failing} " in failures[0]
+
+
+@pytest.mark.parametrize("failing", ["1", "63"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_input_switch_names_the_failing_threshold(failing, reverse):
+    ohms = dict(TYPICAL.input_ohms, **{failing: 2000.0})
+    point = at("tt", input_ohms={k: ohms[k] for k in sorted(ohms, key=int, reverse=reverse)})
+    failures = check_input_switch(corners(point), PHASES, TAP)
+    assert len(failures) == 1 and f"threshold {failing} " in failures[0]
+
+
+@pytest.mark.parametrize("figure", ["cin", "gate_cap", "input_ohms"])
+def test_input_switch_with_an_unknown_figure_fails(figure):
+    value = dict(TYPICAL.input_ohms, **{"63": math.nan}) if figure == "input_ohms" else math.nan
+    assert check_input_switch(corners(at("tt", **{figure: value})), PHASES, TAP)
+
+
+@pytest.mark.parametrize("missing", ["t_amp", "t_lat"])
+def test_input_switch_without_a_phase_fails(missing):
+    phases = dict(PHASES)
+    del phases[missing]
+    assert check_input_switch(corners(TYPICAL), phases, TAP)
+
+
+def test_input_switch_with_an_unknown_tap_fails():
+    assert check_input_switch(corners(TYPICAL), PHASES, math.nan)
+
+
+@pytest.mark.parametrize("listed", [["tt"], ["tt", "ss_cold"]])
+def test_switch_checks_stop_the_sizing_only_at_listed_corners(listed):
+    slow = at("ss_cold", ref_ohms=dict(TYPICAL.ref_ohms, **{"1": 5000.0}),
+              input_ohms=dict(TYPICAL.input_ohms, **{"1": 5000.0}))
+    points, taps = corners(TYPICAL, slow), thresholds(limits())
+    stopped = protecting_checks(points, PHASES, PERIOD, RESERVOIR, TAP, taps, V0, listed)
+    noted = switch_misses(points, PHASES, TAP, taps, V0, listed)
+    if "ss_cold" in listed:
+        judged, prefix = stopped, ""
+        assert noted == []
+    else:
+        judged, prefix = noted, "at a crossing, "
+        assert stopped == []
+    assert [failure.split(" the ")[0] for failure in judged] == [f"{prefix}reset: at ss_cold and threshold 1",
+                                                                 f"{prefix}input switch: at ss_cold and threshold 1"]
+
+
+# the plate and gate network
+
+NETWORK = (TYPICAL.cin, TYPICAL.plate_cap, TYPICAL.gate_common, 650.0, TYPICAL.reset_ohms)
+
+
+def test_network_starts_from_its_start_errors_and_decays():
+    start = (0.3, -0.5)
+    errors = network(*NETWORK, start, [0.0, 1e-9, 10e-9])
+    assert errors[:, 0] == pytest.approx(start, abs=1e-12)
+    assert np.abs(errors[:, 1]).max() < 1e-3 and np.abs(errors[:, 2]).max() < 1e-12
+
+
+def test_network_of_a_floating_gate_is_one_pole():
+    # with SZ open the plate charges its own capacitance and CIN in series with the gate
+    ohms, time = 650.0, 100e-12
+    tau = ohms * (TYPICAL.plate_cap + TYPICAL.cin * TYPICAL.gate_common / (TYPICAL.cin + TYPICAL.gate_common))
+    plate, _ = network(TYPICAL.cin, TYPICAL.plate_cap, TYPICAL.gate_common, ohms, 1e15, (0.3, 0.0), time)[:, 0]
+    assert plate == pytest.approx(0.3 * math.exp(-time / tau), rel=1e-6)
+
+
+def test_reset_starts_from_the_lift():
+    assert lifted(TYPICAL, 0.0)[:, 0] == pytest.approx((0.0, -TYPICAL.vcm), abs=1e-12)
+    vref, t_tap = thresholds(limits())["1"], PHASES["t_tap"]
+    start = lifted(TYPICAL, t_tap)[:, 0] + (V0 - vref, 0.0)
+    assert reset_errors(TYPICAL, "1", vref, TAP, V0, t_tap, 0.0)[:, 0] == pytest.approx(start, abs=1e-12)
+    assert reset_gap(TYPICAL, "1", vref, TAP, V0, t_tap, t_tap) == pytest.approx(tuple(abs(start)), abs=1e-12)
+    # the plate leaves V0 for a tap below it, so it starts above its level
+    assert start[0] > 0.4
+
+
+def test_reset_decays():
+    vref, t_tap = thresholds(limits())["1"], PHASES["t_tap"]
+    early = reset_gap(TYPICAL, "1", vref, TAP, V0, t_tap, t_tap + 100e-12)
+    late = reset_gap(TYPICAL, "1", vref, TAP, V0, t_tap, t_tap + 10e-9)
+    assert early[0] > 10e-3 and late[0] < 1e-9 and late[1] < 1e-9
 
 
 def test_gate_reset_charges_the_corner_capacitor():
     # the smallest capacitors of a corner reset faster, so the same time leaves the gate closer
-    small = dataclasses.replace(TYPICAL, cin=TYPICAL.cin * 0.9, cap_scale=0.9)
-    assert gate_gap(small, 500e-12, TAP)[0] < gate_gap(TYPICAL, 500e-12, TAP)[0]
-
+    small = at("tt", cin=TYPICAL.cin * 0.9, cap_scale=0.9)
+    assert abs(lifted(small, 150e-12)[1, 0]) < abs(lifted(TYPICAL, 150e-12)[1, 0])
 
 def test_droop_counts_the_corner_reservoir():
     small = dataclasses.replace(TYPICAL, cap_scale=0.9)
@@ -138,6 +278,8 @@ def test_check_with_an_unknown_figure_fails(name):
         point = dataclasses.replace(point, output_range=math.nan)
     elif name == "loop gain":
         point = dataclasses.replace(point, loop_gain=math.nan)
+    elif name == "input switch":
+        point = dataclasses.replace(point, plate_cap=math.nan)
     else:
         point = dataclasses.replace(point, vcm=math.nan)
     assert check(corners(point)), f"{name} passes a point with a NaN figure"
@@ -195,8 +337,8 @@ def test_phases_in_order_pass():
     assert check_phases(PHASES, PERIOD) == []
 
 
-@pytest.mark.parametrize("late, early", [("t_aze", "t_az"), ("t_az", "t_amp"), ("t_amp", "t_lat"), ("t_lat", "t_pd"),
-                                          ("t_pd", "t_latf")])
+@pytest.mark.parametrize("late, early", [("t_tap", "t_aze"), ("t_aze", "t_az"), ("t_az", "t_amp"), ("t_amp", "t_lat"),
+                                          ("t_lat", "t_pd"), ("t_pd", "t_latf")])
 def test_phases_out_of_order_fail(late, early):
     # the earlier phase just after the later one
     failures = check_phases(shifted(**{late: PHASES[early] * 1.01}), PERIOD)
@@ -205,6 +347,11 @@ def test_phases_out_of_order_fail(late, early):
 
 def test_phases_that_meet_fail():
     assert check_phases(shifted(t_latf=PHASES["t_pd"]), PERIOD)
+
+
+def test_phases_start_after_the_power_on_edge():
+    failures = check_phases(shifted(t_tap=0.0), PERIOD)
+    assert len(failures) == 1 and "t_tap" in failures[0]
 
 
 @pytest.mark.parametrize("part", ["t_latf", "t_down"])
@@ -222,7 +369,7 @@ def test_conversion_end_against_the_period(part, share, fails):
         assert "ends at" in failures[0]
 
 
-@pytest.mark.parametrize("missing", ["t_lat", "t_down"])
+@pytest.mark.parametrize("missing", ["t_tap", "t_lat", "t_down"])
 def test_phases_with_a_missing_time_fail(missing):
     phases = dict(PHASES)
     del phases[missing]
@@ -288,7 +435,7 @@ def test_fault_note_names_the_corner_of_the_least_faulted_gain(first):
 
 # designer on the built tables
 
-BROKEN = {"vcm_margin": 0.0}
+BROKEN = {"vcm_margin": -0.1}
 
 
 @pytest.fixture(scope="module")

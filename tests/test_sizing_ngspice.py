@@ -7,45 +7,46 @@ from abbrix import gmid, ngspice, simulate, spec
 from abbrix.circuit import Cell, Mos
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.netlist import spice
-from abbrix.sizing import LINEAR_GAIN, SWITCH_SKEW, Designer, gate_gap
+from abbrix.sizing import INPUT_SETTLED, LINEAR_GAIN, Designer, input_time, lifted, reset_errors, thresholds
 from cases.stage2_sweep import CIN, R1, R2, WIDTHS
-from cases.typical_sizing import TAP, TYPICAL
+from cases.typical_sizing import PHASES, TAP, TYPICAL, V0
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "sg13g2" / "gmid.npz"
 
-# Each figure must lie within its tolerance of the simulated one, and twice or half of it must not.
+# Each figure must lie within its tolerance of the simulated one, and twice, half or the negative of it must not.
 RANGE_TOLERANCE = 0.15
 GAIN_TOLERANCE = 0.15
-GAP_TOLERANCE = 0.05
+RESET_TOLERANCE = 0.01
+INPUT_TOLERANCE = 0.01
 
 # the stage-2 sweep, in V of differential gate step
 STEP = 0.5e-3
 SPAN = 0.4
-
-# the gate reset, at the level bound and at the match bound of the typical point
-LEVEL_TIME = 400e-12
-MATCH_TIME = 550e-12
 
 
 def agrees(model, measured, tolerance):
     return abs(model / measured - 1) <= tolerance
 
 
-@pytest.mark.parametrize("tolerance", [RANGE_TOLERANCE, GAIN_TOLERANCE, GAP_TOLERANCE])
-def test_tolerance_catches_a_factor_of_two(tolerance):
+@pytest.mark.parametrize("tolerance", [RANGE_TOLERANCE, GAIN_TOLERANCE, RESET_TOLERANCE, INPUT_TOLERANCE])
+def test_tolerance_catches_a_factor_of_two_and_a_sign(tolerance):
     assert agrees(1.0, 1.0, tolerance)
     assert not agrees(2.0, 1.0, tolerance) and not agrees(0.5, 1.0, tolerance)
+    assert not agrees(-1.0, 1.0, tolerance)
 
 
 # stage 2: table walk against a DC sweep
+
+def limits():
+    return spec.load(spec.limits_path(ROOT, "sg13g2"))
+
 
 @pytest.fixture(scope="module")
 def designer():
     if not TABLE.is_file():
         pytest.fail(f"{TABLE} is missing; run make views before pytest")
-    limits = spec.load(spec.limits_path(ROOT, "sg13g2"))
-    return Designer(SG13G2, limits, gmid.load("sg13g2", ROOT))
+    return Designer(SG13G2, limits(), gmid.load("sg13g2", ROOT))
 
 
 @pytest.fixture(scope="module")
@@ -115,7 +116,7 @@ def test_sweep_is_biased_at_the_table_level(typical, sweep):
     assert float(np.interp(0.0, delta, p)) == pytest.approx(typical.vp, abs=0.01)
 
 
-# Figures at tt, X at 0.665 V: a2 5.07 on the tables, 5.40 in the sweep.
+# Figures at tt, X at 0.664 V: a2 5.07 on the tables, 5.39 in the sweep.
 def test_small_signal_gain_of_stage_2_agrees(typical, sweep):
     delta, output, _ = sweep
     measured = small_signal(delta, output)
@@ -123,7 +124,7 @@ def test_small_signal_gain_of_stage_2_agrees(typical, sweep):
         f"stage-2 gain {typical.a2:.2f} on the tables, {measured:.2f} in ngspice"
 
 
-# Figures at tt: 0.538 V on the tables, 0.532 V in the sweep. The incremental gain first rises to about 1.8 times
+# Figures at tt: 0.538 V on the tables, 0.533 V in the sweep. The incremental gain first rises to about 1.8 times
 # its small-signal value and only then falls, so the edge lies well past the peak.
 def test_output_range_agrees_with_the_sweep(typical, sweep):
     delta, output, _ = sweep
@@ -138,46 +139,94 @@ def test_linear_edge_of_a_sweep_that_stays_linear_fails():
         linear_edge(delta, 5.0 * delta)
 
 
-# gate reset: gate_gap against an RC transient
+# plate reset: the two stretches of the model against an RC transient
 
-def reset_deck(point, tap, times):
-    """Both gates of one reset, the second switch narrower by the skew. The plates start at their own level, so
-    that level does not matter; the plate capacitance starts at it too."""
-    lines = [f"* gate reset through SZ with a {tap:g} ohm tap",
-             f"VCM vcm 0 pwl(0 0 0.1p {point.vcm:.6f})",
-             "VPLATE level 0 0.6"]
-    for side, ohms in (("1", point.reset_ohms), ("2", point.reset_ohms / (1 - SWITCH_SKEW))):
-        lines += [f"RSZ{side} vcm g{side} {ohms:.6g}",
-                  f"CGATE{side} g{side} 0 {point.gate_common:.6g}",
-                  f"CIN{side} g{side} plate{side} {point.cin:.6g}",
-                  f"CPLATE{side} plate{side} 0 {point.plate_cap:.6g}",
-                  f"RTAP{side} plate{side} level {tap:.6g}"]
-    lines += [".options reltol=1e-7 abstol=1e-15 vntol=1e-9",
-              f".tran 0.05p {1.2 * max(times):.6g} 0 0.2p"]
+def reset_deck(point, threshold, vref, tap, t_tap, times):
+    """The plate on V0 until t_tap and on its tap after, each through its own resistor and an ideal switch, while
+    SZ lifts the gate from VSS to VCM."""
+    lines = [f"* plate reset onto {vref:.6f} V through a {tap:g} ohm tap",
+             f"VCM vcm 0 pwl(0 0 0.01p {point.vcm:.6f})",
+             f"VV0 v0 0 {V0:.6f}",
+             f"VREF vref 0 {vref:.6f}",
+             f"VHOLD hold 0 pwl(0 1 {t_tap:.6g} 1 {t_tap + 0.01e-12:.6g} 0)",
+             f"VTAP tap 0 pwl(0 0 {t_tap:.6g} 0 {t_tap + 0.01e-12:.6g} 1)",
+             f"RSZ vcm gate {point.reset_ohms:.6g}",
+             f"CGATE gate 0 {point.gate_common:.6g}",
+             f"CIN gate plate {point.cin:.6g}",
+             f"CPLATE plate 0 {point.plate_cap:.6g}",
+             f"RV0 v0 held {point.v0_ohms:.6g}",
+             "SV0 held plate hold 0 ideal",
+             f"RREF vref reached {point.ref_ohms[threshold] + tap:.6g}",
+             "SREF reached plate tap 0 ideal",
+             ".model ideal sw vt=0.5 vh=0 ron=1m roff=1e12",
+             ".options reltol=1e-7 abstol=1e-15 vntol=1e-9",
+             f".tran 0.01p {1.1 * max(times):.6g} 0 0.05p"]
     for index, time in enumerate(times):
-        lines += [f".meas tran gate{index} find v(g1) at={time:.6g}",
-                  f".meas tran gap{index} find par('v(g1)-v(g2)') at={time:.6g}"]
+        level = V0 if time <= t_tap else vref
+        lines += [f".meas tran plate{index} find par('v(plate)-{level:.6f}') at={time:.6g}",
+                  f".meas tran gate{index} find par('v(gate)-{point.vcm:.6f}') at={time:.6g}"]
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def simulated_gaps(point, tap, times, folder):
-    values = simulate.run(SG13G2, folder, reset_deck(point, tap, times))
-    gaps = []
+def simulated_errors(point, threshold, vref, tap, t_tap, times, folder):
+    values = simulate.run(SG13G2, folder, reset_deck(point, threshold, vref, tap, t_tap, times))
+    errors = []
     for index in range(len(times)):
-        for name in (f"gate{index}", f"gap{index}"):
+        for name in (f"plate{index}", f"gate{index}"):
             if name not in values:
                 pytest.fail(f"the reset bench printed no {name}")
-        gaps.append((point.vcm - values[f"gate{index}"], abs(values[f"gap{index}"])))
-    return gaps
+        errors.append((values[f"plate{index}"], values[f"gate{index}"]))
+    return errors
 
 
-# The model solves the same two-node network exactly, so it must agree closely, at the level bound and near the
-# match bound of the typical point; at 1 ohm of tap the plate is held and one pole is left.
-@pytest.mark.parametrize("time, tap", [(LEVEL_TIME, TAP), (MATCH_TIME, TAP), (LEVEL_TIME, 1.0)])
-def test_gate_gap_agrees_with_the_transient(time, tap, tmp_path):
-    ((level, match),) = simulated_gaps(TYPICAL, tap, [time], tmp_path)
-    model_level, model_match = gate_gap(TYPICAL, time, tap)
-    assert agrees(model_level, level, GAP_TOLERANCE), \
-        f"gate {model_level * 1e3:.3f} mV from VCM by gate_gap, {level * 1e3:.3f} mV in ngspice"
-    assert agrees(model_match, match, GAP_TOLERANCE), \
-        f"gates {model_match * 1e3:.4f} mV apart by gate_gap, {match * 1e3:.4f} mV in ngspice"
+def modelled_errors(point, threshold, vref, tap, t_tap, time):
+    if time <= t_tap:
+        return lifted(point, time)[:, 0]
+    return reset_errors(point, threshold, vref, tap, V0, t_tap, time - t_tap)[:, 0]
+
+
+# The model solves the same network exactly, so each signed error must agree closely: at the end of the lift, early
+# on the tap and when AZE falls, where both are near their bounds. Threshold 1 steps the plate down by 484 mV at
+# t_tap, and threshold 32 is on V0, so its plate moves only with the gate. At the typical point every error agrees
+# to 0.01%.
+@pytest.mark.parametrize("threshold", ["1", "32"])
+def test_reset_errors_agree_with_the_transient(threshold, tmp_path):
+    vref, t_tap = thresholds(limits())[threshold], PHASES["t_tap"]
+    times = [t_tap, t_tap + 100e-12, PHASES["t_aze"]]
+    simulated = simulated_errors(TYPICAL, threshold, vref, TAP, t_tap, times, tmp_path)
+    for time, measured in zip(times, simulated):
+        model = modelled_errors(TYPICAL, threshold, vref, TAP, t_tap, time)
+        for node, modelled, value in zip(("plate", "gate"), model, measured):
+            assert agrees(modelled, value, RESET_TOLERANCE), \
+                f"{node} {modelled * 1e3:.4f} mV from its level at {time * 1e12:.0f} ps by the model, " \
+                f"{value * 1e3:.4f} mV in ngspice"
+
+
+# input switch: input_time against an RC transient
+
+def input_deck(point, ohms, step):
+    """The VIN step onto the plate, with CIN in series with the gate. The gate has no DC path, so a leak far slower
+    than the step gives the operating point one."""
+    return "\n".join([f"* VIN step through {ohms:g} ohm onto the plate",
+                      f"VIN vin 0 pwl(0 0 0.01p {step:g})",
+                      f"RIN vin plate {ohms:.6g}",
+                      f"CPLATE plate 0 {point.plate_cap:.6g}",
+                      f"CIN plate gate {point.cin:.6g}",
+                      f"CGATE gate 0 {point.gate_cap:.6g}",
+                      "RLEAK gate 0 1e12",
+                      ".options reltol=1e-7 abstol=1e-15 vntol=1e-9",
+                      ".tran 0.01p 3n 0 0.05p",
+                      f".meas tran settled when v(plate)={(1 - INPUT_SETTLED) * step:.6g} rise=1",
+                      ".end"]) + "\n"
+
+
+# 238 ps at threshold 1 and 483 ps at threshold 32, in both
+@pytest.mark.parametrize("threshold", ["1", "32"])
+def test_input_time_agrees_with_the_transient(threshold, tmp_path):
+    ohms = TYPICAL.input_ohms[threshold] + TAP
+    values = simulate.run(SG13G2, tmp_path, input_deck(TYPICAL, ohms, 0.1))
+    if "settled" not in values:
+        pytest.fail("the input bench printed no settled")
+    model = input_time(TYPICAL, threshold, TAP)
+    assert agrees(model, values["settled"], INPUT_TOLERANCE), \
+        f"VIN step settled in {model * 1e12:.1f} ps by input_time, {values['settled'] * 1e12:.1f} ps in ngspice"
