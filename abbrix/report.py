@@ -59,20 +59,24 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
                       f"{margins[corner, device] * 1e3:.0f} mV ({device})",
                       _state(margins[corner, device] >= SATURATION_MARGIN, "fails")))
     taps = thresholds(spec)
-    gaps = {(name, k): reset_gap(point, k, vref, sizing.tap_ohms, sizing.v0, sizing.phases["t_tap"],
-                                 sizing.phases["t_aze"])
-            for name, point in sizing.points.items() for k, vref in taps.items()}
-    keys = list(gaps)
-    for label, index, bound, unit, digits in (("reset, plates", 0, PLATE_RESET_LEVEL, "VREF", 3),
-                                              ("reset, gates", 1, GATE_RESET_LEVEL, "VCM", 2)):
-        corner, k = greatest({key: gap[index] for key, gap in gaps.items()}, keys)
-        lines.append(_row(f"{label} from {unit}", f"<= {bound * 1e3:g} mV", f"{corner}, threshold {k}",
-                          f"{gaps[corner, k][index] * 1e3:.{digits}f} mV", _state(gaps[corner, k][index] <= bound, "fails")))
+    listed = [corner.name for corner in spec.corners]
+    crossings = [name for name in names if name not in listed]
     window = sizing.phases["t_lat"] - sizing.phases["t_amp"]
-    needs = {(name, k): input_time(point, k, sizing.tap_ohms) for name, point in sizing.points.items() for k in taps}
-    corner, k = greatest(needs, list(needs))
-    lines.append(_row(f"input switch, {INPUT_SETTLED:.0%} of the step", f"<= {window * 1e12:.0f} ps amplify window",
-                      f"{corner}, threshold {k}", f"{needs[corner, k] * 1e12:.0f} ps", _state(needs[corner, k] <= window, "fails")))
+    for label, chosen, miss in (("", listed, "fails"), (", crossings", crossings, "misses")):
+        gaps = {(name, k): reset_gap(sizing.points[name], k, vref, sizing.tap_ohms, sizing.v0, sizing.phases["t_tap"],
+                                     sizing.phases["t_aze"])
+                for name in chosen for k, vref in taps.items()}
+        keys = list(gaps)
+        for what, index, bound, unit, digits in (("plates", 0, PLATE_RESET_LEVEL, "VREF", 3),
+                                                 ("gates", 1, GATE_RESET_LEVEL, "VCM", 2)):
+            corner, k = greatest({key: gap[index] for key, gap in gaps.items()}, keys)
+            lines.append(_row(f"reset, {what} from {unit}{label}", f"<= {bound * 1e3:g} mV", f"{corner}, threshold {k}",
+                              f"{gaps[corner, k][index] * 1e3:.{digits}f} mV", _state(gaps[corner, k][index] <= bound, miss)))
+        needs = {(name, k): input_time(sizing.points[name], k, sizing.tap_ohms) for name in chosen for k in taps}
+        corner, k = greatest(needs, list(needs))
+        lines.append(_row(f"input switch, {INPUT_SETTLED:.0%} of the step{label}", f"<= {window * 1e12:.0f} ps amplify window",
+                          f"{corner}, threshold {k}", f"{needs[corner, k] * 1e12:.0f} ps",
+                          _state(needs[corner, k] <= window, miss)))
     held = {name: OFFSET_SIGMAS * point.offset_sigma * point.a1 * point.a2 / point.output_range
             for name, point in sizing.points.items()}
     worst_held = greatest(held, names)

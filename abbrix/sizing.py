@@ -32,6 +32,7 @@ ENERGY_SPARE = 0.20
 PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
 GATE_DOWN_LEVEL = 0.25          # of VCM, where S1 and S2 have cut the pair off
 STANDBY_TIME = 20e-9            # s after the power-down edge
+SWITCHED_LOGIC = ("NTA", "NTB", "PTA", "PTB")   # the NOR that makes TAP
 PHASE_ORDER = ("t_tap", "t_aze", "t_az", "t_amp", "t_lat", "t_pd", "t_latf")
 
 
@@ -647,7 +648,7 @@ class Designer:
         recharge = gate_charge(point) * vdd
         stage_nodes = 2 * (point.cx * (vdd - point.vx) + point.cp * point.vp) * vdd
         gate_per_um = self.bias("nmos", point.corner, self.lmin, vdd / 2, vgs=vdd / 2).cgg
-        switched = sum(width for name, (width, _) in widths.items() if name[0] in "SEI" or name[1] == "T") \
+        switched = sum(width for name, (width, _) in widths.items() if name[0] in "SEI" or name in SWITCHED_LOGIC) \
             * gate_per_um * vdd ** 2
         return {"static": static, "recharge": recharge, "nodes": stage_nodes, "switches": switched,
                 "total": static + recharge + stage_nodes + switched}
@@ -701,12 +702,12 @@ def check_reset(points, phases, tap, taps, v0) -> list[str]:
     return failures
 
 
-def check_input_switch(points, phases, tap) -> list[str]:
+def check_input_switch(points, phases, tap, taps) -> list[str]:
     """The VIN step settled to INPUT_SETTLED of itself before LAT, at every judged threshold."""
     failures = []
     window = phases.get("t_lat", math.nan) - phases.get("t_amp", math.nan)
     for point in points.values():
-        for threshold in point.input_ohms:
+        for threshold in taps:
             needed = input_time(point, threshold, tap)
             if not needed <= window:
                 failures.append(f"input switch: at {point.corner} and threshold {threshold} the VIN step needs "
@@ -757,7 +758,7 @@ def protecting_checks(points, phases, period, reservoir, tap, taps, v0, listed) 
     """
     chosen = {name: points[name] for name in listed}
     return (check_saturation(points) + check_offset_range(points) + check_loop_gain(points)
-            + check_reset(chosen, phases, tap, taps, v0) + check_input_switch(chosen, phases, tap)
+            + check_reset(chosen, phases, tap, taps, v0) + check_input_switch(chosen, phases, tap, taps)
             + check_vcm_droop(points, reservoir) + check_phase_order(phases))
 
 
@@ -769,7 +770,7 @@ def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
     """
     crossing = {name: point for name, point in points.items() if name not in listed}
     return [f"at a crossing, {failure}" for failure in check_reset(crossing, phases, tap, taps, v0)
-            + check_input_switch(crossing, phases, tap)]
+            + check_input_switch(crossing, phases, tap, taps)]
 
 
 def protecting_failures(sizing, spec) -> list[str]:
@@ -874,12 +875,15 @@ def thresholds(spec) -> dict:
 # exactly from the errors that the one before left.
 
 def network(cin, plate, gate, plate_ohms, gate_ohms, start, times):
-    """Errors of the plate and the gate from their levels after the given times (rows plate, gate)."""
+    """Errors of the plate and the gate from their levels after the given times (rows plate, gate). A figure that
+    is not a number gives errors that are not numbers, which no bound passes."""
+    times = np.atleast_1d(np.asarray(times, float))
+    if not all(math.isfinite(value) for value in (cin, plate, gate, plate_ohms, gate_ohms, *start)):
+        return np.full((2, times.size), math.nan)
     capacitance = np.array([[cin + plate, -cin], [-cin, cin + gate]])
     conductance = np.diag([1 / plate_ohms, 1 / gate_ohms])
     rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
     weights = np.linalg.solve(vectors, np.asarray(start, float))
-    times = np.atleast_1d(np.asarray(times, float))
     return (vectors @ (weights[:, None] * np.exp(np.outer(rates.real, times)))).real
 
 
@@ -892,8 +896,8 @@ def lifted(point, times):
 def reset_errors(point, threshold, vref, tap, v0, t_tap, times):
     """Plate error from VREF and gate error from VCM at the given times after t_tap, the plate on its tap."""
     start = lifted(point, t_tap)[:, 0] + np.array([v0 - vref, 0.0])
-    return network(point.cin, point.plate_cap, point.gate_common, point.ref_ohms[threshold] + tap, point.reset_ohms,
-                   start, times)
+    return network(point.cin, point.plate_cap, point.gate_common, point.ref_ohms.get(threshold, math.nan) + tap,
+                   point.reset_ohms, start, times)
 
 
 def reset_gap(point, threshold, vref, tap, v0, t_tap, t_aze):
@@ -932,7 +936,7 @@ def input_time(point, threshold, tap):
     """Time for the plate to settle to INPUT_SETTLED of the VIN step through its switch and the tap, with CIN in
     series with the floating gate."""
     load = point.plate_cap + point.cin * point.gate_cap / (point.cin + point.gate_cap)
-    return (point.input_ohms[threshold] + tap) * load * math.log(1 / INPUT_SETTLED)
+    return (point.input_ohms.get(threshold, math.nan) + tap) * load * math.log(1 / INPUT_SETTLED)
 
 
 def round_ps(seconds):

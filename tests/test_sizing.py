@@ -77,7 +77,7 @@ CHECKS = {
     "offset range": (offset_held, check_offset_range, 1.001, 0.999),
     "reset, plate": (reset_plate, lambda points: check_reset(points, PHASES, TAP, MID, V0), 1.001e-3, 0.999e-3),
     "reset, gate": (reset_gate, lambda points: check_reset(points, PHASES, 0.0, MID, V0), 20.1e-3, 19.9e-3),
-    "input switch": (input_share, lambda points: check_input_switch(points, PHASES, TAP), 1.01, 0.99),
+    "input switch": (input_share, lambda points: check_input_switch(points, PHASES, TAP, TAPS), 1.01, 0.99),
     "loop gain": (looped, check_loop_gain, LOOP_GAIN_MAX * 1.01, LOOP_GAIN_MAX * 0.99),
     "VCM droop": (drooped, lambda points: check_vcm_droop(points, RESERVOIR), 20.1e-3, 19.9e-3),
 }
@@ -181,25 +181,25 @@ def test_reset_names_the_failing_threshold(failing, reverse):
 def test_input_switch_names_the_failing_threshold(failing, reverse):
     ohms = dict(TYPICAL.input_ohms, **{failing: 2000.0})
     point = at("tt", input_ohms={k: ohms[k] for k in sorted(ohms, key=int, reverse=reverse)})
-    failures = check_input_switch(corners(point), PHASES, TAP)
+    failures = check_input_switch(corners(point), PHASES, TAP, TAPS)
     assert len(failures) == 1 and f"threshold {failing} " in failures[0]
 
 
 @pytest.mark.parametrize("figure", ["cin", "gate_cap", "input_ohms"])
 def test_input_switch_with_an_unknown_figure_fails(figure):
     value = dict(TYPICAL.input_ohms, **{"63": math.nan}) if figure == "input_ohms" else math.nan
-    assert check_input_switch(corners(at("tt", **{figure: value})), PHASES, TAP)
+    assert check_input_switch(corners(at("tt", **{figure: value})), PHASES, TAP, TAPS)
 
 
 @pytest.mark.parametrize("missing", ["t_amp", "t_lat"])
 def test_input_switch_without_a_phase_fails(missing):
     phases = dict(PHASES)
     del phases[missing]
-    assert check_input_switch(corners(TYPICAL), phases, TAP)
+    assert check_input_switch(corners(TYPICAL), phases, TAP, TAPS)
 
 
 def test_input_switch_with_an_unknown_tap_fails():
-    assert check_input_switch(corners(TYPICAL), PHASES, math.nan)
+    assert check_input_switch(corners(TYPICAL), PHASES, math.nan, TAPS)
 
 
 @pytest.mark.parametrize("listed", [["tt"], ["tt", "ss_cold"]])
@@ -380,6 +380,9 @@ def test_phases_with_a_missing_time_fail(missing):
 
 def limits():
     return spec.load(spec.limits_path(ROOT, "sg13g2"))
+
+
+TAPS = thresholds(limits())
 
 
 def predicted(spec_, gain=None, fault=None, on=None, standby=None, energy=None):
