@@ -297,15 +297,19 @@ def test_example_halves_are_mirror_images(example):
 
 def test_cross_coupled_nets_have_tracks_and_devices_alike(example):
     # X and Y, and P and N, cross the axis to their partner's gates, so they meet on two levels of the
-    # channel and their risers differ by the level spacing; the rest of their wiring is alike.
+    # channel and each riser differs from its mirror image by the distance of the two tracks at most; the
+    # rest of their wiring is alike.
     _, layout, top = example
     shapes = wiring(layout, top)
     for net, twin in (("X", "Y"), ("P", "N")):
         ours, theirs = shapes(net), shapes(twin)
         for metal in ("metal1", "metal2", "metal4"):
             assert ours[metal].area() == theirs[metal].area(), (net, metal)
+        tracks = [max(found["metal4"].each(), key=lambda polygon: polygon.bbox().width()).bbox() for found in (ours, theirs)]
+        apart = abs(tracks[0].center().y - tracks[1].center().y)
+        risers = sum(ours[metal].count() for metal in ("metal3", "metal5"))
         lengths = [sum(part.perimeter() for part in found.values()) / 2 for found in (ours, theirs)]
-        assert lengths[0] == pytest.approx(lengths[1], rel=0.05)
+        assert abs(lengths[0] - lengths[1]) <= risers * apart, (net, risers, apart)
 
 
 def test_example_lies_on_the_grid(example):

@@ -91,16 +91,18 @@ def _centred(canvas: Canvas, outer: int, inner: int) -> int:
 
 
 def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[tuple[int, int], ...],
-        below: tuple[int, ...] = (), spread: float = 0.0, least: float = 0.0, short: tuple[int, ...] = ()) -> Drawn:
+        below: tuple[int, ...] = (), spread: float = 0.0, least: float = 0.0, short: tuple[int, ...] = (),
+        split: bool = False) -> Drawn:
     """A row of gates over one active island, from x = 0, the active from y = 0 to width.
 
     fingers holds one (left, right) pair of diffusion slots per gate, and every finger starts on the slot
     that the one before it ended on. The slots in below get their bars under the active, the others above
     it, each side in slot order away from the active, and the gate bar lies above the upper bars. Bars of
     different nets stand spread um apart at least, and are least um long at least. The contacts of the slots
-    in short cover only the half of the finger next to their bar.
+    in short cover only the half of the finger next to their bar. A split device has one finger and both
+    bars above it at one height, each on its own side of the gate, so that it is its own mirror image.
     """
-    key = ("mos", kind, width, length, fingers, below, spread, least, short)
+    key = ("mos", kind, width, length, fingers, below, spread, least, short, split)
     if key in canvas.cells:
         return canvas.cells[key]
     if kind not in ("nmos", "pmos"):
@@ -109,6 +111,8 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
         raise AbbrixError("a MOS needs one finger at least")
     if any(left != right for (_, left), (right, _) in zip(fingers, fingers[1:])):
         raise AbbrixError(f"the fingers {fingers} do not share their diffusions")
+    if split and (len(fingers) != 1 or below or fingers[0][0] == fingers[0][1]):
+        raise AbbrixError(f"a split {kind} has one finger between two diffusions and no bars below, not {fingers}")
     rules, roles, contact = canvas.rules, canvas.roles, canvas.cut("contact")
     local, bar_metal = roles.local, roles.bar
     via_layer = canvas.via_between(local, bar_metal)
@@ -124,7 +128,8 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
     slots = sorted({slot for pair in fingers for slot in pair})
     name = (f"{kind}_w{_name(finger)}_l{_name(gate)}_" + "".join(f"{left}{right}" for left, right in fingers)
             + (f"_b{''.join(map(str, below))}" if below else "") + (f"_s{_name(nm(spread))}" if spread else "")
-            + (f"_r{_name(nm(least))}" if least else "") + (f"_h{''.join(map(str, short))}" if short else ""))
+            + (f"_r{_name(nm(least))}" if least else "") + (f"_h{''.join(map(str, short))}" if short else "")
+            + ("_p" if split else ""))
     cell = canvas.cell(name)
 
     # fingers along x
@@ -155,17 +160,18 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
     gap = canvas.up(max(bar_wire.space, bar_wire.wide_space, nm(spread)))
     upper = [slot for slot in slots if slot not in below]
     lower = [slot for slot in slots if slot in below]
-    bars = {slot: finger + via.space + index * (bar + gap) for index, slot in enumerate(upper)}
+    bars = {slot: finger + via.space + (0 if split else index) * (bar + gap) for index, slot in enumerate(upper)}
     bars |= {slot: -via.space - bar - index * (bar + gap) for index, slot in enumerate(lower)}
     strip = canvas.up(max(contact.size + 2 * contact.above, local_wire.width))
     pad = (canvas.up(via.size + 2 * via.below), canvas.up(via.size + 2 * via.below_end))
-    tops = []
+    tops, vias = [], {}
     for (slot, left), column in zip(columns, contacts):
         lowest = min(box.bottom for box in column) - contact.above_end
         topmost = max(box.top for box in column) + contact.above_end
         middle = left + contact.size // 2
         via_bottom = bars[slot] + _centred(canvas, bar, via.size)
         via_left = canvas.down(middle - via.size // 2)
+        vias[slot] = via_left
         canvas.box(cell, via_layer, db.Box(via_left, via_bottom, via_left + via.size, via_bottom + via.size))
         pad_box = db.Box(via_left - (pad[0] - via.size) // 2, via_bottom - via.below_end,
                          via_left - (pad[0] - via.size) // 2 + pad[0], via_bottom - via.below_end + pad[1])
@@ -197,8 +203,15 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
 
     # bars across the footprint
     footprint = _widen(canvas, db.Box(0, 0, x, finger), max(_bars_room(canvas, len(slots) + 1), canvas.up(nm(least))))
+    ends = {slot: (footprint.left, footprint.right) for slot in slots}
+    if split:
+        first, second = fingers[0]
+        ends = {first: (footprint.left, vias[first] + via.size + via.above_end),
+                second: (vias[second] - via.above_end, footprint.right)}
+        if ends[second][0] - ends[first][1] < bar_wire.space:
+            raise AbbrixError(f"the gate of a split {kind} of l = {length} um is too short to part its bars")
     found = [Terminal(("d", slot), bar_metal,
-                      canvas.box(cell, bar_metal, db.Box(footprint.left, bars[slot], footprint.right, bars[slot] + bar)))
+                      canvas.box(cell, bar_metal, db.Box(ends[slot][0], bars[slot], ends[slot][1], bars[slot] + bar)))
              for slot in slots]
     canvas.box(cell, local, db.Box(footprint.left, middle - halves[local], footprint.right, middle - halves[local] + metal_bar))
     strap_bottom = middle - halves[bar_metal]

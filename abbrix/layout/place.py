@@ -207,7 +207,8 @@ def _mos_unit(canvas: Canvas, plan: _Plan, device: Mos, row: str, rail: str, out
         via, width = canvas.cut(devices.via_above(canvas.roles.bar)), devices.wire_width(canvas, canvas.roles.upper)
         least = (risers * (width + canvas.up(nm(QUIET))) + via.size + 2 * via.below_end + extra) / 1000
     short = tuple(sorted(slots[net] for net in nets if plan.sided(net) or net in outer and any(map(plan.sided, upper))))
-    drawn = devices.mos(canvas, device.kind, _finger(canvas, device), device.l, fingers, below, SPREAD, least, short)
+    split = device.fingers == 1 and plan.halves[device.name] == CENTRE and plan.twin.get(device.d) == device.s
+    drawn = devices.mos(canvas, device.kind, _finger(canvas, device), device.l, fingers, below, SPREAD, least, short, split)
     terminals = {("d", slot): net for net, slot in slots.items()} | {"g": device.g}
     return Unit(device, drawn, terminals, row, plan.halves[device.name], tuple(("d", slot) for slot in below),
                 mirror=plan.halves[device.name] == RIGHT)
@@ -256,9 +257,16 @@ def _width(unit: Unit) -> int:
 def _place_row(row: _Row) -> None:
     """Left half outwards from -axis / 2, its partners mirrored, then the ends, or the centre units side by side."""
     gap, axis = row.gap, row.axis
-    x = -sum(_width(unit) for unit in row.middle) // 2 - (len(row.middle) - 1) * gap // 2
-    for unit in row.middle:
-        x = _put(unit, x, row.upside_down) + gap
+    if row.middle:
+        first = row.middle[0]
+        edge = {LEFT: -(_width(first) // 2) - gap, RIGHT: _put(first, -(_width(first) // 2), row.upside_down) + gap}
+        for index, unit in enumerate(row.middle[1:]):
+            side = RIGHT if index % 2 == 0 else LEFT
+            if side == RIGHT:
+                edge[RIGHT] = _put(unit, edge[RIGHT], row.upside_down) + gap
+            else:
+                _put(unit, edge[LEFT] - _width(unit), row.upside_down)
+                edge[LEFT] -= _width(unit) + gap
     if row.centre:
         x = -sum(_width(unit) for unit in row.centre) // 2 - (len(row.centre) - 1) * gap // 2
         for unit in row.centre:
@@ -384,18 +392,20 @@ class _Estimate:
 
 def _options(row: _Row, room: int) -> list[tuple]:
     """Orders of the left half with the flips of its units and the row's offsets: every order of a short
-    half, and for a long one the orders that swap two units. Only the capacitors flip, and shift by up to
-    room."""
+    half, and for a long one the orders that swap two units or move one unit elsewhere. Only the capacitors
+    flip, and shift by up to room."""
     capacitors = row.name == "caps"
     flips = [False, True] if capacitors else [False]
     if math.factorial(len(row.left)) <= 720:
         orders = list(itertools.permutations(row.left))
     else:
-        orders = [tuple(row.left)]
-        for first, second in itertools.combinations(range(len(row.left)), 2):
-            swapped = list(row.left)
+        found = {tuple(row.left): None}
+        for first, second in itertools.permutations(range(len(row.left)), 2):
+            swapped, moved = list(row.left), list(row.left)
             swapped[first], swapped[second] = swapped[second], swapped[first]
-            orders.append(tuple(swapped))
+            moved.insert(second, moved.pop(first))
+            found |= {tuple(swapped): None, tuple(moved): None}
+        orders = list(found)
     offsets = range(0, max(0, room) + 1, nm(0.5)) if capacitors else [0]
     return [(order, mirrors, offset) for order in orders for mirrors in itertools.product(flips, repeat=len(order))
             for offset in offsets]
@@ -422,6 +432,7 @@ def _arrange(rows: list[_Row], estimate: _Estimate) -> None:
         cost = estimate.cost(choices)
         if cost < best:
             best, chosen = cost, choices
+
     for row in rows:
         order, flips, row.offset = chosen[row.name]
         partner = dict(zip(map(id, row.left), row.right))
@@ -526,31 +537,58 @@ def _clash(canvas: Canvas, plan: _Plan, ours: list, theirs: list) -> bool:
 def _assign(canvas: Canvas, plan: _Plan, stubs: list[Stub]) -> list[Stub]:
     """Give every stub an x on its bar, as near its target as its shapes keep clear of those placed before it.
 
-    A stub whose twin on the other half is placed tries the twin's mirror image first.
+    A stub whose twin on the other half is placed tries the twin's mirror image first. A stub that finds no
+    room takes its device's other stubs without twins off again, and all of them are packed from one end of
+    their bars in every order until they fit.
     """
     placed = []
     order = sorted(stubs, key=lambda stub: (stub.high - stub.low, stub.low, stub.y))
     for stub in dict.fromkeys(member for stub in order for member in (stub, stub.twin) if member is not None):
-        candidates = {min(max(stub.target, stub.low), stub.high), stub.low, stub.high}
-        if stub.twin is not None and stub.twin.x is not None:
-            candidates.add(-stub.twin.x)
-        width = devices.wire_width(canvas, stub.riser)
-        for other in placed:
-            for space in (max(canvas.wire(stub.riser).space, canvas.wire(stub.riser).wide_space), nm(QUIET)):
-                step = canvas.up(width + space)
-                candidates |= {other.x + step, other.x - step}
-        mirrored = -stub.twin.x if stub.twin is not None and stub.twin.x is not None else None
-        ranked = sorted((value for value in candidates if stub.low <= value <= stub.high),
-                        key=lambda value: (value != mirrored, abs(value - stub.target), value))
-        for x in ranked:
-            ours = _stub_shapes(canvas, stub, x)
-            if not any(_clash(canvas, plan, ours, other.shapes) for other in placed):
-                stub.x, stub.shapes = x, ours
-                placed.append(stub)
+        if _fit(canvas, plan, stub, placed, None):
+            continue
+        siblings = [other for other in placed if other.device is stub.device and other.twin is None]
+        for other in siblings:
+            placed.remove(other)
+        for packing, members in itertools.product((1, -1), itertools.permutations([stub] + siblings)):
+            done = []
+            for member in members:
+                if not _fit(canvas, plan, member, placed, packing):
+                    break
+                done.append(member)
+            if len(done) == len(members):
                 break
+            for member in done:
+                placed.remove(member)
         else:
             raise _Crowded(f"no room for the stub of {getattr(stub.device, 'name', stub.net)} on {stub.net}")
     return placed
+
+
+def _fit(canvas: Canvas, plan: _Plan, stub: Stub, placed: list[Stub], packing: int | None) -> bool:
+    """Place stub at the first x that clears the placed stubs: the nearest its target, or with packing the
+    nearest the low (1) or high (-1) end of its bar."""
+    candidates = {min(max(stub.target, stub.low), stub.high), stub.low, stub.high}
+    if stub.twin is not None and stub.twin.x is not None:
+        candidates.add(-stub.twin.x)
+    width = devices.wire_width(canvas, stub.riser)
+    for other in placed:
+        for space in (max(canvas.wire(stub.riser).space, canvas.wire(stub.riser).wide_space), nm(QUIET)):
+            step = canvas.up(width + space)
+            candidates |= {other.x + step, other.x - step}
+    mirrored = -stub.twin.x if stub.twin is not None and stub.twin.x is not None else None
+    inside = [value for value in candidates if stub.low <= value <= stub.high]
+    if packing is None:
+        ranked = sorted(inside, key=lambda value: (value != mirrored, abs(value - stub.target), value))
+    else:
+        ranked = sorted(inside, key=lambda value: packing * value)
+    for x in ranked:
+        ours = _stub_shapes(canvas, stub, x)
+        if not any(_clash(canvas, plan, ours, other.shapes) for other in placed):
+            stub.x, stub.shapes = x, ours
+            placed.append(stub)
+            return True
+    stub.x = None
+    return False
 
 
 def _range(canvas: Canvas, metal: str, riser: str, bar: db.Box) -> tuple[int, int]:
@@ -722,8 +760,9 @@ def _rows(canvas: Canvas, plan: _Plan, units: list[Unit], bodies: dict, gap_step
                                 rules.mim_space, rules.mim_top_space) // 2 + gap_steps * pitch)
     by_name = {unit.name: unit for unit in units}
     rows = {}
-    sides = _ends([unit for unit in units if unit.half == CENTRE and not unit.pair and unit.row in ("pmos", "nmos", "caps")],
-                  set(bodies.values()))
+    bridges = {unit.name for unit in units if _bridge(plan, unit)}
+    sides = _ends([unit for unit in units if unit.half == CENTRE and not unit.pair and unit.name not in bridges
+                   and unit.row in ("pmos", "nmos", "caps")], set(bodies.values()))
     for name, upside_down in (("caps", False), ("pmos", True), ("nmos", False), ("tail", True)):
         members = [unit for unit in units if unit.row == name]
         left = [unit for unit in members if unit.half == LEFT]
@@ -736,10 +775,23 @@ def _rows(canvas: Canvas, plan: _Plan, units: list[Unit], bodies: dict, gap_step
             ends = tuple(sorted((unit for unit in members if sides.get(unit.name) == side), key=lambda unit: unit.name)
                          for side in (LEFT, RIGHT))
             spacing = cap_gap if name == "caps" else gap
-            middle = [unit for unit in members if unit.pair]
-            across = sum(_width(unit) + spacing for unit in middle) + spacing
+            middle = sorted((unit for unit in members if unit.pair or unit.name in bridges), key=lambda unit: (not unit.pair, unit.name))
+            reach = {LEFT: 0, RIGHT: 0}
+            for index, unit in enumerate(middle):
+                if index == 0:
+                    reach = {LEFT: _width(unit) // 2, RIGHT: _width(unit) - _width(unit) // 2}
+                else:
+                    reach[RIGHT if index % 2 else LEFT] += spacing + _width(unit)
+            across = 2 * (max(reach.values()) + spacing) if middle else 0
             rows[name] = _Row(name, upside_down, left, right, ends, [], spacing, max(axis, spacing, 2 * canvas.up(across // 2)), middle=middle)
     return {name: row for name, row in rows.items() if row.units()}
+
+
+def _bridge(plan: _Plan, unit: Unit) -> bool:
+    """An unpaired MOS between a net and its twin, such as an equalizer, which stands on the axis."""
+    device = unit.device
+    return (isinstance(device, Mos) and unit.half == CENTRE and not unit.pair and device.d != device.s
+            and plan.twin.get(device.d) == device.s)
 
 
 def _ways(units: list[Unit], bodies: dict, shared: set) -> set:
@@ -812,8 +864,12 @@ def _lanes(canvas: Canvas, plan: _Plan, stubs: list[Stub], routed: set, gap_step
         lanes[net] = Lane(net, least - margin, most + margin, plan.sided(net))
         for riser in (roles.upper, roles.lower):
             _aim(canvas, [stub for stub in mine if stub.riser == riser], least, most)
-    scores = {net: sum(1 if stub.riser == roles.upper else -1 for stub in stubs if stub.net == net)
-              / max(1, sum(1 for stub in stubs if stub.net == net)) for net in lanes}
+    scores = {}
+    for net in lanes:
+        mine = [stub for stub in stubs if stub.net == net]
+        upper = len({stub.target for stub in mine if stub.riser == roles.upper})
+        lower = len({stub.target for stub in mine if stub.riser == roles.lower})
+        scores[net] = (upper - lower) * (len(mine) if plan.sided(net) else 1)
     return lanes, _levels(canvas, list(lanes.values()), scores)
 
 
@@ -840,8 +896,8 @@ def _stack(canvas: Canvas, top: db.Cell, rows: dict, units: list[Unit], bodies: 
             _under(canvas, tails, ptap)
     if "caps" in rows:
         members = rows["caps"].units()
-        floor = max([tie.footprint.top for tie in ties] + [_outline(rows["pmos"].units()).top if "pmos" in rows else channel_top])
-        _shift(members, floor + clearance - _outline(members).bottom)
+        floor = _outline(rows["pmos"].units()).bottom if "pmos" in rows else channel_top + clearance
+        _shift(members, floor - _outline(members).bottom)
     for unit in units:
         top.insert(db.CellInstArray(unit.drawn.cell.cell_index(), unit.trans))
     return ties
