@@ -314,10 +314,12 @@ class _Estimate:
             for unit in row.units():
                 for net in unit.nets.values():
                     self.terminals[net] = self.terminals.get(net, 0) + 1
-        self.known, self.shares = {}, {}
+        self.known, self.shares, self.weights = {}, {}, {}
 
     def weight(self, net: str) -> int:
-        return self.terminals.get(net, 0) if self.plan.sided(net) else 1
+        if net not in self.weights:
+            self.weights[net] = self.terminals.get(net, 0) if self.plan.sided(net) else 1
+        return self.weights[net]
 
     def pins(self, unit: Unit, mirror: bool, upside_down: bool) -> tuple[int, list]:
         key = (id(unit), mirror, upside_down)
