@@ -395,11 +395,12 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
 
     owners gives the device (0 or 1) of every finger left of the axis from the axis outwards, and the right
     half is its mirror image with the devices swapped. edge is the distance of the innermost gates from the
-    axis. The first device takes its gates and drains out above the active and the second below it, and
-    the cell turned by 180 degrees is itself with the devices swapped. The fingers around a drain share a
-    strip of poly past the active's edge, whose head past the inner finger takes the gate contact. The gate
-    bar lies next to the heads and the drain bar beyond it. The common source runs on a bar across the
-    middle of the active. The slots are ("d", 0) for the source, ("d", n) and ("g", n) for the drain and
+    axis. The first device takes its gates out above the active and its drains below it, the second the
+    other way round, and the cell turned by 180 degrees is itself with the devices swapped. The fingers
+    around a drain share a strip of poly past the active's edge, whose head past the inner finger takes the
+    gate contact. The gate bar lies next to the heads and the other device's drain bar beyond it, so that
+    no drain column passes the poly and the gate contacts of its own device. The common source runs on a
+    bar across the middle of the active. The slots are ("d", 0) for the source, ("d", n) and ("g", n) for the drain and
     gate of device n - 1.
     """
     key = ("pair", kind, width, length, owners, edge, spread)
@@ -445,8 +446,8 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
         columns.append((-(edge + index * pitch + gate + rules.contact_gate_space + contact.size), 1 - 2 * owner if index % 2 == 0 else 0))
     columns += [(-left - contact.size, -net) for left, net in columns[1:]]
     inside = (rules.contact_active_enclosure, finger - rules.contact_active_enclosure)
-    reach = {0: inside, 1: (min(canvas.down(middle), inside[1] - contact.size), inside[1]),
-             -1: (inside[0], max(canvas.up(middle), inside[0] + contact.size))}
+    reach = {0: inside, -1: (min(canvas.down(middle), inside[1] - contact.size), inside[1]),
+             1: (inside[0], max(canvas.up(middle), inside[0] + contact.size))}
     contacts = [(left, net, _column(canvas, cell, left, *reach[net], contact_pitch)) for left, net in columns if net >= 0]
     for box in [box for _, net, column in contacts if net > 0 for box in column]:
         canvas.box(cell, "contact", turned(box))
@@ -506,7 +507,7 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
         if net == 0:
             feed(left + contact.size // 2, low, high, "s", False)
         elif net > 0:
-            feed(left + contact.size // 2, low, high, "d", True)
+            feed(-(left + contact.size // 2), finger - high, finger - low, "d", True)
     for left in heads:
         feed(left + contact.size // 2, floor + enclosure - contact.above_end, head_top, "g", True)
 
@@ -519,7 +520,8 @@ def pair(canvas: Canvas, kind: str, width: float, length: float, owners: tuple[i
             terminals.append(Terminal(("d", 0), bar_metal, canvas.box(cell, bar_metal, db.Box(-half, box.bottom, half, box.top))))
             continue
         both(bar_metal, box)
-        terminals += [Terminal((net, 1), bar_metal, box), Terminal((net, 2), bar_metal, turned(box))]
+        mine, other = (box, turned(box)) if net == "g" else (turned(box), box)
+        terminals += [Terminal((net, 1), bar_metal, mine), Terminal((net, 2), bar_metal, other)]
     footprint = db.Box(-half, 0, half, finger) + cell.bbox()
     drawn = Drawn(cell, tuple(terminals), footprint, active=db.Box(-half, 0, half, finger),
                   poly=cell.bbox_per_layer(canvas.index("poly")))
