@@ -92,17 +92,17 @@ def _centred(canvas: Canvas, outer: int, inner: int) -> int:
 
 def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[tuple[int, int], ...],
         below: tuple[int, ...] = (), spread: float = 0.0, least: float = 0.0, short: tuple[int, ...] = (),
-        split: bool = False) -> Drawn:
+        split: bool = False, apart: float = 0.0) -> Drawn:
     """A row of gates over one active island, from x = 0, the active from y = 0 to width.
 
     fingers holds one (left, right) pair of diffusion slots per gate, and every finger starts on the slot
     that the one before it ended on. The slots in below get their bars under the active, the others above
     it, each side in slot order away from the active, and the gate bar lies above the upper bars. Bars of
-    different nets stand spread um apart at least, and are least um long at least. The contacts of the slots
-    in short cover only the half of the finger next to their bar. A split device has one finger and both
+    different nets stand spread um apart at least, the gate bar apart um from the others, and all are least
+    um long at least. The contacts of the slots in short cover only the half of the finger next to their bar. A split device has one finger and both
     bars above it at one height, each on its own side of the gate, so that it is its own mirror image.
     """
-    key = ("mos", kind, width, length, fingers, below, spread, least, short, split)
+    key = ("mos", kind, width, length, fingers, below, spread, least, short, split, apart)
     if key in canvas.cells:
         return canvas.cells[key]
     if kind not in ("nmos", "pmos"):
@@ -129,7 +129,7 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
     name = (f"{kind}_w{_name(finger)}_l{_name(gate)}_" + "".join(f"{left}{right}" for left, right in fingers)
             + (f"_b{''.join(map(str, below))}" if below else "") + (f"_s{_name(nm(spread))}" if spread else "")
             + (f"_r{_name(nm(least))}" if least else "") + (f"_h{''.join(map(str, short))}" if short else "")
-            + ("_p" if split else ""))
+            + ("_p" if split else "") + (f"_a{_name(nm(apart))}" if apart else ""))
     cell = canvas.cell(name)
 
     # fingers along x
@@ -190,7 +190,7 @@ def mos(canvas: Canvas, kind: str, width: float, length: float, fingers: tuple[t
     poly_floor = max(rules.poly_active_space, rules.poly_contact_active_space - rules.contact_poly_enclosure)
     middle = canvas.up(max(
         max(tops, default=highest) + local_wire.wide_space + halves[local],
-        max([bars[slot] + bar for slot in upper], default=finger) + gap + halves[bar_metal],
+        max([bars[slot] + bar for slot in upper], default=finger) + max(gap, nm(apart)) + halves[bar_metal],
         finger + max(poly_floor, rules.poly_endcap + rules.poly_space) + halves["poly"],
     ))
     span = _widen(canvas, db.Box(min(gates), 0, max(gates) + gate, 1), poly_bar)

@@ -208,7 +208,8 @@ def _mos_unit(canvas: Canvas, plan: _Plan, device: Mos, row: str, rail: str, out
         least = (risers * (width + canvas.up(nm(QUIET))) + via.size + 2 * via.below_end + extra) / 1000
     short = tuple(sorted(slots[net] for net in nets if plan.sided(net) or net in outer and any(map(plan.sided, upper))))
     split = device.fingers == 1 and plan.halves[device.name] == CENTRE and plan.twin.get(device.d) == device.s
-    drawn = devices.mos(canvas, device.kind, _finger(canvas, device), device.l, fingers, below, SPREAD, least, short, split)
+    drawn = devices.mos(canvas, device.kind, _finger(canvas, device), device.l, fingers, below, SPREAD, least, short, split,
+                        QUIET)
     terminals = {("d", slot): net for net, slot in slots.items()} | {"g": device.g}
     return Unit(device, drawn, terminals, row, plan.halves[device.name], tuple(("d", slot) for slot in below),
                 mirror=plan.halves[device.name] == RIGHT)
