@@ -7,7 +7,9 @@ from abbrix import AbbrixError
 from abbrix.circuit import Cap, Cell, Mos
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.layout import Canvas, draw, mim, mos
-from abbrix.layout.place import LEFT, RIGHT, _ends, _mos_unit, _plan
+from abbrix.layout import devices
+from abbrix.layout.place import (LEFT, QUIET, RIGHT, Stub, _assign, _Crowded, _ends, _mos_unit, _place_row,
+                                  _plan, _rows, _units)
 from cases.example_preamp import EXAMPLE
 
 BODIES = {"pmos": "VDD", "nmos": "VSS"}
@@ -133,6 +135,42 @@ def test_mos_short_contacts_cover_the_half_next_to_their_bar():
     assert max(box.top for box in below) <= 1000 <= min(box.bottom for box in above)
 
 
+@pytest.mark.parametrize("apart", [0.0, 1.0])
+def test_mos_gate_bar_stands_apart_from_the_diffusion_bars(apart):
+    canvas = Canvas(SG13G2)
+    drawn = mos(canvas, "nmos", 2.0, 0.13, ((0, 1),), below=(0,), spread=0.5, apart=apart)
+    bars = {terminal.slot: terminal.box for terminal in drawn.terminals}
+    assert bars["g"].bottom - bars["d", 1].top == (1000 if apart else 500)
+
+
+def test_split_mos_is_its_own_mirror_image():
+    canvas = Canvas(SG13G2)
+    drawn = mos(canvas, "pmos", 1.0, 0.13, ((0, 1),), short=(0, 1), least=4.0, split=True)
+    bars = {terminal.slot: terminal.box for terminal in drawn.terminals}
+    assert bars["d", 0].bottom == bars["d", 1].bottom and bars["d", 0].right < bars["d", 1].left
+    centre = drawn.active.center().x
+    turn = db.Trans(db.Trans.M90, 2 * centre, 0)
+    for layer in ("active", "poly", "contact", "metal1", "via1", "metal2"):
+        shapes = db.Region(drawn.cell.begin_shapes_rec(canvas.index(layer))).merged()
+        assert (shapes ^ shapes.transformed(turn)).is_empty(), layer
+
+
+def test_split_mos_takes_one_finger_only():
+    with pytest.raises(AbbrixError, match="split"):
+        mos(Canvas(SG13G2), "pmos", 2.0, 0.13, ((0, 1), (1, 0)), split=True)
+
+
+def test_interleaved_pair_takes_drains_out_away_from_gates():
+    canvas = Canvas(SG13G2)
+    owners, edge = devices.interleave(canvas, 3, 0.13)
+    drawn = devices.pair(canvas, "nmos", 1.8, 0.13, owners, edge, 1.0)
+    bars = {terminal.slot: terminal.box for terminal in drawn.terminals}
+    top, bottom = drawn.active.top, drawn.active.bottom
+    assert bars["g", 1].bottom > top and bars["d", 2].bottom > bars["g", 1].top
+    assert bars["g", 2].top < bottom and bars["d", 1].top < bars["g", 2].bottom
+    assert bars["d", 0].bottom > bottom and bars["d", 0].top < top
+
+
 def test_mim_limits():
     canvas = Canvas(SG13G2)
     mim(canvas, 1.15, 1.15)
@@ -230,6 +268,61 @@ def test_supply_and_switch_sources_face_away_from_the_channel():
         device = EXAMPLE.device(name)
         unit = _mos_unit(canvas, plan, device, device.kind, BODIES[device.kind], {"TAIL", "VSS"} if name == "M1" else set(), 0)
         assert [unit.nets[slot] for slot in unit.outer] == [outer]
+
+
+def test_equalizers_stand_on_the_axis():
+    canvas, plan = Canvas(SG13G2), _plan(EXAMPLE, BODIES)
+    units, _ = _units(canvas, plan, EXAMPLE, BODIES, 0)
+    rows = _rows(canvas, plan, units, BODIES, 0, 0)
+    assert [unit.name for unit in rows["pmos"].middle] == ["EQX"]
+    assert [unit.name for unit in rows["nmos"].middle] == ["EQP"]
+    for row in rows.values():
+        _place_row(row)
+    for name in ("pmos", "nmos"):
+        left, right = rows[name].middle[0].span()
+        assert left == -right
+        assert all(unit.span()[1] < left or unit.span()[0] > right for unit in rows[name].units() if unit not in rows[name].middle)
+
+
+def test_equalizer_stands_beside_an_interleaved_pair():
+    cell = replaced(EXAMPLE, M1=dataclasses.replace(EXAMPLE.device("M1"), w=6.0, fingers=3),
+                    M2=dataclasses.replace(EXAMPLE.device("M2"), w=6.0, fingers=3))
+    canvas, plan = Canvas(SG13G2), _plan(cell, BODIES)
+    units, _ = _units(canvas, plan, cell, BODIES, 0)
+    row = _rows(canvas, plan, units, BODIES, 0, 0)["nmos"]
+    assert [unit.name for unit in row.middle] == ["M1", "EQP"]
+    _place_row(row)
+    pair, equalizer = (unit.span() for unit in row.middle)
+    assert pair[0] == -pair[1] and equalizer[0] > pair[1]
+    assert all(unit.span()[1] < -equalizer[1] for unit in row.left)
+
+
+def _stubs_on_one_bar(names, bar_right):
+    """Three stubs on one bar of one device, sided P and N and common G, and a sided stub Q of a neighbour."""
+    device, neighbour = object(), object()
+    bar = db.Box(4215, -19410, bar_right, -19210)
+    stubs = [Stub(device, net, "metal2", bar.moved(0, 300 * index), 4360, bar_right - 145, -13000, "metal5", "metal4", target)
+             for index, (net, target) in enumerate(zip(names, (4960, 6160, 6000)))]
+    stubs.append(Stub(neighbour, "Q", "metal2", db.Box(8300, -19410, 8700, -19210), 8490, 8490, -13000, "metal5", "metal4", 8490))
+    return stubs
+
+
+# P and N go to their targets first and leave G no room; packed from the low end the three need 2.4 um of
+# bar and stay 1.2 um from Q, so the bar must reach 6.76 um
+@pytest.mark.parametrize("bar_right, fits", [(6905, True), (6900, False)])
+def test_stubs_of_a_crowded_device_are_packed_again(bar_right, fits):
+    from abbrix.layout.place import _Plan
+
+    plan = _Plan({}, {}, {"P": "N", "N": "P", "Q": "R", "R": "Q"}, set())
+    stubs = _stubs_on_one_bar(("P", "N", "G"), bar_right)
+    if not fits:
+        with pytest.raises(_Crowded, match="no room"):
+            _assign(Canvas(SG13G2), plan, stubs)
+        return
+    _assign(Canvas(SG13G2), plan, stubs)
+    xs = sorted(stub.x for stub in stubs)
+    step = devices.wire_width(Canvas(SG13G2), "metal5") + round(QUIET * 1000)
+    assert all(second - first >= step for first, second in zip(xs, xs[1:]))
 
 
 @pytest.mark.parametrize("fingers", [(1, 4), (4, 1)])
