@@ -51,6 +51,10 @@ The gates start every conversion at VSS and must reach VCM through SZ while the 
 
 ## Layout
 
-The layout is drawn by our own generators as two halves about a vertical axis. The input pair M1, M2 is one strip across the axis, its fingers interleaved so that both devices share their centroid and their source TAIL in the middle. Each CIN stands above its own half, the gate nets GP and GN are routed inside their half, and only the bias and phase lines run on channel tracks across the cell. The other pairs sit side by side as mirror images, so a process gradient across them is not cancelled. The interleaving needs at least three fingers per device (and not four or five), and with fewer the pair falls back to mirror images too.
+The layout is drawn by our own generators as two halves about a vertical axis. The PMOS devices stand in one row with their well tie on top, the NMOS devices in a row below it with the substrate tie underneath, and the tail MT in a row of its own under that tie. Between the two rows runs a channel of metal4 tracks, one per net, and every terminal reaches its track by a riser (metal3 from above, metal5 from below). The capacitors are drawn over the PMOS row of their half, where nothing above metal3 is used, so their plates add no height to the cell.
+
+The input pair M1, M2 is one strip across the axis, its fingers interleaved so that both devices share their centroid and their source TAIL in the middle. Each device takes its gates out on one side of the strip and its drains on the other, so that no drain column passes the gate contacts of its own device. The interleaving needs at least three fingers per device (and not four or five), and with fewer the pair falls back to mirror images. The other matched pairs of the netlist, the plate switches among them, sit side by side as mirror images, so a process gradient across them is not cancelled. The equalizers EQX and EQP join a net to its twin, so they stand on the axis, EQX in the middle of the PMOS row and EQP beside the input pair. With one finger, such a device has its two diffusion bars at one height on either side of the gate and is its own mirror image, which keeps X and Y, and P and N, alike. The phase inverters and the gate that makes TAP stand at the row ends.
+
+The tracks of a half's own nets (GP, INP, X, P, LP and their twins) take the channel levels nearest the row that most of their risers come from, and keep 1 um from other wires. Every gate bar also keeps 1 um from the diffusion bars of its device, because the coupling of a switch's gate to its drain bar is wiring on the gate or plate net.
 
 The wiring of the layout is the sum of the extracted capacitance that each net carries to all other nets. In the sign-off run on commit 8c29fa3 (the gain bench's extracted netlist) it was 22.6 and 23.0 fF on the two gates, 24.7 and 25.5 fF on X and Y, 11.1 and 10.8 fF on P and N, 4.7 fF on each plate and 73 fF on TAIL. The kit's choices take 22.8, 25.1, 10.9 and 4.7 fF. These figures must be measured again whenever the placement or the device sizes change. With them the sized schematic gives 24.54 dB at ss_hot_bcs and the extracted netlist 24.12 dB. The other 0.42 dB is not accounted for yet. The first suspect is the devices themselves: the extraction splits each into single fingers with the junction areas drawn, which the schematic's finger model does not reproduce.
