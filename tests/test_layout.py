@@ -270,6 +270,17 @@ def test_supply_and_switch_sources_face_away_from_the_channel():
         assert [unit.nets[slot] for slot in unit.outer] == [outer]
 
 
+@pytest.mark.parametrize("upper, over", [("metal3", True), ("metal5", False)])
+def test_capacitors_stand_over_the_pmos_row_above_its_risers(tmp_path, upper, over):
+    roles = dataclasses.replace(SG13G2.metal_roles, upper=upper, lower="metal3" if upper == "metal5" else "metal5")
+    kit = dataclasses.replace(SG13G2, metal_roles=roles)
+    draw(kit, EXAMPLE, tmp_path / "caps.gds")
+    layout, top = flat(tmp_path / "caps.gds", EXAMPLE.name)
+    plates, well = region(layout, top, SG13G2.layers.mim), region(layout, top, SG13G2.layers.nwell)
+    assert (plates & well).is_empty() != over
+    assert (plates.bbox().bottom < well.bbox().top) == over
+
+
 def test_equalizers_stand_on_the_axis():
     canvas, plan = Canvas(SG13G2), _plan(EXAMPLE, BODIES)
     units, _ = _units(canvas, plan, EXAMPLE, BODIES, 0)

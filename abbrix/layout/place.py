@@ -245,7 +245,7 @@ class _Row:
     gap: int = 0         # between units
     axis: int = 0        # between the halves
     offset: int = 0      # from the axis to the halves
-    middle: list = dataclasses.field(default_factory=list)    # interleaved pairs across the axis of a half row
+    middle: list = dataclasses.field(default_factory=list)    # interleaved pairs and bridges across the axis of a half row
 
     def units(self) -> list[Unit]:
         return self.left + self.right + self.ends[0] + self.ends[1] + self.centre + self.middle
@@ -256,7 +256,8 @@ def _width(unit: Unit) -> int:
 
 
 def _place_row(row: _Row) -> None:
-    """Left half outwards from -axis / 2, its partners mirrored, then the ends, or the centre units side by side."""
+    """Left half outwards from -axis / 2, its partners mirrored, then the ends, or the centre units side by side.
+    The first unit across the axis is centred on it, and the others stand right and left of it in turn."""
     gap, axis = row.gap, row.axis
     if row.middle:
         first = row.middle[0]
@@ -435,7 +436,6 @@ def _arrange(rows: list[_Row], estimate: _Estimate) -> None:
         cost = estimate.cost(choices)
         if cost < best:
             best, chosen = cost, choices
-
     for row in rows:
         order, flips, row.offset = chosen[row.name]
         partner = dict(zip(map(id, row.left), row.right))
@@ -671,8 +671,9 @@ def draw(kit: Kit, cell: Cell, path: Path) -> Result:
     The circuit is drawn as two halves that are mirror images about x = 0: the first device of every
     matched pair on the left, its partner on the right. The PMOS stand in one row in an n-well with its tie
     along the top, the NMOS in a row below with the substrate tie under it, and a pair's tail in a row
-    under that tie. Sources on a row's supply face the tie and join it directly. The capacitors stand in a
-    row above the n-well. Between the PMOS and NMOS rows runs a channel of tracks, each only as long as its
+    under that tie. Sources on a row's supply face the tie and join it directly. The capacitors stand over
+    the PMOS row where their bottom plate lies above the metal of the risers from above, else in a row
+    above the n-well. Between the PMOS and NMOS rows runs a channel of tracks, each only as long as its
     pins' span, and every other terminal bar sends a riser to its net's track. The kit's metal roles name
     the metals, and the risers from above and from below are on different metals, so that the rows never
     cross (metal4 tracks, metal3 from above and metal5 from below on SG13G2). A half's own nets keep a
@@ -899,7 +900,11 @@ def _stack(canvas: Canvas, top: db.Cell, rows: dict, units: list[Unit], bodies: 
             _under(canvas, tails, ptap)
     if "caps" in rows:
         members = rows["caps"].units()
-        floor = _outline(rows["pmos"].units()).bottom if "pmos" in rows else channel_top + clearance
+        if "pmos" in rows and _number(canvas.layers.mim_bottom) > _number(roles.upper):
+            floor = _outline(rows["pmos"].units()).bottom
+        else:
+            floor = max([tie.footprint.top for tie in ties] + [_outline(rows["pmos"].units()).top if "pmos" in rows else channel_top])
+            floor += clearance
         _shift(members, floor - _outline(members).bottom)
     for unit in units:
         top.insert(db.CellInstArray(unit.drawn.cell.cell_index(), unit.trans))
@@ -1017,6 +1022,10 @@ def _to_tail(canvas: Canvas, top: db.Cell, unit: Unit, net: str, bar: db.Box, ta
         low, high = max(low, reach_low), min(high, reach_high)
     return Stub(unit.device, net, roles.bar, bar, low, high, target.center().y, roles.upper, roles.bar,
                 target=(low + high) // 2)
+
+
+def _number(metal: str) -> int:
+    return int(metal.removeprefix("metal"))
 
 
 def _shift(units: list[Unit], dy: int) -> None:
