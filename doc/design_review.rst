@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding against the plan of the comparator slice to the test or run that closes it. The findings are those of "Design review of the architecture" beside the plan: faults at the limits (L), in ordinary operation (O) and against the budgets (B), one found before that review (E), and the cases of its second round (P). The plan was changed for each finding. "Open" means the part that closes it is not built yet and stands on ``signoff/pending``.
+This table follows each finding against the plan of the comparator slice to the test or run that closes it. The findings are those of "Design review of the architecture" beside the plan: faults at the limits (L), in ordinary operation (O) and against the budgets (B), one found before that review (E), the cases of its second round (P) and those of the review of the revised plan (R). The plan was changed for each finding. "Open" means the part that closes it is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +20,9 @@ This table follows each finding against the plan of the comparator slice to the 
      - The sizing's saturation check at every corner and crossing, with a unit case 1 mV past the margin.
      - Done. The check holds at the five corners and both crossings (``views/sg13g2/sizing.md``); ``tests/test_sizing.py`` fails a case at 49 mV and passes one at 51 mV.
    * - L3
-     - Bootstrapped VIN switch; the decision and power-on benches run after conversions at both ends of the range.
+     - A VIN switch sized for the settling (a transmission gate, see P5); the decision and power-on benches run after conversions at both ends of the range.
      - The input-switch check, the decision bench and the power-on bench.
-     - Open, with the whole slice.
+     - Input-switch check done: the VIN step must settle to 1% within the amplify window at thresholds 1, 32 and 63, with cases at 1.01 and 0.99 of the window, and ``input_time`` agrees with an ngspice transient of the same network within 1%. The power-on bench enters threshold 1 from the top of the range, 63 from the bottom and 32 from both. At the ss_cold crossing the check misses at threshold 32, which the sizing report lists. The decision bench is open, with the whole slice.
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
@@ -34,7 +34,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - O1
      - A gate-reset check, with SZ sized to pass it and its capacitance carried into the gate node.
      - The check with unit cases just past each bound, and the gate level when AZE falls in the power-on bench.
-     - Check done, with cases at 20.1 and 19.9 mV and 0.31 and 0.29 mV. It solves the network of plate and gate exactly, which an ngspice transient confirms within 5%. The match bound sets AZE at 0.68 ns at fs_low. The power-on bench is open.
+     - Replaced by the reset check of P2 and R1, which judges both plates and gates with the plates on V0 and then on their taps. The first release's check, with its fixed 5% width skew between the halves, is gone.
    * - O2
      - A settling check for both windows at every corner; speed bought with current.
      - The settling check and the power-on bench at every corner.
@@ -74,7 +74,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - P2
      - The plates are held on V0 while the gates reset and go to their taps before AZE falls; the reset check judges both plates as well as the gates.
      - The reset check at thresholds 1, 32 and 63 with cases just past its bounds, and the power-on bench printing plate and gate levels when AZE falls.
-     - Open, with the input switches. It stands on ``signoff/pending``.
+     - Done at the specification's corners: plates within 1 mV of VREF and gates within 20 mV of VCM when AZE falls, with cases at 1.001 and 0.999 mV and at 20.1 and 19.9 mV, the failing corner and threshold named in both orders, and the two-stretch model held to an ngspice transient within 1%. The power-on bench prints the levels (see the datasheet). At the ss_cold crossing a transmission gate at mid-scale is nearly off and the check misses at threshold 32, so the row stays on ``signoff/pending``.
    * - P3
      - The offset row samples 30 seeds at each of the five transistor corners.
      - The offset row at five corners in CI, and the time of one sample in ``doc/ci_time.md``.
@@ -86,4 +86,12 @@ This table follows each finding against the plan of the comparator slice to the 
    * - P5
      - No device sees more than the kit's rating across any two terminals, so a bootstrap is used only with a limited gate drive.
      - The device-voltage bench at the highest supply, held by a row of the project's own configuration.
-     - Open, with the input switches. It stands on ``signoff/pending``.
+     - The VIN switch and its twin on VREFD are transmission gates whose gates swing between the rails, and no node of the preamplifier is driven outside them, so no device can see more than the highest supply (1.32 V) across two terminals. The device-voltage bench comes with the array, and the row stays on ``signoff/pending`` until it runs.
+   * - R1
+     - Both plates rest on V0 while SZ lifts the gates and go to their taps at t_tap, so each tap delivers only CIN (VREF - V0).
+     - The reset check with the plates on V0 until t_tap, and the decision bench at tap 32 on the ladder model.
+     - The plate switches, V0 and the reset check are done (as P2). The ladder model and the decision bench come with the array and the whole slice.
+   * - R3
+     - Equalizers short X to Y (EQX, PMOS, since X and Y rise toward VDD once powered down) and P to N (EQP, NMOS, since P and N fall toward VSS) while PD is high.
+     - The sizing's equalizer time, the power-on bench entered from a conversion at the other end of the range, and later the offset and decision benches.
+     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The offset part comes with the offset bench.

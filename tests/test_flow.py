@@ -11,10 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from abbrix import AbbrixError, cli, flow, kits, simulate, spec
+from abbrix import AbbrixError, cli, flow, kits, poweron, simulate, spec
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.report import sizing_report
-from abbrix.sizing import CheckFailed, Choices
+from abbrix.sizing import CheckFailed, Choices, settle_time
 from cases.typical_sizing import at, sizing_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -424,3 +424,20 @@ def test_standby_current_agrees_with_the_powerdown_bench(tmp_path):
     predicted = sizing.points["tt"].standby_current
     assert 0.6 <= simulated / predicted <= 1.6, \
         f"predicted {predicted * 1e6:.3f} uA, simulated {simulated * 1e6:.3f} uA at tt"
+
+
+def test_power_on_time_agrees_with_the_stage_time_constants(tmp_path):
+    # the hand figure: AMP, then the 90% step of two real poles at the corner whose poles are slowest
+    sizing = flow.load_sizing(built("sizing.json"))
+    kit, limits_spec = SG13G2, limits()
+    listed = [corner.name for corner in limits_spec.corners]
+    slow = max(listed, key=lambda name: sizing.points[name].tau1 + sizing.points[name].tau2)
+    point = sizing.points[slow]
+    hand = sizing.phases["t_amp"] + settle_time(point.tau1, point.tau2, 0.9)
+
+    text = simulate.deck(kit, limits_spec, limits_spec.corner(slow), ROOT / "benches" / "poweron.sp",
+                         flow.cells_text(kit, sizing, wiring=True))
+    simulate.run(kit, tmp_path / "poweron", text)
+    measured = poweron.measure(tmp_path / "poweron")["t90_ns"] * 1e-9
+    assert 0.67 <= measured / hand <= 1.5, \
+        f"t90 {measured * 1e9:.3f} ns by the bench at {slow}, {hand * 1e9:.3f} ns from the time constants"

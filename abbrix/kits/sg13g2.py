@@ -43,16 +43,16 @@ RULES = Rules(
 
 # Sizing choices. The wiring figures come from extractions of our own layout of the preamplifier.
 SIZING = dict(
-    gm_id_input=10.0, gm_id_load1=12.8, gm_id_load2=6.6, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
+    gm_id_input=11.0, gm_id_load1=13.3, gm_id_load2=6.75, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
     l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.18e-6,
-    tail_current=500e-6, stage2_current=250e-6, cin=80e-15,
+    tail_current=565e-6, stage2_current=190e-6, cin=180e-15,
     amp_gap=150e-12, latch_hold=60e-12, latch_time=120e-12,
-    gain_margin_db=0.7, r1_max=1.05, r2=0.8,
-    sz_width=12.0, v0_switch=48.0, tap_switch=64.0, input_switch=32.0, switch_n_share=0.25, equalizer=2.0,
-    s1_width=4.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
+    gain_margin_db=0.7, r1_max=1.05, r2=0.755,
+    sz_width=15.0, v0_switch=77.0, tap_switch=53.0, input_switch=35.0, switch_n_share=0.43, equalizer=8.0,
+    s1_width=3.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
     cout=25e-15, latch_input=3e-15,
-    wiring_gate=5e-15, wiring_plate=10e-15, wiring_stage=10e-15, wiring_output=8e-15, v0_level=0.6,
-    tap_ohms=250.0, iref=50e-6, vcm_margin=0.105, finger_max=2.0, vcml_fraction=0.75,
+    wiring_gate=10e-15, wiring_plate=17e-15, wiring_stage=19e-15, wiring_output=10.5e-15, v0_level=0.6,
+    tap_ohms=250.0, iref=50e-6, vcm_margin=0.078, finger_max=2.0, vcml_fraction=0.75,
 )
 
 SG13G2 = Kit(

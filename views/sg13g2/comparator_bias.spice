@@ -5,29 +5,19 @@ XMB1 PB VBN VSS VSS sg13_lv_nmos w=35.640u l=0.500u ng=18
 XMP0 PB PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMP1 VCM PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMP2 RA PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
-XMR1 VCM VCM TR VSS sg13_lv_nmos w=5.430u l=0.130u ng=3
+XMR1 VCM VCM TR VSS sg13_lv_nmos w=3.380u l=0.130u ng=2
 XMRT TR VBN VSS VSS sg13_lv_nmos w=71.280u l=0.500u ng=36
-XMRA RA RA VSS VSS sg13_lv_nmos w=1.700u l=0.500u ng=1
-XMRB VDDB RA TR VSS sg13_lv_nmos w=13.370u l=0.500u ng=7
+XMRA RA RA VSS VSS sg13_lv_nmos w=2.080u l=0.500u ng=2
+XMRB VDDB RA TR VSS sg13_lv_nmos w=13.300u l=0.500u ng=7
 XMP3 VCML PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMLC VCML VCML LM VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
 XMLD LM LM VSS VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
-XCRES1 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES2 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES3 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES4 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES5 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES6 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES7 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES8 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES9 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES10 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES11 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES12 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES13 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES14 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES15 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES16 VCM VSS cap_cmim w=67.980u l=67.980u
-XCRES17 VCM VSS cap_cmim w=67.980u l=67.980u
+XCRES1 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES2 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES3 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES4 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES5 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES6 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES7 VCM VSS cap_cmim w=66.510u l=66.510u
 XCRESL VCML VSS cap_cmim w=12.860u l=12.860u
 .ends comparator_bias

@@ -6,106 +6,135 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 
 | device | w (um) | l (um) | fingers |
 | --- | --- | --- | --- |
-| IAZEN | 18.300 | 0.130 | 10 |
-| IAZEP | 36.480 | 0.130 | 19 |
+| EQP | 4.000 | 0.130 | 2 |
+| EQX | 8.000 | 0.130 | 4 |
+| IAMPN | 7.760 | 0.130 | 4 |
+| IAMPP | 15.520 | 0.130 | 8 |
+| IAZEN | 3.340 | 0.130 | 2 |
+| IAZEP | 6.680 | 0.130 | 4 |
 | IAZN | 0.600 | 0.130 | 1 |
 | IAZP | 1.200 | 0.130 | 1 |
-| M1 | 36.480 | 0.130 | 19 |
-| M2 | 36.480 | 0.130 | 19 |
-| M3 | 21.230 | 0.130 | 11 |
-| M4 | 21.230 | 0.130 | 11 |
+| IAZPN | 17.100 | 0.130 | 9 |
+| IAZPP | 34.200 | 0.130 | 18 |
+| IPDN | 0.890 | 0.130 | 1 |
+| IPDP | 1.780 | 0.130 | 1 |
+| ITAPN | 11.760 | 0.130 | 6 |
+| ITAPP | 23.520 | 0.130 | 12 |
+| M1 | 19.100 | 0.130 | 10 |
+| M2 | 19.100 | 0.130 | 10 |
+| M3 | 19.000 | 0.130 | 10 |
+| M4 | 19.000 | 0.130 | 10 |
 | MB0 | 35.640 | 0.500 | 18 |
 | MB1 | 35.640 | 0.500 | 18 |
-| ML1 | 32.470 | 0.130 | 17 |
-| ML2 | 32.470 | 0.130 | 17 |
+| ML1 | 30.000 | 0.130 | 15 |
+| ML2 | 30.000 | 0.130 | 15 |
 | MLC | 5.670 | 0.500 | 3 |
 | MLD | 5.670 | 0.500 | 3 |
-| MN1 | 1.210 | 0.180 | 1 |
-| MN2 | 1.210 | 0.180 | 1 |
+| MN1 | 1.050 | 0.180 | 1 |
+| MN2 | 1.050 | 0.180 | 1 |
 | MP0 | 10.560 | 0.500 | 6 |
 | MP1 | 10.560 | 0.500 | 6 |
 | MP2 | 10.560 | 0.500 | 6 |
 | MP3 | 10.560 | 0.500 | 6 |
-| MR1 | 5.430 | 0.130 | 3 |
-| MRA | 1.700 | 0.500 | 1 |
-| MRB | 13.370 | 0.500 | 7 |
+| MR1 | 3.380 | 0.130 | 2 |
+| MRA | 2.080 | 0.500 | 2 |
+| MRB | 13.300 | 0.500 | 7 |
 | MRT | 71.280 | 0.500 | 36 |
-| MT | 479.590 | 0.500 | 241 |
-| MX1 | 27.720 | 0.130 | 14 |
-| MX2 | 27.720 | 0.130 | 14 |
-| MY1 | 0.970 | 0.180 | 1 |
-| MY2 | 0.970 | 0.180 | 1 |
-| S1 | 20.000 | 0.130 | 10 |
-| S2 | 20.000 | 0.130 | 10 |
+| MT | 404.000 | 0.500 | 202 |
+| MX1 | 26.600 | 0.130 | 14 |
+| MX2 | 26.600 | 0.130 | 14 |
+| MY1 | 0.790 | 0.180 | 1 |
+| MY2 | 0.790 | 0.180 | 1 |
+| NTA | 9.000 | 0.130 | 5 |
+| NTB | 9.000 | 0.130 | 5 |
+| PTA | 36.000 | 0.130 | 18 |
+| PTB | 36.000 | 0.130 | 18 |
+| S1 | 3.000 | 0.130 | 2 |
+| S2 | 3.000 | 0.130 | 2 |
+| SI1N | 15.040 | 0.130 | 8 |
+| SI1P | 34.920 | 0.130 | 18 |
+| SI2N | 15.040 | 0.130 | 8 |
+| SI2P | 34.920 | 0.130 | 18 |
 | SL1 | 1.000 | 0.130 | 1 |
 | SL2 | 1.000 | 0.130 | 1 |
-| SZ1N | 41.160 | 0.130 | 21 |
-| SZ1P | 82.320 | 0.130 | 42 |
-| SZ2N | 41.160 | 0.130 | 21 |
-| SZ2P | 82.320 | 0.130 | 42 |
+| SR1N | 22.800 | 0.130 | 12 |
+| SR1P | 52.920 | 0.130 | 27 |
+| SR2N | 22.800 | 0.130 | 12 |
+| SR2P | 52.920 | 0.130 | 27 |
+| SV1 | 76.830 | 0.130 | 39 |
+| SV2 | 76.830 | 0.130 | 39 |
+| SZ1 | 15.040 | 0.130 | 8 |
+| SZ2 | 15.040 | 0.130 | 8 |
 
 | capacitor | value (fF) | side (um) |
 | --- | --- | --- |
-| CIN1, CIN2 | 425.7 | 16.79 |
+| CIN1, CIN2 | 180.0 | 10.90 |
 | COUT1, COUT2 | 25.0 | 4.03 |
-| CRES (VCM reservoir) | 118028 | 67.98 |
+| CRES (VCM reservoir) | 46522 | 66.51 |
 
-Load ratios: r1 = 0.854 in stage 1, r2 = 0.800 in stage 2. Reference current 50 uA.
+Load ratios: r1 = 0.889 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
 
 ## Operating point and predicted figures
 
 | corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 627 | 223 | 0.790 | 37 | 0.253 | 0.678 | 0.672 | 4.78 | 7.17 | 249.4 | 0.631 | 26.69 | 25.26 | 265 | 154 |
-| ss_hot | 1.08 | 651 | 208 | 0.844 | 34 | 0.277 | 0.545 | 0.700 | 4.20 | 6.69 | 239.1 | 0.662 | 25.38 | 24.16 | 243 | 178 |
-| ff_cold | 1.32 | 624 | 252 | 0.738 | 43 | 0.240 | 0.827 | 0.650 | 5.08 | 7.54 | 256.2 | 0.599 | 27.21 | 25.75 | 275 | 131 |
-| sf_low | 1.08 | 610 | 201 | 0.819 | 39 | 0.250 | 0.593 | 0.688 | 4.74 | 6.88 | 250.3 | 0.630 | 26.24 | 24.94 | 264 | 162 |
-| fs_low | 1.08 | 630 | 205 | 0.755 | 31 | 0.233 | 0.522 | 0.632 | 4.52 | 6.85 | 250.5 | 0.630 | 25.80 | 24.48 | 245 | 157 |
-| ss_hot_bcs | 1.08 | 654 | 209 | 0.844 | 39 | 0.281 | 0.545 | 0.700 | 4.17 | 6.68 | 238.9 | 0.616 | 24.70 | 23.49 | 241 | 178 |
-| ss_cold | 1.08 | 553 | 157 | 0.856 | 34 | 0.224 | 0.466 | 0.706 | 4.69 | 7.06 | 253.7 | 0.627 | 26.35 |  | 259 | 173 |
-| ff_hot_low | 1.08 | 717 | 263 | 0.713 | 37 | 0.277 | 0.681 | 0.619 | 4.34 | 6.75 | 242.4 | 0.637 | 25.42 |  | 245 | 149 |
+| tt | 1.20 | 516 | 176 | 0.802 | 38 | 0.233 | 0.687 | 0.663 | 4.84 | 6.59 | 95.3 | 0.654 | 26.38 | 24.85 | 318 | 172 |
+| ss_hot | 1.08 | 533 | 163 | 0.854 | 32 | 0.250 | 0.557 | 0.688 | 4.27 | 6.26 | 88.9 | 0.690 | 25.31 | 23.93 | 298 | 204 |
+| ff_cold | 1.32 | 515 | 201 | 0.751 | 46 | 0.224 | 0.836 | 0.642 | 5.09 | 6.91 | 99.2 | 0.620 | 26.77 | 25.22 | 325 | 145 |
+| sf_low | 1.08 | 500 | 158 | 0.831 | 37 | 0.228 | 0.603 | 0.678 | 4.77 | 6.36 | 95.0 | 0.655 | 25.96 | 24.54 | 319 | 183 |
+| fs_low | 1.08 | 518 | 162 | 0.767 | 33 | 0.214 | 0.532 | 0.622 | 4.55 | 6.33 | 95.2 | 0.654 | 25.50 | 24.06 | 293 | 177 |
+| ss_hot_bcs | 1.08 | 536 | 164 | 0.854 | 37 | 0.254 | 0.557 | 0.689 | 4.25 | 6.25 | 88.8 | 0.646 | 24.70 | 23.32 | 296 | 203 |
+| ss_cold | 1.08 | 455 | 123 | 0.869 | 34 | 0.207 | 0.474 | 0.698 | 4.60 | 6.56 | 95.3 | 0.654 | 25.90 |  | 306 | 195 |
+| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 36 | 0.249 | 0.693 | 0.607 | 4.41 | 6.27 | 91.4 | 0.663 | 25.27 |  | 297 | 170 |
 
-The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
+The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
 ## Checks
 
 | check | bound | worst corner | worst value | state |
 | --- | --- | --- | --- | --- |
-| saturation | >= 50 mV | ss_hot_bcs | 91 mV (M1) | met |
-| gate reset, level | <= 20 mV | fs_low | 2.46 mV | met |
-| gate reset, match | <= 0.3 mV | fs_low | 0.293 mV | met |
-| offset range | <= 100% of the linear range on one side | ff_hot_low | 81% | met |
-| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.567 | met |
-| VCM droop | <= 20 mV | ss_hot_bcs | 8.6 mV | met |
-| phases | in order, end <= 1.80 ns | slowest | 1.800 ns | met |
+| saturation | >= 50 mV | ss_hot_bcs | 102 mV (M1) | met |
+| reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.982 mV | met |
+| reset, gates from VCM | <= 20 mV | fs_low, threshold 1 | 0.65 mV | met |
+| input switch, 1% of the step | <= 990 ps amplify window | fs_low, threshold 32 | 975 ps | met |
+| reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 71.263 mV | misses |
+| reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 4.75 mV | met |
+| input switch, 1% of the step, crossings | <= 990 ps amplify window | ss_cold, threshold 32 | 3968 ps | misses |
+| offset range | <= 100% of the linear range on one side | ff_cold | 94% | met |
+| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.640 | met |
+| VCM droop | <= 20 mV | ss_cold | 8.5 mV | met |
+| phase order | in order | slowest |  | met |
+| conversion in the period | end <= 1.80 ns | slowest | 3.128 ns | misses |
 | gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
-| fault (prediction) | < 24 dB | ss_hot_bcs | 23.49 dB | met |
-| settling, power-on (prediction) | <= 0.4 ns | slowest | 1.675 ns | predicted miss |
-| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 3.914 pJ | predicted miss |
-| powered-down current (prediction) | <= 1 uA | tt | 0.533 uA | met |
+| fault (prediction) | < 24 dB | ss_hot_bcs | 23.32 dB | met |
+| settling, power-on (prediction) | <= 0.4 ns | slowest | 2.741 ns | predicted miss |
+| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.407 pJ | predicted miss |
+| powered-down current (prediction) | <= 1 uA | tt | 0.398 uA | met |
 
 ## Phase times
 
 | phase | time (ns) |
 | --- | --- |
-| t_aze | 0.680 |
-| t_az | 0.755 |
-| t_amp | 0.830 |
-| t_lat | 1.680 |
-| t_pd | 1.740 |
-| t_latf | 1.800 |
-| t_on90 | 1.675 |
-| t_down | 0.050 |
+| t_tap | 0.565 |
+| t_aze | 1.605 |
+| t_az | 1.680 |
+| t_amp | 1.755 |
+| t_lat | 2.745 |
+| t_pd | 2.805 |
+| t_latf | 2.865 |
+| t_on90 | 2.741 |
+| t_down | 0.129 |
+| t_equal | 0.323 |
 
 ## Energy per conversion at the typical corner
 
 | part | pJ |
 | --- | --- |
-| static | 1.775 |
-| recharge | 1.108 |
-| nodes | 0.333 |
-| switches | 0.699 |
-| total | 3.914 |
+| static | 2.328 |
+| recharge | 0.438 |
+| nodes | 0.285 |
+| switches | 1.356 |
+| total | 4.407 |
 
 ## Confirmation by simulation
 
@@ -113,9 +142,12 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.54 | 23.38 |
+| 1 | 0.70 | 24.70 | 24.55 | 23.20 |
 
 ## Predicted misses
 
-- power-on predicted at 1.675 ns against 0.4 ns
-- energy predicted at 3.91 pJ, without the 20% spare under 1.5 pJ
+- phases: the conversion ends at 3.128 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- power-on predicted at 2.741 ns against 0.4 ns
+- energy predicted at 4.41 pJ, without the 20% spare under 1.5 pJ
+- at a crossing, reset: at ss_cold and threshold 32 the plates are 71.26 mV from VREF and the gates 4.7 mV from VCM when AZE falls
+- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 3968 ps to settle to 1%, and the amplify window is 990 ps
