@@ -59,10 +59,11 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
                       f"{margins[corner, device] * 1e3:.0f} mV ({device})",
                       _state(margins[corner, device] >= SATURATION_MARGIN, "fails")))
     taps = thresholds(spec)
-    listed = [corner.name for corner in spec.corners]
+    listed = [corner.name for corner in spec.corners if corner.name in sizing.points]
     crossings = [name for name in names if name not in listed]
     window = sizing.phases["t_lat"] - sizing.phases["t_amp"]
-    for label, chosen, miss in (("", listed, "fails"), (", crossings", crossings, "misses")):
+    judged = [("", listed, "fails")] + ([(", crossings", crossings, "misses")] if crossings else [])
+    for label, chosen, miss in judged:
         gaps = {(name, k): reset_gap(sizing.points[name], k, vref, sizing.tap_ohms, sizing.v0, sizing.phases["t_tap"],
                                      sizing.phases["t_aze"])
                 for name in chosen for k, vref in taps.items()}

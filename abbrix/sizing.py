@@ -637,9 +637,10 @@ class Designer:
         t_lat = round_ps(t_amp + t90)
         t_down = max(gate_down_time(point) for point in points.values())
         t_equal = max(point.equalize_time for point in points.values())
+        t_back = max(plate_back_time(point) for point in points.values())
         return {"t_tap": t_tap, "t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
                 "t_pd": t_lat + c.latch_hold, "t_latf": t_lat + c.latch_time, "t_on90": t_amp + t90,
-                "t_down": t_down, "t_equal": t_equal}
+                "t_down": t_down, "t_equal": t_equal, "t_back": t_back}
 
     def energy(self, point, widths, phases):
         """Energy of one conversion at the typical corner, counted at VDD."""
@@ -821,10 +822,21 @@ def gate_down_time(point):
     return point.down_ohms * (point.cin + point.gate_common) * math.log(1 / GATE_DOWN_LEVEL)
 
 
+def plate_back_time(point):
+    """Time for the V0 switch to bring a plate back within PLATE_RESET_LEVEL of V0 after the power-down edge.
+
+    When S1 pulls a gate down, CIN kicks its plate by most of the gate's fall, and after a full-scale input the two
+    halves are kicked apart by several hundred mV. A plate that is not back on V0 when the next conversion starts
+    lifts its gate differently from the other half, and the stages are still recovering when AZ falls. The plate
+    starts at most a supply away and sees CIN to the held gate.
+    """
+    return point.v0_ohms * (point.plate_cap + point.cin) * math.log(point.vdd / PLATE_RESET_LEVEL)
+
+
 def conversion_end(phases):
-    """LAT falls once Q is held, and the gates must be down and the decision cleared before the next power-on
-    edge."""
-    down = max(phases.get("t_down", math.nan), phases.get("t_equal", math.nan))
+    """LAT falls once Q is held, and the gates must be down, the decision cleared and the plates back on V0 before
+    the next power-on edge."""
+    down = max(phases.get(name, math.nan) for name in ("t_down", "t_equal", "t_back"))
     ends = (phases.get("t_latf", math.nan), phases.get("t_pd", math.nan) + down)
     return math.nan if any(math.isnan(end) for end in ends) else max(ends)
 

@@ -10,9 +10,10 @@
 
 * schedule
 * Where the conversion does not fit the period, the measured conversion waits
-* until the gates are down and the equalizers have cleared the entering one.
+* until the gates are down, the equalizers have cleared the entering one and
+* the plates are back on V0.
 .param period={1/fclk}
-.param next={max(period, t_pd + max(t_down, t_equal))}
+.param next={max(period, t_pd + max(t_down, max(t_equal, t_back)))}
 .param hold={t_pd + 3n}
 .param block={next + hold + period}
 .param b1={period} b2={b1 + block} b3={b2 + block} b4={b3 + block}

@@ -51,7 +51,7 @@ SIZING = dict(
     sz_width=15.0, v0_switch=77.0, tap_switch=53.0, input_switch=35.0, switch_n_share=0.43, equalizer=8.0,
     s1_width=3.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
     cout=25e-15, latch_input=3e-15,
-    wiring_gate=10e-15, wiring_plate=17e-15, wiring_stage=19e-15, wiring_output=10.5e-15, v0_level=0.6,
+    wiring_gate=11.4e-15, wiring_plate=22.1e-15, wiring_stage=22.0e-15, wiring_output=11.3e-15, v0_level=0.6,
     tap_ohms=250.0, iref=50e-6, vcm_margin=0.078, finger_max=2.0, vcml_fraction=0.75,
 )
 

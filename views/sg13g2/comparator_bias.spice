@@ -12,12 +12,12 @@ XMRB VDDB RA TR VSS sg13_lv_nmos w=13.300u l=0.500u ng=7
 XMP3 VCML PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XMLC VCML VCML LM VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
 XMLD LM LM VSS VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
-XCRES1 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES2 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES3 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES4 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES5 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES6 VCM VSS cap_cmim w=66.510u l=66.510u
-XCRES7 VCM VSS cap_cmim w=66.510u l=66.510u
+XCRES1 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES2 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES3 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES4 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES5 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES6 VCM VSS cap_cmim w=66.700u l=66.700u
+XCRES7 VCM VSS cap_cmim w=66.700u l=66.700u
 XCRESL VCML VSS cap_cmim w=12.860u l=12.860u
 .ends comparator_bias

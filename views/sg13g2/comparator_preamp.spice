@@ -5,8 +5,8 @@ XM2 Y GN TAIL VSS sg13_lv_nmos w=19.100u l=0.130u ng=10
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=404.000u l=0.500u ng=202
 XML1 X X VDD VDD sg13_lv_pmos w=30.000u l=0.130u ng=15
 XML2 Y Y VDD VDD sg13_lv_pmos w=30.000u l=0.130u ng=15
-XMX1 X Y VDD VDD sg13_lv_pmos w=26.600u l=0.130u ng=14
-XMX2 Y X VDD VDD sg13_lv_pmos w=26.600u l=0.130u ng=14
+XMX1 X Y VDD VDD sg13_lv_pmos w=26.740u l=0.130u ng=14
+XMX2 Y X VDD VDD sg13_lv_pmos w=26.740u l=0.130u ng=14
 XM3 P X VDD VDD sg13_lv_pmos w=19.000u l=0.130u ng=10
 XM4 N Y VDD VDD sg13_lv_pmos w=19.000u l=0.130u ng=10
 XMN1 P P VSS VSS sg13_lv_nmos w=1.050u l=0.180u ng=1

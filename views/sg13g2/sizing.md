@@ -41,8 +41,8 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | MRB | 13.300 | 0.500 | 7 |
 | MRT | 71.280 | 0.500 | 36 |
 | MT | 404.000 | 0.500 | 202 |
-| MX1 | 26.600 | 0.130 | 14 |
-| MX2 | 26.600 | 0.130 | 14 |
+| MX1 | 26.740 | 0.130 | 14 |
+| MX2 | 26.740 | 0.130 | 14 |
 | MY1 | 0.790 | 0.180 | 1 |
 | MY2 | 0.790 | 0.180 | 1 |
 | NTA | 9.000 | 0.130 | 5 |
@@ -70,22 +70,22 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | --- | --- | --- |
 | CIN1, CIN2 | 180.0 | 10.90 |
 | COUT1, COUT2 | 25.0 | 4.03 |
-| CRES (VCM reservoir) | 46522 | 66.51 |
+| CRES (VCM reservoir) | 46788 | 66.70 |
 
-Load ratios: r1 = 0.889 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
+Load ratios: r1 = 0.891 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
 
 ## Operating point and predicted figures
 
 | corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 516 | 176 | 0.802 | 38 | 0.233 | 0.687 | 0.663 | 4.84 | 6.59 | 95.3 | 0.654 | 26.38 | 24.85 | 318 | 172 |
-| ss_hot | 1.08 | 533 | 163 | 0.854 | 32 | 0.250 | 0.557 | 0.688 | 4.27 | 6.26 | 88.9 | 0.690 | 25.31 | 23.93 | 298 | 204 |
-| ff_cold | 1.32 | 515 | 201 | 0.751 | 46 | 0.224 | 0.836 | 0.642 | 5.09 | 6.91 | 99.2 | 0.620 | 26.77 | 25.22 | 325 | 145 |
-| sf_low | 1.08 | 500 | 158 | 0.831 | 37 | 0.228 | 0.603 | 0.678 | 4.77 | 6.36 | 95.0 | 0.655 | 25.96 | 24.54 | 319 | 183 |
-| fs_low | 1.08 | 518 | 162 | 0.767 | 33 | 0.214 | 0.532 | 0.622 | 4.55 | 6.33 | 95.2 | 0.654 | 25.50 | 24.06 | 293 | 177 |
-| ss_hot_bcs | 1.08 | 536 | 164 | 0.854 | 37 | 0.254 | 0.557 | 0.689 | 4.25 | 6.25 | 88.8 | 0.646 | 24.70 | 23.32 | 296 | 203 |
-| ss_cold | 1.08 | 455 | 123 | 0.869 | 34 | 0.207 | 0.474 | 0.698 | 4.60 | 6.56 | 95.3 | 0.654 | 25.90 |  | 306 | 195 |
-| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 36 | 0.249 | 0.693 | 0.607 | 4.41 | 6.27 | 91.4 | 0.663 | 25.27 |  | 297 | 170 |
+| tt | 1.20 | 516 | 176 | 0.802 | 38 | 0.232 | 0.687 | 0.663 | 4.88 | 6.59 | 97.1 | 0.650 | 26.39 | 24.87 | 326 | 177 |
+| ss_hot | 1.08 | 533 | 163 | 0.854 | 32 | 0.250 | 0.557 | 0.688 | 4.30 | 6.26 | 90.6 | 0.686 | 25.32 | 23.94 | 305 | 209 |
+| ff_cold | 1.32 | 515 | 201 | 0.751 | 46 | 0.224 | 0.836 | 0.642 | 5.13 | 6.91 | 101.0 | 0.616 | 26.78 | 25.23 | 333 | 149 |
+| sf_low | 1.08 | 500 | 158 | 0.831 | 37 | 0.228 | 0.603 | 0.678 | 4.81 | 6.36 | 96.7 | 0.650 | 25.98 | 24.55 | 326 | 187 |
+| fs_low | 1.08 | 518 | 162 | 0.767 | 33 | 0.213 | 0.532 | 0.622 | 4.58 | 6.33 | 96.9 | 0.650 | 25.51 | 24.07 | 300 | 181 |
+| ss_hot_bcs | 1.08 | 535 | 164 | 0.854 | 37 | 0.254 | 0.557 | 0.688 | 4.28 | 6.25 | 90.5 | 0.642 | 24.70 | 23.32 | 303 | 208 |
+| ss_cold | 1.08 | 455 | 123 | 0.869 | 33 | 0.207 | 0.474 | 0.698 | 4.64 | 6.56 | 97.0 | 0.650 | 25.91 |  | 314 | 200 |
+| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 36 | 0.249 | 0.693 | 0.607 | 4.44 | 6.27 | 93.1 | 0.659 | 25.27 |  | 304 | 174 |
 
 The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
@@ -94,47 +94,48 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | check | bound | worst corner | worst value | state |
 | --- | --- | --- | --- | --- |
 | saturation | >= 50 mV | ss_hot_bcs | 102 mV (M1) | met |
-| reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.982 mV | met |
-| reset, gates from VCM | <= 20 mV | fs_low, threshold 1 | 0.65 mV | met |
-| input switch, 1% of the step | <= 990 ps amplify window | fs_low, threshold 32 | 975 ps | met |
-| reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 71.263 mV | misses |
-| reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 4.75 mV | met |
-| input switch, 1% of the step, crossings | <= 990 ps amplify window | ss_cold, threshold 32 | 3968 ps | misses |
-| offset range | <= 100% of the linear range on one side | ff_cold | 94% | met |
-| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.640 | met |
+| reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.986 mV | met |
+| reset, gates from VCM | <= 20 mV | fs_low, threshold 1 | 0.62 mV | met |
+| input switch, 1% of the step | <= 1010 ps amplify window | fs_low, threshold 32 | 1004 ps | met |
+| reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 71.201 mV | misses |
+| reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 4.67 mV | met |
+| input switch, 1% of the step, crossings | <= 1010 ps amplify window | ss_cold, threshold 32 | 4086 ps | misses |
+| offset range | <= 100% of the linear range on one side | ff_cold | 95% | met |
+| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.643 | met |
 | VCM droop | <= 20 mV | ss_cold | 8.5 mV | met |
 | phase order | in order | slowest |  | met |
-| conversion in the period | end <= 1.80 ns | slowest | 3.128 ns | misses |
+| conversion in the period | end <= 1.80 ns | slowest | 3.818 ns | misses |
 | gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
 | fault (prediction) | < 24 dB | ss_hot_bcs | 23.32 dB | met |
-| settling, power-on (prediction) | <= 0.4 ns | slowest | 2.741 ns | predicted miss |
-| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.407 pJ | predicted miss |
-| powered-down current (prediction) | <= 1 uA | tt | 0.398 uA | met |
+| settling, power-on (prediction) | <= 0.4 ns | slowest | 2.780 ns | predicted miss |
+| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.443 pJ | predicted miss |
+| powered-down current (prediction) | <= 1 uA | tt | 0.415 uA | met |
 
 ## Phase times
 
 | phase | time (ns) |
 | --- | --- |
 | t_tap | 0.565 |
-| t_aze | 1.605 |
-| t_az | 1.680 |
-| t_amp | 1.755 |
-| t_lat | 2.745 |
-| t_pd | 2.805 |
-| t_latf | 2.865 |
-| t_on90 | 2.741 |
-| t_down | 0.129 |
-| t_equal | 0.323 |
+| t_aze | 1.620 |
+| t_az | 1.695 |
+| t_amp | 1.770 |
+| t_lat | 2.780 |
+| t_pd | 2.840 |
+| t_latf | 2.900 |
+| t_on90 | 2.780 |
+| t_down | 0.130 |
+| t_equal | 0.328 |
+| t_back | 0.978 |
 
 ## Energy per conversion at the typical corner
 
 | part | pJ |
 | --- | --- |
-| static | 2.328 |
-| recharge | 0.438 |
-| nodes | 0.285 |
+| static | 2.357 |
+| recharge | 0.440 |
+| nodes | 0.290 |
 | switches | 1.356 |
-| total | 4.407 |
+| total | 4.443 |
 
 ## Confirmation by simulation
 
@@ -142,12 +143,12 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.55 | 23.20 |
+| 1 | 0.70 | 24.70 | 24.60 | 23.24 |
 
 ## Predicted misses
 
-- phases: the conversion ends at 3.128 ns, past 1.800 ns (10% spare in a period of 2 ns)
-- power-on predicted at 2.741 ns against 0.4 ns
-- energy predicted at 4.41 pJ, without the 20% spare under 1.5 pJ
-- at a crossing, reset: at ss_cold and threshold 32 the plates are 71.26 mV from VREF and the gates 4.7 mV from VCM when AZE falls
-- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 3968 ps to settle to 1%, and the amplify window is 990 ps
+- phases: the conversion ends at 3.818 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- power-on predicted at 2.780 ns against 0.4 ns
+- energy predicted at 4.44 pJ, without the 20% spare under 1.5 pJ
+- at a crossing, reset: at ss_cold and threshold 32 the plates are 71.20 mV from VREF and the gates 4.7 mV from VCM when AZE falls
+- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4086 ps to settle to 1%, and the amplify window is 1010 ps
