@@ -20,6 +20,7 @@ from .spec import Corner, SliceSpec
 SATURATION_MARGIN = 0.05        # V beyond the saturation voltage
 GATE_RESET_LEVEL = 0.020        # V from VCM when AZE falls
 PLATE_RESET_LEVEL = 1e-3        # V from VREF when AZE falls
+PLATE_TIMING_SHARE = 0.25       # of that bound, what the phase table aims for
 INPUT_SETTLED = 0.01            # of the VIN step left at LAT
 EQUALIZED = 1e-3                # V at the input, what the equalizers leave of a decision
 THRESHOLDS = (1, 32, 63)        # taps that the reset and input-switch checks judge
@@ -928,12 +929,16 @@ def gate_lift_time(point):
 
 
 def reset_time(point, taps, tap, v0, t_tap):
-    """First time from which both plates and gates hold their bounds at every threshold, on a 1 ps grid."""
+    """First time from which both plates and gates hold their bounds at every threshold, on a 1 ps grid.
+
+    The plates are timed to PLATE_TIMING_SHARE of their bound. On the extracted netlist the power-on bench found
+    them up to 4 mV from VREF when AZE fell, on a phase table that the model had timed to 1 mV.
+    """
     times = np.arange(1, 10001) * 1e-12
     within = np.ones_like(times, dtype=bool)
     for threshold, vref in taps.items():
         plate, gate = np.abs(reset_errors(point, threshold, vref, tap, v0, t_tap, times))
-        within &= (plate <= PLATE_RESET_LEVEL) & (gate <= GATE_RESET_LEVEL)
+        within &= (plate <= PLATE_TIMING_SHARE * PLATE_RESET_LEVEL) & (gate <= GATE_RESET_LEVEL)
     return t_tap + _settled(times, within, "the plate reset on the taps")
 
 

@@ -14,7 +14,7 @@
 * the plates are back on V0.
 .param period={1/fclk}
 .param next={max(period, t_pd + max(t_down, max(t_equal, t_back)))}
-.param hold={t_pd + 3n}
+.param hold={t_pd + 5n}
 .param block={next + hold + period}
 .param b1={period} b2={b1 + block} b3={b2 + block} b4={b3 + block}
 .param m1={b1 + next} m2={b2 + next} m3={b3 + next} m4={b4 + next}

@@ -237,6 +237,19 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
     lines += ["", "## Other predicted figures", "", row("figure", "predicted", "measured", "row"), row(*["---"] * 4)]
     lines += figures + [""]
 
+    # power-on time at every corner, where the bench ran
+    if not table_row("power_on")["Status"].startswith("not measured"):
+        lines += ["## Power-on time by corner", "",
+                  "The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a "
+                  "conversion at the other end of the range.", "",
+                  row("corner", "t90 (ns)"), row("---", "---")]
+        lines += [row(name, f"{value('power_on', name):.3f}") for name in fault_db]
+        lines.append("")
+
+    # the recorded attempts on the rows out of reach so far
+    attempts = read(root / "doc" / f"attempts_{kit}.md").strip()
+    lines += [attempts, ""]
+
     # powered-down current at the hot fast crossings, from doc/crossings.py on the same run
     crossings_path = run / "crossings.json"
     crossings = read_json(crossings_path)

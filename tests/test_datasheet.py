@@ -38,6 +38,8 @@ def case(tmp_path):
     (repo / "signoff").mkdir()
     git(repo, "init", "-q")
     shutil.copy(CASE / "limits.toml", repo / "signoff" / "slice_sg13g2.limits.toml")
+    (repo / "doc").mkdir()
+    shutil.copy(CASE / "attempts.md", repo / "doc" / "attempts_sg13g2.md")
     commit_view(repo, (CASE / "comparator_preamp.spice").read_text(), "views")
 
     run = tmp_path / "run"
@@ -160,3 +162,12 @@ def test_crossings_without_an_extracted_netlist_fail(tmp_path):
     with pytest.raises(AbbrixError, match="cells.spice is missing; run signoff first"):
         crossings.main("sg13g2", run=tmp_path / "run", sizing_path=tmp_path / "sizing.json", folder=tmp_path / "runs")
     assert not (tmp_path / "run").exists()
+
+
+def test_datasheet_carries_the_recorded_attempts(case):
+    assert "Attempt 1 stands here" in write(case)
+
+
+def test_missing_record_of_attempts_fails(case):
+    (case["root"] / "doc" / "attempts_sg13g2.md").unlink()
+    refused(case, "attempts_sg13g2.md is missing")

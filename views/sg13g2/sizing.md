@@ -94,21 +94,21 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | check | bound | worst corner | worst value | state |
 | --- | --- | --- | --- | --- |
 | saturation | >= 50 mV | ss_hot_bcs | 102 mV (M1) | met |
-| reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.986 mV | met |
-| reset, gates from VCM | <= 20 mV | fs_low, threshold 1 | 0.62 mV | met |
+| reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.248 mV | met |
+| reset, gates from VCM | <= 20 mV | fs_low, threshold 32 | 0.10 mV | met |
 | input switch, 1% of the step | <= 1010 ps amplify window | fs_low, threshold 32 | 1004 ps | met |
-| reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 71.201 mV | misses |
-| reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 4.67 mV | met |
+| reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 46.006 mV | misses |
+| reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 3.02 mV | met |
 | input switch, 1% of the step, crossings | <= 1010 ps amplify window | ss_cold, threshold 32 | 4086 ps | misses |
 | offset range | <= 100% of the linear range on one side | ff_cold | 95% | met |
 | stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.643 | met |
 | VCM droop | <= 20 mV | ss_cold | 8.5 mV | met |
 | phase order | in order | slowest |  | met |
-| conversion in the period | end <= 1.80 ns | slowest | 3.818 ns | misses |
+| conversion in the period | end <= 1.80 ns | slowest | 4.248 ns | misses |
 | gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
 | fault (prediction) | < 24 dB | ss_hot_bcs | 23.32 dB | met |
-| settling, power-on (prediction) | <= 0.4 ns | slowest | 2.780 ns | predicted miss |
-| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.443 pJ | predicted miss |
+| settling, power-on (prediction) | <= 0.4 ns | slowest | 3.210 ns | predicted miss |
+| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.800 pJ | predicted miss |
 | powered-down current (prediction) | <= 1 uA | tt | 0.415 uA | met |
 
 ## Phase times
@@ -116,13 +116,13 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | phase | time (ns) |
 | --- | --- |
 | t_tap | 0.565 |
-| t_aze | 1.620 |
-| t_az | 1.695 |
-| t_amp | 1.770 |
-| t_lat | 2.780 |
-| t_pd | 2.840 |
-| t_latf | 2.900 |
-| t_on90 | 2.780 |
+| t_aze | 2.050 |
+| t_az | 2.125 |
+| t_amp | 2.200 |
+| t_lat | 3.210 |
+| t_pd | 3.270 |
+| t_latf | 3.330 |
+| t_on90 | 3.210 |
 | t_down | 0.130 |
 | t_equal | 0.328 |
 | t_back | 0.978 |
@@ -131,11 +131,11 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 
 | part | pJ |
 | --- | --- |
-| static | 2.357 |
+| static | 2.714 |
 | recharge | 0.440 |
 | nodes | 0.290 |
 | switches | 1.356 |
-| total | 4.443 |
+| total | 4.800 |
 
 ## Confirmation by simulation
 
@@ -143,12 +143,12 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.60 | 23.24 |
+| 1 | 0.70 | 24.70 | 24.61 | 23.24 |
 
 ## Predicted misses
 
-- phases: the conversion ends at 3.818 ns, past 1.800 ns (10% spare in a period of 2 ns)
-- power-on predicted at 2.780 ns against 0.4 ns
-- energy predicted at 4.44 pJ, without the 20% spare under 1.5 pJ
-- at a crossing, reset: at ss_cold and threshold 32 the plates are 71.20 mV from VREF and the gates 4.7 mV from VCM when AZE falls
+- phases: the conversion ends at 4.248 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- power-on predicted at 3.210 ns against 0.4 ns
+- energy predicted at 4.80 pJ, without the 20% spare under 1.5 pJ
+- at a crossing, reset: at ss_cold and threshold 32 the plates are 46.01 mV from VREF and the gates 3.0 mV from VCM when AZE falls
 - at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4086 ps to settle to 1%, and the amplify window is 1010 ps
