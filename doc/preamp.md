@@ -84,4 +84,6 @@ The input pair M1, M2 is one strip across the axis, its fingers interleaved so t
 
 The tracks of a half's own nets (GP, INP, X, P, LP and their twins) take the channel levels nearest the row that most of their risers come from, and keep 1 um from other wires. Every gate bar also keeps 1 um from the diffusion bars of its device, because the coupling of a switch's gate to its drain bar is wiring on the gate or plate net.
 
-The wiring of the layout is the sum of the extracted capacitance that each net carries to all other nets. In the sign-off run on commit 8c29fa3 (the gain bench's extracted netlist) it was 22.6 and 23.0 fF on the two gates, 24.7 and 25.5 fF on X and Y, 11.1 and 10.8 fF on P and N, 4.7 fF on each plate and 73 fF on TAIL. The kit's choices take 22.8, 25.1, 10.9 and 4.7 fF. These figures must be measured again whenever the placement or the device sizes change. With them the sized schematic gives 24.54 dB at ss_hot_bcs and the extracted netlist 24.12 dB. The other 0.42 dB is not accounted for yet. The first suspect is the devices themselves: the extraction splits each into single fingers with the junction areas drawn, which the schematic's finger model does not reproduce.
+The wiring of the layout is the sum of the extracted capacitance that each net carries to all other nets. In the sign-off run on commit 12fee91 (the preamplifier's extracted netlist) it was 11.0 and 11.8 fF on the two gates, 22.1 and 22.2 fF on the plates, 22.1 and 21.9 fF on X and Y, 10.8 and 11.7 fF on P and N, and 54 fF on TAIL. The kit's choices take 11.4, 22.1, 22.0 and 11.3 fF, measured on the run before it with the same placement. These figures must be measured again whenever the placement or the device sizes change. The gate nets are twice the 5 fF that the plan asked for. The device terminals alone (pair gate, switch drains and the top plate of CIN) extract to about 5 fF, and the rest is the riser across the channel from the capacitor over the PMOS row and the track to the pair, so a gate node of 5 fF needs SZ and S1 beside the pair with CIN above them. GN carries 0.8 fF more than GP, because its riser passes over the pair, which turns the charge that SZ injects into a small differential offset.
+
+With this wiring the sized schematic gives 24.61 dB at ss_hot_bcs and the extracted netlist 24.92 dB, so the extraction now reads a little above the schematic, where the first release read 0.42 dB below it.
