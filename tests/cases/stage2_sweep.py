@@ -11,7 +11,7 @@ WIDTHS = {name: (width, SHORT) for name, width in STAGE2.items()} | {
     "S1": (0.5, SHORT), "S2": (0.5, SHORT), "SZ1": (12.0, SHORT), "SZ2": (12.0, SHORT),
     "SV1": (48.0, SHORT), "SV2": (48.0, SHORT), "SR1N": (16.0, SHORT), "SR2N": (16.0, SHORT),
     "SR1P": (64.0, SHORT), "SR2P": (64.0, SHORT), "SI1N": (8.0, SHORT), "SI2N": (8.0, SHORT),
-    "SI1P": (32.0, SHORT), "SI2P": (32.0, SHORT),
+    "SI1P": (32.0, SHORT), "SI2P": (32.0, SHORT), "EQX": (8.0, SHORT), "EQP": (4.0, SHORT),
     "IAZN": (0.6, SHORT), "IAZP": (1.2, SHORT), "IAZEN": (2.66, SHORT), "IAZEP": (5.34, SHORT),
     "IAZPN": (10.68, SHORT), "IAZPP": (21.34, SHORT), "IAMPN": (7.12, SHORT), "IAMPP": (14.24, SHORT),
     "IPDN": (0.6, SHORT), "IPDP": (1.2, SHORT), "ITAPN": (14.24, SHORT), "ITAPP": (28.5, SHORT),
