@@ -39,9 +39,9 @@ Pass the tests (pytest, then sign-off of each kit):
 
 ## Datasheet
 
-After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one.
+After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one. It takes the record of the attempts on the rows out of reach so far from `doc/attempts_sg13g2.md`, which is written by hand and names the run of each figure.
 
 ## Pending rows of our own
 
-`signoff/pending` holds rows that the project adds itself: cases of the plan's second review that wait for their parts, and faults that a random draw of design faults left uncaught. The lock check of `signoff` admits no row beyond the locked list except one whose reason starts with `tool:`, so these rows are written that way and say so.
+`signoff/pending` holds rows that the project adds itself: cases of the plan's reviews that wait for their parts or miss somewhere, design aims that the present sizing does not reach (the fit of the conversion in the period, CIN and its gate node), and faults that a random draw of design faults left uncaught. The lock check of `signoff` admits no row beyond the locked list except one whose reason starts with `tool:`, so these rows are written that way and say so.
 
