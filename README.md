@@ -39,7 +39,7 @@ Pass the tests (pytest, then sign-off of each kit):
 
 ## Datasheet
 
-After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one. It takes the record of the attempts on the rows out of reach so far from `doc/attempts_sg13g2.md`, which is written by hand and names the run of each figure.
+After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one. It takes the record of the attempts on the rows out of reach so far from `doc/attempts_sg13g2.md`, a source file that is not generated and names the run of each figure.
 
 ## Pending rows of our own
 
