@@ -14,7 +14,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - L1
      - Self-biased loads (diode in parallel with a cross-coupled half) in both stages; the auto-zero time comes from the two-stage response.
      - The sizing's settling check, and the power-on bench with the stage-1 level at the end of auto-zero.
-     - Sizing part done: the auto-zero time is derived from the offset budget and the gate reset, and the settling margin is printed in the sizing report. The power-on bench is open.
+     - Sizing part done: the auto-zero time is derived from the offset budget and the plate reset, and the settling margin is printed in the sizing report. The power-on bench prints X and Y at the end of auto-zero against their static levels. In the run on commit 12fee91 Y was 9.5 to 12 mV away at the five corners, over the 10 mV aim at four of them, so this stays open.
    * - L2
      - Stage 2 has no tail; M3 and M4 mirror the stage-1 diodes.
      - The sizing's saturation check at every corner and crossing, with a unit case 1 mV past the margin.
@@ -26,11 +26,11 @@ This table follows each finding against the plan of the comparator slice to the 
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
-     - Done for the preamplifier. On the extracted netlist the gain row holds at all six corners, least 24.12 dB at ss_hot_bcs (the smallest capacitors), and half_second_pair takes ss_hot_bcs to 22.97 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
+     - Done for the preamplifier with its input switches. On the extracted netlist the gain row holds at all six corners, least 24.92 dB at ss_hot_bcs (the smallest capacitors), and half_second_pair takes ss_hot_bcs to 23.52 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
    * - L5
      - Every bench runs the bias cell from its own supply.
      - The powered-down bench at tt and the fault open_s1_powerdown.
-     - Done. The powered-down bench counts VDD and the current of every bias pin: 0.50 uA at tt on the extracted netlist. With S1 open it reads 917 uA, and a planted short of VCM in power-down (vcm_short_powerdown) reads 64 uA.
+     - Done. The powered-down bench counts VDD and the current of every bias pin, V0 among them: 0.43 uA at tt on the extracted netlist. With S1 open it reads 681 uA, and a planted short of VCM in power-down (vcm_short_powerdown, now through the PMOS SZ) reads 65 uA.
    * - O1
      - A gate-reset check, with SZ sized to pass it and its capacitance carried into the gate node.
      - The check with unit cases just past each bound, and the gate level when AZE falls in the power-on bench.
@@ -38,11 +38,11 @@ This table follows each finding against the plan of the comparator slice to the 
    * - O2
      - A settling check for both windows at every corner; speed bought with current.
      - The settling check and the power-on bench at every corner.
-     - Sizing part done: the predicted power-on time is printed as a predicted miss. The power-on bench is open.
+     - Sizing part done: the predicted power-on time is printed as a predicted miss. The power-on bench runs at every corner on the extracted netlist and gives 3.71 to 4.08 ns, the first of three recorded attempts (``doc/datasheet_sg13g2.md``). The row stays on ``signoff/pending``.
    * - O3
      - One output node (P, N), the full gate node, a simulation of the sized schematic.
      - The prediction held to the simulation within 1 dB in pytest, and the gain bench on the extracted netlist.
-     - Done (``tests/test_flow.py``); the last confirmation is in the sizing report. The sized schematic with the measured wiring gives 24.54 dB at ss_hot_bcs and the extracted netlist 24.12 dB.
+     - Done (``tests/test_flow.py``); the last confirmation is in the sizing report. The sized schematic with the measured wiring gives 24.61 dB at ss_hot_bcs and the extracted netlist 24.92 dB.
    * - O4
      - A reservoir capacitor on VCM with a droop check; the charge counts in the energy.
      - The droop check, and the energy bench counting the charge on VCM.
@@ -50,15 +50,15 @@ This table follows each finding against the plan of the comparator slice to the 
    * - B1
      - As O2, with a stage time constant near 60 ps as the budget line.
      - As O2.
-     - Sizing part done. The sized stage-1 time constant is several times the budget line, which the sizing report shows.
+     - Sizing part done. The sized stage-1 time constant is about 300 ps at every corner, five times the budget line, which the sizing report shows.
    * - B2
      - CIN sized against the full gate node; the offset-range check kept.
      - As O3, and the offset-range check with a case just past it.
-     - Done, with cases at 100.1% and 99.9% of the range. The range is one-sided, as the check defines it, and an ngspice DC sweep of stage 2 holds it within 15%. The sized preamplifier uses 81% of it, at ff_hot_low.
+     - Done, with cases at 100.1% and 99.9% of the range. The range is one-sided, as the check defines it, and an ngspice DC sweep of stage 2 holds it within 15%. The sized preamplifier uses 95% of it, at ff_cold. This check is what keeps CIN above 100 fF.
    * - B3
      - The clean and the faulted gain are confirmed by simulation and both margins stated.
      - The fault half_second_pair in sign-off and the comparison of O3.
-     - Done. The sizing aims the worst corner 0.7 dB above the row. The sized schematic gave 24.54 dB clean and 23.38 dB with M3 and M4 halved, and the extracted netlist 24.12 and 22.97 dB, so the clean worst corner clears the row by 0.12 dB and the faulted one misses it by 1.03 dB.
+     - Done. The sizing aims the worst corner 0.7 dB above the row. The sized schematic gave 24.61 dB clean and 23.24 dB with M3 and M4 halved, and the extracted netlist 24.92 and 23.52 dB, so the clean worst corner clears the row by 0.92 dB and the faulted one misses it by 0.48 dB.
    * - B4
      - One real bench timed per kit and the CI sum written from it.
      - The time of each sign-off group in the closing note.

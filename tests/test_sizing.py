@@ -109,7 +109,7 @@ def test_reset_cases_test_one_bound_each():
     plate, gate = reset_gap(reset_plate("tt", 1.001e-3), "32", V0, TAP, V0, PHASES["t_tap"], PHASES["t_aze"])
     assert plate == pytest.approx(1.001e-3, rel=1e-6) and gate < 5e-3
     assert 0.6 < reset_plate("tt", 1.001e-3).vcm < 1.0
-    # the gate case is solved by hand, so the model must land on it too
+    # the gate case is built from the closed-form decay of a single pole, so the model must land on it too
     plate, gate = reset_gap(reset_gate("tt", 20.1e-3), "32", V0, 0.0, V0, PHASES["t_tap"], PHASES["t_aze"])
     assert gate == pytest.approx(20.1e-3, rel=1e-4) and plate < 0.1e-3
     assert 1e3 < reset_gate("tt", 20.1e-3).reset_ohms < 3e3
