@@ -14,7 +14,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - L1
      - Self-biased loads (diode in parallel with a cross-coupled half) in both stages; the auto-zero time comes from the two-stage response.
      - The sizing's settling check, and the power-on bench with the stage-1 level at the end of auto-zero.
-     - Sizing part done: the auto-zero time is derived from the offset budget and the plate reset, and the settling margin is printed in the sizing report. The power-on bench prints X and Y at the end of auto-zero against their static levels. In the run on commit 12fee91 Y was 9.5 to 12 mV away at the five corners, over the 10 mV aim at four of them, so this stays open.
+     - Sizing part done: the auto-zero time is derived from the offset budget and the plate reset, and the settling margin is printed in the sizing report. The power-on bench prints X and Y at the end of auto-zero against their static levels. In the run on commit 12fee91 Y was 9.5 to 12 mV away at the six corners, over the 10 mV aim at four of them, so this stays open.
    * - L2
      - Stage 2 has no tail; M3 and M4 mirror the stage-1 diodes.
      - The sizing's saturation check at every corner and crossing, with a unit case 1 mV past the margin.
