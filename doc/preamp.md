@@ -61,20 +61,24 @@ The phase table comes from the sizing at the slowest of the specification's corn
 | event | from |
 |---|---|
 | AZP falls (t_tap) | the gates within 20 mV of VCM with the plates on V0 |
-| AZE falls | both plates within 1 mV of VREF and both gates within 20 mV of VCM at thresholds 1, 32 and 63, or the storage of all but 1.5 mV of the raw offset, whichever is later |
+| AZE falls | both plates within 0.25 mV of VREF (a quarter of the check's bound) and both gates within 20 mV of VCM at thresholds 1, 32 and 63, or the storage of all but 1.5 mV of the raw offset, whichever is later |
 | AZ falls | half the AZE-to-AMP gap after AZE |
 | AMP (VIN connected) | 150 ps after AZE, so that SZ has opened |
 | LAT rises | once the amplify step has settled to 90% at the slowest corner |
 | PD rises | 60 ps after LAT, once the latch has taken its input |
 | LAT falls | 120 ps after LAT rises |
 
-The conversion ends when LAT falls or, if later, once S1 and S2 have pulled the gates to a quarter of VCM and the equalizers have brought a full decision to 1 mV at the input. It must end 10% before the next power-on edge. The sizing stops when the phases are out of order, and it writes the end of the conversion into its report. This sizing ends at 3.13 ns, past the 1.8 ns that the period leaves, so the miss is listed in the report and on `signoff/pending`, and the benches that run conversions back to back wait for the end of the previous one.
+The conversion ends when LAT falls or, if later, once the powered-down state is ready for the next one: S1 and S2 have pulled the gates to a quarter of VCM, the equalizers have brought a full decision to 1 mV at the input, and the V0 switches have brought the plates back within 1 mV of V0. The last one decides. When S1 pulls a gate down, CIN kicks its plate by most of the gate's fall, and after a full-scale input the two halves are kicked apart by several hundred mV. A plate that is still off V0 at the next power-on edge lifts its gate differently from the other half, and the stages are still recovering from that when AZ falls. Before this term was in the phase table, the power-on bench saw conversions entered from the bottom of the range amplify the wrong way.
+
+The conversion must end 10% before the next power-on edge. The sizing stops when the phases are out of order, and it writes the end of the conversion into its report. This sizing ends at 4.25 ns, past the 1.8 ns that the period leaves, so the miss is listed in the report and on `signoff/pending`, and the benches that run conversions back to back wait for the end of the previous one.
+
+The plates are timed to a quarter of their bound, because on the extracted netlist the power-on bench found them up to 4 mV from VREF when AZE fell on a phase table that the model had timed to 1 mV. With the margin they were within 0.93 mV at every corner in the run on commit 12fee91.
 
 ## The reset
 
 Each gate and its plate form a network of two nodes, CIN between them, the plate's own switches and wiring on the plate and the gate's devices and wiring on the gate. Until t_tap the plate is pulled to V0 and the gate to VCM, and from t_tap the plate is pulled to its tap through the tap switch and the 250 ohm of the ladder. The sizing solves both stretches exactly, each from the errors the one before left, at the switch resistance that the tables give at the level where each switch ends. An ngspice transient of the same network agrees within 1% (`tests/test_sizing_ngspice.py`). The input switch is judged the same way, the plate through the VIN switch and the tap with CIN in series with the floating gate.
 
-The reset, not the amplifier, sets most of the conversion. The loop of SZ, CIN and the tap switch has a time constant of about (R_SZ + R_tap switch + 250 ohm) times CIN, and the plates at thresholds 1 and 63 must settle a 0.49 V step to 1 mV, about seven of them. A wider switch does not help much, because its own junction sits on the plate. At the ss_cold crossing (ss, 1.08 V, -40 C) a transmission gate at mid-scale is nearly off (about 140 kohm um for the PMOS), so the checks miss there at threshold 32, by about 70 mV on the plate. No width of plain transmission gate meets them, since its resistance times its junction capacitance does not fall with width. A switch gate driven above VDD, limited to the 1.5 V rating, is the candidate for the next attempt.
+The reset, not the amplifier, sets most of the conversion. The loop of SZ, CIN and the tap switch has a time constant of about (R_SZ + R_tap switch + 250 ohm) times CIN, and the plates at thresholds 1 and 63 must settle a 0.49 V step to 1 mV, about seven of them. A wider switch does not help much, because its own junction sits on the plate. At the ss_cold crossing (ss, 1.08 V, -40 C) a transmission gate at mid-scale is nearly off (about 140 kohm um for the PMOS), so the checks miss there at threshold 32, by 46 mV on the plate. No width of plain transmission gate meets them, since its resistance times its junction capacitance does not fall with width. A switch gate driven above VDD, limited to the 1.5 V rating, is the candidate for the next attempt.
 
 ## Layout
 
