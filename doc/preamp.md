@@ -46,7 +46,7 @@ The bias cell (`comparator_bias`) takes one reference current at VBN and gives t
 
 ## Sizing
 
-`abbrix size` sets the design at the typical corner from the kit's sizing choices (`abbrix/kits/sg13g2.py`) and then solves every corner and crossing again on the gm/ID tables with the same widths. The currents are chosen for settling, not from a share of the energy row: 565 uA in the tail and 190 uA in stage 2 at tt. The input pair sits at gm/ID 11, the tail at 19 and the stage-1 loads at 13.3. At 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, at every corner and crossing, and that keeps the loads in moderate inversion. The stage-2 loads sit at gm/ID 6.75 with 0.18 um length, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
+`abbrix size` sets the design at the typical corner from the kit's sizing choices (`abbrix/kits/sg13g2.py`) and then solves every corner and crossing again on the gm/ID tables with the same widths. The currents are chosen for settling, not from a share of the energy row. The devices are sized for 565 uA in the tail and 190 uA in stage 2, which the solved typical point carries as 516 and 176 uA. The input pair sits at gm/ID 11, the tail at 19 and the stage-1 loads at 13.3. At 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, at every corner and crossing, and that keeps the loads in moderate inversion. The stage-2 loads sit at gm/ID 6.75 with 0.18 um length, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
 
 The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands 0.7 dB above the gain row, and r2 is fixed at 0.755. The least gain is at ss_hot_bcs, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the junctions and overlaps of S1 and SZ as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
 
