@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
-                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_period, check_phase_order, conversion_end, greatest,
-                     input_time, least, reset_gap, thresholds, vcm_droop)
+                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_period, check_phase_order,
+                     conversion_end, greatest, input_time, least, reset_gap, thresholds, vcm_droop)
 
 
 def _row(*cells) -> str:

@@ -598,8 +598,7 @@ class Designer:
         reservoir = count * mim_capacitance(self.kit, reservoir_side)
         reservoir_vcml = 2 * c.cout * 0.05 / (0.5 * VCM_DROOP)
 
-        failures = protecting_checks(points, phases, spec.period, reservoir, c.tap_ohms, thresholds(spec), c.v0_level,
-                                     listed)
+        failures = protecting_checks(points, phases, reservoir, c.tap_ohms, thresholds(spec), c.v0_level, listed)
         if failures:
             raise CheckFailed(_summary(failures))
 
@@ -623,8 +622,8 @@ class Designer:
                       | {net: c.wiring_output for net in ("P", "N")})
 
     def phases(self, points) -> dict:
-        """Phase times from the slowest corner: auto-zero long enough for the offset budget and the gate reset,
-        LAT once the amplify step has settled to 90%, PD after the latch has taken its input."""
+        """Phase times from the slowest corner: auto-zero long enough for the offset budget and the plate and gate
+        reset, LAT once the amplify step has settled to 90%, PD after the latch has taken its input."""
         c = self.choices
         slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
         stored = 1 - UNSTORED_OFFSET / max(slow.offset_sigma, UNSTORED_OFFSET)
@@ -634,11 +633,11 @@ class Designer:
         t_reset = max(reset_time(point, taps, c.tap_ohms, c.v0_level, t_tap) for point in points.values())
         t_aze = round_ps(max(t_offset, t_reset))
         t_amp = t_aze + c.amp_gap
-        t90 = max(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
+        t90 = latest(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
         t_lat = round_ps(t_amp + t90)
-        t_down = max(gate_down_time(point) for point in points.values())
-        t_equal = max(point.equalize_time for point in points.values())
-        t_back = max(plate_back_time(point) for point in points.values())
+        t_down = latest(gate_down_time(point) for point in points.values())
+        t_equal = latest(point.equalize_time for point in points.values())
+        t_back = latest(plate_back_time(point) for point in points.values())
         return {"t_tap": t_tap, "t_aze": t_aze, "t_az": t_aze + c.amp_gap / 2, "t_amp": t_amp, "t_lat": t_lat,
                 "t_pd": t_lat + c.latch_hold, "t_latf": t_lat + c.latch_time, "t_on90": t_amp + t90,
                 "t_down": t_down, "t_equal": t_equal, "t_back": t_back}
@@ -727,12 +726,6 @@ def check_vcm_droop(points, reservoir) -> list[str]:
     return failures
 
 
-def check_phases(phases, period) -> list[str]:
-    """The phases in their order, and the conversion, with the gates pulled down and the decision cleared after
-    it, inside the period with its spare."""
-    return check_phase_order(phases) + check_period(phases, period)
-
-
 def check_phase_order(phases) -> list[str]:
     failures = []
     times = [phases.get(name, math.nan) for name in PHASE_ORDER]
@@ -743,6 +736,7 @@ def check_phase_order(phases) -> list[str]:
 
 
 def check_period(phases, period) -> list[str]:
+    """The conversion, with the powered-down state ready for the next one, inside the period with its spare."""
     end = conversion_end(phases)
     room = (1 - PERIOD_SPARE) * period
     if not end <= room:
@@ -751,7 +745,7 @@ def check_period(phases, period) -> list[str]:
     return []
 
 
-def protecting_checks(points, phases, period, reservoir, tap, taps, v0, listed) -> list[str]:
+def protecting_checks(points, phases, reservoir, tap, taps, v0, listed) -> list[str]:
     """Every check at every corner and crossing, except the switches' at the crossings (see switch_misses) and
     the fit of the conversion in the period.
 
@@ -777,7 +771,7 @@ def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
 
 def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
-    return protecting_checks(sizing.points, sizing.phases, spec.period, sizing.reservoir, sizing.tap_ohms,
+    return protecting_checks(sizing.points, sizing.phases, sizing.reservoir, sizing.tap_ohms,
                              thresholds(spec), sizing.v0, [corner.name for corner in spec.corners])
 
 
@@ -837,9 +831,18 @@ def plate_back_time(point):
 def conversion_end(phases):
     """LAT falls once Q is held, and the gates must be down, the decision cleared and the plates back on V0 before
     the next power-on edge."""
-    down = max(phases.get(name, math.nan) for name in ("t_down", "t_equal", "t_back"))
-    ends = (phases.get("t_latf", math.nan), phases.get("t_pd", math.nan) + down)
-    return math.nan if any(math.isnan(end) for end in ends) else max(ends)
+    # max() passes over a missing time that sits behind a present one, so each is looked at first
+    times = [phases.get(name, math.nan) for name in ("t_latf", "t_pd", "t_down", "t_equal", "t_back")]
+    if any(math.isnan(time) for time in times):
+        return math.nan
+    latf, pd, *down = times
+    return max(latf, pd + max(down))
+
+
+def latest(times):
+    """The greatest of the times; one that is not a number makes the result not a number, in any order."""
+    times = list(times)
+    return math.nan if any(math.isnan(time) for time in times) else max(times)
 
 
 def least(values, names):

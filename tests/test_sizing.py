@@ -8,9 +8,9 @@ import pytest
 from abbrix import AbbrixError, gmid, spec
 from abbrix.kits.sg13g2 import SG13G2
 from abbrix.sizing import (INPUT_SETTLED, LOOP_GAIN_MAX, PERIOD_SPARE, CheckFailed, Choices, Designer,
-                           check_input_switch, check_loop_gain, check_offset_range, check_phases, check_reset,
-                           check_saturation, check_vcm_droop, conversion_end, finger, gate_charge, greatest, least,
-                           lifted, mim_capacitance, mim_side, network, predicted_misses, protecting_checks,
+                           check_input_switch, check_loop_gain, check_offset_range, check_period, check_phase_order,
+                           check_reset, check_saturation, check_vcm_droop, conversion_end, finger, gate_charge, greatest,
+                           latest, least, lifted, mim_capacitance, mim_side, network, predicted_misses, protecting_checks,
                            reset_errors, reset_gap, settle_time, switch_misses, thresholds, vcm_droop, worst_gain)
 from cases.typical_sizing import PHASES, TAP, TYPICAL, V0, at
 
@@ -132,7 +132,7 @@ def refused(check, *arguments):
 
 def test_typical_sizing_passes_every_protecting_check():
     points = corners(TYPICAL, at("ss_hot"))
-    assert protecting_checks(points, PHASES, PERIOD, RESERVOIR, TAP, thresholds(limits()), V0, list(points)) == []
+    assert protecting_checks(points, PHASES, RESERVOIR, TAP, thresholds(limits()), V0, list(points)) == []
 
 
 @pytest.mark.parametrize("figure", ["vcm", "cin", "plate_cap", "gate_common", "reset_ohms", "v0_ohms", "ref_ohms"])
@@ -163,7 +163,7 @@ def test_reset_with_aze_before_tap_fails():
 @pytest.mark.parametrize("kept", [("1", "63"), ()])
 def test_point_without_a_judged_threshold_fails(figure, kept):
     point = at("tt", **{figure: {k: getattr(TYPICAL, figure)[k] for k in kept}})
-    assert refused(protecting_checks, corners(point), PHASES, PERIOD, RESERVOIR, TAP, thresholds(limits()), V0, ["tt"])
+    assert refused(protecting_checks, corners(point), PHASES, RESERVOIR, TAP, thresholds(limits()), V0, ["tt"])
 
 
 @pytest.mark.parametrize("failing", ["1", "63"])
@@ -207,7 +207,7 @@ def test_switch_checks_stop_the_sizing_only_at_listed_corners(listed):
     slow = at("ss_cold", ref_ohms=dict(TYPICAL.ref_ohms, **{"1": 5000.0}),
               input_ohms=dict(TYPICAL.input_ohms, **{"1": 5000.0}))
     points, taps = corners(TYPICAL, slow), thresholds(limits())
-    stopped = protecting_checks(points, PHASES, PERIOD, RESERVOIR, TAP, taps, V0, listed)
+    stopped = protecting_checks(points, PHASES, RESERVOIR, TAP, taps, V0, listed)
     noted = switch_misses(points, PHASES, TAP, taps, V0, listed)
     if "ss_cold" in listed:
         judged, prefix = stopped, ""
@@ -334,46 +334,47 @@ def shifted(**changes):
 
 
 def test_phases_in_order_pass():
-    assert check_phases(PHASES, PERIOD) == []
+    assert check_phase_order(PHASES) == []
+    assert check_period(PHASES, PERIOD) == []
 
 
 @pytest.mark.parametrize("late, early", [("t_tap", "t_aze"), ("t_aze", "t_az"), ("t_az", "t_amp"), ("t_amp", "t_lat"),
                                           ("t_lat", "t_pd"), ("t_pd", "t_latf")])
 def test_phases_out_of_order_fail(late, early):
     # the earlier phase just after the later one
-    failures = check_phases(shifted(**{late: PHASES[early] * 1.01}), PERIOD)
+    failures = check_phase_order(shifted(**{late: PHASES[early] * 1.01}))
     assert failures and late in failures[0] and early in failures[0]
 
 
 def test_phases_that_meet_fail():
-    assert check_phases(shifted(t_latf=PHASES["t_pd"]), PERIOD)
+    assert check_phase_order(shifted(t_latf=PHASES["t_pd"]))
 
 
 def test_phases_start_after_the_power_on_edge():
-    failures = check_phases(shifted(t_tap=0.0), PERIOD)
+    failures = check_phase_order(shifted(t_tap=0.0))
     assert len(failures) == 1 and "t_tap" in failures[0]
 
 
-@pytest.mark.parametrize("part", ["t_latf", "t_down"])
+@pytest.mark.parametrize("part", ["t_latf", "t_down", "t_equal", "t_back"])
 @pytest.mark.parametrize("share, fails", [(1.01, True), (0.99, False)])
 def test_conversion_end_against_the_period(part, share, fails):
     room = (1 - PERIOD_SPARE) * PERIOD
     if part == "t_latf":
         phases = shifted(t_latf=room * share)
     else:
-        phases = shifted(t_down=room * share - PHASES["t_pd"])
+        phases = shifted(**{part: room * share - PHASES["t_pd"]})
     assert conversion_end(phases) == pytest.approx(room * share)
-    failures = check_phases(phases, PERIOD)
+    failures = check_period(phases, PERIOD)
     assert bool(failures) == fails
     if fails:
         assert "ends at" in failures[0]
 
 
-@pytest.mark.parametrize("missing", ["t_tap", "t_lat", "t_down"])
+@pytest.mark.parametrize("missing", ["t_tap", "t_lat", "t_down", "t_equal", "t_back"])
 def test_phases_with_a_missing_time_fail(missing):
     phases = dict(PHASES)
     del phases[missing]
-    assert check_phases(phases, PERIOD)
+    assert check_phase_order(phases) + check_period(phases, PERIOD)
 
 
 # predicted rows, each at its limit plus and minus 1%
@@ -564,3 +565,13 @@ def test_finger_is_never_narrower_than_the_kit_allows():
 @pytest.mark.parametrize("side", [5.0, 12.34, 70.0])
 def test_mim_side_inverts_mim_capacitance(side):
     assert mim_side(SG13G2, mim_capacitance(SG13G2, side)) == side
+
+
+@pytest.mark.parametrize("times", [(1e-9, math.nan, 2e-9), (2e-9, 1e-9, math.nan), (math.nan, 2e-9, 1e-9)])
+def test_latest_time_is_not_a_number_when_one_is_missing(times):
+    assert math.isnan(latest(times))
+
+
+@pytest.mark.parametrize("times", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_latest_time_in_both_orders(times):
+    assert latest(times) == 2e-9

@@ -18,7 +18,7 @@ TYPICAL = Point(corner="tt", vdd=1.2, itail=475e-6, istage2=240e-6, vbn=0.325, v
 # the gate is within 20 mV of VCM at 224 ps and the plates hold their bounds from 737 ps; the slowest VIN step
 # (threshold 32) needs 482 ps of the 600 ps window
 PHASES = {"t_tap": 250e-12, "t_aze": 750e-12, "t_az": 825e-12, "t_amp": 900e-12, "t_lat": 1.5e-9,
-          "t_pd": 1.56e-9, "t_latf": 1.62e-9, "t_on90": 1.49e-9, "t_down": 0.05e-9, "t_equal": 0.15e-9}
+          "t_pd": 1.56e-9, "t_latf": 1.62e-9, "t_on90": 1.49e-9, "t_down": 0.05e-9, "t_equal": 0.15e-9, "t_back": 0.2e-9}
 
 
 def at(corner, **changes):
