@@ -34,7 +34,7 @@ def cells_text(kit, sizing: Sizing, halved: bool = False, wiring: bool = False) 
     chosen = sizing.halved() if halved else sizing
     estimate = sizing.wiring if wiring else None
     return [netlist.spice(kit, netlist.preamp_cell(chosen), wiring=estimate), netlist.spice(kit, netlist.bias_cell(sizing)),
-            netlist.spice(kit, netlist.phase_driver_cell(kit)), timing_text(sizing)]
+            netlist.spice(kit, netlist.phase_driver_cell(kit)) + netlist.array_load(kit, sizing), timing_text(sizing)]
 
 
 def timing_text(sizing: Sizing) -> str:
@@ -130,7 +130,7 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
     preamp_text, bias_text = netlist.spice(kit, preamp), netlist.spice(kit, netlist.bias_cell(sizing))
     texts = {out / "comparator_preamp.spice": preamp_text,
              out / "comparator_bias.spice": bias_text,
-             out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)),
+             out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)) + netlist.array_load(kit, sizing),
              out / "timing.inc": timing_text(sizing),
              # small views, which `make update-views` copies to views/KIT for committing
              out / "views" / "comparator_preamp.spice": preamp_text,

@@ -158,3 +158,53 @@ def phase_driver_cell(kit: Kit) -> Cell:
     devices = (Mos("N1", "nmos", "mid", "in", "vss", "vss", 6.0, l, 3), Mos("P1", "pmos", "mid", "in", "vddp", "vddp", 12.0, l, 6),
                Mos("N2", "nmos", "out", "mid", "vss", "vss", 24.0, l, 12), Mos("P2", "pmos", "out", "mid", "vddp", "vddp", 48.0, l, 24))
     return Cell("phase_driver", ("in", "out", "vddp", "vss"), devices)
+
+
+LADDER_SEGMENTS = 64
+DUT_TAP = 32
+
+
+def array_load(kit: Kit, sizing) -> str:
+    """The reference ladder and the other 62 slices, as the benches see the array.
+
+    Each other slice is drawn as its two halves: a gate node on S1, SZ and its CIN, and a plate on the V0
+    switch and on its tap through the VREF switch. The positive plate leaves its tap when AMP rises and is not
+    taken to VIN, because the track-and-hold that drives VIN is not modelled; the negative plate stays on its
+    tap until AZP rises. The switches are ideal, at their typical on-resistance from the sizing, so the load
+    follows the corner only through its MIMs. Tap 32 carries no load of its own, since the slice under test
+    sits there; at taps 1 and 63 the slice under test adds to the load, which hardly moves those taps.
+    """
+    typical = sizing.points[next(iter(sizing.points))]
+    segment = 4 * sizing.tap_ohms / LADDER_SEGMENTS
+    side = sizing.cin_side
+    ref_ohms = typical.ref_ohms.get("32", typical.ref_ohms.get(32))
+    lines = ["* array_load, written by abbrix from the sizing; edit the sizing, not this file",
+             ".subckt array_load vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 vss",
+             f".model sw_down sw vt={{vdd/2}} vh=0 ron={typical.down_ohms:.4g} roff=1e9",
+             f".model sw_reset sw vt={{vdd/2}} vh=0 ron={typical.reset_ohms:.4g} roff=1e9",
+             f".model sw_v0 sw vt={{vdd/2}} vh=0 ron={typical.v0_ohms:.4g} roff=1e9",
+             # a tap path closes while its phases are low, so its switches sense them from VSS
+             f".model sw_tap sw vt={{-vdd/2}} vh=0 ron={ref_ohms:.4g} roff=1e9",
+             f".model sw_tap_half sw vt={{-vdd/2}} vh=0 ron={ref_ohms / 2:.4g} roff=1e9"]
+
+    # ladder, 250 ohm seen from the middle tap
+    taps = ["vrefl"] + [f"t{k}" for k in range(1, LADDER_SEGMENTS)] + ["vrefh"]
+    for k in range(LADDER_SEGMENTS):
+        lines.append(f"RL{k + 1} {taps[k]} {taps[k + 1]} {segment:.4g}")
+
+    # one slice on every tap but the middle one
+    for k in range(1, LADDER_SEGMENTS):
+        if k == DUT_TAP:
+            continue
+        for half in "pn":
+            gate, plate = f"g{half}{k}", f"pl{half}{k}"
+            lines += [f"XC{half}{k} {gate} {plate} {kit.cap} w={side:.3f}u l={side:.3f}u",
+                      f"CG{half}{k} {gate} vss {typical.gate_common * 1e15:.3f}f",
+                      f"CP{half}{k} {plate} vss {typical.plate_cap * 1e15:.3f}f",
+                      f"SD{half}{k} {gate} vss pd vss sw_down",
+                      f"SZ{half}{k} {gate} vcm aze vss sw_reset",
+                      f"SV{half}{k} {plate} v0 azp vss sw_v0"]
+        lines += [f"STP{k} plp{k} mp{k} vss azp sw_tap_half", f"SAP{k} mp{k} t{k} vss amp sw_tap_half",
+                  f"STN{k} pln{k} t{k} vss azp sw_tap"]
+    lines.append(".ends array_load")
+    return "\n".join(lines) + "\n"
