@@ -171,15 +171,19 @@ def array_load(kit: Kit, sizing) -> str:
     switch and on its tap through the VREF switch. The positive plate leaves its tap when AMP rises and is not
     taken to VIN, because the track-and-hold that drives VIN is not modelled; the negative plate stays on its
     tap until AZP rises. The switches are ideal, at their typical on-resistance from the sizing, so the load
-    follows the corner only through its MIMs. Tap 32 carries no load of its own, since the slice under test
+    follows the corner only through its MIMs. SZ's charge is put on each gate through a capacitor from the
+    complement of AZE, sized so that the half of AZE's swing after the switch opens leaves the sizing's lift
+    at the typical corner. Tap 32 carries no load of its own, since the slice under test
     sits there; at taps 1 and 63 the slice under test adds to the load, which hardly moves those taps.
     """
     typical = sizing.points[next(iter(sizing.points))]
     segment = 4 * sizing.tap_ohms / LADDER_SEGMENTS
     side = sizing.cin_side
     ref_ohms = typical.ref_ohms.get("32", typical.ref_ohms.get(32))
+    injection = 2 * typical.injection * (typical.cin + typical.gate_common) / typical.vdd
     lines = ["* array_load, written by abbrix from the sizing; edit the sizing, not this file",
              ".subckt array_load vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 vss",
+             "Bazeb azeb vss V={vdd}-v(aze)",
              f".model sw_down sw vt={{vdd/2}} vh=0 ron={typical.down_ohms:.4g} roff=1e9",
              f".model sw_reset sw vt={{vdd/2}} vh=0 ron={typical.reset_ohms:.4g} roff=1e9",
              f".model sw_v0 sw vt={{vdd/2}} vh=0 ron={typical.v0_ohms:.4g} roff=1e9",
@@ -201,6 +205,7 @@ def array_load(kit: Kit, sizing) -> str:
             lines += [f"XC{half}{k} {gate} {plate} {kit.cap} w={side:.3f}u l={side:.3f}u",
                       f"CG{half}{k} {gate} vss {typical.gate_common * 1e15:.3f}f",
                       f"CP{half}{k} {plate} vss {typical.plate_cap * 1e15:.3f}f",
+                      f"CJ{half}{k} {gate} azeb {injection * 1e15:.3f}f",
                       f"SD{half}{k} {gate} vss pd vss sw_down",
                       f"SZ{half}{k} {gate} vcm aze vss sw_reset",
                       f"SV{half}{k} {plate} v0 azp vss sw_v0"]
