@@ -3,8 +3,9 @@
 from __future__ import annotations
 
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
-                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_period, check_phase_order,
-                     conversion_end, greatest, input_time, least, reset_gap, thresholds, vcm_droop)
+                     OFFSET_BUDGET, PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, array_gaps, array_taps,
+                     check_period, check_phase_order, conversion_end, greatest, input_time, least, offset_budget,
+                     reset_gap, thresholds, vcm_droop)
 
 
 def _row(*cells) -> str:
@@ -95,6 +96,19 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("phase order", "in order", "slowest", "", _state(not check_phase_order(sizing.phases), "fails")))
     lines.append(_row("conversion in the period", f"end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",
                       _state(not check_period(sizing.phases, spec.period), "misses")))
+    listed = [corner.name for corner in spec.corners if corner.name in sizing.points]
+    gaps = {(name, k): gap[0] for name in listed
+            for k, gap in array_gaps(sizing.points[name], sizing.phases, spec, sizing.tap_ohms, sizing.v0).items()}
+    corner, k = greatest(gaps, list(gaps))
+    lines.append(_row("reset, plates from the ideal tap on the loaded ladder", f"<= {PLATE_RESET_LEVEL * 1e3:g} mV",
+                      f"{corner}, threshold {k}", f"{gaps[corner, k] * 1e3:.2f} mV",
+                      _state(gaps[corner, k] <= PLATE_RESET_LEVEL, "misses")))
+    budgets = {name: offset_budget(sizing.points[name], sizing.phases, spec, sizing.tap_ohms, sizing.v0)
+               for name in listed}
+    worst_budget = greatest({name: parts["total"] for name, parts in budgets.items()}, listed)
+    lines.append(_row("offset budget", f"<= {OFFSET_BUDGET * 1e3:g} mV", worst_budget,
+                      f"{budgets[worst_budget]['total'] * 1e3:.2f} mV",
+                      _state(budgets[worst_budget]["total"] <= OFFSET_BUDGET, "misses")))
 
     limit = spec.row("gain").min
     gain = sizing.points[sizing.worst].gain_db
@@ -114,6 +128,21 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("powered-down current (prediction)", f"<= {bound:g} uA", spec.nominal.name,
                       f"{standby * 1e6:.3f} uA", _state(standby <= bound * 1e-6)))
     lines.append("")
+
+    # offset budget, by part
+    lines += ["## Offset budget", "",
+              "Input-referred, in mV. The first three parts are random and add in quadrature, the last two are "
+              "systematic and add linearly. The tap's deviation is the worst of thresholds 1, 32 and 63 at LAT, with "
+              "every slice of the array switching on the 64-segment ladder.", "",
+              _row("corner", "unstored raw offset", "reset residue", "SZ injection", "previous decision",
+                   "tap at LAT", "total"), _row(*["---"] * 7)]
+    for name, parts in budgets.items():
+        lines.append(_row(name, *(f"{parts[key] * 1e3:.3f}" for key in ("unstored", "residue", "injection", "previous",
+                                                                        "tap", "total"))))
+    worst_taps = {name: float(abs(array_taps(sizing.points[name], sizing.phases, spec, [sizing.phases["t_lat"]],
+                                             sizing.tap_ohms, sizing.v0)).max()) for name in listed}
+    corner = greatest(worst_taps, listed)
+    lines += ["", f"Over all 63 taps, the largest deviation at LAT is {worst_taps[corner] * 1e3:.1f} mV, at {corner}.", ""]
 
     # phases and energy
     lines += ["## Phase times", "", _row("phase", "time (ns)"), _row("---", "---")]

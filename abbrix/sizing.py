@@ -12,7 +12,7 @@ from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
 
-from . import AbbrixError
+from . import AbbrixError, ladder
 from .gmid import Tables
 from .kits.base import Kit
 from .spec import Corner, SliceSpec
@@ -29,6 +29,7 @@ OFFSET_SIGMAS = 4.0
 LINEAR_GAIN = 0.9               # incremental gain over small-signal gain at the range edge
 LOOP_GAIN_MAX = 0.9             # cross-coupled loop of stage 1, with OFFSET_SIGMAS of mismatch
 VCM_DROOP = 0.020               # V
+OFFSET_BUDGET = 2.5e-3          # V at the input, random parts in quadrature plus systematic parts
 ENERGY_SPARE = 0.20
 PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
 GATE_DOWN_LEVEL = 0.25          # of VCM, where S1 and S2 have cut the pair off
@@ -134,6 +135,7 @@ class Point:
     down_ohms: float                    # S1, pulling a gate to VSS
     equalize_time: float                # EQX and EQP clearing a full decision to EQUALIZED at the input
     standby_current: float
+    spread: dict = field(default_factory=dict)  # switch -> relative on-resistance change for one sigma of threshold
 
 
 @dataclass(frozen=True)
@@ -367,6 +369,11 @@ class Designer:
         input_ohms = {k: self.switch_ohms(name, vdd, level, w["SI1N"], w["SI1P"]) for k, level in taps.items()}
         down = self.bias("nmos", name, self.lmin, 0.05, vgs=vdd)
         down_ohms = 0.05 / (down.id * w["S1"])
+        spread = {}
+        if full:
+            spread = {"reset": self.switch_spread(name, vdd, first.vcm, 0.0, w["SZ1"]),
+                      "v0": self.switch_spread(name, vdd, c.v0_level, 0.0, w["SV1"])}
+            spread |= {f"ref{k}": self.switch_spread(name, vdd, level, w["SR1N"], w["SR1P"]) for k, level in taps.items()}
         plate_cap = self._plate(w, name, vdd)
 
         # a decision leaves X and Y a diode drop apart and P and N a supply apart; each equalizer sees half its
@@ -382,7 +389,23 @@ class Designer:
         return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.lift, first.vtail, first.vx,
                      second.vp, a1, a2, corner_cin, scale, gate, gate_common, plate_cap, divider, gain_db, cx, cp, tau1,
                      tau2, saturation, offset_sigma, output_range, loop_gain, reset_ohms, v0_ohms, ref_ohms, input_ohms,
-                     down_ohms, equalize_time, standby_current)
+                     down_ohms, equalize_time, standby_current, spread)
+
+    def switch_spread(self, name, vdd, level, n_width, p_width):
+        """Relative change of a switch's on-resistance for one sigma of threshold mismatch on each of its devices,
+        read as the change of drain current at a gate drive smaller by that sigma."""
+        drop, length = float(self.tables.vds[0]), self.lmin * 1e6
+        changes = []
+        for kind, width, body, drive in (("nmos", n_width, level, vdd - level), ("pmos", p_width, vdd - level, level)):
+            if width <= 0:
+                continue
+            avt = (self.kit.nmos if kind == "nmos" else self.kit.pmos).avt
+            sigma = avt / math.sqrt(width * length)
+            on = self.bias(kind, name, self.lmin, drop, max(body, 0.0), vgs=max(drive, 0.0)).id
+            weak = self.bias(kind, name, self.lmin, drop, max(body, 0.0), vgs=max(drive - sigma, 0.0)).id
+            changes.append((on - weak) * width)
+        total = self.switch_ohms(name, vdd, level, n_width, p_width)
+        return math.sqrt(sum((change * total / drop) ** 2 for change in changes))
 
     def _gate_common(self, w, pair, vcm, name, vdd):
         """The gate node without Miller, as the reset sees it, since it moves both gates together and stage 1
@@ -613,6 +636,7 @@ class Designer:
         energy = self.energy(points[spec.nominal.name], widths, phases)
         notes = predicted_misses(spec, points, fault_db, phases, energy)
         notes += switch_misses(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
+        notes += array_misses(spec, points, phases, c.tap_ohms, c.v0_level, listed)
 
         side = lambda capacitance: mim_side(self.kit, capacitance)
         return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
@@ -726,6 +750,27 @@ def check_vcm_droop(points, reservoir) -> list[str]:
     return failures
 
 
+def check_array_reset(points, phases, spec, tap, v0) -> list[str]:
+    """Both plates within PLATE_RESET_LEVEL of their ideal tap level when AZE falls, with the loaded ladder."""
+    failures = []
+    for point in points.values():
+        for threshold, (plate, _) in array_gaps(point, phases, spec, tap, v0).items():
+            if not plate <= PLATE_RESET_LEVEL:
+                failures.append(f"reset on the loaded ladder: at {point.corner} and threshold {threshold} the plates "
+                                f"are {plate * 1e3:.2f} mV from the ideal tap when AZE falls")
+    return failures
+
+
+def check_offset_budget(points, phases, spec, tap, v0) -> list[str]:
+    failures = []
+    for point in points.values():
+        parts = offset_budget(point, phases, spec, tap, v0)
+        if not parts["total"] <= OFFSET_BUDGET:
+            failures.append(f"offset budget: at {point.corner} auto-zero leaves {parts['total'] * 1e3:.2f} mV at the "
+                            f"input, of which the tap's deviation at LAT is {parts['tap'] * 1e3:.2f} mV")
+    return failures
+
+
 def check_phase_order(phases) -> list[str]:
     failures = []
     times = [phases.get(name, math.nan) for name in PHASE_ORDER]
@@ -767,6 +812,18 @@ def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
     crossing = {name: point for name, point in points.items() if name not in listed}
     return [f"at a crossing, {failure}" for failure in check_reset(crossing, phases, tap, taps, v0)
             + check_input_switch(crossing, phases, tap, taps)]
+
+
+def array_misses(spec, points, phases, tap, v0, listed) -> list[str]:
+    """The reset with the loaded ladder and the offset budget, written down and not stopping the sizing.
+
+    The common charge that the array's plates put on the ladder when they reach their taps, and again when SZ
+    opens, moves the middle taps by tens of mV at LAT, against a budget of 2.5 mV. That follows from CIN, the
+    ladder's 250 ohm and the charge that SZ leaves, not from any width of this slice, and a stop here would keep
+    every bench from running.
+    """
+    chosen = {name: points[name] for name in listed}
+    return check_array_reset(chosen, phases, spec, tap, v0) + check_offset_budget(chosen, phases, spec, tap, v0)
 
 
 def protecting_failures(sizing, spec) -> list[str]:
@@ -922,6 +979,85 @@ def reset_gap(point, threshold, vref, tap, v0, t_tap, t_aze):
         return math.nan, math.nan
     plate, gate = np.abs(reset_errors(point, threshold, vref, tap, v0, t_tap, t_aze - t_tap))[:, 0]
     return float(plate), float(gate)
+
+
+def aze_kick(point):
+    """Jump of a plate on its tap when SZ opens and leaves its charge on the floating gate, before the tap takes
+    it back. The charge is the gate's final lift times CIN and the gate node."""
+    charge = point.injection * (point.cin + point.gate_common)
+    series = point.cin * point.plate_cap / (point.cin + point.plate_cap)
+    return charge / (point.gate_common + series) * point.cin / (point.cin + point.plate_cap)
+
+
+def array_taps(point, phases, spec, times, tap, v0):
+    """Every tap's deviation at the given times with the whole array switching on the ladder."""
+    t_tap = phases.get("t_tap", math.nan)
+    lift = float(lifted(point, t_tap)[0, 0]) if math.isfinite(t_tap) else math.nan
+    return ladder.array_taps(point, phases, v0, tap, spec.vrefl, spec.lsb, times, lift, aze_kick(point))
+
+
+def array_gaps(point, phases, spec, tap, v0):
+    """Per judged threshold: the plate's distance from its ideal tap level as AZE falls, the slice's own reset
+    and the loaded ladder together, and the tap's deviation at LAT."""
+    t_aze, t_lat = phases.get("t_aze", math.nan), phases.get("t_lat", math.nan)
+    deviations = array_taps(point, phases, spec, [t_aze * (1 - 1e-9), t_lat], tap, v0)
+    gaps = {}
+    for threshold, vref in thresholds(spec).items():
+        plate, _ = signed_gap(point, threshold, vref, tap, v0, phases.get("t_tap", math.nan), t_aze)
+        column = int(threshold) - 1
+        gaps[threshold] = (abs(plate + deviations[0, column]), abs(deviations[1, column]))
+    return gaps
+
+
+def signed_gap(point, threshold, vref, tap, v0, t_tap, t_aze):
+    """The plate's and the gate's errors, with their signs, when AZE falls."""
+    if not t_aze >= t_tap:
+        return math.nan, math.nan
+    plate, gate = reset_errors(point, threshold, vref, tap, v0, t_tap, t_aze - t_tap)[:, 0]
+    return float(plate), float(gate)
+
+
+def step_response(tau1, tau2, time):
+    """Fraction of its final value that the step response of two real poles has reached."""
+    if abs(tau1 - tau2) < 1e-3 * max(tau1, tau2):
+        tau2 = tau1 * 1.001
+    return 1 - (tau1 * math.exp(-time / tau1) - tau2 * math.exp(-time / tau2)) / (tau1 - tau2)
+
+
+def offset_budget(point, phases, spec, tap, v0):
+    """Input-referred offset that auto-zero leaves, by part, in V.
+
+    Random: the raw offset not yet stored when AZ falls, the plates' and gates' residue from the mismatch of
+    their switches' on-resistance, and the unequal charge of the two SZ switches. Systematic: what the equalizers
+    leave of the previous decision, and the tap's deviation at LAT with the array switching on the ladder. The
+    mismatch of a switch is its change of on-resistance for one sigma of threshold; the halves are independent,
+    so a difference carries the square root of two.
+    """
+    t_tap, t_aze, t_az = (phases.get(name, math.nan) for name in ("t_tap", "t_aze", "t_az"))
+    unstored = point.offset_sigma / point.divider * (1 - step_response(point.tau1, point.tau2, t_az))
+
+    residue = 0.0
+    for threshold, vref in thresholds(spec).items():
+        plate, gate = signed_gap(point, threshold, vref, tap, v0, t_tap, t_aze)
+        moved = 0.0
+        for switch, field_name in (("reset", "reset_ohms"), ("v0", "v0_ohms"), (f"ref{threshold}", "ref_ohms")):
+            change = point.spread.get(switch, math.nan)
+            if field_name == "ref_ohms":
+                shifted = replace(point, ref_ohms={**point.ref_ohms,
+                                                   threshold: point.ref_ohms.get(threshold, math.nan) * (1 + change)})
+            else:
+                shifted = replace(point, **{field_name: getattr(point, field_name) * (1 + change)})
+            plate_moved, gate_moved = signed_gap(shifted, threshold, vref, tap, v0, t_tap, t_aze)
+            moved += ((plate_moved - plate) + (gate_moved - gate) / point.divider) ** 2
+        residue = max(residue, math.sqrt(2 * moved)) if not math.isnan(moved) else math.nan
+
+    injection = math.sqrt(2) * point.injection * point.spread.get("reset", math.nan) / point.divider
+    disturbance = max((gaps[1] for gaps in array_gaps(point, phases, spec, tap, v0).values()),
+                      key=lambda value: (math.isnan(value), value))
+    parts = {"unstored": unstored, "residue": residue, "injection": injection, "previous": EQUALIZED,
+             "tap": disturbance}
+    parts["total"] = math.sqrt(unstored ** 2 + residue ** 2 + injection ** 2) + EQUALIZED + disturbance
+    return parts
 
 
 def gate_lift_time(point):

@@ -48,8 +48,19 @@ XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
 
-* ladder taps and input behind 250 ohm
+* The DUT takes VREF and VREFD from taps 1, 32 and 63 of the loaded ladder, switched while it is powered
+* down; vref_s and vrefd_s carry the ideal levels, against which the plates are judged.
 * thresholds 1, 32, 32, 63; VIN at the top, top, bottom, bottom, then above VREF
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl + 64*lsb}
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
+.model pick sw vt=0.5 vh=0 ron=1m roff=1g
+VPICK1 pick1 0 PWL(0 1 {b2-lead} 1 {b2-lead+20p} 0)
+VPICK32 pick32 0 PWL(0 0 {b2-lead} 0 {b2-lead+20p} 1 {b4-lead} 1 {b4-lead+20p} 0)
+VPICK63 pick63 0 PWL(0 0 {b4-lead} 0 {b4-lead+20p} 1)
+SPICK1 vref t1 pick1 0 pick
+SPICK32 vref t32 pick32 0 pick
+SPICK63 vref t63 pick63 0 pick
 VREF vref_s 0 PWL(0 {vref1} {b2-lead} {vref1} {b2-lead+20p} {vref32}
 + {b4-lead} {vref32} {b4-lead+20p} {vref63})
 VREFD vrefd_s 0 PWL(0 {vref1} {b2-lead} {vref1} {b2-lead+20p} {vref32}
@@ -59,10 +70,8 @@ VIN vin_s 0 PWL(0 {top} {b1+swap} {top} {b1+swap+20p} {vref1+dv}
 + {b3-lead} {vref32+dv} {b3-lead+20p} {bottom} {b3+swap} {bottom} {b3+swap+20p} {vref32+dv}
 + {b4-lead} {vref32+dv} {b4-lead+20p} {bottom} {b4+swap} {bottom} {b4+swap+20p} {vref63+dv})
 RIN vin_s vin 250
-RREF vref_s vref 250
-RREFD vrefd_s vrefd 250
 
-XDUT vdd 0 vin vref vrefd vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+XDUT vdd 0 vin vref vref vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
 
 .csparam dv={dv} t_aze={t_aze} t_az={t_az} hold={hold}
 .csparam m1={m1} m2={m2} m3={m3} m4={m4}

@@ -80,6 +80,26 @@ Each gate and its plate form a network of two nodes, CIN between them, the plate
 
 The reset, not the amplifier, sets most of the conversion. The loop of SZ, CIN and the tap switch has a time constant of about (R_SZ + R_tap switch + 250 ohm) times CIN, and the plates at thresholds 1 and 63 must settle a 0.49 V step to 1 mV, about seven of them. A wider switch does not help much, because its own junction sits on the plate. At the ss_cold crossing (ss, 1.08 V, -40 C) a transmission gate at mid-scale is nearly off (about 140 kohm um for the PMOS), so the checks miss there at threshold 32, by 46 mV on the plate. No width of plain transmission gate meets them, since its resistance times its junction capacitance does not fall with width. A switch gate driven above VDD, limited to the 1.5 V rating, is the candidate for the next attempt.
 
+## The array on the ladder
+
+A slice never works alone. All 63 slices of the array move their plates from V0 to their taps at t_tap, and each tap then delivers 2 CIN (VREF - V0) to its slice. The benches take the references from the fixture `array_load` (written into `build/sg13g2/bench_cells.spice` from the sizing): a ladder of 64 resistors of 15.6 ohm, 250 ohm seen from the middle tap, with one slice on every tap but tap 32, where the slice under test sits. Each of those slices is drawn as its two halves, a gate node on S1, SZ and CIN, and a plate on the V0 switch and on its tap. The switches are ideal at their typical on-resistance, and a capacitor from the complement of AZE puts SZ's charge on each gate when it opens. The same fixture loads VCM with the other slices' gates and V0 with their plates.
+
+The sizing solves the same network (`abbrix/ladder.py`) as a set of stretches. From t_tap every plate goes to its tap, starting from V0 plus what the gates' rise left on it, and carries CIN and its own capacitance. When AZE falls SZ's charge kicks every plate up with its gate, by about the gate's lift, and from then on the plate sees CIN in series with the floating gate. When AMP rises the positive plates leave for VIN and the negative plates stay on their taps until PD rises.
+
+Two charges reach the ladder. The first is odd about the middle, because V0 sits on tap 32, so the middle tap hardly moves but the quarter taps do: at tt, just before AZE falls, tap 16 is 80 to 100 mV high and tap 48 about 70 mV low. The second is common, the plates' lift at t_tap and the kick when SZ opens, and a common charge sees the ladder at its weakest, in the middle. At tt the model puts tap 32 about 23 mV high at LAT, and the fixture about 44 mV. The slice under test compares VIN with its tap as it is at LAT, because its negative plate stays on VREFD, so that deviation is an offset of the whole array in front of every slice.
+
+| tap, tt | model before AZE falls (mV) | fixture before AZE falls (mV) | model at LAT (mV) | fixture at LAT (mV) |
+|---|---|---|---|---|
+| 16 | 84 | 95 | 18 | 36 |
+| 32 | 9 | 15 | 23 | 44 |
+| 48 | -70 | -74 | 14 | 27 |
+
+The model's figures and the fixture's come from the same conversion at tt, VCM and V0 ideal, the slice under test on the committed sizing. `tests/test_ladder_ngspice.py` holds the model to the fixture within 20% on taps 16 and 48 before AZE falls, and lists the middle tap at LAT as a miss, since there the fixture's lumped kick moves it about twice as far as the model.
+
+The offset budget of the sizing (`offset_budget`) adds the random parts in quadrature and the systematic ones linearly, all referred to the input. The raw offset that auto-zero has not stored when AZ falls is 0.02 mV at every corner, since the reset keeps auto-zero long. The residue that the switches' mismatch leaves on the plates is a few uV, and the unequal charge of the two SZ switches 0.3 to 0.85 mV, each from the kit's A_VT through the switch's change of on-resistance for one sigma of threshold. What the equalizers leave of the previous decision is taken at their 1 mV target. The tap's deviation at LAT, 19 to 25 mV, is the whole budget ten times over, so the budget misses at every corner (24 to 26 mV against 2.5 mV). The reset check on the loaded ladder misses too, with plates up to 20 mV from their ideal tap when AZE falls. Both are written down by the sizing and stand on `signoff/pending` instead of stopping the build, because no width of this slice changes them and a stop would keep every bench from running.
+
+The way out is less charge into the ladder or a stiffer ladder. The charge scales with CIN and with the SZ kick, the ladder's weakness with its resistance, and a decoupling capacitor on each tap only spreads the charge over a longer time, since each conversion draws it anew and its average bows the ladder just the same: 2 CIN (VREF - V0) at 500 MS/s on a 250 ohm ladder bows tap 16 by about 90 mV in the steady state.
+
 ## Layout
 
 The layout is drawn by our own generators as two halves about a vertical axis. The PMOS devices stand in one row with their well tie on top, the NMOS devices in a row below it with the substrate tie underneath, and the tail MT in a row of its own under that tie. Between the two rows runs a channel of metal4 tracks, one per net, and every terminal reaches its track by a riser (metal3 from above, metal5 from below). The capacitors are drawn over the PMOS row of their half, where nothing above metal3 is used, so their plates add no height to the cell.

@@ -105,11 +105,28 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | VCM droop | <= 20 mV | ss_cold | 8.5 mV | met |
 | phase order | in order | slowest |  | met |
 | conversion in the period | end <= 1.80 ns | slowest | 4.248 ns | misses |
+| reset, plates from the ideal tap on the loaded ladder | <= 1 mV | fs_low, threshold 32 | 20.22 mV | misses |
+| offset budget | <= 2.5 mV | fs_low | 26.09 mV | misses |
 | gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
 | fault (prediction) | < 24 dB | ss_hot_bcs | 23.32 dB | met |
 | settling, power-on (prediction) | <= 0.4 ns | slowest | 3.210 ns | predicted miss |
 | energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.800 pJ | predicted miss |
 | powered-down current (prediction) | <= 1 uA | tt | 0.415 uA | met |
+
+## Offset budget
+
+Input-referred, in mV. The first three parts are random and add in quadrature, the last two are systematic and add linearly. The tap's deviation is the worst of thresholds 1, 32 and 63 at LAT, with every slice of the array switching on the 64-segment ladder.
+
+| corner | unstored raw offset | reset residue | SZ injection | previous decision | tap at LAT | total |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.019 | 0.000 | 0.517 | 1.000 | 22.702 | 24.219 |
+| ss_hot | 0.016 | 0.002 | 0.306 | 1.000 | 22.241 | 23.547 |
+| ff_cold | 0.019 | 0.000 | 0.845 | 1.000 | 22.247 | 24.093 |
+| sf_low | 0.020 | 0.000 | 0.382 | 1.000 | 18.818 | 20.200 |
+| fs_low | 0.012 | 0.007 | 0.560 | 1.000 | 24.530 | 26.090 |
+| ss_hot_bcs | 0.016 | 0.001 | 0.383 | 1.000 | 19.259 | 20.642 |
+
+Over all 63 taps, the largest deviation at LAT is 25.2 mV, at fs_low.
 
 ## Phase times
 
@@ -152,3 +169,27 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 - energy predicted at 4.80 pJ, without the 20% spare under 1.5 pJ
 - at a crossing, reset: at ss_cold and threshold 32 the plates are 46.01 mV from VREF and the gates 3.0 mV from VCM when AZE falls
 - at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4086 ps to settle to 1%, and the amplify window is 1010 ps
+- reset on the loaded ladder: at tt and threshold 1 the plates are 8.08 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at tt and threshold 32 the plates are 9.31 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at tt and threshold 63 the plates are 7.09 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot and threshold 1 the plates are 9.09 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot and threshold 32 the plates are 11.72 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot and threshold 63 the plates are 7.78 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ff_cold and threshold 1 the plates are 6.96 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ff_cold and threshold 32 the plates are 4.02 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ff_cold and threshold 63 the plates are 6.55 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at sf_low and threshold 1 the plates are 7.75 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at sf_low and threshold 32 the plates are 1.15 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at sf_low and threshold 63 the plates are 7.59 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at fs_low and threshold 1 the plates are 8.84 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at fs_low and threshold 32 the plates are 20.22 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at fs_low and threshold 63 the plates are 6.67 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot_bcs and threshold 1 the plates are 7.51 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot_bcs and threshold 32 the plates are 6.29 mV from the ideal tap when AZE falls
+- reset on the loaded ladder: at ss_hot_bcs and threshold 63 the plates are 6.82 mV from the ideal tap when AZE falls
+- offset budget: at tt auto-zero leaves 24.22 mV at the input, of which the tap's deviation at LAT is 22.70 mV
+- offset budget: at ss_hot auto-zero leaves 23.55 mV at the input, of which the tap's deviation at LAT is 22.24 mV
+- offset budget: at ff_cold auto-zero leaves 24.09 mV at the input, of which the tap's deviation at LAT is 22.25 mV
+- offset budget: at sf_low auto-zero leaves 20.20 mV at the input, of which the tap's deviation at LAT is 18.82 mV
+- offset budget: at fs_low auto-zero leaves 26.09 mV at the input, of which the tap's deviation at LAT is 24.53 mV
+- offset budget: at ss_hot_bcs auto-zero leaves 20.64 mV at the input, of which the tap's deviation at LAT is 19.26 mV
