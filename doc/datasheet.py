@@ -3,6 +3,7 @@
 import csv
 import hashlib
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -18,6 +19,12 @@ FIGURES = [("powered-down current at tt, 20 ns after the edge", "powerdown_curre
            ("power-on time, AMP plus 90% settling at the slowest corner", "power_on", None, "ns", 1e9, 3,
             ("phases", "t_on90")),
            ("energy per conversion at tt", "energy", "tt", "pJ", 1e12, 2, ("energy", "total"))]
+
+# the energy bench's parts, as its post script prints them
+ENERGY_PARTS = [("slice VDD", "e_vdd_pj"), ("reset, VCM and V0", "e_reset_pj"), ("VCML", "e_vcml_pj"),
+                ("VBN", "e_vbn_pj"), ("phase inputs", "e_phases_pj"), ("total", "e_pj")]
+ENERGY_OTHERS = ("period_ns", "bias_uw", "vcm_drop_mv")
+FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
 def fail(message):
@@ -95,6 +102,48 @@ def parse_values(path):
             fail(f"{path}: line {reader.line_num} has no number")
         measured.setdefault((entry["row"], entry["where"], entry["netlist"]), []).append(value)
     return measured
+
+
+def parse_figures(path):
+    figures = {}
+    for number, line in enumerate(read(path).splitlines(), 1):
+        match = FIGURE.match(line.strip())
+        if not match:
+            fail(f"{path}: unparsed line {number} {line!r}")
+        if match.group(1) in figures:
+            fail(f"{path} gives {match.group(1)} twice")
+        figures[match.group(1)] = float(match.group(2))
+    missing = [name for _, name in ENERGY_PARTS if name not in figures] + \
+              [name for name in ENERGY_OTHERS if name not in figures]
+    if missing:
+        fail(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def energy_parts(path, measured, sizing, sizing_path):
+    """The energy bench's parts at tt beside the sizing's hand calculation."""
+    figures = parse_figures(path)
+    if abs(figures["e_pj"] - measured) > 1e-4 * abs(measured):
+        fail(f"{path} gives e_pj {figures['e_pj']:g}, but the run's table {measured:g}")
+    predicted = {key: number(sizing, ("energy", key), sizing_path) * 1e12
+                 for key in ("static", "recharge", "nodes", "switches", "total")}
+    lines = ["## Energy per conversion by part", "",
+             f"The energy bench on the extracted netlist at tt, over four conversions that follow two others, at a period "
+             f"of {figures['period_ns']:.3f} ns. The bench stretches the period to the length of the conversion while the "
+             "conversion does not fit the clock period. Each line's charge into the slice is counted at VDD, and a phase "
+             "input counts while its driver pulls it up. The bias cell's standing draw of "
+             f"{figures['bias_uw']:.0f} uW is not part of the figure. VCM fell {figures['vcm_drop_mv']:.1f} mV over the "
+             "measured conversions.", "",
+             row("part", "bench at tt (pJ)"), row("---", "---")]
+    lines += [row(label, f"{figures[name]:.3f}") for label, name in ENERGY_PARTS]
+    lines += ["", "The slice VDD feeds both stages and the slice's own inverters that drive the switch gates, so the "
+              "bench does not split it. The sizing's hand calculation, which takes t_pd as the on-time, puts "
+              f"{predicted['static'] + predicted['nodes']:.2f} pJ in the stages ({predicted['static']:.2f} pJ of static "
+              f"current and {predicted['nodes']:.2f} pJ on the stage nodes), {predicted['switches']:.2f} pJ in the switch "
+              "and inverter gates, some of which the phase inputs drive, and "
+              f"{predicted['recharge']:.2f} pJ in the recharge of the gates from VCM, {predicted['total']:.2f} pJ in all.",
+              ""]
+    return lines
 
 
 def git(root, *args):
@@ -245,6 +294,10 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
                   row("corner", "t90 (ns)"), row("---", "---")]
         lines += [row(name, f"{value('power_on', name):.3f}") for name in fault_db]
         lines.append("")
+
+    # energy by part at tt, where the bench ran
+    if not table_row("energy")["Status"].startswith("not measured"):
+        lines += energy_parts(run / "spec" / "energy" / "tt" / "post.log", value("energy", "tt"), sizing, sizing_path)
 
     # the recorded attempts on the rows out of reach so far
     attempts = read(root / "doc" / f"attempts_{kit}.md").strip()

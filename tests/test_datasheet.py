@@ -48,6 +48,8 @@ def case(tmp_path):
     shutil.copy(CASE / "crossings.json", run / "crossings.json")
     for name in ("table.md", "values.csv"):
         shutil.copy(CASE / name, run / "spec" / name)
+    (run / "spec" / "energy" / "tt").mkdir(parents=True)
+    shutil.copy(CASE / "energy_post.log", run / "spec" / "energy" / "tt" / "post.log")
     shutil.copy(CASE / "sizing.json", tmp_path / "sizing.json")
     return {"run": run, "sizing_path": tmp_path / "sizing.json", "output": tmp_path / "datasheet.md", "root": repo}
 
@@ -171,3 +173,50 @@ def test_datasheet_carries_the_recorded_attempts(case):
 def test_missing_record_of_attempts_fails(case):
     (case["root"] / "doc" / "attempts_sg13g2.md").unlink()
     refused(case, "attempts_sg13g2.md is missing")
+
+
+# energy by part
+
+def test_energy_parts_stand_beside_the_hand_calculation(case):
+    text = write(case)
+    assert "over four conversions that follow two others, at a period of 2.000 ns" in text
+    assert "standing draw of 360 uW" in text and "VCM fell 4.5 mV" in text
+    assert "| slice VDD | 1.600 |" in text and "| phase inputs | 0.300 |" in text and "| total | 2.200 |" in text
+    assert "puts 1.30 pJ in the stages (1.20 pJ of static current and 0.10 pJ on the stage nodes), 0.50 pJ" in text
+    assert "0.25 pJ in the recharge of the gates from VCM, 2.05 pJ in all" in text
+
+
+def test_energy_parts_wait_for_the_bench(case):
+    (case["run"] / "spec" / "energy" / "tt" / "post.log").unlink()
+    table = case["run"] / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| at most 2.5 | 2.2 | pJ | tt | 2.2 | 2.2 | met |",
+                                               "| at most 2.5 |  | pJ |  |  |  | not measured |"))
+    text = write(case)
+    assert "by part" not in text and "| energy per conversion at tt | 2.05 pJ | no bench yet |" in text
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("e_pj = 2.2\n", "", "has no e_pj"),
+    ("vcm_drop_mv = 4.5\n", "", "has no vcm_drop_mv"),
+    ("e_vdd_pj = 1.6", "e_vdd_pj = 1.6 pJ", "unparsed line 2"),
+    ("e_vdd_pj = 1.6", "energy: no waveforms", "unparsed line 2"),
+    ("e_vdd_pj = 1.6", "e_vdd_pj = 1.6\ne_vdd_pj = 1.7", "gives e_vdd_pj twice"),
+    ("e_pj = 2.2", "e_pj = 2.3", "gives e_pj 2.3, but the run's table 2.2"),
+    ("e_pj = 2.2", "e_pj = 2.1", "gives e_pj 2.1, but the run's table 2.2"),
+])
+def test_garbled_energy_log_fails(case, old, new, match):
+    path = case["run"] / "spec" / "energy" / "tt" / "post.log"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    refused(case, match)
+
+
+def test_missing_energy_log_or_split_fails(case):
+    sizing = json.loads(case["sizing_path"].read_text())
+    del sizing["energy"]["switches"]
+    case["sizing_path"].write_text(json.dumps(sizing))
+    refused(case, "has no energy/switches")
+
+    (case["run"] / "spec" / "energy" / "tt" / "post.log").unlink()
+    refused(case, "post.log is missing")
