@@ -13,6 +13,7 @@ CI must end within 60 minutes on two cores. The times below come from `.ci/run` 
 | gain bench, ss_hot_bcs, extracted | 52 s | one core |
 | powered-down bench, tt, extracted | 51 s | one core |
 | power-on bench, ss_hot_bcs, extracted | 102 s | one core; four conversions entered from the far end of the range, each held 5 ns past PD |
+| energy bench, tt, extracted | 80 s | one core, on the build of f07c215; six conversions back to back at the stretched period of 4.25 ns, 49 to 60 s at the other five corners |
 
 The sign-off groups took: lock 0 s, rebuilt 0 s, drc 70 s, lvs 2 s, pex 2 s, spec 544 s (six gain corners, one powered-down run and six power-on corners), faults 297 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row).
 
