@@ -7,7 +7,7 @@ import json
 import time
 from pathlib import Path
 
-from . import AbbrixError, gmid, kits, netlist, simulate
+from . import AbbrixError, gmid, kits, netlist, simulate, stress
 from . import spec as specs
 from .sizing import CheckFailed, Choices, Designer, Point, Sizing, protecting_failures
 from .report import sizing_report
@@ -120,7 +120,7 @@ def load_sizing(path: Path) -> Sizing:
 
 
 def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) -> list[Path]:
-    """Netlists, phase times and GDS in build/KIT, the small views in views/KIT."""
+    """Netlists, phase times, the stress bench's probes and GDS in build/KIT, the small views in views/KIT."""
     kit, spec = load_spec(root, kit_name)
     failures = protecting_failures(sizing, spec)
     if failures:
@@ -132,6 +132,7 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
              out / "comparator_bias.spice": bias_text,
              out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)),
              out / "timing.inc": timing_text(sizing),
+             out / "stress_probes.inc": stress.probe_text(preamp),
              # small views, which `make update-views` copies to views/KIT for committing
              out / "views" / "comparator_preamp.spice": preamp_text,
              out / "views" / "comparator_bias.spice": bias_text,

@@ -20,8 +20,8 @@ from cases.typical_sizing import at, sizing_of
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "sg13g2"
 BROKEN = {"gm_id_load1": 9.0}
-VIEWS = ("comparator_preamp.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "comparator_preamp.gds",
-         "views/comparator_preamp.spice", "views/comparator_bias.spice", "views/sizing.md")
+VIEWS = ("comparator_preamp.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "stress_probes.inc",
+         "comparator_preamp.gds", "views/comparator_preamp.spice", "views/comparator_bias.spice", "views/sizing.md")
 
 
 def built(name):

@@ -41,6 +41,10 @@ Pass the tests (pytest, then sign-off of each kit):
 
 After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one. It takes the record of the attempts on the rows out of reach so far from `doc/attempts_sg13g2.md`, a source file that is not generated and names the run of each figure.
 
+## Device voltage
+
+The row `device_voltage` holds the voltage across every pair of terminals of every preamplifier device, MIM capacitors included, to 1.5 V at the highest supply (1.32 V). The limit is the maximum drain-source voltage in the header of the low-voltage (lv) MOS transistors in the kit's model library SG13G2_dev (PSP 103.6, revision 200310).
+
 ## Pending rows of our own
 
 `signoff/pending` holds rows that the project adds itself: cases of the plan's reviews that wait for their parts or miss somewhere, design aims that the present sizing does not reach (the fit of the conversion in the period, CIN and its gate node), and faults that a random draw of design faults left uncaught. The lock check of `signoff` admits no row beyond the locked list except one whose reason starts with `tool:`, so these rows are written that way and say so.
