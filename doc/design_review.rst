@@ -86,12 +86,21 @@ This table follows each finding against the plan of the comparator slice to the 
    * - P5
      - No device sees more than the kit's rating across any two terminals, so a bootstrap is used only with a limited gate drive.
      - The device-voltage bench at the highest supply, held by a row of the project's own configuration.
-     - The VIN switch and its twin on VREFD are transmission gates whose gates swing between the rails, and no node of the preamplifier is driven outside them, so no device can see more than the highest supply (1.32 V) across two terminals. The device-voltage bench comes with the array, and the row stays on ``signoff/pending`` until it runs.
+     - Bench done: ``benches/stress.sp`` runs full-scale steps at thresholds 1 and 63 at 1.32 V, and abbrix writes its probes from the netlist, every pair of terminals of every device. The row ``device_voltage`` holds the result at 1.5 V. It misses at every corner, 1.73 to 1.74 V on the extracted netlist, so the transmission gates alone do not keep the rating. A plate falls to about -0.4 V when S1 pulls its gate down before the V0 switch has closed, and a gate rises to about 1.7 V when its plate steps a full scale up, because CIN carries most of the step onto it above VCM. The row stands on ``signoff/pending``.
    * - R1
      - Both plates rest on V0 while SZ lifts the gates and go to their taps at t_tap, so each tap delivers only CIN (VREF - V0).
-     - The reset check with the plates on V0 until t_tap, and the decision bench at tap 32 on the ladder model.
-     - The plate switches, V0 and the reset check are done (as P2). The ladder model and the decision bench come with the array and the whole slice.
+     - The reset check with the plates on V0 until t_tap, the ladder model of the array, and the decision bench at tap 32 on it.
+     - Bench part done: the fixture ``array_load`` gives the benches a 64-segment ladder (250 ohm from the middle tap) with the other 62 slices on it, and the power-on and energy benches take VREF and VREFD from it. The sizing solves the same network, and the reset check on the loaded ladder misses: the array's common charge, at t_tap and again when SZ opens, moves tap 32 by about 23 mV at LAT in the model and 44 mV in the fixture at tt, and the plates are up to 20 mV from their ideal taps when AZE falls. ``tests/test_ladder_ngspice.py`` holds the model to the fixture within 20% before AZE falls and lists the middle tap at LAT as a miss. The misses stand on ``signoff/pending``; the decision bench comes with the whole slice.
    * - R3
      - Equalizers short X to Y (EQX, PMOS, since X and Y rise toward VDD once powered down) and P to N (EQP, NMOS, since P and N fall toward VSS) while PD is high.
      - The sizing's equalizer time, the power-on bench entered from a conversion at the other end of the range, and later the offset and decision benches.
      - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The offset part comes with the offset bench.
+   * - R2
+     - The energy is budgeted as VDD (I1 + I2) t_ON plus every gate charge and the reset charge at VDD, judged at ff_cold, with three attempts beside those of the power-on row.
+     - The energy bench at every corner, and its comparison with a hand calculation within 30%.
+     - Bench done: ``benches/energy.sp`` counts the slice VDD, the bias lines and the phase inputs at VDD over four conversions. On the extracted netlist it gives 4.66 to 6.82 pJ, the worst at ff_cold, against 1.5 pJ. On the schematic at tt it gives 4.99 pJ against the sizing's 4.80 pJ (``tests/test_energy.py`` holds the ratio within 30%). The row stands on ``signoff/pending`` with the attempts in the datasheet.
+   * - R5
+     - One offset sample per kit is timed with the array's load and the CI sum written from it; runs of both kits spread over all cores.
+     - ``doc/ci_time.md`` with the measured time of each group, and CI under 60 minutes.
+     - Timed for SG13G2: one sample of the draft offset bench (``benches/offset.sp``, three conversions with their entering ones) takes 55 to 64 s on the extracted netlist with the array's load, so 150 samples cost about 155 core-minutes on SG13G2 alone, and the plan does not fit 60 minutes on two cores (``doc/ci_time.md``). The offset row is not in CI yet.
+
