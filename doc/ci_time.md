@@ -13,23 +13,29 @@ CI must end within 60 minutes on two cores. The times below come from `.ci/run` 
 | gain bench, ss_hot_bcs, extracted | 52 s | one core |
 | powered-down bench, tt, extracted | 51 s | one core |
 | power-on bench, ss_hot_bcs, extracted | 102 s | one core; four conversions entered from the far end of the range, each held 5 ns past PD |
+| offset sample, tt, extracted | 55 to 62 s | one core; three steps of two conversions, with the array's load |
+| offset sample, ss_hot, extracted | 59 to 64 s | as at tt |
 
 The sign-off groups took: lock 0 s, rebuilt 0 s, drc 70 s, lvs 2 s, pex 2 s, spec 544 s (six gain corners, one powered-down run and six power-on corners), faults 297 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row).
+
+The offset sample was timed on commit 13e33bf with `signoff sim signoff/slice_sg13g2.toml offset --corner tt --samples 2 -j 2`, the bench entered in the configuration for the timing only, and likewise at ss_hot. Two samples ran side by side on two cores of the shared machine. A sample is one ngspice run of three transients of 9.5 ns, each a conversion entered from the far end of the range and the measured one. In a run of 53.5 s on its own, the three transients took 17.4, 16.9 and 15.7 s, the start 1.3 s and each `reset` 1.05 s, since a reset loads the circuit again. The same sample on the schematic takes 6.6 s. The extracted netlist has 653 transistor fingers and 347 capacitors against 55 devices, so it is about nine times slower. The ranges above include a second wiring of the bench, in which the other 62 slices reset their gates from an ideal copy of VCM and not from the bias cell's reservoir. We timed both because with the whole array on the reservoir, VCM falls from 0.85 V to 0.49 V at the first power-on and to 0.28 V at the second (schematic, tt), and the preamplifier then hardly amplifies. The second wiring took 61 to 64 s, and the sum below uses 62 s for a sample at every corner.
 
 The preamplifier with its input switches has 55 devices against 37, and its extracted netlist is about half again as slow as the first resized one (gain bench 52 s against 34.7 s). The power-on bench is the longest run, because the conversion does not fit the period and the bench waits for the plates to return to V0 between conversions.
 
 ## Sum for the whole plan
 
-The remaining rows were estimated from the extracted gain bench of the first release (about 11 s for three conversions of 6 ns) on the whole slice, which has about twice the devices of the preamplifier. With the preamplifier of this issue the same bench takes 52 s, so the bench rows and the offset row would cost about five times that estimate. The plan does not fit 60 minutes on two cores with extracted netlists of this size, and the timed offset sample of the array issue must settle it, by a smaller extracted netlist (merged fingers), a cheaper search, or both. The offset row dominates: 30 samples at five corners, each one ngspice run of a few conversions.
+The offset row takes 30 samples at five corners, 150 ngspice runs on each kit. On SG13G2 that is 150 times 62 s, or 155 core-minutes. For SKY130 no slice exists yet, so its sample is an estimate from the SG13G2 one in which only the library load changes. A SKY130 start loads the library for about 11 s, and we take a reset to load it again, as it does on SG13G2. The three loads then cost 33 s in place of 3.4 s, a sample about 92 s and the row about 229 core-minutes. If a reset turned out not to load the library again, the row would still take about 180 core-minutes.
+
+The other rows are those of the earlier estimate, except the bench rows of SG13G2, which are taken at the present cost per conversion. The SKY130 bench rows are still the first release's figures and will grow in the same way, so its sum is a lower bound.
 
 | part | SG13G2, CPU | SKY130, CPU |
 |---|---|---|
 | build (sweeps, sizing, layout) | 1 min | 3 min (each ngspice start loads the library for about 11 s) |
 | drc, lvs, pex, lef, rebuilt of the slice | 1.5 min | 1.5 min (Magic's full DRC as well) |
-| decision, gain, power-on, powered-down, energy, kickback at five corners | 7 min in the estimate, about 18 min spent on three of them now | 12 min |
-| rates at three clock rates | 1 min | 1.5 min |
-| offset, 30 samples at five corners | 12 min in the estimate | 18 min |
+| decision, gain, power-on, powered-down, energy, kickback at five corners, rates at three clock rates | about 50 min, with 18 min spent on three of them now | 13.5 min in the first estimate |
+| offset, 30 samples at five corners | 155 min, from the measured sample | 229 min, estimated |
 | three faults | 5 min | 2.5 min |
 | pytest | 2 min | |
+| sum | 215 min | 250 min |
 
-With the SG13G2 rows as they are measured now, the spec group alone would take about 50 core-minutes once the decision, energy and kickback benches join at the same cost per conversion, before any offset sample.
+Both kits together take about 465 core-minutes, or about 232 minutes on two cores. The plan does not fit 60 minutes on two cores. The offset row alone takes about 192 minutes on two cores, and its SG13G2 half alone 78 minutes. With the other rows as they are, the 120 core-minutes that two cores give for an hour would leave about 40 for 300 offset samples, about 8 s a sample on either kit. That is near the schematic sample on SG13G2 and below the three library loads of a SKY130 sample, so the offset row needs a much smaller extracted netlist (merged fingers) and a search with fewer loads on SKY130, or fewer samples in CI.
