@@ -43,16 +43,16 @@ RULES = Rules(
 
 # Sizing choices. The wiring figures come from extractions of our own layout of the preamplifier.
 SIZING = dict(
-    gm_id_input=11.0, gm_id_load1=13.3, gm_id_load2=6.5, gm_id_tail=22.2, gm_id_mirror=8.0, gm_id_follower=14.0,
-    l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.13e-6,
-    tail_current=393e-6, stage2_current=104e-6, cin=174e-15,
+    gm_id_input=11.0, gm_id_load1=13.3, gm_id_load2=6.75, gm_id_tail=19.0, gm_id_mirror=8.0, gm_id_follower=14.0,
+    l_input=0.13e-6, l_load1=0.13e-6, l_load2=0.18e-6,
+    tail_current=565e-6, stage2_current=190e-6, cin=180e-15,
     amp_gap=150e-12, latch_hold=60e-12, latch_time=120e-12,
-    gain_margin_db=0.42, r1_max=1.05, r2=0.771,
-    sz_width=20.3, v0_switch=122.7, tap_switch=81.1, input_switch=43.1, switch_n_share=0.183, equalizer=2.77,
-    s1_width=1.5, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
+    gain_margin_db=0.7, r1_max=1.05, r2=0.755,
+    sz_width=15.0, v0_switch=77.0, tap_switch=53.0, input_switch=35.0, switch_n_share=0.43, equalizer=8.0,
+    s1_width=3.0, sl_width=1.0, inverter_n=0.6, inverter_p=1.2, fanout=3.0,
     cout=25e-15, latch_input=3e-15,
     wiring_gate=11.4e-15, wiring_plate=22.1e-15, wiring_stage=22.0e-15, wiring_output=11.3e-15, v0_level=0.6,
-    tap_ohms=250.0, iref=50e-6, vcm_margin=0.066, finger_max=2.0, vcml_fraction=0.75,
+    tap_ohms=250.0, iref=50e-6, vcm_margin=0.078, finger_max=2.0, vcml_fraction=0.75,
 )
 
 SG13G2 = Kit(
