@@ -120,24 +120,31 @@ def parse_figures(path):
     return figures
 
 
-def energy_parts(path, measured, sizing, sizing_path):
-    """The energy bench's parts at tt beside the sizing's hand calculation."""
-    figures = parse_figures(path)
-    if abs(figures["e_pj"] - measured) > 1e-4 * abs(measured):
-        fail(f"{path} gives e_pj {figures['e_pj']:g}, but the run's table {measured:g}")
+def energy_parts(run, energies, sizing, sizing_path):
+    """The energy bench's parts at tt and at the worst corner, beside the sizing's hand calculation."""
+    worst = max(energies, key=lambda name: energies[name])
+    shown = ["tt"] + ([worst] if worst != "tt" else [])
+    figures = {}
+    for name in shown:
+        path = run / "spec" / "energy" / name / "post.log"
+        figures[name] = parse_figures(path)
+        if abs(figures[name]["e_pj"] - energies[name]) > 1e-4 * abs(energies[name]):
+            fail(f"{path} gives e_pj {figures[name]['e_pj']:g}, but the run's table {energies[name]:g}")
     predicted = {key: number(sizing, ("energy", key), sizing_path) * 1e12
                  for key in ("static", "recharge", "nodes", "switches", "total")}
+    typical = figures["tt"]
+    corners = " and at the worst corner, " + worst if worst != "tt" else ", which is also the worst corner"
     lines = ["## Energy per conversion by part", "",
-             f"The energy bench on the extracted netlist at tt, over four conversions that follow two others, at a period "
-             f"of {figures['period_ns']:.3f} ns. The bench stretches the period to the length of the conversion while the "
-             "conversion does not fit the clock period. Each line's charge into the slice is counted at VDD, and a phase "
-             "input counts while its driver pulls it up. The bias cell's standing draw of "
-             f"{figures['bias_uw']:.0f} uW is not part of the figure. VCM fell {figures['vcm_drop_mv']:.1f} mV over the "
-             "measured conversions.", "",
-             row("part", "bench at tt (pJ)"), row("---", "---")]
-    lines += [row(label, f"{figures[name]:.3f}") for label, name in ENERGY_PARTS]
+             f"The energy bench on the extracted netlist at tt{corners}, over four conversions that follow two others, "
+             f"at a period of {typical['period_ns']:.3f} ns. The bench stretches the period to the length of the "
+             "conversion while the conversion does not fit the clock period. Each line's charge into the slice is "
+             "counted at VDD, and a phase input counts while its driver pulls it up. The bias cell's standing draw of "
+             f"{typical['bias_uw']:.0f} uW at tt is not part of the figure. VCM fell {typical['vcm_drop_mv']:.1f} mV "
+             "over the measured conversions at tt.", "",
+             row("part", *(f"bench at {name} (pJ)" for name in shown)), row(*["---"] * (len(shown) + 1))]
+    lines += [row(label, *(f"{figures[name][key]:.3f}" for name in shown)) for label, key in ENERGY_PARTS]
     lines += ["", "The slice VDD feeds both stages and the slice's own inverters that drive the switch gates, so the "
-              "bench does not split it. The sizing's hand calculation, which takes t_pd as the on-time, puts "
+              "bench does not split it. The sizing's hand calculation at tt, which takes t_pd as the on-time, puts "
               f"{predicted['static'] + predicted['nodes']:.2f} pJ in the stages ({predicted['static']:.2f} pJ of static "
               f"current and {predicted['nodes']:.2f} pJ on the stage nodes), {predicted['switches']:.2f} pJ in the switch "
               "and inverter gates, some of which the phase inputs drive, and "
@@ -297,7 +304,7 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
 
     # energy by part at tt, where the bench ran
     if not table_row("energy")["Status"].startswith("not measured"):
-        lines += energy_parts(run / "spec" / "energy" / "tt" / "post.log", value("energy", "tt"), sizing, sizing_path)
+        lines += energy_parts(run, {name: value("energy", name) for name in fault_db}, sizing, sizing_path)
 
     # the recorded attempts on the rows out of reach so far
     attempts = read(root / "doc" / f"attempts_{kit}.md").strip()

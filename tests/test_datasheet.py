@@ -48,8 +48,9 @@ def case(tmp_path):
     shutil.copy(CASE / "crossings.json", run / "crossings.json")
     for name in ("table.md", "values.csv"):
         shutil.copy(CASE / name, run / "spec" / name)
-    (run / "spec" / "energy" / "tt").mkdir(parents=True)
-    shutil.copy(CASE / "energy_post.log", run / "spec" / "energy" / "tt" / "post.log")
+    for corner, log in (("tt", "energy_post.log"), ("ss_hot", "energy_post_ss_hot.log")):
+        (run / "spec" / "energy" / corner).mkdir(parents=True)
+        shutil.copy(CASE / log, run / "spec" / "energy" / corner / "post.log")
     shutil.copy(CASE / "sizing.json", tmp_path / "sizing.json")
     return {"run": run, "sizing_path": tmp_path / "sizing.json", "output": tmp_path / "datasheet.md", "root": repo}
 
@@ -181,15 +182,33 @@ def test_energy_parts_stand_beside_the_hand_calculation(case):
     text = write(case)
     assert "over four conversions that follow two others, at a period of 2.000 ns" in text
     assert "standing draw of 360 uW" in text and "VCM fell 4.5 mV" in text
-    assert "| slice VDD | 1.600 |" in text and "| phase inputs | 0.300 |" in text and "| total | 2.200 |" in text
+    assert "at tt and at the worst corner, ss_hot," in text
+    assert "| part | bench at tt (pJ) | bench at ss_hot (pJ) |" in text
+    assert "| slice VDD | 1.600 | 1.800 |" in text and "| phase inputs | 0.300 | 0.300 |" in text
+    assert "| total | 2.200 | 2.400 |" in text
     assert "puts 1.30 pJ in the stages (1.20 pJ of static current and 0.10 pJ on the stage nodes), 0.50 pJ" in text
     assert "0.25 pJ in the recharge of the gates from VCM, 2.05 pJ in all" in text
+
+
+def test_energy_parts_at_tt_alone_when_tt_is_the_worst(case):
+    values = case["run"] / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("energy,ss_hot,2.4", "energy,ss_hot,2.0"))
+    log = case["run"] / "spec" / "energy" / "ss_hot" / "post.log"
+    log.write_text(log.read_text().replace("e_pj = 2.4", "e_pj = 2.0"))
+    text = write(case)
+    assert "at tt, which is also the worst corner," in text and "| total | 2.200 |" in text
+    assert "bench at ss_hot" not in text
+
+
+def test_energy_parts_without_the_worst_corner_log_fail(case):
+    (case["run"] / "spec" / "energy" / "ss_hot" / "post.log").unlink()
+    refused(case, "ss_hot/post.log is missing")
 
 
 def test_energy_parts_wait_for_the_bench(case):
     (case["run"] / "spec" / "energy" / "tt" / "post.log").unlink()
     table = case["run"] / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| at most 2.5 | 2.2 | pJ | tt | 2.2 | 2.2 | met |",
+    table.write_text(table.read_text().replace("| at most 2.5 | 2.4 | pJ | ss_hot | 2.2 | 2.4 | met |",
                                                "| at most 2.5 |  | pJ |  |  |  | not measured |"))
     text = write(case)
     assert "by part" not in text and "| energy per conversion at tt | 2.05 pJ | no bench yet |" in text
