@@ -9,7 +9,7 @@ from .kits.base import Kit
 
 PREAMP_PORTS = ("VDD", "VSS", "VIN", "VREF", "VREFD", "VBN", "VCM", "VCML", "V0", "PD", "AZ", "AZE", "AZP", "AMP",
                 "P", "N", "LP", "LN")
-BIAS_PORTS = ("VDDB", "VSS", "VBN", "VCM", "VCML")
+BIAS_PORTS = ("VDDB", "VSS", "VBN", "VCM", "VCML", "V0")
 
 
 def preamp_cell(sizing) -> Cell:
@@ -81,7 +81,8 @@ def preamp_cell(sizing) -> Cell:
 
 
 def bias_cell(sizing) -> Cell:
-    """VBN mirror, VCM replica with its reservoir, and the VCML stack, all from one reference current."""
+    """VBN mirror, VCM replica and driver, V0 reference and driver, and the VCML stack, all from one reference
+    current."""
     d = sizing.devices
     devices = []
 
@@ -90,16 +91,21 @@ def bias_cell(sizing) -> Cell:
         bulk = "VSS" if kind == "nmos" else "VDDB"
         devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
 
+    def caps(name, top, bottom):
+        side, count = sizing.caps[name]
+        names = [name] if count == 1 else [f"{name}{index}" for index in range(1, count + 1)]
+        devices.extend(Cap(each, top, bottom, side, side) for each in names)
+
     # reference current enters at VBN
     mos("MB0", "nmos", "VBN", "VBN", "VSS")
     mos("MB1", "nmos", "PB", "VBN", "VSS")
     mos("MP0", "pmos", "PB", "PB", "VDDB")
-    mos("MP1", "pmos", "VCM", "PB", "VDDB")
+    mos("MP1", "pmos", "VCMR", "PB", "VDDB")
     mos("MP2", "pmos", "RA", "PB", "VDDB")
 
     # VCM replica: M1 on a copy of the tail, whose drain a follower holds at the
     # difference of two gate voltages, so that it tracks the tail's saturation voltage
-    mos("MR1", "nmos", "VCM", "VCM", "TR")
+    mos("MR1", "nmos", "VCMR", "VCMR", "TR")
     mos("MRT", "nmos", "TR", "VBN", "VSS")
     mos("MRA", "nmos", "RA", "RA", "VSS")
     mos("MRB", "nmos", "VDDB", "RA", "TR")
@@ -108,12 +114,80 @@ def bias_cell(sizing) -> Cell:
     mos("MP3", "pmos", "VCML", "PB", "VDDB")
     mos("MLC", "nmos", "VCML", "VCML", "LM")
     mos("MLD", "nmos", "LM", "LM", "VSS")
+    caps("CRESL", "VCML", "VSS")
 
-    # the reservoir is split into MIMs the rules allow
-    side = sizing.reservoir_side
-    devices += [Cap(f"CRES{index}", "VCM", "VSS", side, side) for index in range(1, sizing.reservoir_count + 1)]
-    devices.append(Cap("CRESL", "VCML", "VSS", sizing.reservoir_vcml_side, sizing.reservoir_vcml_side))
+    # The drivers' current sources sit on a line of their own, so that their drains do not kick VBN, which the
+    # slice tails and the replica share.
+    mos("NBP", "pmos", "NB", "PB", "VDDB")
+    mos("NBD", "nmos", "NB", "NB", "VSS")
+    caps("CNB", "NB", "VSS")
+    caps("CPB", "PB", "VDDB")
+
+    # V0 reference: a PMOS diode to VSS, which tracks the strength of the PMOS plate switches
+    mos("V0P", "pmos", "V0R", "PB", "VDDB")
+    mos("V0D", "pmos", "VSS", "VSS", "V0R")
+
+    # Both references reach their drivers through long PMOS resistors into MIMs. VBN moves when the tails switch,
+    # and the replica with it, so the filters keep that off the lines.
+    mos("FC", "pmos", "VCMF", "VSS", "VCMR")
+    caps("CFC", "VCMF", "VSS")
+    mos("FV", "pmos", "V0F", "VSS", "V0R")
+    caps("CFV", "V0F", "VSS")
+
+    for prefix, line, reference, drive in (("C", "VCM", "VCMF", sizing.drives["vcm"]),
+                                           ("V", "V0", "V0F", sizing.drives["v0"])):
+        devices.extend(_drive(prefix, line, reference, drive["boost_sink"] > 0, d))
+    caps("CRES", "VCM", "VSS")
+    caps("CRV0", "V0", "VSS")
     return Cell("comparator_bias", BIAS_PORTS, tuple(devices))
+
+
+def _drive(prefix, line, reference, sinks, d):
+    """One line's driver. A fine pair feeds push-pull mirror paths onto small devices, each path's diode held at a
+    standing current, so that the line sits on the reference with both small devices conducting. Two more pairs,
+    each wider on one side by the drive's skew, feed paths onto large devices that stay off until the line is a few
+    tens of mV off the reference, the source below it and the sink above it."""
+    devices = []
+
+    def mos(name, kind, drain, gate, source):
+        w, l, fingers = d[name]
+        bulk = "VSS" if kind == "nmos" else "VDDB"
+        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+
+    def pair(name):
+        # small sinks keep both diodes conducting, so that no mirror starts from cut-off when the line turns
+        mos(name + "KA", "nmos", name + "DA", "NB", "VSS")
+        mos(name + "KB", "nmos", name + "DB", "NB", "VSS")
+        mos(name + "ET", "nmos", name + "ET", "NB", "VSS")
+        mos(name + "EA", "nmos", name + "DA", line, name + "ET")
+        mos(name + "EB", "nmos", name + "DB", reference, name + "ET")
+        mos(name + "LA", "pmos", name + "DA", name + "DA", "VDDB")
+        mos(name + "LB", "pmos", name + "DB", name + "DB", "VDDB")
+        mos(name + "LC", "pmos", name + "DN", name + "DB", "VDDB")
+        mos(name + "ND", "nmos", name + "DN", name + "DN", "VSS")
+
+    def path(node, source, sourcing):
+        # the diode takes the reference side's copy less the line side's for the source, the reverse for the sink
+        mos(node + "QA", "pmos", node, source + "DA", "VDDB")
+        mos(node + "QB", "nmos", node, source + "DN", "VSS")
+        if node + "QS" in d:
+            mos(node + "QS", *(("nmos", node, "NB", "VSS") if sourcing else ("pmos", node, "PB", "VDDB")))
+        if sourcing:
+            mos(node + "QD", "pmos", node, node, "VDDB")
+            mos(node + "QP", "pmos", line, node, "VDDB")
+        else:
+            mos(node + "QD", "nmos", node, node, "VSS")
+            mos(node + "QP", "nmos", line, node, "VSS")
+
+    pair(prefix + "F")
+    path(prefix + "GP", prefix + "F", True)
+    path(prefix + "GN", prefix + "F", False)
+    pair(prefix + "S")
+    path(prefix + "KP", prefix + "S", True)
+    if sinks:
+        pair(prefix + "K")
+        path(prefix + "KN", prefix + "K", False)
+    return devices
 
 
 def spice(kit: Kit, cell: Cell, header: str = "", wiring: dict | None = None) -> str:

@@ -3,8 +3,9 @@
 from __future__ import annotations
 
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
-                     PLATE_RESET_LEVEL, SATURATION_MARGIN, VCM_DROOP, Sizing, check_period, check_phase_order,
-                     conversion_end, greatest, input_time, least, reset_gap, thresholds, vcm_droop)
+                     PLATE_RESET_LEVEL, SATURATION_MARGIN, SLICES, VCM_BACK, VCM_DROOP, Sizing, check_period,
+                     check_phase_order, conversion_end, greatest, input_time, least, mim_capacitance, reset_gap, thresholds,
+                     vcm_recovery, vcm_sag)
 
 
 def _row(*cells) -> str:
@@ -14,6 +15,11 @@ def _row(*cells) -> str:
 def _state(met: bool, miss: str = "predicted miss") -> str:
     """A comparison with a figure that is not a number is false, so it reads as a miss."""
     return "met" if met else miss
+
+
+def _mims(kit, sizing, name):
+    side, count = sizing.caps[name]
+    return count * mim_capacitance(kit, side)
 
 
 def sizing_report(kit, spec, sizing: Sizing) -> str:
@@ -26,19 +32,23 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines += ["", _row("capacitor", "value (fF)", "side (um)"), _row("---", "---", "---"),
               _row("CIN1, CIN2", f"{sizing.cin * 1e15:.1f}", f"{sizing.cin_side:.2f}"),
               _row("COUT1, COUT2", f"{sizing.cout * 1e15:.1f}", f"{sizing.cout_side:.2f}"),
-              _row("CRES (VCM reservoir)", f"{sizing.reservoir * 1e15:.0f}", f"{sizing.reservoir_side:.2f}"), "",
+              _row("CRES (VCM reservoir)", f"{sizing.reservoir * 1e15:.0f}", f"{sizing.reservoir_side:.2f}"),
+              *[_row(f"{name} ({what})", f"{_mims(kit, sizing, name) * 1e15:.0f}", f"{sizing.caps[name][0]:.2f}")
+                for name, what in (("CRV0", "V0 reservoir"), ("CFC", "VCM reference filter"),
+                                   ("CFV", "V0 reference filter"), ("CNB", "drivers' bias line"),
+                                   ("CPB", "PMOS mirror line")) if name in sizing.caps], "",
               f"Load ratios: r1 = {sizing.r1:.3f} in stage 1, r2 = {sizing.r2:.3f} in stage 2. "
               f"Reference current {sizing.iref * 1e6:.0f} uA.", ""]
 
     # operating points
     lines += ["## Operating point and predicted figures", "",
-              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "SZ lift (mV)", "V(TAIL)", "V(X)", "V(P)",
+              _row("corner", "VDD", "I tail (uA)", "I stage 2 (uA)", "VCM", "V0", "SZ lift (mV)", "V(TAIL)", "V(X)", "V(P)",
                    "A1", "A2", "gate node (fF)", "divider", "gain (dB)", "half M3, M4 (dB)", "tau1 (ps)", "tau2 (ps)"),
-              _row(*["---"] * 17)]
+              _row(*["---"] * 18)]
     for name, point in sizing.points.items():
         fault = sizing.fault_db.get(name)
         lines.append(_row(name, f"{point.vdd:.2f}", f"{point.itail * 1e6:.0f}", f"{point.istage2 * 1e6:.0f}",
-                          f"{point.vcm:.3f}", f"{point.injection * 1e3:.0f}", f"{point.vtail:.3f}", f"{point.vx:.3f}",
+                          f"{point.vcm:.3f}", f"{point.v0_reference:.3f}", f"{point.injection * 1e3:.0f}", f"{point.vtail:.3f}", f"{point.vx:.3f}",
                           f"{point.vp:.3f}",
                           f"{point.a1:.2f}", f"{point.a2:.2f}", f"{point.gate_cap * 1e15:.1f}", f"{point.divider:.3f}",
                           f"{point.gain_db:.2f}", "" if fault is None else f"{fault:.2f}",
@@ -87,10 +97,14 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     worst_loop = greatest(loops, names)
     lines.append(_row(f"stage-1 loop gain, {OFFSET_SIGMAS:g} sigma", f"<= {LOOP_GAIN_MAX:g}", worst_loop,
                       f"{loops[worst_loop]:.3f}", _state(loops[worst_loop] <= LOOP_GAIN_MAX, "fails")))
-    droops = {name: vcm_droop(point, sizing.reservoir) for name, point in sizing.points.items()}
-    worst_droop = greatest(droops, names)
-    lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV", worst_droop, f"{droops[worst_droop] * 1e3:.1f} mV",
-                      _state(droops[worst_droop] <= VCM_DROOP, "fails")))
+    sags = {name: vcm_sag(point, sizing.reservoir) for name, point in sizing.points.items()}
+    worst_sag = greatest(sags, names)
+    lines.append(_row("VCM droop", f"<= {VCM_DROOP * 1e3:.0f} mV with {SLICES} slices", worst_sag,
+                      f"{sags[worst_sag] * 1e3:.1f} mV", _state(sags[worst_sag] <= VCM_DROOP, "misses")))
+    backs = {name: vcm_recovery(point, sizing.reservoir) for name, point in sizing.points.items()}
+    worst_back = greatest(backs, names)
+    lines.append(_row("VCM droop, back within {:g} mV".format(VCM_BACK * 1e3), f"<= {spec.period * 1e9:g} ns (the period)",
+                      worst_back, f"{backs[worst_back] * 1e9:.2f} ns", _state(backs[worst_back] <= spec.period, "misses")))
     end, room = conversion_end(sizing.phases), (1 - PERIOD_SPARE) * spec.period
     lines.append(_row("phase order", "in order", "slowest", "", _state(not check_phase_order(sizing.phases), "fails")))
     lines.append(_row("conversion in the period", f"end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",

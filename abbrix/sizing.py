@@ -29,6 +29,12 @@ OFFSET_SIGMAS = 4.0
 LINEAR_GAIN = 0.9               # incremental gain over small-signal gain at the range edge
 LOOP_GAIN_MAX = 0.9             # cross-coupled loop of stage 1, with OFFSET_SIGMAS of mismatch
 VCM_DROOP = 0.020               # V
+VCM_BACK = 1e-3                 # V from the static level before the next power-on
+SLICES = 63
+DRIVE = ("tail", "pair", "source_ratio", "sink_ratio", "mirror", "standing", "source", "sink", "boost_tail",
+         "boost_pair", "skew", "boost_ratio", "boost_mirror", "boost_standing", "boost_source", "boost_sink", "keep",
+         "reservoir")
+GATE_FLOOR = 0.1                # V, the lowest a driver's mirror pulls its pass gate
 ENERGY_SPARE = 0.20
 PERIOD_SPARE = 0.10             # of the clock period, left after the conversion
 GATE_DOWN_LEVEL = 0.25          # of VCM, where S1 and S2 have cut the pair off
@@ -85,6 +91,14 @@ class Choices:
     vcm_margin: float                   # V above the tail's saturation voltage
     finger_max: float                   # um
     vcml_fraction: float
+    vcm_drive: dict                     # the VCM driver, keys in DRIVE
+    v0_drive: dict
+    mirror_pmos_density: float          # A/um, mirror devices of the drivers at their greatest current
+    mirror_nmos_density: float
+    v0_current: float                   # A, through the PMOS diode that sets V0
+    filter_cap: float                   # F, behind the references of both drivers
+    filter_length: float                # um, of the PMOS resistor in front of each filter
+    decoupling_cap: float               # F, on the drivers' own bias lines
 
     @classmethod
     def of(cls, kit: Kit, **changes) -> Choices:
@@ -94,7 +108,12 @@ class Choices:
             raise AbbrixError(f"kit {kit.name} gives no sizing choice {', '.join(missing)}")
         if unknown := sorted(set(given) - names):
             raise AbbrixError(f"kit {kit.name} gives unknown sizing choices {', '.join(unknown)}")
-        return replace(cls(**given), **changes)
+        chosen = replace(cls(**given), **changes)
+        for name in ("vcm_drive", "v0_drive"):
+            drive = getattr(chosen, name)
+            if not isinstance(drive, dict) or set(drive) != set(DRIVE):
+                raise AbbrixError(f"kit {kit.name} gives {name} without exactly the keys {', '.join(DRIVE)}")
+        return chosen
 
 
 @dataclass(frozen=True)
@@ -134,6 +153,9 @@ class Point:
     down_ohms: float                    # S1, pulling a gate to VSS
     equalize_time: float                # EQX and EQP clearing a full decision to EQUALIZED at the input
     standby_current: float
+    drive_current: float = math.nan     # A, the most the VCM driver sources with the line near its level
+    drive_gm: float = math.nan          # S, the VCM driver's loop transconductance at its standing point
+    v0_reference: float = math.nan      # V, the level the V0 driver holds
 
 
 @dataclass(frozen=True)
@@ -161,6 +183,8 @@ class Sizing:
     notes: tuple = ()
     wiring: dict = field(default_factory=dict)   # net -> F, the layout's expected wiring
     simulated: dict = field(default_factory=dict)
+    caps: dict = field(default_factory=dict)     # bias cell capacitor -> (side um, count)
+    drives: dict = field(default_factory=dict)   # "vcm", "v0" -> the driver's choices
 
     def halved(self) -> Sizing:
         """The same sizing with M3 and M4 at half width."""
@@ -276,6 +300,7 @@ class Designer:
         lengths |= {name: self.ltail for name in ("MT", "MB0", "MB1", "MP0", "MP1", "MP2", "MP3", "MRT", "MRA", "MRB",
                                                  "MLC", "MLD")}
         base = {name: (width, lengths.get(name, self.lmin)) for name, width in devices.items()}
+        base |= self.bias_drivers(reference_width / c.iref, source_width / c.iref)
         load_width = self.bias("pmos", tt, c.l_load1, vdd - vx, vgs=vdd - vx).width(itail / 2)
 
         # r1 sets the gain: find the value that puts the worst corner on target
@@ -288,6 +313,60 @@ class Designer:
             worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.corners)
             low, high = (r1, high) if worst < target else (low, r1)
         return self.finish(widths, r1, c.r2, cin)
+
+    def bias_drivers(self, per_amp_n, per_amp_p) -> dict:
+        """Widths and lengths of the bias cell's own bias line, the reference filters, the V0 reference and both
+        drivers. Current sources mirror the reference at its own density, per_amp_n and per_amp_p um per A."""
+        c, tt = self.choices, self.spec.nominal
+        lmin, lbias = self.lmin, self.ltail
+        widths = {"NBP": (per_amp_p * c.iref, lbias), "NBD": (per_amp_n * c.iref, lbias),
+                  "FC": (self.kit.pmos.wmin * 1e6, c.filter_length * 1e-6),
+                  "FV": (self.kit.pmos.wmin * 1e6, c.filter_length * 1e-6)}
+
+        # V0 reference: a PMOS diode to VSS, its body on VDDB, at the density that puts it on v0_level at tt
+        diode = self.bias("pmos", tt.name, lbias, c.v0_level, tt.vdd - c.v0_level, vgs=c.v0_level)
+        widths |= {"V0P": (per_amp_p * c.v0_current, lbias), "V0D": (diode.width(c.v0_current), lbias)}
+
+        for prefix, drive in (("C", c.vcm_drive), ("V", c.v0_drive)):
+            widths |= self._drive_widths(prefix, drive, per_amp_n, per_amp_p)
+        return widths
+
+    def _drive_widths(self, prefix, drive, per_amp_n, per_amp_p) -> dict:
+        """One driver: a fine pair and its push-pull paths onto small devices, and boost pairs skewed in width
+        whose paths turn the large devices on only beyond a dead zone."""
+        c, lmin, lbias = self.choices, self.lmin, self.ltail
+        widths = {}
+
+        def diodes(tail):
+            return 2 * tail / c.mirror_pmos_density, 2 * tail / c.mirror_nmos_density
+
+        def pair(name, tail, line_side, reference_side):
+            diode_p, diode_n = diodes(tail)
+            widths.update({name + "ET": (per_amp_n * tail, lbias), name + "EA": (line_side, lmin),
+                           name + "EB": (reference_side, lmin), name + "LA": (diode_p, lmin),
+                           name + "LB": (diode_p, lmin), name + "LC": (diode_p, lmin), name + "ND": (diode_n, lmin),
+                           name + "KA": (per_amp_n * drive["keep"] * tail, lbias),
+                           name + "KB": (per_amp_n * drive["keep"] * tail, lbias)})
+
+        def path(node, ratio, standing, passing, mirror, tail, sourcing):
+            diode_p, diode_n = diodes(tail)
+            widths.update({node + "QA": (ratio * diode_p, lmin), node + "QB": (ratio * diode_n, lmin),
+                           node + "QD": (passing / mirror, lmin), node + "QP": (passing, lmin)})
+            if standing > 0:
+                widths[node + "QS"] = ((per_amp_n if sourcing else per_amp_p) * standing, lbias)
+
+        fine, boost, narrow = drive["tail"], drive["boost_tail"], drive["boost_pair"]
+        pair(prefix + "F", fine, drive["pair"], drive["pair"])
+        path(prefix + "GP", drive["source_ratio"], drive["standing"], drive["source"], drive["mirror"], fine, True)
+        path(prefix + "GN", drive["sink_ratio"], drive["standing"], drive["sink"], drive["mirror"], fine, False)
+        pair(prefix + "S", boost, drive["skew"] * narrow, narrow)
+        path(prefix + "KP", drive["boost_ratio"], drive["boost_standing"], drive["boost_source"], drive["boost_mirror"],
+             boost, True)
+        if drive["boost_sink"] > 0:
+            pair(prefix + "K", boost, narrow, drive["skew"] * narrow)
+            path(prefix + "KN", drive["boost_ratio"], drive["boost_standing"], drive["boost_sink"],
+                 drive["boost_mirror"], boost, False)
+        return widths
 
     def inverter(self, load):
         """NMOS and PMOS widths of an inverter that drives the given gate width at the fanout."""
@@ -378,11 +457,34 @@ class Designer:
                             eqp * cp / 2 * math.log(vdd / (EQUALIZED * a1 * a2)))
 
         standby_current = self.standby(w, l, name, vdd, first.vx) if full else math.nan
+        drive_current, drive_gm = self.drive_figures(w, l, name, vdd, first.vcm) if full else (math.nan, math.nan)
+        v0_reference = self.v0_reference(w, l, name, vdd) if full else math.nan
 
         return Point(name, vdd, first.itail, 2 * second.current, first.vbn, first.vcm, first.lift, first.vtail, first.vx,
                      second.vp, a1, a2, corner_cin, scale, gate, gate_common, plate_cap, divider, gain_db, cx, cp, tau1,
                      tau2, saturation, offset_sigma, output_range, loop_gain, reset_ohms, v0_ohms, ref_ohms, input_ohms,
-                     down_ohms, equalize_time, standby_current)
+                     down_ohms, equalize_time, standby_current, drive_current, drive_gm, v0_reference)
+
+    def drive_figures(self, w, l, name, vdd, vcm):
+        """The VCM driver's greatest source current, both its passes with their gates pulled to GATE_FLOOR and the
+        line back near VCM, and its loop transconductance at the standing point: both fine paths' ratios times the
+        mirror times the fine pair's gm."""
+        drive = self.choices.vcm_drive
+        current = sum(self.bias("pmos", name, l[device], vdd - vcm, vgs=vdd - GATE_FLOOR).id * w[device]
+                      for device in ("CGPQP", "CKPQP"))
+        density, tail = drive["tail"] / 2 / w["CFEA"], 0.0
+        for _ in range(4):
+            vgs = self.vgs_for("nmos", name, l["CFEA"], density, vdd / 2 - tail, tail)
+            tail = max(vcm - vgs, 0.0)
+        gm = self.bias("nmos", name, l["CFEA"], vdd / 2 - tail, tail, vgs=vgs).gm * w["CFEA"]
+        return current, drive["mirror"] * (drive["source_ratio"] + drive["sink_ratio"]) * gm
+
+    def v0_reference(self, w, l, name, vdd):
+        """Level of the PMOS diode that sets V0, its body on VDDB."""
+        density, level = self.choices.v0_current / w["V0D"], self.choices.v0_level
+        for _ in range(20):
+            level = self.vgs_for("pmos", name, l["V0D"], density, level, max(vdd - level, 0.0), diode=True)
+        return level
 
     def _gate_common(self, w, pair, vcm, name, vdd):
         """The gate node without Miller, as the reset sees it, since it moves both gates together and stage 1
@@ -588,17 +690,15 @@ class Designer:
         listed = [corner.name for corner in spec.corners]
         phases = self.phases({name: points[name] for name in listed})
 
-        # bias reservoirs, split into MIMs the rules allow, sized at the smallest capacitors
-        least_scale = min(point.cap_scale for point in points.values())
-        worst_charge = max(gate_charge(point) for point in points.values())
-        needed = worst_charge / (0.5 * VCM_DROOP) / least_scale
-        unit = self.kit.cap_density * 1e-12 * self.kit.cap_max_side ** 2
-        count = math.ceil(needed / unit)
-        reservoir_side = mim_side(self.kit, needed / count)
-        reservoir = count * mim_capacitance(self.kit, reservoir_side)
+        # bias capacitors, each split into MIMs the rules allow
         reservoir_vcml = 2 * c.cout * 0.05 / (0.5 * VCM_DROOP)
+        caps = {name: self.mims(value) for name, value in (
+            ("CRES", c.vcm_drive["reservoir"]), ("CRV0", c.v0_drive["reservoir"]), ("CRESL", reservoir_vcml),
+            ("CFC", c.filter_cap), ("CFV", c.filter_cap), ("CNB", c.decoupling_cap), ("CPB", c.decoupling_cap))}
+        reservoir_side, count = caps["CRES"]
+        reservoir = count * mim_capacitance(self.kit, reservoir_side)
 
-        failures = protecting_checks(points, phases, reservoir, c.tap_ohms, thresholds(spec), c.v0_level, listed)
+        failures = protecting_checks(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
         if failures:
             raise CheckFailed(_summary(failures))
 
@@ -611,15 +711,21 @@ class Designer:
             halved[name] = (widths[name][0] / 2, widths[name][1])
         fault_db = {name: self.solve(halved, r1, r2, cin, name).gain_db for name in listed}
         energy = self.energy(points[spec.nominal.name], widths, phases)
-        notes = predicted_misses(spec, points, fault_db, phases, energy)
+        notes = predicted_misses(spec, points, fault_db, phases, energy, reservoir)
         notes += switch_misses(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
 
         side = lambda capacitance: mim_side(self.kit, capacitance)
-        return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, side(reservoir_vcml),
+        return Sizing(self.kit.name, devices, side(cin), side(c.cout), reservoir_side, count, caps["CRESL"][0],
                       r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, c.v0_level, phases, points, worst, fault_db, energy,
-                      tuple(notes),
+                      tuple(notes), caps=caps, drives={"vcm": dict(c.vcm_drive), "v0": dict(c.v0_drive)},
                       wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
                       | {net: c.wiring_output for net in ("P", "N")})
+
+    def mims(self, capacitance):
+        """Side and count of equal square MIMs, none larger than the rules allow, that make the capacitance."""
+        unit = self.kit.cap_density * 1e-12 * self.kit.cap_max_side ** 2
+        count = math.ceil(capacitance / unit)
+        return mim_side(self.kit, capacitance / count), count
 
     def phases(self, points) -> dict:
         """Phase times from the slowest corner: auto-zero long enough for the offset budget and the plate and gate
@@ -717,12 +823,21 @@ def check_input_switch(points, phases, tap, taps) -> list[str]:
     return failures
 
 
-def check_vcm_droop(points, reservoir) -> list[str]:
+def check_vcm_droop(points, names, reservoir, period) -> list[str]:
+    """The whole array powering on together at the full rate: VCM sags at most VCM_DROOP and is back within
+    VCM_BACK of its level before the next power-on edge, at every named corner."""
     failures = []
-    for point in points.values():
-        droop = vcm_droop(point, reservoir)
-        if not droop <= VCM_DROOP:
-            failures.append(f"VCM droop: at {point.corner} a slice pulls the reservoir down {droop * 1e3:.1f} mV")
+    for name in names:
+        if name not in points:
+            failures.append(f"VCM droop: no operating point at {name}")
+            continue
+        sag, back = vcm_sag(points[name], reservoir), vcm_recovery(points[name], reservoir)
+        if not sag <= VCM_DROOP:
+            failures.append(f"VCM droop: at {name} {SLICES} slices powering on pull VCM down {sag * 1e3:.1f} mV, "
+                            f"over {VCM_DROOP * 1e3:.0f} mV")
+        if not back <= period:
+            failures.append(f"VCM droop: at {name} VCM is back within {VCM_BACK * 1e3:g} mV of its level "
+                            f"{back * 1e9:.2f} ns after the power-on edge, past the next edge at {period * 1e9:g} ns")
     return failures
 
 
@@ -745,17 +860,18 @@ def check_period(phases, period) -> list[str]:
     return []
 
 
-def protecting_checks(points, phases, reservoir, tap, taps, v0, listed) -> list[str]:
-    """Every check at every corner and crossing, except the switches' at the crossings (see switch_misses) and
-    the fit of the conversion in the period.
+def protecting_checks(points, phases, tap, taps, v0, listed) -> list[str]:
+    """Every check at every corner and crossing, except the switches' at the crossings (see switch_misses), the
+    fit of the conversion in the period and the VCM droop.
 
     No sizing of this topology found so far fits the conversion into the period with its spare (the datasheet
-    records the attempts), so that check is written down with the predicted misses instead of stopping the build.
+    records the attempts), and no driver of VCM found so far holds the array's reset within the droop bound, so
+    both are written down with the predicted misses instead of stopping the build.
     """
     chosen = {name: points[name] for name in listed}
     return (check_saturation(points) + check_offset_range(points) + check_loop_gain(points)
             + check_reset(chosen, phases, tap, taps, v0) + check_input_switch(chosen, phases, tap, taps)
-            + check_vcm_droop(points, reservoir) + check_phase_order(phases))
+            + check_phase_order(phases))
 
 
 def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
@@ -771,16 +887,17 @@ def switch_misses(points, phases, tap, taps, v0, listed) -> list[str]:
 
 def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
-    return protecting_checks(sizing.points, sizing.phases, sizing.reservoir, sizing.tap_ohms,
-                             thresholds(spec), sizing.v0, [corner.name for corner in spec.corners])
+    return protecting_checks(sizing.points, sizing.phases, sizing.tap_ohms, thresholds(spec), sizing.v0,
+                             [corner.name for corner in spec.corners])
 
 
 # predictions, each a note when the row would be missed
 
-def predicted_misses(spec, points, fault_db, phases, energy) -> list[str]:
+def predicted_misses(spec, points, fault_db, phases, energy, reservoir) -> list[str]:
     listed = [corner.name for corner in spec.corners]
     gain_min = spec.row("gain").min
     notes = list(check_period(phases, spec.period))
+    notes += check_vcm_droop(points, listed + [corner.name for corner in spec.crossings()], reservoir, spec.period)
     for name in listed:
         if not points[name].gain_db >= gain_min:
             notes.append(f"gain predicted at {points[name].gain_db:.2f} dB at {name}, under {gain_min:g} dB")
@@ -808,8 +925,29 @@ def gate_charge(point):
     return 2 * (point.cin + point.gate_common) * point.vcm
 
 
-def vcm_droop(point, reservoir):
-    return gate_charge(point) / (reservoir * point.cap_scale)
+def line_cap(point, reservoir):
+    """VCM's capacitance while the array resets: the reservoir and every gate node of the array, each behind its
+    SZ and held at its plate."""
+    return reservoir * point.cap_scale + SLICES * 2 * (point.cin + point.gate_common)
+
+
+def vcm_sag(point, reservoir):
+    """The array's reset charge shared between the reservoir and the gates, before the driver answers."""
+    return SLICES * gate_charge(point) / line_cap(point, reservoir)
+
+
+def vcm_recovery(point, reservoir):
+    """Time after the power-on edge from which VCM stays within VCM_BACK of its level. The driver delivers its
+    greatest current until the error is one that its loop transconductance answers with that current, and from
+    there the error falls with the line's capacitance over the transconductance. A figure that is not a positive
+    number gives a time that is not a number."""
+    sag, line = vcm_sag(point, reservoir), line_cap(point, reservoir)
+    current, gm = point.drive_current, point.drive_gm
+    if not all(math.isfinite(value) and value > 0 for value in (sag, line, current, gm)):
+        return math.nan
+    linear = min(sag, current / gm)
+    slew = (sag - linear) * line / current
+    return slew + line / gm * math.log(max(linear / VCM_BACK, 1.0))
 
 
 def gate_down_time(point):

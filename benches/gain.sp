@@ -12,9 +12,11 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl+64*lsb}
 
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 
 * phases, each through two inverters; AMP falls and AZP rises with PD
 VPD pd_i 0 PWL(0 {vdd} {t0} {vdd} {t0+20p} 0 {t0+hold} 0 {t0+hold+20p} {vdd}

@@ -11,10 +11,12 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl+64*lsb}
 
 * bias lines reach the slice through zero-volt sources that sense their current
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 VSVBN vbn vbn_pin 0
 VSVCM vcm vcm_pin 0
 VSVCML vcml vcml_pin 0

@@ -194,6 +194,19 @@ def test_report_names_the_corner_of_the_greatest_droop(corner_first):
     assert f"| {'ss_hot' if corner_first else 'fs_low'} |" in row and "| all |" not in row
 
 
+@pytest.mark.parametrize("corner_first", [True, False])
+def test_report_names_the_corner_of_the_slowest_recovery(corner_first):
+    slow, fast = 0.1, 0.3
+    points = [at("ss_hot", drive_gm=slow if corner_first else fast), at("fs_low", drive_gm=fast if corner_first else slow)]
+    row = report_row(sizing_of(at("tt"), *points), "| VCM droop, back within")
+    assert f"| {'ss_hot' if corner_first else 'fs_low'} |" in row and row.endswith("| misses |")
+
+
+def test_report_reads_an_unknown_driver_figure_as_a_miss():
+    row = report_row(sizing_of(at("tt"), at("ss_hot", drive_current=math.nan)), "| VCM droop, back within")
+    assert "| ss_hot |" in row and row.endswith("| misses |")
+
+
 def slow_switches(figure, first_worse):
     """ss_hot slow at threshold 63 and fs_low at threshold 1, the one named first the slower."""
     slower, slow = (1500.0, 900.0) if first_worse else (900.0, 1500.0)

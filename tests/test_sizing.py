@@ -10,8 +10,9 @@ from abbrix.kits.sg13g2 import SG13G2
 from abbrix.sizing import (INPUT_SETTLED, LOOP_GAIN_MAX, PERIOD_SPARE, CheckFailed, Choices, Designer,
                            check_input_switch, check_loop_gain, check_offset_range, check_period, check_phase_order,
                            check_reset, check_saturation, check_vcm_droop, conversion_end, finger, gate_charge, greatest,
-                           latest, least, lifted, mim_capacitance, mim_side, network, predicted_misses, protecting_checks,
-                           reset_errors, reset_gap, settle_time, switch_misses, thresholds, vcm_droop, worst_gain)
+                           latest, least, lifted, line_cap, mim_capacitance, mim_side, network, predicted_misses,
+                           protecting_checks, reset_errors, reset_gap, settle_time, switch_misses, thresholds,
+                           vcm_recovery, vcm_sag, worst_gain)
 from cases.typical_sizing import PHASES, TAP, TYPICAL, V0, at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,8 +68,24 @@ def looped(corner, loop):
 RESERVOIR = 50e-12
 
 
-def drooped(corner, droop):
-    return dataclasses.replace(TYPICAL, corner=corner, vcm=TYPICAL.vcm * droop / vcm_droop(TYPICAL, RESERVOIR))
+def sagged(corner, sag):
+    """The sag scales with VCM, and the typical driver brings it back well inside the period."""
+    return dataclasses.replace(TYPICAL, corner=corner, vcm=TYPICAL.vcm * sag / vcm_sag(TYPICAL, RESERVOIR))
+
+
+def recovered(corner, share):
+    """A 10 mV sag, with the loop transconductance that brings VCM back at the share of the period."""
+    point = sagged(corner, 10e-3)
+    low, high = 1e-3, 10.0
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        late = vcm_recovery(dataclasses.replace(point, drive_gm=middle), RESERVOIR) > share * PERIOD
+        low, high = (middle, high) if late else (low, middle)
+    return dataclasses.replace(point, drive_gm=high)
+
+
+def drooping(points):
+    return check_vcm_droop(points, list(points), RESERVOIR, PERIOD)
 
 
 # each check as (case maker, run on points, failing value, passing value)
@@ -79,7 +96,8 @@ CHECKS = {
     "reset, gate": (reset_gate, lambda points: check_reset(points, PHASES, 0.0, MID, V0), 20.1e-3, 19.9e-3),
     "input switch": (input_share, lambda points: check_input_switch(points, PHASES, TAP, TAPS), 1.01, 0.99),
     "loop gain": (looped, check_loop_gain, LOOP_GAIN_MAX * 1.01, LOOP_GAIN_MAX * 0.99),
-    "VCM droop": (drooped, lambda points: check_vcm_droop(points, RESERVOIR), 20.1e-3, 19.9e-3),
+    "VCM sag": (sagged, drooping, 20.1e-3, 19.9e-3),
+    "VCM recovery": (recovered, drooping, 1.01, 0.99),
 }
 
 
@@ -132,7 +150,7 @@ def refused(check, *arguments):
 
 def test_typical_sizing_passes_every_protecting_check():
     points = corners(TYPICAL, at("ss_hot"))
-    assert protecting_checks(points, PHASES, RESERVOIR, TAP, thresholds(limits()), V0, list(points)) == []
+    assert protecting_checks(points, PHASES, TAP, thresholds(limits()), V0, list(points)) == []
 
 
 @pytest.mark.parametrize("figure", ["vcm", "cin", "plate_cap", "gate_common", "reset_ohms", "v0_ohms", "ref_ohms"])
@@ -163,7 +181,7 @@ def test_reset_with_aze_before_tap_fails():
 @pytest.mark.parametrize("kept", [("1", "63"), ()])
 def test_point_without_a_judged_threshold_fails(figure, kept):
     point = at("tt", **{figure: {k: getattr(TYPICAL, figure)[k] for k in kept}})
-    assert refused(protecting_checks, corners(point), PHASES, RESERVOIR, TAP, thresholds(limits()), V0, ["tt"])
+    assert refused(protecting_checks, corners(point), PHASES, TAP, thresholds(limits()), V0, ["tt"])
 
 
 @pytest.mark.parametrize("failing", ["1", "63"])
@@ -207,7 +225,7 @@ def test_switch_checks_stop_the_sizing_only_at_listed_corners(listed):
     slow = at("ss_cold", ref_ohms=dict(TYPICAL.ref_ohms, **{"1": 5000.0}),
               input_ohms=dict(TYPICAL.input_ohms, **{"1": 5000.0}))
     points, taps = corners(TYPICAL, slow), thresholds(limits())
-    stopped = protecting_checks(points, PHASES, RESERVOIR, TAP, taps, V0, listed)
+    stopped = protecting_checks(points, PHASES, TAP, taps, V0, listed)
     noted = switch_misses(points, PHASES, TAP, taps, V0, listed)
     if "ss_cold" in listed:
         judged, prefix = stopped, ""
@@ -261,10 +279,41 @@ def test_gate_reset_charges_the_corner_capacitor():
     small = at("tt", cin=TYPICAL.cin * 0.9, cap_scale=0.9)
     assert abs(lifted(small, 150e-12)[1, 0]) < abs(lifted(TYPICAL, 150e-12)[1, 0])
 
-def test_droop_counts_the_corner_reservoir():
+def test_sag_shares_the_array_charge_with_the_corner_reservoir():
     small = dataclasses.replace(TYPICAL, cap_scale=0.9)
-    assert vcm_droop(small, RESERVOIR) == pytest.approx(vcm_droop(TYPICAL, RESERVOIR) / 0.9)
+    assert line_cap(small, RESERVOIR) == pytest.approx(line_cap(TYPICAL, RESERVOIR) - 0.1 * RESERVOIR)
+    assert vcm_sag(small, RESERVOIR) > vcm_sag(TYPICAL, RESERVOIR)
     assert gate_charge(TYPICAL) == pytest.approx(2 * (TYPICAL.cin + TYPICAL.gate_common) * TYPICAL.vcm)
+    gates = 63 * 2 * (TYPICAL.cin + TYPICAL.gate_common)
+    assert vcm_sag(TYPICAL, RESERVOIR) == pytest.approx(TYPICAL.vcm * gates / (RESERVOIR + gates))
+
+
+def test_recovery_slews_then_settles_with_the_loop():
+    sag, line = vcm_sag(TYPICAL, RESERVOIR), line_cap(TYPICAL, RESERVOIR)
+    linear = TYPICAL.drive_current / TYPICAL.drive_gm
+    expected = (sag - linear) * line / TYPICAL.drive_current + line / TYPICAL.drive_gm * math.log(linear / 1e-3)
+    assert sag > linear
+    assert vcm_recovery(TYPICAL, RESERVOIR) == pytest.approx(expected)
+    # a driver that answers the whole sag in its loop does not slew
+    strong = dataclasses.replace(TYPICAL, drive_current=10.0)
+    assert vcm_recovery(strong, RESERVOIR) == pytest.approx(line / TYPICAL.drive_gm * math.log(sag / 1e-3))
+
+
+@pytest.mark.parametrize("figure", ["drive_current", "drive_gm", "cin", "vcm"])
+@pytest.mark.parametrize("value", [math.nan, 0.0])
+def test_droop_with_a_garbled_figure_fails(figure, value):
+    assert drooping(corners(at("tt", **{figure: value})))
+
+
+def test_droop_without_a_named_corner_fails():
+    failures = check_vcm_droop(corners(sagged("tt", 10e-3)), ["tt", "ss_hot"], RESERVOIR, PERIOD)
+    assert len(failures) == 1 and "ss_hot" in failures[0]
+
+
+def test_droop_is_a_prediction_and_stops_no_sizing():
+    points = corners(TYPICAL, at("ss_hot"))
+    assert drooping(points)
+    assert protecting_checks(points, PHASES, TAP, thresholds(limits()), V0, list(points)) == []
 
 
 # A figure that could not be computed must not pass a check.
@@ -386,9 +435,14 @@ def limits():
 TAPS = thresholds(limits())
 
 
+# a driver that holds the array's reset, so that the droop writes no note
+STEADY = dict(vcm=TYPICAL.vcm / 20, drive_gm=10.0)
+
+
 def predicted(spec_, gain=None, fault=None, on=None, standby=None, energy=None):
-    listed = [corner.name for corner in spec_.corners]
-    points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6) for name in listed}
+    listed = [corner.name for corner in spec_.corners] + [corner.name for corner in spec_.crossings()]
+    points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6, **STEADY)
+              for name in listed}
     fault_db = {name: 20.0 for name in listed}
     phases = dict(PHASES, t_on90=0.1e-9)
     total = {"total": 0.1e-12}
@@ -402,7 +456,7 @@ def predicted(spec_, gain=None, fault=None, on=None, standby=None, energy=None):
         points["tt"] = dataclasses.replace(points["tt"], standby_current=standby)
     if energy is not None:
         total = {"total": energy}
-    return predicted_misses(spec_, points, fault_db, phases, total)
+    return predicted_misses(spec_, points, fault_db, phases, total, RESERVOIR)
 
 
 def prediction_cases():
@@ -430,10 +484,12 @@ def test_predicted_row_at_its_limit(name):
 def test_fault_note_names_the_corner_of_the_least_faulted_gain(first):
     limit = limits()
     listed = [corner.name for corner in limit.corners]
-    points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6) for name in listed}
+    every = listed + [corner.name for corner in limit.crossings()]
+    points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6, **STEADY)
+              for name in every}
     fault_db = {name: 25.0 for name in listed}
     fault_db["ss_hot" if first else "fs_low"] = 24.5
-    notes = predicted_misses(limit, points, fault_db, dict(PHASES, t_on90=0.1e-9), {"total": 0.1e-12})
+    notes = predicted_misses(limit, points, fault_db, dict(PHASES, t_on90=0.1e-9), {"total": 0.1e-12}, RESERVOIR)
     assert len(notes) == 1 and ("ss_hot" if first else "fs_low") in notes[0]
 
 

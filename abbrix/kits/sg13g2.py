@@ -53,6 +53,18 @@ SIZING = dict(
     cout=25e-15, latch_input=3e-15,
     wiring_gate=11.4e-15, wiring_plate=22.1e-15, wiring_stage=22.0e-15, wiring_output=11.3e-15, v0_level=0.6,
     tap_ohms=250.0, iref=50e-6, vcm_margin=0.078, finger_max=2.0, vcml_fraction=0.75,
+    # Drivers of VCM and V0 for the array, VCM strong as a source only and V0 both ways. Each line keeps 1 nF,
+    # because a sag of more than a few tens of mV leaves the PMOS switches SZ and SV too little drive.
+    vcm_drive=dict(tail=0.4e-3, pair=100.0, source_ratio=5.0, sink_ratio=1.0, mirror=6.0, standing=0.15e-3,
+                   source=75.0, sink=40.0, boost_tail=0.5e-3, boost_pair=50.0, skew=2.0, boost_ratio=2.0,
+                   boost_mirror=30.0, boost_standing=0.0, boost_source=1200.0, boost_sink=0.0, keep=0.1,
+                   reservoir=1e-9),
+    v0_drive=dict(tail=0.4e-3, pair=100.0, source_ratio=3.0, sink_ratio=3.0, mirror=6.0, standing=0.15e-3,
+                  source=75.0, sink=40.0, boost_tail=0.5e-3, boost_pair=50.0, skew=2.0, boost_ratio=2.0,
+                  boost_mirror=30.0, boost_standing=20e-6, boost_source=1200.0, boost_sink=600.0, keep=0.1,
+                  reservoir=1e-9),
+    mirror_pmos_density=30e-6, mirror_nmos_density=60e-6, v0_current=10e-6,
+    filter_cap=2e-12, filter_length=2.0, decoupling_cap=5e-12,
 )
 
 SG13G2 = Kit(

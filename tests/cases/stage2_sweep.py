@@ -18,6 +18,8 @@ WIDTHS = {name: (width, SHORT) for name, width in STAGE2.items()} | {
     "PTA": (33.15, SHORT), "PTB": (33.15, SHORT),
     "MT": (82.0, LONG), "MB0": (13.37, LONG), "MB1": (13.37, LONG), "MRT": (26.74, LONG), "MRA": (1.36, LONG),
     "MRB": (13.44, LONG),
+    # the bias cell's drivers, what the operating point reads of them
+    "CFEA": (100.0, SHORT), "CGPQP": (75.0, SHORT), "CKPQP": (1200.0, SHORT), "V0D": (5.0, LONG),
 }
 R1, R2 = 0.895, 0.8
 CIN = 250e-15

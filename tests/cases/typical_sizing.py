@@ -13,7 +13,8 @@ TYPICAL = Point(corner="tt", vdd=1.2, itail=475e-6, istage2=240e-6, vbn=0.325, v
                 saturation={"M1": 0.21, "MT": 0.11, "M3": 0.37, "ML1": 0.37, "MN1": 0.37},
                 offset_sigma=3.0e-3, output_range=0.63, loop_gain=0.6, reset_ohms=350.0, v0_ohms=500.0,
                 ref_ohms={"1": 100.0, "32": 400.0, "63": 50.0}, input_ohms={"1": 120.0, "32": 500.0, "63": 70.0},
-                down_ohms=180.0, equalize_time=150e-12, standby_current=0.4e-6)
+                down_ohms=180.0, equalize_time=150e-12, standby_current=0.4e-6, drive_current=40e-3, drive_gm=0.25,
+                v0_reference=0.6)
 
 # the gate is within 20 mV of VCM at 224 ps and the plates hold their bounds from 737 ps; the slowest VIN step
 # (threshold 32) needs 482 ps of the 600 ps window
