@@ -6,8 +6,42 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 
 | device | w (um) | l (um) | fingers |
 | --- | --- | --- | --- |
+| CFEA | 100.000 | 0.130 | 50 |
+| CFEB | 100.000 | 0.130 | 50 |
+| CFET | 286.000 | 0.500 | 143 |
+| CFKA | 28.500 | 0.500 | 15 |
+| CFKB | 28.500 | 0.500 | 15 |
+| CFLA | 26.600 | 0.130 | 14 |
+| CFLB | 26.600 | 0.130 | 14 |
+| CFLC | 26.600 | 0.130 | 14 |
+| CFND | 13.300 | 0.130 | 7 |
+| CGNQA | 26.600 | 0.130 | 14 |
+| CGNQB | 13.300 | 0.130 | 7 |
+| CGNQD | 6.680 | 0.130 | 4 |
+| CGNQP | 40.000 | 0.130 | 20 |
+| CGNQS | 31.680 | 0.500 | 16 |
+| CGPQA | 133.330 | 0.130 | 67 |
+| CGPQB | 66.640 | 0.130 | 34 |
+| CGPQD | 12.530 | 0.130 | 7 |
+| CGPQP | 74.860 | 0.130 | 38 |
+| CGPQS | 106.920 | 0.500 | 54 |
+| CKPQA | 66.640 | 0.130 | 34 |
+| CKPQB | 33.320 | 0.130 | 17 |
+| CKPQD | 40.000 | 0.130 | 20 |
+| CKPQP | 1200.000 | 0.130 | 600 |
+| CSEA | 100.000 | 0.130 | 50 |
+| CSEB | 50.000 | 0.130 | 25 |
+| CSET | 356.210 | 0.500 | 179 |
+| CSKA | 35.640 | 0.500 | 18 |
+| CSKB | 35.640 | 0.500 | 18 |
+| CSLA | 33.320 | 0.130 | 17 |
+| CSLB | 33.320 | 0.130 | 17 |
+| CSLC | 33.320 | 0.130 | 17 |
+| CSND | 16.650 | 0.130 | 9 |
 | EQP | 4.000 | 0.130 | 2 |
 | EQX | 8.000 | 0.130 | 4 |
+| FC | 0.150 | 2.000 | 1 |
+| FV | 0.150 | 2.000 | 1 |
 | IAMPN | 7.760 | 0.130 | 4 |
 | IAMPP | 15.520 | 0.130 | 8 |
 | IAZEN | 3.340 | 0.130 | 2 |
@@ -45,6 +79,8 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | MX2 | 26.740 | 0.130 | 14 |
 | MY1 | 0.790 | 0.180 | 1 |
 | MY2 | 0.790 | 0.180 | 1 |
+| NBD | 35.640 | 0.500 | 18 |
+| NBP | 10.560 | 0.500 | 6 |
 | NTA | 9.000 | 0.130 | 5 |
 | NTB | 9.000 | 0.130 | 5 |
 | PTA | 36.000 | 0.130 | 18 |
@@ -65,27 +101,81 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | SV2 | 76.830 | 0.130 | 39 |
 | SZ1 | 15.040 | 0.130 | 8 |
 | SZ2 | 15.040 | 0.130 | 8 |
+| V0D | 4.860 | 0.500 | 3 |
+| V0P | 2.120 | 0.500 | 2 |
+| VFEA | 100.000 | 0.130 | 50 |
+| VFEB | 100.000 | 0.130 | 50 |
+| VFET | 286.000 | 0.500 | 143 |
+| VFKA | 28.500 | 0.500 | 15 |
+| VFKB | 28.500 | 0.500 | 15 |
+| VFLA | 26.600 | 0.130 | 14 |
+| VFLB | 26.600 | 0.130 | 14 |
+| VFLC | 26.600 | 0.130 | 14 |
+| VFND | 13.300 | 0.130 | 7 |
+| VGNQA | 80.000 | 0.130 | 40 |
+| VGNQB | 40.000 | 0.130 | 20 |
+| VGNQD | 6.680 | 0.130 | 4 |
+| VGNQP | 40.000 | 0.130 | 20 |
+| VGNQS | 31.680 | 0.500 | 16 |
+| VGPQA | 80.000 | 0.130 | 40 |
+| VGPQB | 40.000 | 0.130 | 20 |
+| VGPQD | 12.530 | 0.130 | 7 |
+| VGPQP | 74.860 | 0.130 | 38 |
+| VGPQS | 106.920 | 0.500 | 54 |
+| VKEA | 50.000 | 0.130 | 25 |
+| VKEB | 100.000 | 0.130 | 50 |
+| VKET | 356.210 | 0.500 | 179 |
+| VKKA | 35.640 | 0.500 | 18 |
+| VKKB | 35.640 | 0.500 | 18 |
+| VKLA | 33.320 | 0.130 | 17 |
+| VKLB | 33.320 | 0.130 | 17 |
+| VKLC | 33.320 | 0.130 | 17 |
+| VKND | 16.650 | 0.130 | 9 |
+| VKNQA | 66.640 | 0.130 | 34 |
+| VKNQB | 33.320 | 0.130 | 17 |
+| VKNQD | 20.000 | 0.130 | 10 |
+| VKNQP | 600.000 | 0.130 | 300 |
+| VKNQS | 4.230 | 0.500 | 3 |
+| VKPQA | 66.640 | 0.130 | 34 |
+| VKPQB | 33.320 | 0.130 | 17 |
+| VKPQD | 40.000 | 0.130 | 20 |
+| VKPQP | 1200.000 | 0.130 | 600 |
+| VKPQS | 14.240 | 0.500 | 8 |
+| VSEA | 100.000 | 0.130 | 50 |
+| VSEB | 50.000 | 0.130 | 25 |
+| VSET | 356.210 | 0.500 | 179 |
+| VSKA | 35.640 | 0.500 | 18 |
+| VSKB | 35.640 | 0.500 | 18 |
+| VSLA | 33.320 | 0.130 | 17 |
+| VSLB | 33.320 | 0.130 | 17 |
+| VSLC | 33.320 | 0.130 | 17 |
+| VSND | 16.650 | 0.130 | 9 |
 
 | capacitor | value (fF) | side (um) |
 | --- | --- | --- |
 | CIN1, CIN2 | 180.0 | 10.90 |
 | COUT1, COUT2 | 25.0 | 4.03 |
-| CRES (VCM reservoir) | 46788 | 66.70 |
+| CRES (VCM reservoir) | 999865 | 69.70 |
+| CRV0 (V0 reservoir) | 999865 | 69.70 |
+| CFC (VCM reference filter) | 2000 | 36.46 |
+| CFV (V0 reference filter) | 2000 | 36.46 |
+| CNB (drivers' bias line) | 5000 | 57.68 |
+| CPB (PMOS mirror line) | 5000 | 57.68 |
 
 Load ratios: r1 = 0.891 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
 
 ## Operating point and predicted figures
 
-| corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 516 | 176 | 0.802 | 38 | 0.232 | 0.687 | 0.663 | 4.88 | 6.59 | 97.1 | 0.650 | 26.39 | 24.87 | 326 | 177 |
-| ss_hot | 1.08 | 533 | 163 | 0.854 | 32 | 0.250 | 0.557 | 0.688 | 4.30 | 6.26 | 90.6 | 0.686 | 25.32 | 23.94 | 305 | 209 |
-| ff_cold | 1.32 | 515 | 201 | 0.751 | 46 | 0.224 | 0.836 | 0.642 | 5.13 | 6.91 | 101.0 | 0.616 | 26.78 | 25.23 | 333 | 149 |
-| sf_low | 1.08 | 500 | 158 | 0.831 | 37 | 0.228 | 0.603 | 0.678 | 4.81 | 6.36 | 96.7 | 0.650 | 25.98 | 24.55 | 326 | 187 |
-| fs_low | 1.08 | 518 | 162 | 0.767 | 33 | 0.213 | 0.532 | 0.622 | 4.58 | 6.33 | 96.9 | 0.650 | 25.51 | 24.07 | 300 | 181 |
-| ss_hot_bcs | 1.08 | 535 | 164 | 0.854 | 37 | 0.254 | 0.557 | 0.688 | 4.28 | 6.25 | 90.5 | 0.642 | 24.70 | 23.32 | 303 | 208 |
-| ss_cold | 1.08 | 455 | 123 | 0.869 | 33 | 0.207 | 0.474 | 0.698 | 4.64 | 6.56 | 97.0 | 0.650 | 25.91 |  | 314 | 200 |
-| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 36 | 0.249 | 0.693 | 0.607 | 4.44 | 6.27 | 93.1 | 0.659 | 25.27 |  | 304 | 174 |
+| corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | V0 | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.20 | 516 | 176 | 0.802 | 0.600 | 38 | 0.232 | 0.687 | 0.663 | 4.88 | 6.59 | 97.1 | 0.650 | 26.39 | 24.87 | 326 | 177 |
+| ss_hot | 1.08 | 533 | 163 | 0.854 | 0.593 | 32 | 0.250 | 0.557 | 0.688 | 4.30 | 6.26 | 90.6 | 0.686 | 25.32 | 23.94 | 305 | 209 |
+| ff_cold | 1.32 | 515 | 201 | 0.751 | 0.583 | 46 | 0.224 | 0.836 | 0.642 | 5.13 | 6.91 | 101.0 | 0.616 | 26.78 | 25.23 | 333 | 149 |
+| sf_low | 1.08 | 500 | 158 | 0.831 | 0.561 | 37 | 0.228 | 0.603 | 0.678 | 4.81 | 6.36 | 96.7 | 0.650 | 25.98 | 24.55 | 326 | 187 |
+| fs_low | 1.08 | 518 | 162 | 0.767 | 0.605 | 33 | 0.213 | 0.532 | 0.622 | 4.58 | 6.33 | 96.9 | 0.650 | 25.51 | 24.07 | 300 | 181 |
+| ss_hot_bcs | 1.08 | 535 | 164 | 0.854 | 0.593 | 37 | 0.254 | 0.557 | 0.688 | 4.28 | 6.25 | 90.5 | 0.642 | 24.70 | 23.32 | 303 | 208 |
+| ss_cold | 1.08 | 455 | 123 | 0.869 | 0.639 | 33 | 0.207 | 0.474 | 0.698 | 4.64 | 6.56 | 97.0 | 0.650 | 25.91 |  | 314 | 200 |
+| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 0.503 | 36 | 0.249 | 0.693 | 0.607 | 4.44 | 6.27 | 93.1 | 0.659 | 25.27 |  | 304 | 174 |
 
 The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
@@ -102,7 +192,8 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | input switch, 1% of the step, crossings | <= 1010 ps amplify window | ss_cold, threshold 32 | 4086 ps | misses |
 | offset range | <= 100% of the linear range on one side | ff_cold | 95% | met |
 | stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.643 | met |
-| VCM droop | <= 20 mV | ss_cold | 8.5 mV | met |
+| VCM droop | <= 20 mV with 63 slices | ss_cold | 24.5 mV | misses |
+| VCM droop, back within 1 mV | <= 2 ns (the period) | ss_hot | 28.36 ns | misses |
 | phase order | in order | slowest |  | met |
 | conversion in the period | end <= 1.80 ns | slowest | 4.248 ns | misses |
 | gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
@@ -143,11 +234,27 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.61 | 23.24 |
+| 1 | 0.70 | 24.70 | 24.85 | 23.47 |
 
 ## Predicted misses
 
 - phases: the conversion ends at 4.248 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- VCM droop: at tt 63 slices powering on pull VCM down 22.5 mV, over 20 mV
+- VCM droop: at tt VCM is back within 1 mV of its level 22.84 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at ss_hot 63 slices powering on pull VCM down 23.5 mV, over 20 mV
+- VCM droop: at ss_hot VCM is back within 1 mV of its level 28.36 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at ff_cold 63 slices powering on pull VCM down 21.6 mV, over 20 mV
+- VCM droop: at ff_cold VCM is back within 1 mV of its level 18.81 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at sf_low 63 slices powering on pull VCM down 23.3 mV, over 20 mV
+- VCM droop: at sf_low VCM is back within 1 mV of its level 22.55 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at fs_low 63 slices powering on pull VCM down 21.6 mV, over 20 mV
+- VCM droop: at fs_low VCM is back within 1 mV of its level 22.56 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at ss_hot_bcs 63 slices powering on pull VCM down 24.5 mV, over 20 mV
+- VCM droop: at ss_hot_bcs VCM is back within 1 mV of its level 23.54 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at ss_cold 63 slices powering on pull VCM down 24.5 mV, over 20 mV
+- VCM droop: at ss_cold VCM is back within 1 mV of its level 20.47 ns after the power-on edge, past the next edge at 2 ns
+- VCM droop: at ff_hot_low 63 slices powering on pull VCM down 20.2 mV, over 20 mV
+- VCM droop: at ff_hot_low VCM is back within 1 mV of its level 25.70 ns after the power-on edge, past the next edge at 2 ns
 - power-on predicted at 3.210 ns against 0.4 ns
 - energy predicted at 4.80 pJ, without the 20% spare under 1.5 pJ
 - at a crossing, reset: at ss_cold and threshold 32 the plates are 46.01 mV from VREF and the gates 3.0 mV from VCM when AZE falls
