@@ -12,7 +12,7 @@ The input capacitors CIN1 and CIN2 couple the input plates INP and INN to the ga
 | VIN | held input from the track-and-hold |
 | VREF, VREFD | reference tap, and its copy for the negative half |
 | VBN, VCM, VCML | bias lines from the bias cell |
-| V0 | plate level while the gates reset, from the bench for now |
+| V0 | plate level while the gates reset, from the bias cell |
 | PD | high powers the preamplifier down and closes the equalizers |
 | AZ, AZE | auto-zero, and its early-falling copy for the gate reset |
 | AZP | high holds the plates on V0 |
@@ -42,7 +42,74 @@ A decision leaves X and Y a diode drop apart and P and N nearly a supply apart. 
 
 ## Bias cell
 
-The bias cell (`comparator_bias`) takes one reference current at VBN and gives the three bias lines. VBN is the gate of a diode that the tail mirrors. VCM is made by a replica of M1 at the pair's current density, standing on a copy of the tail. The drain of that copy is held by a follower at the difference of two gate voltages (MRA, a narrow diode, and MRB, a wide follower), so the tail's drain voltage tracks its saturation voltage and not the threshold. An early replica with a plain diode under M1 moved the tail drain from 0.16 V to 0.33 V over the corners and crossings, which left the tail in triode at the hot corners. VCML comes from two NMOS diodes fed from the PMOS mirror. A reservoir of MIM capacitors on VCM holds the gate-reset charge that each power-on draws. The cell is laid out with the array in the next release, and until then the benches run its schematic from their own supply source.
+The bias cell (`comparator_bias`) takes one reference current at VBN and gives the four bias lines. VBN is the gate of a diode that the tail mirrors. VCM is set by a replica of M1 at the pair's current density, standing on a copy of the tail. The drain of that copy is held by a follower at the difference of two gate voltages (MRA, a narrow diode, and MRB, a wide follower), so the tail's drain voltage tracks its saturation voltage and not the threshold. An early replica with a plain diode under M1 moved the tail drain from 0.16 V to 0.33 V over the corners and crossings, which left the tail in triode at the hot corners. V0 is set by a PMOS diode to VSS (V0D) at the density that puts it on 0.6 V at tt, so that it moves with the strength of the PMOS plate switches that pass it. VCML comes from two NMOS diodes fed from the PMOS mirror.
+
+Neither reference can carry the array. All 63 slices power on together, and each draws 2 (CIN + gate node) VCM from VCM, 0.32 to 0.42 pC depending on the corner, so the array draws 20 to 27 pC within about half a nanosecond. V0 takes CIN VCM from every plate as the gates rise and gives it back when S1 pulls the gates down. Each line therefore has a driver and a reservoir, described in the next section. The replica and the V0 diode reach their drivers through a long PMOS resistor into a 2 pF MIM, because VBN moves by some 30 mV when a tail switches and the replica moves with it. The drivers' own current sources hang on a separate line NB, so that their drains do not kick VBN either. The cell is laid out with the array in the next release, and until then the benches run its schematic from their own supply source, with the fixture `array_load` (the other 62 slices and the reference ladder) on its lines.
+
+## Driving VCM and V0 for the array
+
+We looked at two ways to deliver the array's reset charge: a pre-charge in each slice that brings the gates near VCM from VDD before SZ trims them, and a regulated driver in the bias cell. The figures below come from ngspice sketches with the kit models, the sized slice at tap 32 and the fixture for the rest of the array, with conversions spaced as in the power-on bench (4.25 ns). The sketches are not part of the repository.
+
+### Pre-charge in each slice
+
+A PMOS from VDD onto each gate, on for a fixed time after the power-on edge, cannot land near VCM at every corner, because its current follows the corner and VCM moves the other way. Sharing charge with a capacitor held at VDD while powered down does better, because both capacitors are MIMs, but its level still scales with VDD. Both were set to land on VCM at tt.
+
+| corner | VCM | pulsed PMOS, 5 um for 0.2 ns: level | residual for VCM | shared with a capacitor at VDD: level | residual for VCM |
+|---|---|---|---|---|---|
+| tt | 0.802 V | 0.807 V | -0.1 pC | 0.802 V | 0.0 pC |
+| ss_hot | 0.854 V | 0.453 V | +12.5 pC | 0.722 V | +4.1 pC |
+| ff_cold | 0.751 V | 1.216 V | -12.4 pC | 0.882 V | -3.5 pC |
+| sf_low | 0.831 V | 0.690 V | +4.1 pC | 0.722 V | +3.1 pC |
+| fs_low | 0.767 V | 0.550 V | +6.3 pC | 0.722 V | +1.3 pC |
+
+The pulsed PMOS comes from the sketch precharge.sp (one gate node, its plate held at V0), the shared version from the sizing's points (precharge.py). The residual is what VCM still delivers (positive) or must absorb (negative) for the array. Even the shared pre-charge leaves up to 4 pC of either sign, which is a 20 mV sag on 200 pF, and it needs about 0.46 pF per gate, twice CIN, charged from VDD every conversion. A pre-charge therefore helps only together with a driver that both sources and sinks, and it changes the slice and its layout, so it is not built in this release.
+
+### Regulated drivers
+
+A behavioural driver (sketch ideal.py: a clipped transconductance from VDDB behind a single lag) shows what the load asks for.
+
+| loop transconductance | greatest current | lag | reservoir | VCM at AZE | back within 1 mV |
+|---|---|---|---|---|---|
+| 0.3 S | 50 mA | 50 ps | 20 pF | -0.9 mV | 1.72 ns |
+| 0.2 S | 60 mA | 50 ps | 20 pF | -1.7 mV | 2.14 ns |
+| 0.1 S | 60 mA | 50 ps | 20 pF | -9.2 mV | 2.39 ns |
+| 0.3 S | 50 mA | 150 ps | 20 pF | +0.5 mV | 1.97 ns, after 17 mV of overshoot |
+
+All these sag by 300 to 380 mV before the driver answers. The transistor sketches then showed that the sag itself does most of the harm. SZ is a PMOS whose gate drive is VCM, so with VCM 280 mV low at ss_hot_bcs the gates were still near VSS at t_tap, rose while the plates sat on their taps, and the power-on bench saw conversions entered from the bottom of the range amplify the wrong way. V0 has the same weakness at power-down: a 150 mV dip leaves the V0 switches almost off, and the plates were 0.2 V apart at the next power-on edge. A small sag matters more than a fast return.
+
+| sketch | standing current | VCM sag (tt) | VCM at AZE (tt, ss_hot, ff_cold) | V0 at AZE (tt, ss_hot, ff_cold) | power-on bench |
+|---|---|---|---|---|---|
+| t10, VCM only, 47 pF, sources only | 6 to 7 mA | 280 mV | -20, -94 mV, not run | ideal V0 | not run |
+| t16, both lines, 47 pF each | 28 mA | 245 mV | -4, +5, -6 mV | +25, +74, -20 mV | fails at tt and ss_hot_bcs |
+| chosen, both lines, 1 nF each | 14 mA | 20 mV | -10, -8, -10 mV | +19, +18, +18 mV | 3.87 and 4.08 ns |
+
+The loop phase margin was not computed. Each design was judged by transients against the pulse load at tt, ss_hot and ff_cold, and the chosen one settles without ringing at all three.
+
+### The chosen drivers
+
+Each line has one driver of the same form, and a reservoir of 1 nF.
+
+- A fine pair (NMOS, in weak inversion, 0.4 mA) compares the line with its filtered reference. Its diode loads feed push-pull mirror paths onto a small PMOS source (75 um) and a small NMOS sink (40 um), each mirroring a diode six times. A standing current in each diode keeps both small devices conducting, so the line sits on the reference with 0.9 mA through them. The VCM driver's sink path has a ratio of 1 and its source path 5, since VCM mostly sources. V0 has 3 both ways.
+- Two more pairs (0.5 mA each) are twice as wide on one side, so each stays off until the line is a few tens of mV from the reference, the one below it, the other above it. They feed mirrors onto a large PMOS source (1200 um) and a large NMOS sink (600 um). VCM has only the source.
+- Small sinks keep every diode of the pairs conducting, so that no mirror starts from cut-off when the line turns.
+
+| corner | VCM, static | V0, static | VCM sag | V0 at t_tap | standing current of the cell |
+|---|---|---|---|---|---|
+| tt | 0.848 V | 0.627 V | 20 mV | +19 mV | 14.1 mA |
+| ss_hot | 0.845 V | 0.605 V | 20 mV | +18 mV | 11.7 mA |
+| ff_cold | 0.844 V | 0.627 V | 21 mV | +19 mV | 17.9 mA |
+| sf_low | 0.836 V | 0.579 V | | | 11.4 mA |
+| fs_low | 0.775 V | 0.616 V | | | 12.0 mA |
+
+The static levels and currents are the cell alone at its operating point, the rest from the array sketch. VCM sits on the replica within 4 to 17 mV without load. With the array converting every 4.25 ns it sits another 19 to 31 mV lower, because the driver delivers the average reset current of 6 mA through its loop transconductance. That offset doubles at the full rate.
+
+The sizing checks the droop with all 63 slices powering on together at the full rate, at every corner and crossing. It takes the sag as the array's reset charge shared between the reservoir and the gates, and the return as the driver's greatest current (both source devices at their full gate drive, from the tables) until the loop transconductance alone answers the error, and from there the line's capacitance over that transconductance. VCM must sag at most 20 mV and be back within 1 mV of its level before the next power-on edge.
+
+Measured against the numbers, the chosen drivers meet none of them. VCM sags by 20 to 21 mV, against at most 20 mV, and the sizing's model, which leaves out what the driver delivers during the pulse, predicts 20 to 24 mV. VCM is 8 to 10 mV from its level when AZE falls, and V0 18 mV, against 1 mV, so neither is back before the next power-on edge. The sizing writes both misses down with the predicted misses (VCM droop). The reservoirs are 2 nF of MIM, about 1.3 mm², larger than the array, and as thin-oxide MOS capacitors they would still take about 0.2 mm².
+
+On the extracted slice the gain row moves from 24.92 to 25.20 dB at ss_hot_bcs, the power-on time from 3.97 to 4.08 ns at ss_hot_bcs and from 3.81 to 3.87 ns at tt, and the powered-down current from 0.60 to 0.61 uA at ss_hot_bcs and from 0.43 to 0.50 uA at tt, most of it the V0 line still settling 20 ns after the edge.
+
+The candidate for the next attempt is the shared pre-charge in each slice with a driver of this kind. It leaves at most 4 pC, which a reservoir of about 200 pF holds to 20 mV.
 
 ## Sizing
 
