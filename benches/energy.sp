@@ -25,9 +25,8 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
 
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
 
 * sense sources, current into the slice
 VSVDD vdd vdd_pin 0
@@ -53,18 +52,17 @@ XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
 
-* ladder taps and input behind 250 ohm
+* the ladder and the other 62 slices; the DUT sits on tap 32, VIN behind 250 ohm
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl+64*lsb}
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 * VIN top, bottom, VREF + dv, VREF - dv, and again
 VIN vin_s 0 PWL(0 {top} {c0+swap} {top} {c0+swap+20p} {bottom}
 + {c1+swap} {bottom} {c1+swap+20p} {vref+dv} {c2+swap} {vref+dv} {c2+swap+20p} {vref-dv}
 + {c3+swap} {vref-dv} {c3+swap+20p} {top} {c4+swap} {top} {c4+swap+20p} {bottom})
-VREF vref_s 0 {vref}
-VREFD vrefd_s 0 {vref}
 RIN vin_s vin 250
-RREF vref_s vref 250
-RREFD vrefd_s vrefd 250
 
-XDUT vdd_pin 0 vin vref vrefd vbn_pin vcm_pin vcml_pin v0_pin pd_pin az_pin aze_pin azp_pin amp_pin p n lp ln
+XDUT vdd_pin 0 vin t32 t32 vbn_pin vcm_pin vcml_pin v0_pin pd_pin az_pin aze_pin azp_pin amp_pin p n lp ln
 + comparator_preamp
 
 .csparam supply={vdd} stretched={next} first={c2}

@@ -18,9 +18,8 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
 
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
 
 * phases, each through two inverters
 VPD pd_i 0 PULSE({vdd} 0 {first} 20p 20p {t_pd-20p} {next})

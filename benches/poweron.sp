@@ -25,9 +25,11 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl+64*lsb}
 
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 
 * phases, each through two inverters
 * Every phase is the sum of two pulse trains of one block's period, the entering
@@ -51,9 +53,6 @@ XDAMP amp_i amp vddp 0 phase_driver
 * The DUT takes VREF and VREFD from taps 1, 32 and 63 of the loaded ladder, switched while it is powered
 * down; vref_s and vrefd_s carry the ideal levels, against which the plates are judged.
 * thresholds 1, 32, 32, 63; VIN at the top, top, bottom, bottom, then above VREF
-VREFL vrefl 0 {vrefl}
-VREFH vrefh 0 {vrefl + 64*lsb}
-XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 .model pick sw vt=0.5 vh=0 ron=1m roff=1g
 VPICK1 pick1 0 PWL(0 1 {b2-lead} 1 {b2-lead+20p} 0)
 VPICK32 pick32 0 PWL(0 0 {b2-lead} 0 {b2-lead+20p} 1 {b4-lead} 1 {b4-lead+20p} 0)

@@ -16,11 +16,14 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
-VV0 v0 0 {v0}
 * The probes read every DUT port on the node of its own name, so VSS has one.
 VSS vss 0 0
 
-XBIAS vddb 0 vbn vcm vcml comparator_bias
+XBIAS vddb 0 vbn vcm vcml v0 comparator_bias
+* the ladder and the other 62 slices load the bias cell; the DUT keeps its own 250 ohm taps
+VREFL vrefl 0 {vrefl}
+VREFH vrefh 0 {vrefl+64*lsb}
+XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 
 * phases, each through two inverters
 VPD pd_i 0 PULSE({vdd} 0 {c1} 20p 20p {t_pd-20p} {next})

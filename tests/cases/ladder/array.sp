@@ -8,7 +8,7 @@ VDDP vddp 0 {vdd}
 IREF vddb vbn {iref}
 VV0 v0s 0 {v0}
 RV0 v0s v0 1m
-XBIAS vddb 0 vbn vcmx vcml comparator_bias
+XBIAS vddb 0 vbn vcmx vcml v0x comparator_bias
 VCMI vcm 0 {vcmi}
 VPD1 pd_i 0 PULSE({vdd} 0 {next} 20p 20p {t_pd-20p} {next})
 VAZ1 az_i 0 PULSE(0 {vdd} {next} 20p 20p {t_az-20p} {next})
