@@ -251,7 +251,7 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.85 | 23.47 |
+| 1 | 0.70 | 24.70 | 24.87 | 23.49 |
 
 ## Predicted misses
 
