@@ -46,7 +46,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - O4
      - A reservoir capacitor on VCM with a droop check; the charge counts in the energy.
      - The droop check, and the energy bench counting the charge on VCM.
-     - Check done with cases just past 20 mV. The energy bench is open.
+     - Superseded by P4 for the array: the check now counts 63 slices and the driver's recovery. The energy bench counts the charge that VCM and V0 deliver to the slice, 0.45 to 0.56 pJ on the extracted netlist.
    * - B1
      - As O2, with a stage time constant near 60 ps as the budget line.
      - As O2.
@@ -82,7 +82,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - P4
      - VCM is driven for the array and its droop is checked for 63 slices at the full rate; every bench loads the bias cell with 62 more slices.
      - The droop check with 63 slices, and the energy and decision benches with the array's load.
-     - Open, with the array's bias. It stands on ``signoff/pending``.
+     - Built, not met. Every bench now loads the bias cell with the fixture ``array_load``, and VCM and V0 come from class-AB drivers in the bias cell on 1 nF reservoirs, chosen by the study in ``doc/preamp.md``. The droop check with 63 slices misses at every corner (21.6 to 24.5 mV of sag, back within 1 mV only after 18.8 to 28.4 ns), with cases just past both bounds. A pre-charge from VDD in each slice, by sharing charge with a capacitor held at VDD, would leave about 4 pC for the line and is the next candidate. The row stands on ``signoff/pending``.
    * - P5
      - No device sees more than the kit's rating across any two terminals, so a bootstrap is used only with a limited gate drive.
      - The device-voltage bench at the highest supply, held by a row of the project's own configuration.
@@ -103,4 +103,8 @@ This table follows each finding against the plan of the comparator slice to the 
      - One offset sample per kit is timed with the array's load and the CI sum written from it; runs of both kits spread over all cores.
      - ``doc/ci_time.md`` with the measured time of each group, and CI under 60 minutes.
      - Timed for SG13G2: one sample of the draft offset bench (``benches/offset.sp``, three conversions with their entering ones) takes 55 to 64 s on the extracted netlist with the array's load, so 150 samples cost about 155 core-minutes on SG13G2 alone, and the plan does not fit 60 minutes on two cores (``doc/ci_time.md``). The offset row is not in CI yet.
+   * - R4
+     - No NMOS follower on VCM; a pre-charge in each slice or a regulated PMOS driver, its stability shown against the 63-slice pulse.
+     - The droop check with 63 slices, and the benches with the array's load.
+     - The drivers source through PMOS and sink through NMOS devices whose gates a mirror pulls to within 0.1 V of the rails, so neither needs gate drive beyond VDD. Their stability is shown only by transients against the array's pulse at tt, ss_hot and ff_cold, without ringing; no loop-gain margin was computed. The droop itself misses (see P4).
 
