@@ -106,5 +106,5 @@ This table follows each finding against the plan of the comparator slice to the 
    * - R4
      - No NMOS follower on VCM; a pre-charge in each slice or a regulated PMOS driver, its stability shown against the 63-slice pulse.
      - The droop check with 63 slices, and the benches with the array's load.
-     - The drivers source through PMOS and sink through NMOS devices whose gates a mirror pulls to within 0.1 V of the rails, so neither needs gate drive beyond VDD. Their stability is shown only by transients against the array's pulse at tt, ss_hot and ff_cold, without ringing; no loop-gain margin was computed. The droop itself misses (see P4).
+     - The drivers source through PMOS and sink through NMOS pass devices driven by current mirrors, so neither is a follower and neither needs a gate drive beyond VDD. Their stability is shown only by transients against the array's pulse at tt, ss_hot and ff_cold, without ringing; no loop-gain margin was computed. The droop itself misses (see P4).
 
