@@ -440,7 +440,8 @@ def test_standby_current_agrees_with_the_powerdown_bench(tmp_path):
 
 
 def test_power_on_time_agrees_with_the_stage_time_constants(tmp_path):
-    # the hand figure: AMP, then the 90% step of two real poles at the corner whose poles are slowest
+    # the hand figure: AMP, then the 90% step of two real poles at the corner whose poles are slowest. The model
+    # has no ladder and no array, so the bench runs the slice alone on ideal taps.
     sizing = flow.load_sizing(built("sizing.json"))
     kit, limits_spec = SG13G2, limits()
     listed = [corner.name for corner in limits_spec.corners]
@@ -448,7 +449,7 @@ def test_power_on_time_agrees_with_the_stage_time_constants(tmp_path):
     point = sizing.points[slow]
     hand = sizing.phases["t_amp"] + settle_time(point.tau1, point.tau2, 0.9)
 
-    text = simulate.deck(kit, limits_spec, limits_spec.corner(slow), ROOT / "benches" / "poweron.sp",
+    text = simulate.deck(kit, limits_spec, limits_spec.corner(slow), ROOT / "tests" / "cases" / "poweron" / "slice_alone.sp",
                          flow.cells_text(kit, sizing, wiring=True))
     simulate.run(kit, tmp_path / "poweron", text)
     measured = poweron.measure(tmp_path / "poweron")["t90_ns"] * 1e-9
