@@ -37,6 +37,18 @@ Pass the tests (pytest, then sign-off of each kit):
 | `abbrix views --kit K` | netlists, phase times and GDS from the saved sizing, with no new sizing |
 | `abbrix build --kit K` | all of the above |
 
+## Benches
+
+Every bench in `benches/` drives the phases through inverters of kit transistors and runs the bias cell (`comparator_bias`) from its own supply. The bias cell carries the reset charge of the other 62 slices of the array through the fixture `array_load`, which abbrix writes into `build/K/bench_cells.spice` with the 64-segment reference ladder. The power-on and energy benches take VREF and VREFD from the ladder's taps.
+
+| bench | prints |
+|---|---|
+| gain | the static gain from VIN to P, N |
+| powerdown | the slice VDD current 20 ns into the powered-down state, after a conversion |
+| poweron | the time until P - N holds 90% of its static value, at thresholds 1, 32 and 63 |
+| energy | the energy per conversion from the slice VDD, the bias lines and the phase inputs, at VDD |
+| stress | the largest voltage across any two terminals of any device at the highest supply |
+
 ## Datasheet
 
 After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench on the run's extracted netlist at the hot fast crossings, and `python3 doc/datasheet.py sg13g2` writes `doc/datasheet_sg13g2.md` from the run. The datasheet names the commit whose committed views the run used and refuses a run that it cannot match to one. It takes the record of the attempts on the rows out of reach so far from `doc/attempts_sg13g2.md`, a source file that is not generated and names the run of each figure.
