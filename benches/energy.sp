@@ -4,7 +4,7 @@
 * The last four, one whole cycle of the levels, are measured. Each line into
 * the slice passes a zero-volt source on the slice's own branch, so that only
 * the slice's charge is counted. The deck only simulates and writes the
-* currents; benches/energy.py integrates them.
+* currents; benches/post.py energy integrates them.
 * The conversion does not fit the period yet, so the conversions run at the
 * stretched period of the power-on bench, and the energy per conversion is
 * taken at that period while the design misses the clock rate.

@@ -3,7 +3,7 @@
 * VIN at the far end of the range, then a measured conversion at the same
 * threshold with VIN 3.9 mV above VREF and the amplify phase held well past
 * t_pd. Thresholds and VIN move while the slice is powered down. The deck only
-* simulates and writes the waveforms; benches/poweron.py measures them.
+* simulates and writes the waveforms; benches/post.py poweron measures them.
 .param dv=3.9m
 .param vref1={vrefl + lsb} vref32={vrefl + 32*lsb} vref63={vrefl + 63*lsb}
 .param bottom={vrefl} top={vrefl + 64*lsb}
@@ -14,7 +14,7 @@
 * the plates are back on V0.
 .param period={1/fclk}
 .param next={max(period, t_pd + max(t_down, max(t_equal, t_back)))}
-.param hold={t_pd + 5n}
+.param hold={t_pd + 12n}
 .param block={next + hold + period}
 .param b1={period} b2={b1 + block} b3={b2 + block} b4={b3 + block}
 .param m1={b1 + next} m2={b2 + next} m3={b3 + next} m4={b4 + next}

@@ -2,7 +2,7 @@
 * Six conversions at the full-rate phase times, three at threshold 1 and three
 * at threshold 63, with VIN at the bottom, the top and the bottom of the range.
 * VIN and the thresholds move while the slice is powered down. The deck writes
-* every net of the DUT, and benches/stress.py finds the largest difference.
+* every net of the DUT, and benches/post.py stress finds the largest difference.
 .param vref1={vrefl + lsb} vref63={vrefl + 63*lsb}
 .param bottom={vrefl} top={vrefl + 64*lsb}
 

@@ -40,7 +40,7 @@ def post(folder):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "energy.py")], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "energy"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -31,7 +31,7 @@ def post(folder):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "poweron.py")], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "poweron"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -185,3 +185,11 @@ def test_post_script_fails_without_a_figure(tmp_path, old, new):
 def test_post_script_without_its_folder_fails():
     result = post(None)
     assert result.returncode != 0 and "=" not in result.stdout
+
+
+@pytest.mark.parametrize("arguments", [[], ["nobench"], ["poweron", "energy"]])
+def test_post_without_one_known_bench_fails(tmp_path, arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and "name one bench" in done.stderr

@@ -3,7 +3,7 @@
 * VIN at the far end of the range, then a measured conversion at the same
 * threshold with VIN 3.9 mV above VREF and the amplify phase held well past
 * t_pd. Thresholds and VIN move while the slice is powered down. The deck only
-* simulates and writes the waveforms; benches/poweron.py measures them.
+* simulates and writes the waveforms; benches/post.py poweron measures them.
 .param dv=3.9m
 .param vref1={vrefl + lsb} vref32={vrefl + 32*lsb} vref63={vrefl + 63*lsb}
 .param bottom={vrefl} top={vrefl + 64*lsb}
