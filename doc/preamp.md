@@ -48,7 +48,7 @@ Neither reference can carry the array. All 63 slices power on together, and each
 
 ## Driving VCM and V0 for the array
 
-We looked at two ways to deliver the array's reset charge: a pre-charge in each slice that brings the gates near VCM from VDD before SZ trims them, and a regulated driver in the bias cell. The figures below come from ngspice sketches with the kit models, the sized slice at tap 32 and the fixture for the rest of the array, with conversions spaced as in the power-on bench (4.25 ns). The sketches are not part of the repository.
+We looked at two ways to deliver the array's reset charge: a pre-charge in each slice that brings the gates near VCM from VDD before SZ trims them, and a regulated driver in the bias cell. The figures below come from ngspice sketches with the kit models, the sized slice at tap 32 and the fixture for the rest of the array, with conversions spaced as in the power-on bench (4.25 ns). The sketches are in `doc/studies/vcm/` and run from that folder on a build. They were made on the bias cell and sizing of commit 53e8549, before the chosen drivers, so a run on a later build gives other figures.
 
 ### Pre-charge in each slice
 
@@ -162,6 +162,8 @@ Two charges reach the ladder. The first is odd about the middle, because V0 sits
 | 48 | -70 | -74 | 14 | 27 |
 
 The model's figures and the fixture's come from the same conversion at tt, VCM and V0 ideal, the slice under test on the committed sizing. `tests/test_ladder_ngspice.py` holds the model to the fixture within 20% on taps 16 and 48 before AZE falls, and lists the middle tap at LAT as a miss, since there the fixture's lumped kick moves it about twice as far as the model.
+
+On the extracted slice with the bias cell's drivers the middle tap moves further. In the power-on bench of the sign-off run on commit 49cebfe, at tt, the negative plate of the slice under test, which follows tap 32, sat 106 mV above its ideal level just after AMP and 59 mV above it at LAT, and it took until about 7 ns after the power-on edge to come within 3 mV. A conversion at tap 32 with 3.9 mV of overdrive therefore first swings about 0.88 V the wrong way, and the power-on time at tap 32 becomes the ladder's recovery, near 10 ns.
 
 The offset budget of the sizing (`offset_budget`) adds the random parts in quadrature and the systematic ones linearly, all referred to the input. The raw offset that auto-zero has not stored when AZ falls is 0.02 mV at every corner, since the reset keeps auto-zero long. The residue that the switches' mismatch leaves on the plates is a few uV, and the unequal charge of the two SZ switches 0.3 to 0.85 mV, each from the kit's A_VT through the switch's change of on-resistance for one sigma of threshold. What the equalizers leave of the previous decision is taken at their 1 mV target. The tap's deviation at LAT, 19 to 25 mV, is the whole budget ten times over, so the budget misses at every corner (24 to 26 mV against 2.5 mV). The reset check on the loaded ladder misses too, with plates up to 20 mV from their ideal tap when AZE falls. Both are written down by the sizing and stand on `signoff/pending` instead of stopping the build, because no width of this slice changes them and a stop would keep every bench from running.
 
