@@ -136,7 +136,9 @@ Attempt 1's schematic figures come from the power-on bench on the choices of com
 | power-on time, predicted | 3.21 ns | 3.02 ns | 2.87 ns |
 | power-on time, schematic, ss_hot_bcs | 3.68 ns | 3.50 ns | 3.49 ns |
 | power-on time, schematic, fs_low | 3.73 ns | 4.15 ns | not timed |
-| power-on time, extracted, worst | 4.08 ns (fs_low) | not run | not run |
+| power-on time, extracted, worst, slice alone on 250 ohm taps | 4.08 ns (fs_low) | not run | not run |
+| power-on time, extracted, worst, on the loaded ladder with the array's bias | 10.92 ns (fs_low) | not run | not run |
+| energy, extracted, worst (ff_cold) | 6.83 pJ | not run | not run |
 | least apparent gain, power-on bench, schematic, fs_low | 23.4 dB | 4.0 dB | 0.8 dB |
 | gain at ss_hot_bcs, schematic | 24.61 dB | 24.55 dB | 24.46 dB |
 | half_second_pair at ss_hot_bcs, schematic | 23.24 dB | 23.32 dB | 23.69 dB |
@@ -144,6 +146,10 @@ Attempt 1's schematic figures come from the power-on bench on the choices of com
 | currents at tt, both stages | 692 uA | 531 uA | 458 uA |
 
 Attempts 2 and 3 are shorter and cheaper on the tables and hold the gain row, the caught fault and every check that stops the build. On the bench both lose most of the gain of a conversion that follows one at the bottom of the range, because the shorter schedule gives the plates less time to return to V0. Until the plate return is modelled from the bench, the predicted end of the conversion overstates what these two attempts gain.
+
+### Attempt 1 in the array
+
+Attempt 1 stays the design, and it is the only one measured with the array's load. The sign-off run on commit 6a8669b puts the slice on the 64-segment ladder with the other 62 slices and takes VCM and V0 from the bias cell's drivers. On the extracted netlist the power-on time becomes 9.48 to 10.92 ns (fs_low the worst), against 3.71 to 4.08 ns for the slice alone on 250 ohm taps. At tap 32 the array's common charge moves the tap far enough that a conversion with 3.9 mV of overdrive first swings the wrong way, and the output holds 90% of its final value only once the ladder has recovered. At taps 1 and 63, near the ladder's ends, the time is 4.7 to 5.9 ns. The energy bench gives 4.52 to 6.83 pJ, ff_cold the worst. The gain row holds at 25.23 dB at ss_hot_bcs and half_second_pair is caught at 23.80 dB.
 
 ### Why neither row is reached
 
