@@ -149,7 +149,7 @@ Attempts 2 and 3 are shorter and cheaper on the tables and hold the gain row, th
 
 ### Attempt 1 in the array
 
-Attempt 1 stays the design, and it is the only one measured with the array's load. The sign-off run on commit 6a8669b puts the slice on the 64-segment ladder with the other 62 slices and takes VCM and V0 from the bias cell's drivers. On the extracted netlist the power-on time becomes 9.48 to 10.92 ns (fs_low the worst), against 3.71 to 4.08 ns for the slice alone on 250 ohm taps. At tap 32 the array's common charge moves the tap far enough that a conversion with 3.9 mV of overdrive first swings the wrong way, and the output holds 90% of its final value only once the ladder has recovered. At taps 1 and 63, near the ladder's ends, the time is 4.7 to 5.9 ns. The energy bench gives 4.52 to 6.83 pJ, ff_cold the worst. The gain row holds at 25.23 dB at ss_hot_bcs and half_second_pair is caught at 23.80 dB.
+Attempt 1 stays the design, and it is the only one measured with the array's load. The sign-off run on commit 6a8669b puts the slice on the 64-segment ladder with the other 62 slices and takes VCM and V0 from the bias cell's drivers. On the extracted netlist the power-on time becomes 9.48 to 10.92 ns (fs_low the worst), against 3.71 to 4.08 ns for the slice alone on 250 ohm taps. At tap 32 the array's common charge moves the tap far enough that a conversion with 3.9 mV of overdrive first swings the wrong way, and the output holds 90% of its final value only once the ladder has recovered. At taps 1 and 63, near the ladder's ends, it is 4.7 to 5.9 ns at fs_low and ss_hot_bcs. The energy bench gives 4.52 to 6.83 pJ, ff_cold the worst. The gain row holds at 25.23 dB at ss_hot_bcs and half_second_pair is caught at 23.80 dB.
 
 ### Why neither row is reached
 
