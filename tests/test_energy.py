@@ -1,7 +1,4 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,7 @@ import pytest
 
 from abbrix import AbbrixError, energy, flow, simulate, spec
 from abbrix.kits.sg13g2 import SG13G2
+from cases.runs import post, rewrite
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "energy"
@@ -30,18 +28,7 @@ def folder(tmp_path):
     return run
 
 
-def rewrite(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
 
-
-def post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "energy"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
 
 
 # trapezoid integral
@@ -90,20 +77,20 @@ def test_charges_of_the_case(folder):
 
 
 def test_post_script_prints_the_figures(folder):
-    result = post(folder)
+    result = post("energy", folder)
     assert result.returncode == 0, result.stderr
     assert "e_pj = 0.402\n" in result.stdout
     assert "period_ns = 1\n" in result.stdout
 
 
 def test_post_script_without_its_folder_fails():
-    result = post(None)
+    result = post("energy", None)
     assert result.returncode == 1 and "SIGNOFF_DIR is not set" in result.stderr
 
 
 def test_post_script_on_a_garbled_run_fails(folder):
     (folder / "energy.data").write_text("garbled\n")
-    result = post(folder)
+    result = post("energy", folder)
     assert result.returncode == 1 and "energy: energy.data has no column" in result.stderr
 
 

@@ -1,13 +1,11 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from abbrix import AbbrixError, poweron
+from cases.runs import post, rewrite
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "poweron"
@@ -21,18 +19,7 @@ def run_folder(tmp_path, data="two.data", times="two.times"):
     return folder
 
 
-def rewrite(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
 
-
-def post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "poweron"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
 
 
 # crossing of the 90% level
@@ -167,7 +154,7 @@ def test_garbled_schedule_fails(tmp_path, old, new, message):
 # the post script that signoff runs
 
 def test_post_script_prints_the_figures(tmp_path):
-    result = post(run_folder(tmp_path))
+    result = post("poweron", run_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     assert "t90_ns = 3.11111" in result.stdout.splitlines()
 
@@ -176,20 +163,18 @@ def test_post_script_prints_the_figures(tmp_path):
 def test_post_script_fails_without_a_figure(tmp_path, old, new):
     folder = run_folder(tmp_path)
     rewrite(folder / "poweron.data", old, new)
-    result = post(folder)
+    result = post("poweron", folder)
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "poweron:" in result.stderr
 
 
 def test_post_script_without_its_folder_fails():
-    result = post(None)
+    result = post("poweron", None)
     assert result.returncode != 0 and "=" not in result.stdout
 
 
 @pytest.mark.parametrize("arguments", [[], ["nobench"], ["poweron", "energy"]])
 def test_post_without_one_known_bench_fails(tmp_path, arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    done = post("", tmp_path, *arguments)
     assert done.returncode == 1 and "name one bench" in done.stderr

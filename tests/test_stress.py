@@ -1,14 +1,13 @@
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from abbrix import AbbrixError, flow, netlist, stress
 from abbrix.circuit import Cap, Cell, Mos
+from cases.runs import post, rewrite
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "stress"
@@ -24,11 +23,6 @@ def run_folder(tmp_path, data="two.data"):
     return folder
 
 
-def rewrite(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-
 
 def devices_reversed(path):
     """The probe list with its devices in the opposite order, each device's pairs in their own order."""
@@ -38,12 +32,6 @@ def devices_reversed(path):
     path.write_text("\n".join(line for name in reversed(blocks) for line in blocks[name]) + "\n")
 
 
-def post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "stress"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
 
 
 # probe list from the netlist
@@ -199,7 +187,7 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
 # the post script that signoff runs
 
 def test_post_script_prints_the_figure_and_the_device(tmp_path):
-    result = post(run_folder(tmp_path))
+    result = post("stress", run_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "vmax_v = 1.4"
@@ -209,12 +197,12 @@ def test_post_script_prints_the_figure_and_the_device(tmp_path):
 def test_post_script_fails_without_a_figure(tmp_path):
     folder = run_folder(tmp_path)
     rewrite(folder / "stress.data", "  1.400000000e+00", "  nan")
-    result = post(folder)
+    result = post("stress", folder)
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "stress:" in result.stderr
 
 
 def test_post_script_without_its_folder_fails():
-    result = post(None)
+    result = post("stress", None)
     assert result.returncode != 0 and "=" not in result.stdout
