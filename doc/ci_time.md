@@ -1,23 +1,25 @@
 # CI time
 
-CI must end within 60 minutes on two cores. The times below come from `.ci/run` on a clean clone of commit 7b65786, held to two cores of an 8-core machine of the project's kind (`taskset -c 0,1`), and from single benches run on the extracted netlist of that build with `signoff sim`, one ngspice run each on a core of its own. Each issue that adds a bench updates this page.
+CI must end within 60 minutes on two cores. The times below come from `.ci/run` on a clean clone of commit 82e108f, held to two cores of an 8-core machine of the project's kind (`taskset -c 0,1`), and from single benches run on the extracted netlist with `signoff sim`, one ngspice run each on a core of its own, on the commits named. Each issue that adds a bench updates this page.
 
 ## Measured
 
 | step | wall time | notes |
 |---|---|---|
-| whole `.ci/run` | 17 min 6 s | 27.4 min of CPU |
-| gm/ID sweeps of SG13G2 (`abbrix gmid`) | 16 s | 14 ngspice runs on 2 workers |
-| `abbrix build --kit sg13g2`, sweeps included | 48 s | one confirmation pass of the gain bench, clean and halved |
-| pytest, all tests | 130 s | 424 tests |
-| gain bench, ss_hot_bcs, extracted | 52 s | one core |
-| powered-down bench, tt, extracted | 51 s | one core |
-| power-on bench, ss_hot_bcs, extracted | 102 s | one core; four conversions entered from the far end of the range, each held 5 ns past PD |
+| whole `.ci/run` | 34 min 39 s | 58.7 min of CPU |
+| gm/ID sweeps of SG13G2 (`abbrix gmid`) | 15 s | 14 ngspice runs on 2 workers |
+| `abbrix build --kit sg13g2`, sweeps included | 58 s | one confirmation pass of the gain bench, clean and halved |
+| pytest, all tests | 198 s | 580 tests and one listed miss |
+| gain bench, ss_hot_bcs, extracted | 52 s | one core, on 7b65786 |
+| powered-down bench, tt, extracted | 51 s | one core, on 7b65786 |
+| power-on bench, ss_hot_bcs, extracted | 102 s | one core, on 7b65786; four conversions entered from the far end of the range, each held 5 ns past PD |
+| power-on bench, fs_low, extracted | 158 s | one core, on 6a8669b, on the loaded ladder with the array's bias; each measured conversion held 12 ns past PD, so that the bias lines settle |
 | energy bench, tt, extracted | 80 s | one core, on the build of f07c215; six conversions back to back at the stretched period of 4.25 ns, 49 to 60 s at the other five corners |
 | offset sample, tt, extracted | 55 to 62 s | one core; three steps of two conversions, with the array's load |
 | offset sample, ss_hot, extracted | 59 to 64 s | as at tt |
+| device-voltage bench, extracted | 50 s | one core, on the shared machine; six conversions at 1.32 V |
 
-The sign-off groups took: lock 0 s, rebuilt 0 s, drc 70 s, lvs 2 s, pex 2 s, spec 544 s (six gain corners, one powered-down run and six power-on corners), faults 297 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row).
+The sign-off groups took: lock 0 s, rebuilt 0 s, drc 10 s, lvs 2 s, pex 2 s, spec 1322 s (six corners each of the gain, power-on, energy and device-voltage benches and one powered-down run), faults 493 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row). On 7b65786, before the energy and device-voltage benches and the array's load, spec took 544 s and faults 297 s.
 
 The offset sample was timed on commit 13e33bf with `signoff sim signoff/slice_sg13g2.toml offset --corner tt --samples 2 -j 2`, the bench entered in the configuration for the timing only, and likewise at ss_hot. Two samples ran side by side on two cores of the shared machine. A sample is one ngspice run of three transients of 9.5 ns, each a conversion entered from the far end of the range and the measured one. In a run of 53.5 s on its own, the three transients took 17.4, 16.9 and 15.7 s, the start 1.3 s and each `reset` 1.05 s, since a reset loads the circuit again. The same sample on the schematic takes 6.6 s. The extracted netlist has 653 transistor fingers and 347 capacitors against 55 devices, so it is about nine times slower. The ranges above include a second wiring of the bench, in which the other 62 slices reset their gates from an ideal copy of VCM and not from the bias cell's reservoir. We timed both because with the whole array on the reservoir, VCM falls from 0.85 V to 0.49 V at the first power-on and to 0.28 V at the second (schematic, tt), and the preamplifier then hardly amplifies. The second wiring took 61 to 64 s, and the sum below uses 62 s for a sample at every corner.
 
