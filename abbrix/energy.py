@@ -13,7 +13,7 @@ from .poweron import LINE, read_waveforms
 
 SUPPLY = "vdd"
 BIAS_LINES = ("vbn", "vcm", "vcml", "v0")
-PHASES = ("pd", "az", "aze", "azp", "amp")
+PHASES = ("pd", "az", "aze", "azp", "amp", "lat")
 COLUMNS = ("time", *(f"i_{line}" for line in (SUPPLY, *BIAS_LINES, *PHASES)),
            *(f"mid_{phase}" for phase in PHASES), "i_bias", "vcm_level")
 SCHEDULE_KEYS = ("vdd", "period", "start", "conversions")

@@ -33,7 +33,7 @@ def tables(root: Path, kit_name: str, workers: int = 2) -> dict:
 def cells_text(kit, sizing: Sizing, halved: bool = False, wiring: bool = False) -> list[str]:
     chosen = sizing.halved() if halved else sizing
     estimate = sizing.wiring if wiring else None
-    return [netlist.spice(kit, netlist.preamp_cell(chosen), wiring=estimate), netlist.spice(kit, netlist.bias_cell(sizing)),
+    return [netlist.spice(kit, netlist.slice_cell(chosen), wiring=estimate), netlist.spice(kit, netlist.bias_cell(sizing)),
             netlist.spice(kit, netlist.phase_driver_cell(kit)) + netlist.array_load(kit, sizing), timing_text(sizing)]
 
 
@@ -126,25 +126,25 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
     if failures:
         raise CheckFailed(f"{failures[0]} (and {len(failures) - 1} more)" if len(failures) > 1 else failures[0])
     out = build_dir(root, kit)
-    preamp = netlist.preamp_cell(sizing)
-    preamp_text, bias_text = netlist.spice(kit, preamp), netlist.spice(kit, netlist.bias_cell(sizing))
-    texts = {out / "comparator_preamp.spice": preamp_text,
+    cell = netlist.slice_cell(sizing)
+    slice_text, bias_text = netlist.spice(kit, cell), netlist.spice(kit, netlist.bias_cell(sizing))
+    texts = {out / f"{cell.name}.spice": slice_text,
              out / "comparator_bias.spice": bias_text,
              out / "bench_cells.spice": netlist.spice(kit, netlist.phase_driver_cell(kit)) + netlist.array_load(kit, sizing),
              out / "timing.inc": timing_text(sizing),
-             out / "stress_probes.inc": stress.probe_text(preamp),
+             out / "stress_probes.inc": stress.probe_text(cell),
              # small views, which `make update-views` copies to views/KIT for committing
-             out / "views" / "comparator_preamp.spice": preamp_text,
+             out / "views" / f"{cell.name}.spice": slice_text,
              out / "views" / "comparator_bias.spice": bias_text,
              out / "views" / "sizing.md": sizing_report(kit, spec, sizing)}
 
     # the layout first, so that a generator that refuses the sizing leaves every view as it was; without
     # a layout the old GDS goes, so that it is never paired with the new netlist
     written = []
-    gds = out / "comparator_preamp.gds"
+    gds = out / f"{cell.name}.gds"
     if layout:
         from .layout import draw
-        draw(kit, preamp, gds)
+        draw(kit, cell, gds)
         written.append(gds)
     else:
         gds.unlink(missing_ok=True)

@@ -9,6 +9,8 @@ from .kits.base import Kit
 
 PREAMP_PORTS = ("VDD", "VSS", "VIN", "VREF", "VREFD", "VBN", "VCM", "VCML", "V0", "PD", "AZ", "AZE", "AZP", "AMP",
                 "P", "N", "LP", "LN")
+SLICE_PORTS = ("VDD", "VSS", "VIN", "VREF", "VREFD", "VBN", "VCM", "VCML", "V0", "PD", "AZ", "AZE", "AZP", "AMP",
+               "LAT", "Q", "QB")
 BIAS_PORTS = ("VDDB", "VSS", "VBN", "VCM", "VCML", "V0")
 
 
@@ -78,6 +80,43 @@ def preamp_cell(sizing) -> Cell:
              ("COUT1", "COUT2"))
     return Cell("comparator_preamp", PREAMP_PORTS, tuple(devices), pairs,
                 probes=("X", "Y", "GP", "GN", "TAIL", "INP", "INN"))
+
+
+def slice_cell(sizing) -> Cell:
+    """The preamplifier, the StrongARM latch on its outputs' capacitors and the NAND SR latch that holds Q."""
+    d = sizing.devices
+    preamp = preamp_cell(sizing)
+    devices = []
+
+    def mos(name, kind, drain, gate, source):
+        w, l, fingers = d[name]
+        bulk = "VSS" if kind == "nmos" else "VDD"
+        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+
+    # StrongARM latch, reset while LAT is low; SN falls when VIN is above VREF
+    mos("LT", "nmos", "LS", "LAT", "VSS")
+    mos("LI1", "nmos", "LDP", "LP", "LS")
+    mos("LI2", "nmos", "LDN", "LN", "LS")
+    mos("LCN1", "nmos", "SN", "RN", "LDP")
+    mos("LCN2", "nmos", "RN", "SN", "LDN")
+    mos("LCP1", "pmos", "SN", "RN", "VDD")
+    mos("LCP2", "pmos", "RN", "SN", "VDD")
+    mos("LRS1", "pmos", "SN", "LAT", "VDD")
+    mos("LRS2", "pmos", "RN", "LAT", "VDD")
+    mos("LRD1", "pmos", "LDP", "LAT", "VDD")
+    mos("LRD2", "pmos", "LDN", "LAT", "VDD")
+
+    # SR latch of two NANDs, which holds while both latch outputs are high
+    for side, output, other, drive, middle in (("1", "Q", "QB", "SN", "QS"), ("2", "QB", "Q", "RN", "QBS")):
+        mos(f"QP{side}", "pmos", output, drive, "VDD")
+        mos(f"QF{side}", "pmos", output, other, "VDD")
+        mos(f"QN{side}", "nmos", output, drive, middle)
+        mos(f"QM{side}", "nmos", middle, other, "VSS")
+
+    pairs = (("LI1", "LI2"), ("LCN1", "LCN2"), ("LCP1", "LCP2"), ("LRS1", "LRS2"), ("LRD1", "LRD2"),
+             ("QP1", "QP2"), ("QF1", "QF2"), ("QN1", "QN2"), ("QM1", "QM2"))
+    return Cell("comparator_slice", SLICE_PORTS, preamp.devices + tuple(devices), preamp.pairs + pairs,
+                probes=preamp.probes + ("P", "N", "LP", "LN", "SN", "RN"))
 
 
 def bias_cell(sizing) -> Cell:

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field, fields, replace
 import numpy as np
 
 from . import AbbrixError, ladder
+from . import latch as latches
 from .gmid import Tables
 from .kits.base import Kit
 from .spec import Corner, SliceSpec
@@ -82,6 +83,14 @@ class Choices:
     fanout: float                       # of the inverter that drives the SZ PMOS gates
     cout: float
     latch_input: float                  # latch input and SL drain on each COUT
+    latch_tail_ratio: float             # latch tail over one input device
+    latch_cross_n: float                # um at scale 1, cross-coupled NMOS of the latch
+    latch_cross_p: float
+    latch_reset: float                  # um at scale 1, each reset PMOS
+    sr_n: float                         # um at scale 1, each NMOS of the SR latch
+    sr_p: float
+    wiring_latch: float                 # F on each latch output
+    latch_load: float                   # F on Q and QB outside the slice
     wiring_gate: float                  # on GP and GN
     wiring_plate: float                 # on INP and INN
     v0_level: float                     # V, the plates' level while SZ resets the gates
@@ -187,6 +196,7 @@ class Sizing:
     simulated: dict = field(default_factory=dict)
     caps: dict = field(default_factory=dict)     # bias cell capacitor -> (side um, count)
     drives: dict = field(default_factory=dict)   # "vcm", "v0" -> the driver's choices
+    latch: dict = field(default_factory=dict)    # "scale", and corner -> the latch's times from LAT rising
 
     def halved(self) -> Sizing:
         """The same sizing with M3 and M4 at half width."""
@@ -722,8 +732,11 @@ class Designer:
         reservoir = count * mim_capacitance(self.kit, reservoir_side)
 
         failures = protecting_checks(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
+        scale, latch_widths, decisions, latch_failures = latches.size(self, points, phases, c.sl_width)
+        failures += latch_failures
         if failures:
             raise CheckFailed(_summary(failures))
+        widths = widths | {name: (width, self.lmin) for name, width in latch_widths.items()}
 
         devices = finger(widths, c.finger_max, self.kit)
 
@@ -734,6 +747,9 @@ class Designer:
             halved[name] = (widths[name][0] / 2, widths[name][1])
         fault_db = {name: self.solve(halved, r1, r2, cin, name).gain_db for name in listed}
         energy = self.energy(points[spec.nominal.name], widths, phases)
+        latch_energy = latches.energy(self, latch_widths, decisions[spec.nominal.name], spec.nominal.vdd)
+        energy = {name: value for name, value in energy.items() if name != "total"} \
+            | {"latch": latch_energy, "total": energy["total"] + latch_energy}
         notes = predicted_misses(spec, points, fault_db, phases, energy, reservoir)
         notes += switch_misses(points, phases, c.tap_ohms, thresholds(spec), c.v0_level, listed)
         notes += array_misses(spec, points, phases, c.tap_ohms, c.v0_level, listed)
@@ -743,7 +759,8 @@ class Designer:
                       r1, r2, cin, c.cout, reservoir, c.iref, c.tap_ohms, c.v0_level, phases, points, worst, fault_db, energy,
                       tuple(notes), caps=caps, drives={"vcm": dict(c.vcm_drive), "v0": dict(c.v0_drive)},
                       wiring={net: c.wiring_gate for net in ("GP", "GN")} | {net: c.wiring_stage for net in ("X", "Y")}
-                      | {net: c.wiring_output for net in ("P", "N")})
+                      | {net: c.wiring_output for net in ("P", "N")},
+                      latch={"scale": scale, **decisions})
 
     def mims(self, capacitance):
         """Side and count of equal square MIMs, none larger than the rules allow, that make the capacitance."""
@@ -944,8 +961,16 @@ def array_misses(spec, points, phases, tap, v0, listed) -> list[str]:
 
 def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
-    return protecting_checks(sizing.points, sizing.phases, sizing.tap_ohms, thresholds(spec), sizing.v0,
-                             [corner.name for corner in spec.corners])
+    failures = protecting_checks(sizing.points, sizing.phases, sizing.tap_ohms, thresholds(spec), sizing.v0,
+                                 [corner.name for corner in spec.corners])
+    decisions = {name: figures for name, figures in sizing.latch.items() if name != "scale"}
+    if set(decisions) != set(sizing.points):
+        return failures + [f"latch: the sizing gives the latch's times at {sorted(decisions)}, not at every corner "
+                           f"and crossing"]
+    phases = sizing.phases
+    hold, window = phases.get("t_pd", math.nan) - phases.get("t_lat", math.nan), \
+        phases.get("t_latf", math.nan) - phases.get("t_lat", math.nan)
+    return failures + latches.check(decisions, hold, window)
 
 
 # predictions, each a note when the row would be missed

@@ -166,7 +166,7 @@ def largest(waves: dict, listed: list[Probe]) -> Peak:
     return best
 
 
-def measure(folder: Path, cell: str = "comparator_preamp") -> Peak:
+def measure(folder: Path, cell: str = "comparator_slice") -> Peak:
     folder = Path(folder)
     listed = read_probes(folder / PROBES)
     devices = read_devices(folder / NETLIST, cell)

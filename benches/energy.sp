@@ -39,6 +39,7 @@ VSAZ az az_pin 0
 VSAZE aze aze_pin 0
 VSAZP azp azp_pin 0
 VSAMP amp amp_pin 0
+VSLAT lat lat_pin 0
 
 * phases, each through two inverters
 VPD pd_i 0 PULSE({vdd} 0 {c0} 20p 20p {t_pd-20p} {next})
@@ -46,11 +47,13 @@ VAZ az_i 0 PULSE(0 {vdd} {c0} 20p 20p {t_az-20p} {next})
 VAZE aze_i 0 PULSE(0 {vdd} {c0} 20p 20p {t_aze-20p} {next})
 VAZP azp_i 0 PULSE({vdd} 0 {c0+t_tap} 20p 20p {t_pd-t_tap-20p} {next})
 VAMP amp_i 0 PULSE(0 {vdd} {c0+t_amp} 20p 20p {t_pd-t_amp-20p} {next})
+VLAT lat_i 0 PULSE(0 {vdd} {c0+t_lat} 20p 20p {t_latf-t_lat-20p} {next})
 XDPD pd_i pd vddp 0 phase_driver
 XDAZ az_i az vddp 0 phase_driver
 XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
+XDLAT lat_i lat vddp 0 phase_driver
 
 * the ladder and the other 62 slices; the DUT sits on tap 32, VIN behind 250 ohm
 VREFL vrefl 0 {vrefl}
@@ -62,8 +65,10 @@ VIN vin_s 0 PWL(0 {top} {c0+swap} {top} {c0+swap+20p} {bottom}
 + {c3+swap} {vref-dv} {c3+swap+20p} {top} {c4+swap} {top} {c4+swap+20p} {bottom})
 RIN vin_s vin 250
 
-XDUT vdd_pin 0 vin t32 t32 vbn_pin vcm_pin vcml_pin v0_pin pd_pin az_pin aze_pin azp_pin amp_pin p n lp ln
-+ comparator_preamp
+CQ q 0 2f
+CQB qb 0 2f
+XDUT vdd_pin 0 vin t32 t32 vbn_pin vcm_pin vcml_pin v0_pin pd_pin az_pin aze_pin azp_pin amp_pin lat_pin q qb
++ comparator_slice
 
 .csparam supply={vdd} stretched={next} first={c2}
 .tran 5p {c6 + 50p}
@@ -83,16 +88,18 @@ let i_az = i(vsaz)
 let i_aze = i(vsaze)
 let i_azp = i(vsazp)
 let i_amp = i(vsamp)
+let i_lat = i(vslat)
 let mid_pd = v(xdpd.mid)
 let mid_az = v(xdaz.mid)
 let mid_aze = v(xdaze.mid)
 let mid_azp = v(xdazp.mid)
 let mid_amp = v(xdamp.mid)
+let mid_lat = v(xdlat.mid)
 let i_bias = -i(vddb)
 let vcm_level = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata energy.data i_vdd i_vbn i_vcm i_vcml i_v0 i_pd i_az i_aze i_azp i_amp mid_pd mid_az mid_aze mid_azp mid_amp i_bias vcm_level
+wrdata energy.data i_vdd i_vbn i_vcm i_vcml i_v0 i_pd i_az i_aze i_azp i_amp i_lat mid_pd mid_az mid_aze mid_azp mid_amp mid_lat i_bias vcm_level
 echo "vdd = $&supply" > energy.times
 echo "period = $&stretched" >> energy.times
 echo "start = $&first" >> energy.times

@@ -27,11 +27,13 @@ VAZ az_i 0 PULSE(0 {vdd} {first} 20p 20p {t_az-20p} {next})
 VAZE aze_i 0 PULSE(0 {vdd} {first} 20p 20p {t_aze-20p} {next})
 VAZP azp_i 0 PULSE({vdd} 0 {first+t_tap} 20p 20p {t_pd-t_tap-20p} {next})
 VAMP amp_i 0 PULSE(0 {vdd} {first+t_amp} 20p 20p {t_pd-t_amp-20p} {next})
+VLAT lat_i 0 PULSE(0 {vdd} {first+t_lat} 20p 20p {t_latf-t_lat-20p} {next})
 XDPD pd_i pd vddp 0 phase_driver
 XDAZ az_i az vddp 0 phase_driver
 XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
+XDLAT lat_i lat vddp 0 phase_driver
 
 * ladder and the other 62 slices; VIN behind 250 ohm moves while the slice is powered down
 VREFL vrefl 0 {vrefl}
@@ -40,7 +42,9 @@ XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 VIN vin_s 0 PWL(0 {far} {swap} {far} {swap+20p} {probe})
 RIN vin_s vin 250
 
-XDUT vdd 0 vin t32 t32 vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+CQ q 0 2f
+CQB qb 0 2f
+XDUT vdd 0 vin t32 t32 vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_slice
 
 .csparam vref32={vref32} bottom={bottom} top={top} gain0={gain0} step={step} read={read}
 .tran 5p {read + 50p}
@@ -59,7 +63,7 @@ run
 * step shows that the sample keeps its draw across reset.
 let threshold_first = @n.xbias.xmr1.nsg13_lv_nmos[delvto]
 print threshold_first
-let output = v(p) - v(n)
+let output = v(xdut.p) - v(xdut.n)
 meas tran centre find output at=$&read
 let estimate = -centre/gain0
 let half = step + abs(estimate)/2
@@ -72,7 +76,7 @@ alterparam far = $&bottom
 alterparam probe = $upper_in
 reset
 run
-let output = v(p) - v(n)
+let output = v(xdut.p) - v(xdut.n)
 meas tran upper find output at=$&read
 set upper = "$&upper"
 
@@ -80,7 +84,7 @@ alterparam far = $&top
 alterparam probe = $lower_in
 reset
 run
-let output = v(p) - v(n)
+let output = v(xdut.p) - v(xdut.n)
 meas tran lower find output at=$&read
 let threshold_last = @n.xbias.xmr1.nsg13_lv_nmos[delvto]
 print threshold_last

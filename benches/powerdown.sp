@@ -28,11 +28,13 @@ VAZ az_i 0 PWL(0 0 {t1} 0 {t1+20p} {vdd} {t1+t_az} {vdd} {t1+t_az+20p} 0)
 VAZE aze_i 0 PWL(0 0 {t1} 0 {t1+20p} {vdd} {t1+t_aze} {vdd} {t1+t_aze+20p} 0)
 VAZP azp_i 0 PWL(0 {vdd} {t1+t_tap} {vdd} {t1+t_tap+20p} 0 {tdown} 0 {tdown+20p} {vdd})
 VAMP amp_i 0 PWL(0 0 {t1+t_amp} 0 {t1+t_amp+20p} {vdd} {tdown} {vdd} {tdown+20p} 0)
+VLAT lat_i 0 PWL(0 0 {t1+t_lat} 0 {t1+t_lat+20p} {vdd} {t1+t_latf} {vdd} {t1+t_latf+20p} 0)
 XDPD pd_i pd vddp 0 phase_driver
 XDAZ az_i az vddp 0 phase_driver
 XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
+XDLAT lat_i lat vddp 0 phase_driver
 
 * ladder taps and input behind 250 ohm
 VIN vin_s 0 {vref+dv}
@@ -42,7 +44,9 @@ RREF vref_s vref 250
 VREFD vrefd_s 0 {vref}
 RREFD vrefd_s vrefd 250
 
-XDUT vdd 0 vin vref vrefd vbn_pin vcm_pin vcml_pin v0_pin pd az aze azp amp p n lp ln comparator_preamp
+CQ q 0 2f
+CQB qb 0 2f
+XDUT vdd 0 vin vref vrefd vbn_pin vcm_pin vcml_pin v0_pin pd az aze azp amp lat q qb comparator_slice
 
 * current into each pin, in uA
 * Each bias line's current is counted as a current, not at the line's voltage:

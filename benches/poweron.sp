@@ -44,11 +44,14 @@ VAZP1 azp_a 0 PULSE({vdd} 0 {b1+t_tap} 20p 20p {t_pd-t_tap-20p} {block})
 VAZP2 azp_i azp_a PULSE(0 {-vdd} {m1+t_tap} 20p 20p {hold-t_tap-20p} {block})
 VAMP1 amp_a 0 PULSE(0 {vdd} {b1+t_amp} 20p 20p {t_pd-t_amp-20p} {block})
 VAMP2 amp_i amp_a PULSE(0 {vdd} {m1+t_amp} 20p 20p {hold-t_amp-20p} {block})
+VLAT1 lat_a 0 PULSE(0 {vdd} {b1+t_lat} 20p 20p {t_latf-t_lat-20p} {block})
+VLAT2 lat_i lat_a PULSE(0 {vdd} {m1+t_lat} 20p 20p {t_latf-t_lat-20p} {block})
 XDPD pd_i pd vddp 0 phase_driver
 XDAZ az_i az vddp 0 phase_driver
 XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
+XDLAT lat_i lat vddp 0 phase_driver
 
 * The DUT takes VREF and VREFD from taps 1, 32 and 63 of the loaded ladder, switched while it is powered
 * down; vref_s and vrefd_s carry the ideal levels, against which the plates are judged.
@@ -70,7 +73,9 @@ VIN vin_s 0 PWL(0 {top} {b1+swap} {top} {b1+swap+20p} {vref1+dv}
 + {b4-lead} {vref32+dv} {b4-lead+20p} {bottom} {b4+swap} {bottom} {b4+swap+20p} {vref63+dv})
 RIN vin_s vin 250
 
-XDUT vdd 0 vin vref vref vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+CQ q 0 2f
+CQB qb 0 2f
+XDUT vdd 0 vin vref vref vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_slice
 
 .csparam dv={dv} t_aze={t_aze} t_az={t_az} hold={hold}
 .csparam m1={m1} m2={m2} m3={m3} m4={m4}
@@ -79,7 +84,7 @@ XDUT vdd 0 vin vref vref vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_
 * waveforms and schedule for the post script
 .control
 run
-let diff = v(p) - v(n)
+let diff = v(xdut.p) - v(xdut.n)
 let x = v(xdut.x)
 let y = v(xdut.y)
 let inp = v(xdut.inp)

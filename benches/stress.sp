@@ -1,4 +1,4 @@
-* stress: largest voltage across any two terminals of any preamplifier device
+* stress: largest voltage across any two terminals of any slice device
 * Six conversions at the full-rate phase times, three at threshold 1 and three
 * at threshold 63, with VIN at the bottom, the top and the bottom of the range.
 * VIN and the thresholds move while the slice is powered down. The deck writes
@@ -31,11 +31,13 @@ VAZ az_i 0 PULSE(0 {vdd} {c1} 20p 20p {t_az-20p} {next})
 VAZE aze_i 0 PULSE(0 {vdd} {c1} 20p 20p {t_aze-20p} {next})
 VAZP azp_i 0 PULSE({vdd} 0 {c1+t_tap} 20p 20p {t_pd-t_tap-20p} {next})
 VAMP amp_i 0 PULSE(0 {vdd} {c1+t_amp} 20p 20p {t_pd-t_amp-20p} {next})
+VLAT lat_i 0 PULSE(0 {vdd} {c1+t_lat} 20p 20p {t_latf-t_lat-20p} {next})
 XDPD pd_i pd vddp 0 phase_driver
 XDAZ az_i az vddp 0 phase_driver
 XDAZE aze_i aze vddp 0 phase_driver
 XDAZP azp_i azp vddp 0 phase_driver
 XDAMP amp_i amp vddp 0 phase_driver
+XDLAT lat_i lat vddp 0 phase_driver
 
 * ladder taps behind 250 ohm: threshold 1, then 63 from the fourth conversion
 VREF vref_s 0 PWL(0 {vref1} {c3+swap} {vref1} {c3+swap+20p} {vref63})
@@ -48,7 +50,9 @@ VIN vin_s 0 PWL(0 {bottom} {c1+swap} {bottom} {c1+swap+20p} {top} {c2+swap} {top
 + {c4+swap} {bottom} {c4+swap+20p} {top} {c5+swap} {top} {c5+swap+20p} {bottom})
 RIN vin_s vin 250
 
-XDUT vdd vss vin vref vrefd vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+CQ q 0 2f
+CQB qb 0 2f
+XDUT vdd vss vin vref vrefd vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_slice
 
 .tran 5p {c6 + next}
 
