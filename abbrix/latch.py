@@ -6,7 +6,7 @@ import math
 
 from . import AbbrixError
 
-LATCH_SCALES = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 3.0)
+LATCH_SCALES = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 LATCH_SPARE = 0.20              # of each window, left after the predicted time
 SETTLED_AT_LAT = 0.9            # of the amplified step, held at the preamplifier output when LAT rises
 THRESHOLD_DENSITY = 1e-6        # A/um, where a device counts as turned on

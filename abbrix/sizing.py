@@ -770,7 +770,8 @@ class Designer:
 
     def phases(self, points) -> dict:
         """Phase times from the slowest corner: auto-zero long enough for the offset budget and the plate and gate
-        reset, LAT once the amplify step has settled to 90%, PD after the latch has taken its input."""
+        reset, LAT once the amplify step has settled to 90% and the plate to VIN, PD after the latch has taken its
+        input."""
         c = self.choices
         slow = max(points.values(), key=lambda point: point.tau1 + point.tau2)
         stored = 1 - UNSTORED_OFFSET / max(slow.offset_sigma, UNSTORED_OFFSET)
@@ -781,7 +782,9 @@ class Designer:
         t_aze = round_ps(max(t_offset, t_reset))
         t_amp = t_aze + c.amp_gap
         t90 = latest(settle_time(point.tau1, point.tau2, 0.9) for point in points.values())
-        t_lat = round_ps(t_amp + t90)
+        # LAT waits for the plate as well, where the VIN switch is slower than the stages
+        t_input = latest(input_time(point, threshold, c.tap_ohms) for point in points.values() for threshold in taps)
+        t_lat = round_ps(t_amp + max(t90, t_input))
         t_down = latest(gate_down_time(point) for point in points.values())
         t_equal = latest(point.equalize_time for point in points.values())
         t_back = latest(plate_back_time(point) for point in points.values())
