@@ -142,12 +142,16 @@ def write_views(root: Path, kit_name: str, sizing: Sizing, layout: bool = True) 
     # a layout the old GDS goes, so that it is never paired with the new netlist
     written = []
     gds = out / "comparator_preamp.gds"
+    abstract = gds.with_suffix(".lef")
     if layout:
+        from . import lef
         from .layout import draw
         draw(kit, preamp, gds)
-        written.append(gds)
+        texts[out / "views" / abstract.name] = lef.write(kit, preamp, gds, abstract)
+        written += [gds, abstract]
     else:
-        gds.unlink(missing_ok=True)
+        for path in (gds, abstract, out / "views" / abstract.name):
+            path.unlink(missing_ok=True)
     for path, text in texts.items():
         netlist.write(path, text)
         written.append(path)

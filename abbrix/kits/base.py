@@ -104,6 +104,7 @@ class Layers:
     mim_top: str | None = None                  # the metal over it
     pin_datatype: int | None = None
     text_datatype: int | None = None
+    lef_names: dict[str, str] | None = None     # metal: the layer's name in the kit's technology LEF
 
 
 @dataclass(frozen=True)

@@ -2,13 +2,15 @@
 
 from .base import Cut, Device, GmidSweep, Kit, Layers, MetalRoles, Models, Rules, Wire
 
-# Layer numbers from the kit's KLayout layer map, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
+# Layer numbers from the kit's KLayout layer map, LEF names from its technology LEF, rules from the SG13G2 Layout Rules (named as there, e.g. Gat.c).
 LAYERS = Layers(
     active=(1, 0), poly=(5, 0), contact=(6, 0), pplus=(14, 0), nwell=(31, 0),
     metal1=(8, 0), via1=(19, 0), metal2=(10, 0), via2=(29, 0), metal3=(30, 0), via3=(49, 0),
     metal4=(50, 0), via4=(66, 0), metal5=(67, 0), via5=(125, 0), metal6=(126, 0),
     mim=(36, 0), mim_via=(129, 0), mim_bottom="metal5", mim_top="metal6",
     pin_datatype=2, text_datatype=25,
+    lef_names={"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
+               "metal6": "TopMetal1"},
 )
 
 METAL_ROLES = MetalRoles(local="metal1", bar="metal2", upper="metal3", lower="metal5", track="metal4")
