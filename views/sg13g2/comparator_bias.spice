@@ -10,8 +10,8 @@ XMRT TR VBN VSS VSS sg13_lv_nmos w=71.280u l=0.500u ng=36
 XMRA RA RA VSS VSS sg13_lv_nmos w=2.080u l=0.500u ng=2
 XMRB VDDB RA TR VSS sg13_lv_nmos w=13.300u l=0.500u ng=7
 XMP3 VCML PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
-XMLC VCML VCML LM VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
-XMLD LM LM VSS VSS sg13_lv_nmos w=5.670u l=0.500u ng=3
+XMLC VCML VCML LM VSS sg13_lv_nmos w=3.200u l=0.500u ng=2
+XMLD LM LM VSS VSS sg13_lv_nmos w=3.200u l=0.500u ng=2
 XCRESL VCML VSS cap_cmim w=12.860u l=12.860u
 XNBP NB PB VDDB VDDB sg13_lv_pmos w=10.560u l=0.500u ng=6
 XNBD NB NB VSS VSS sg13_lv_nmos w=35.640u l=0.500u ng=18

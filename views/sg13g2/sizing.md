@@ -54,16 +54,27 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | IPDP | 1.780 | 0.130 | 1 |
 | ITAPN | 11.760 | 0.130 | 6 |
 | ITAPP | 23.520 | 0.130 | 12 |
+| LCN1 | 3.000 | 0.130 | 2 |
+| LCN2 | 3.000 | 0.130 | 2 |
+| LCP1 | 6.000 | 0.130 | 3 |
+| LCP2 | 6.000 | 0.130 | 3 |
+| LI1 | 3.060 | 0.130 | 2 |
+| LI2 | 3.060 | 0.130 | 2 |
+| LRD1 | 1.500 | 0.130 | 1 |
+| LRD2 | 1.500 | 0.130 | 1 |
+| LRS1 | 1.500 | 0.130 | 1 |
+| LRS2 | 1.500 | 0.130 | 1 |
+| LT | 6.120 | 0.130 | 4 |
 | M1 | 19.100 | 0.130 | 10 |
 | M2 | 19.100 | 0.130 | 10 |
 | M3 | 19.000 | 0.130 | 10 |
 | M4 | 19.000 | 0.130 | 10 |
 | MB0 | 35.640 | 0.500 | 18 |
 | MB1 | 35.640 | 0.500 | 18 |
-| ML1 | 30.000 | 0.130 | 15 |
-| ML2 | 30.000 | 0.130 | 15 |
-| MLC | 5.670 | 0.500 | 3 |
-| MLD | 5.670 | 0.500 | 3 |
+| ML1 | 30.240 | 0.130 | 16 |
+| ML2 | 30.240 | 0.130 | 16 |
+| MLC | 3.200 | 0.500 | 2 |
+| MLD | 3.200 | 0.500 | 2 |
 | MN1 | 1.050 | 0.180 | 1 |
 | MN2 | 1.050 | 0.180 | 1 |
 | MP0 | 10.560 | 0.500 | 6 |
@@ -75,8 +86,8 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | MRB | 13.300 | 0.500 | 7 |
 | MRT | 71.280 | 0.500 | 36 |
 | MT | 404.000 | 0.500 | 202 |
-| MX1 | 26.740 | 0.130 | 14 |
-| MX2 | 26.740 | 0.130 | 14 |
+| MX1 | 26.320 | 0.130 | 14 |
+| MX2 | 26.320 | 0.130 | 14 |
 | MY1 | 0.790 | 0.180 | 1 |
 | MY2 | 0.790 | 0.180 | 1 |
 | NBD | 35.640 | 0.500 | 18 |
@@ -85,6 +96,14 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | NTB | 9.000 | 0.130 | 5 |
 | PTA | 36.000 | 0.130 | 18 |
 | PTB | 36.000 | 0.130 | 18 |
+| QF1 | 3.000 | 0.130 | 2 |
+| QF2 | 3.000 | 0.130 | 2 |
+| QM1 | 1.800 | 0.130 | 1 |
+| QM2 | 1.800 | 0.130 | 1 |
+| QN1 | 1.800 | 0.130 | 1 |
+| QN2 | 1.800 | 0.130 | 1 |
+| QP1 | 3.000 | 0.130 | 2 |
+| QP2 | 3.000 | 0.130 | 2 |
 | S1 | 3.000 | 0.130 | 2 |
 | S2 | 3.000 | 0.130 | 2 |
 | SI1N | 15.040 | 0.130 | 8 |
@@ -162,20 +181,20 @@ Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 | CNB (drivers' bias line) | 5000 | 57.68 |
 | CPB (PMOS mirror line) | 5000 | 57.68 |
 
-Load ratios: r1 = 0.891 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
+Load ratios: r1 = 0.868 in stage 1, r2 = 0.755 in stage 2. Reference current 50 uA.
 
 ## Operating point and predicted figures
 
 | corner | VDD | I tail (uA) | I stage 2 (uA) | VCM | V0 | SZ lift (mV) | V(TAIL) | V(X) | V(P) | A1 | A2 | gate node (fF) | divider | gain (dB) | half M3, M4 (dB) | tau1 (ps) | tau2 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 516 | 176 | 0.802 | 0.600 | 38 | 0.232 | 0.687 | 0.663 | 4.88 | 6.59 | 97.1 | 0.650 | 26.39 | 24.87 | 326 | 177 |
-| ss_hot | 1.08 | 533 | 163 | 0.854 | 0.593 | 32 | 0.250 | 0.557 | 0.688 | 4.30 | 6.26 | 90.6 | 0.686 | 25.32 | 23.94 | 305 | 209 |
-| ff_cold | 1.32 | 515 | 201 | 0.751 | 0.583 | 46 | 0.224 | 0.836 | 0.642 | 5.13 | 6.91 | 101.0 | 0.616 | 26.78 | 25.23 | 333 | 149 |
-| sf_low | 1.08 | 500 | 158 | 0.831 | 0.561 | 37 | 0.228 | 0.603 | 0.678 | 4.81 | 6.36 | 96.7 | 0.650 | 25.98 | 24.55 | 326 | 187 |
-| fs_low | 1.08 | 518 | 162 | 0.767 | 0.605 | 33 | 0.213 | 0.532 | 0.622 | 4.58 | 6.33 | 96.9 | 0.650 | 25.51 | 24.07 | 300 | 181 |
-| ss_hot_bcs | 1.08 | 535 | 164 | 0.854 | 0.593 | 37 | 0.254 | 0.557 | 0.688 | 4.28 | 6.25 | 90.5 | 0.642 | 24.70 | 23.32 | 303 | 208 |
-| ss_cold | 1.08 | 455 | 123 | 0.869 | 0.639 | 33 | 0.207 | 0.474 | 0.698 | 4.64 | 6.56 | 97.0 | 0.650 | 25.91 |  | 314 | 200 |
-| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 0.503 | 36 | 0.249 | 0.693 | 0.607 | 4.44 | 6.27 | 93.1 | 0.659 | 25.27 |  | 304 | 174 |
+| tt | 1.20 | 516 | 176 | 0.802 | 0.600 | 38 | 0.232 | 0.687 | 0.663 | 4.54 | 6.59 | 93.7 | 0.658 | 25.87 | 24.35 | 303 | 189 |
+| ss_hot | 1.08 | 533 | 163 | 0.854 | 0.593 | 32 | 0.250 | 0.557 | 0.688 | 4.04 | 6.26 | 88.0 | 0.692 | 24.86 | 23.47 | 286 | 223 |
+| ff_cold | 1.32 | 515 | 201 | 0.751 | 0.583 | 46 | 0.224 | 0.836 | 0.642 | 4.74 | 6.91 | 97.1 | 0.625 | 26.22 | 24.68 | 308 | 159 |
+| sf_low | 1.08 | 500 | 158 | 0.831 | 0.561 | 37 | 0.228 | 0.603 | 0.678 | 4.49 | 6.36 | 93.5 | 0.658 | 25.47 | 24.04 | 304 | 200 |
+| fs_low | 1.08 | 518 | 162 | 0.767 | 0.605 | 33 | 0.213 | 0.532 | 0.622 | 4.28 | 6.33 | 93.8 | 0.657 | 25.02 | 23.58 | 280 | 194 |
+| ss_hot_bcs | 1.08 | 535 | 164 | 0.854 | 0.593 | 37 | 0.254 | 0.557 | 0.688 | 4.02 | 6.25 | 87.9 | 0.648 | 24.25 | 22.87 | 285 | 221 |
+| ss_cold | 1.08 | 455 | 123 | 0.869 | 0.639 | 33 | 0.207 | 0.474 | 0.698 | 4.31 | 6.56 | 93.7 | 0.658 | 25.38 |  | 291 | 213 |
+| ff_hot_low | 1.08 | 587 | 208 | 0.722 | 0.503 | 36 | 0.249 | 0.693 | 0.607 | 4.17 | 6.27 | 90.4 | 0.666 | 24.81 |  | 285 | 186 |
 
 The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
@@ -186,22 +205,22 @@ The least predicted gain among the specification's corners is at ss_hot_bcs. The
 | saturation | >= 50 mV | ss_hot_bcs | 102 mV (M1) | met |
 | reset, plates from VREF | <= 1 mV | fs_low, threshold 32 | 0.248 mV | met |
 | reset, gates from VCM | <= 20 mV | fs_low, threshold 32 | 0.10 mV | met |
-| input switch, 1% of the step | <= 1010 ps amplify window | fs_low, threshold 32 | 1004 ps | met |
+| input switch, 1% of the step | <= 1000 ps amplify window | fs_low, threshold 32 | 997 ps | met |
 | reset, plates from VREF, crossings | <= 1 mV | ss_cold, threshold 32 | 46.006 mV | misses |
 | reset, gates from VCM, crossings | <= 20 mV | ss_cold, threshold 32 | 3.02 mV | met |
-| input switch, 1% of the step, crossings | <= 1010 ps amplify window | ss_cold, threshold 32 | 4086 ps | misses |
-| offset range | <= 100% of the linear range on one side | ff_cold | 95% | met |
-| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.643 | met |
+| input switch, 1% of the step, crossings | <= 1000 ps amplify window | ss_cold, threshold 32 | 4057 ps | misses |
+| offset range | <= 100% of the linear range on one side | ff_cold | 88% | met |
+| stage-1 loop gain, 4 sigma | <= 0.9 | ff_cold | 0.613 | met |
 | VCM droop | <= 20 mV with 63 slices | ss_cold | 24.5 mV | misses |
 | VCM droop, back within 1 mV | <= 2 ns (the period) | ss_hot | 28.36 ns | misses |
 | phase order | in order | slowest |  | met |
-| conversion in the period | end <= 1.80 ns | slowest | 4.248 ns | misses |
+| conversion in the period | end <= 1.80 ns | slowest | 4.578 ns | misses |
 | reset, plates from the ideal tap on the loaded ladder | <= 1 mV | fs_low, threshold 32 | 20.22 mV | misses |
-| offset budget | <= 2.5 mV | fs_low | 26.09 mV | misses |
-| gain (prediction) | >= 24 dB | ss_hot_bcs | 24.70 dB | met |
-| fault (prediction) | < 24 dB | ss_hot_bcs | 23.32 dB | met |
-| settling, power-on (prediction) | <= 0.4 ns | slowest | 3.210 ns | predicted miss |
-| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 4.800 pJ | predicted miss |
+| offset budget | <= 2.5 mV | fs_low | 26.28 mV | misses |
+| gain (prediction) | >= 24 dB | ss_hot_bcs | 24.25 dB | met |
+| fault (prediction) | < 24 dB | ss_hot_bcs | 22.87 dB | met |
+| settling, power-on (prediction) | <= 0.4 ns | slowest | 3.193 ns | predicted miss |
+| energy (prediction) | <= 1.20 pJ (20% under 1.5 pJ) | tt | 5.276 pJ | predicted miss |
 | powered-down current (prediction) | <= 1 uA | tt | 0.415 uA | met |
 
 ## Offset budget
@@ -210,14 +229,14 @@ Input-referred, in mV. The first three parts are random and add in quadrature, t
 
 | corner | unstored raw offset | reset residue | SZ injection | previous decision | tap at LAT | total |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.019 | 0.000 | 0.517 | 1.000 | 22.702 | 24.219 |
-| ss_hot | 0.016 | 0.002 | 0.306 | 1.000 | 22.241 | 23.547 |
-| ff_cold | 0.019 | 0.000 | 0.845 | 1.000 | 22.247 | 24.093 |
-| sf_low | 0.020 | 0.000 | 0.382 | 1.000 | 18.818 | 20.200 |
-| fs_low | 0.012 | 0.007 | 0.560 | 1.000 | 24.530 | 26.090 |
-| ss_hot_bcs | 0.016 | 0.001 | 0.383 | 1.000 | 19.259 | 20.642 |
+| tt | 0.014 | 0.000 | 0.511 | 1.000 | 22.895 | 24.406 |
+| ss_hot | 0.013 | 0.002 | 0.303 | 1.000 | 22.421 | 23.724 |
+| ff_cold | 0.013 | 0.000 | 0.833 | 1.000 | 22.446 | 24.278 |
+| sf_low | 0.015 | 0.000 | 0.378 | 1.000 | 18.975 | 20.353 |
+| fs_low | 0.009 | 0.007 | 0.554 | 1.000 | 24.728 | 26.282 |
+| ss_hot_bcs | 0.014 | 0.001 | 0.379 | 1.000 | 19.416 | 20.795 |
 
-Over all 63 taps, the largest deviation at LAT is 25.2 mV, at fs_low.
+Over all 63 taps, the largest deviation at LAT is 25.5 mV, at fs_low.
 
 ## Phase times
 
@@ -227,23 +246,24 @@ Over all 63 taps, the largest deviation at LAT is 25.2 mV, at fs_low.
 | t_aze | 2.050 |
 | t_az | 2.125 |
 | t_amp | 2.200 |
-| t_lat | 3.210 |
-| t_pd | 3.270 |
-| t_latf | 3.330 |
-| t_on90 | 3.210 |
+| t_lat | 3.200 |
+| t_pd | 3.600 |
+| t_latf | 3.800 |
+| t_on90 | 3.193 |
 | t_down | 0.130 |
-| t_equal | 0.328 |
+| t_equal | 0.332 |
 | t_back | 0.978 |
 
 ## Energy per conversion at the typical corner
 
 | part | pJ |
 | --- | --- |
-| static | 2.714 |
+| static | 2.988 |
 | recharge | 0.440 |
-| nodes | 0.290 |
+| nodes | 0.293 |
 | switches | 1.356 |
-| total | 4.800 |
+| latch | 0.198 |
+| total | 5.276 |
 
 ## Confirmation by simulation
 
@@ -251,11 +271,11 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 
 | pass | target margin (dB) | predicted (dB) | simulated (dB) | simulated, half M3 and M4 (dB) |
 | --- | --- | --- | --- | --- |
-| 1 | 0.70 | 24.70 | 24.87 | 23.49 |
+| 1 | 0.25 | 24.25 | 24.46 | 23.07 |
 
 ## Predicted misses
 
-- phases: the conversion ends at 4.248 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- phases: the conversion ends at 4.578 ns, past 1.800 ns (10% spare in a period of 2 ns)
 - VCM droop: at tt 63 slices powering on pull VCM down 22.5 mV, over 20 mV
 - VCM droop: at tt VCM is back within 1 mV of its level 22.84 ns after the power-on edge, past the next edge at 2 ns
 - VCM droop: at ss_hot 63 slices powering on pull VCM down 23.5 mV, over 20 mV
@@ -272,10 +292,10 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 - VCM droop: at ss_cold VCM is back within 1 mV of its level 20.47 ns after the power-on edge, past the next edge at 2 ns
 - VCM droop: at ff_hot_low 63 slices powering on pull VCM down 20.2 mV, over 20 mV
 - VCM droop: at ff_hot_low VCM is back within 1 mV of its level 25.70 ns after the power-on edge, past the next edge at 2 ns
-- power-on predicted at 3.210 ns against 0.4 ns
-- energy predicted at 4.80 pJ, without the 20% spare under 1.5 pJ
+- power-on predicted at 3.193 ns against 0.4 ns
+- energy predicted at 5.28 pJ, without the 20% spare under 1.5 pJ
 - at a crossing, reset: at ss_cold and threshold 32 the plates are 46.01 mV from VREF and the gates 3.0 mV from VCM when AZE falls
-- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4086 ps to settle to 1%, and the amplify window is 1010 ps
+- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4057 ps to settle to 1%, and the amplify window is 1000 ps
 - reset on the loaded ladder: at tt and threshold 1 the plates are 8.08 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at tt and threshold 32 the plates are 9.31 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at tt and threshold 63 the plates are 7.09 mV from the ideal tap when AZE falls
@@ -294,9 +314,9 @@ The gain bench runs on the sized schematic at the worst corner, clean and with M
 - reset on the loaded ladder: at ss_hot_bcs and threshold 1 the plates are 7.51 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at ss_hot_bcs and threshold 32 the plates are 6.29 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at ss_hot_bcs and threshold 63 the plates are 6.82 mV from the ideal tap when AZE falls
-- offset budget: at tt auto-zero leaves 24.22 mV at the input, of which the tap's deviation at LAT is 22.70 mV
-- offset budget: at ss_hot auto-zero leaves 23.55 mV at the input, of which the tap's deviation at LAT is 22.24 mV
-- offset budget: at ff_cold auto-zero leaves 24.09 mV at the input, of which the tap's deviation at LAT is 22.25 mV
-- offset budget: at sf_low auto-zero leaves 20.20 mV at the input, of which the tap's deviation at LAT is 18.82 mV
-- offset budget: at fs_low auto-zero leaves 26.09 mV at the input, of which the tap's deviation at LAT is 24.53 mV
-- offset budget: at ss_hot_bcs auto-zero leaves 20.64 mV at the input, of which the tap's deviation at LAT is 19.26 mV
+- offset budget: at tt auto-zero leaves 24.41 mV at the input, of which the tap's deviation at LAT is 22.89 mV
+- offset budget: at ss_hot auto-zero leaves 23.72 mV at the input, of which the tap's deviation at LAT is 22.42 mV
+- offset budget: at ff_cold auto-zero leaves 24.28 mV at the input, of which the tap's deviation at LAT is 22.45 mV
+- offset budget: at sf_low auto-zero leaves 20.35 mV at the input, of which the tap's deviation at LAT is 18.98 mV
+- offset budget: at fs_low auto-zero leaves 26.28 mV at the input, of which the tap's deviation at LAT is 24.73 mV
+- offset budget: at ss_hot_bcs auto-zero leaves 20.80 mV at the input, of which the tap's deviation at LAT is 19.42 mV
