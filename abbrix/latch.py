@@ -129,7 +129,8 @@ def check(figures, hold, window) -> list[str]:
     for name, figure in figures.items():
         for key, bound, what in (("t_set", hold, "its outputs past half the supply before PD rises"),
                                  ("t_decide", window, "Q before LAT falls")):
-            if not figure[key] <= (1 - LATCH_SPARE) * bound:
-                failures.append(f"latch: at {name} it sets {what} only {figure[key] * 1e12:.1f} ps after LAT, past "
+            time = figure.get(key, math.nan)
+            if not time <= (1 - LATCH_SPARE) * bound:
+                failures.append(f"latch: at {name} it sets {what} only {time * 1e12:.1f} ps after LAT, past "
                                 f"{(1 - LATCH_SPARE):.0%} of {bound * 1e12:.0f} ps")
     return failures

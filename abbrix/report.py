@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from .latch import LATCH_SPARE
+from .latch import check as latch_check
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
                      OFFSET_BUDGET, PLATE_RESET_LEVEL, SATURATION_MARGIN, SLICES, VCM_BACK, VCM_DROOP, Sizing,
                      array_gaps, array_taps, check_period, check_phase_order, conversion_end, greatest, input_time,
@@ -22,8 +24,29 @@ def _mims(kit, sizing, name):
     return count * mim_capacitance(kit, side)
 
 
+def _latch(sizing: Sizing) -> list[str]:
+    phases = sizing.phases
+    hold, window = phases["t_pd"] - phases["t_lat"], phases["t_latf"] - phases["t_lat"]
+    lines = ["## Latch", "",
+             f"The StrongARM latch and the SR latch are drawn at {sizing.latch['scale']:g} times the kit's unit widths, the "
+             f"least that sets both latch outputs past half the supply within {1 - LATCH_SPARE:.0%} of the "
+             f"{hold * 1e12:.0f} ps from LAT to PD, and holds Q within {1 - LATCH_SPARE:.0%} of the "
+             f"{window * 1e12:.0f} ps from LAT rising to LAT falling, at every corner and crossing. The latch input step "
+             "is the predicted gain times a quarter LSB, 90% settled, through COUT onto the latch input.", "",
+             _row("corner", "input step (mV)", "pair current (uA)", "integration (ps)", "tau (ps)", "outputs set (ps)",
+                  "SR latch (ps)", "Q held (ps)", "state"), _row(*["---"] * 9)]
+    checked = {name: figures for name, figures in sizing.latch.items() if name != "scale"}
+    for name, figures in checked.items():
+        met = not latch_check({name: figures}, hold, window)
+        lines.append(_row(name, f"{figures['step'] * 1e3:.1f}", f"{figures['current'] * 1e6:.0f}",
+                          f"{figures['t_int'] * 1e12:.0f}", f"{figures['tau'] * 1e12:.0f}",
+                          f"{figures['t_set'] * 1e12:.0f}", f"{figures['t_sr'] * 1e12:.0f}",
+                          f"{figures['t_decide'] * 1e12:.0f}", _state(met, "fails")))
+    return lines + [""]
+
+
 def sizing_report(kit, spec, sizing: Sizing) -> str:
-    lines = [f"# Sizing of the comparator preamplifier on {kit.name}", "",
+    lines = [f"# Sizing of the comparator slice on {kit.name}", "",
              "Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.", ""]
 
     # devices
@@ -158,6 +181,7 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines += ["", f"Over all 63 taps, the largest deviation at LAT is {worst_taps[corner] * 1e3:.1f} mV, at {corner}.", ""]
 
     # phases and energy
+    lines += _latch(sizing)
     lines += ["## Phase times", "", _row("phase", "time (ns)"), _row("---", "---")]
     lines += [_row(name, f"{value * 1e9:.3f}") for name, value in sizing.phases.items()]
     lines += ["", "## Energy per conversion at the typical corner", "", _row("part", "pJ"), _row("---", "---")]

@@ -23,7 +23,7 @@ def git(repo, *args):
 
 
 def commit_view(repo, text, message):
-    view = repo / "views" / "sg13g2" / "comparator_preamp.spice"
+    view = repo / "views" / "sg13g2" / "comparator_slice.spice"
     view.write_text(text)
     git(repo, "add", "-A")
     git(repo, "commit", "-q", "-m", message)
@@ -40,7 +40,7 @@ def case(tmp_path):
     shutil.copy(CASE / "limits.toml", repo / "signoff" / "slice_sg13g2.limits.toml")
     (repo / "doc").mkdir()
     shutil.copy(CASE / "attempts.md", repo / "doc" / "attempts_sg13g2.md")
-    commit_view(repo, (CASE / "comparator_preamp.spice").read_text(), "views")
+    commit_view(repo, (CASE / "comparator_slice.spice").read_text(), "views")
 
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
@@ -116,7 +116,7 @@ def test_report_without_faults_fails(case):
 def test_commit_must_hold_the_views_of_the_run(case):
     run_commit = git(case["root"], "rev-parse", "--short", "HEAD")
     commit_view(case["root"], "* a later view\n", "later views")
-    refused(case, "comparator_preamp.spice differs from the one the run used")
+    refused(case, "comparator_slice.spice differs from the one the run used")
     assert f"on commit {run_commit}," in write(case, run_commit)
 
 

@@ -11,7 +11,7 @@ from cases.runs import post, rewrite
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "energy"
 SIZING = ROOT / "build" / "sg13g2" / "sizing.json"
-PORTS = "VDD VSS VIN VREF VREFD VBN VCM VCML V0 PD AZ AZE AZP AMP P N LP LN"
+PORTS = "VDD VSS VIN VREF VREFD VBN VCM VCML V0 PD AZ AZE AZP AMP LAT Q QB"
 
 # the bench and the sizing's hand calculation, each at most this far from the other
 PREDICTION_TOLERANCE = 0.3
@@ -123,8 +123,8 @@ def test_missing_file_fails(folder, name, match):
 @pytest.mark.parametrize("old, new, match", [
     ("i_vcml", "i_vcmx", "no column i_vcml"),
     ("mid_azp", "mid_axp", "no column mid_azp"),
-    (" 1.30e-9   1.01e-3", " 1.30e-9   1.01e-3x", "line 10 is not 18 numbers"),
-    (" 1.30e-9   1.01e-3   0", " 1.30e-9   1.01e-3", "line 10 is not 18 numbers"),
+    (" 1.30e-9   1.01e-3", " 1.30e-9   1.01e-3x", "line 10 is not 20 numbers"),
+    (" 1.30e-9   1.01e-3   0", " 1.30e-9   1.01e-3", "line 10 is not 20 numbers"),
     (" 1.30e-9   1.01e-3", " 1.30e-9   nan", "not numbers"),
     (" 1.30e-9", " 1.10e-9", "time does not rise"),
 ])
@@ -187,9 +187,9 @@ def bench(tmp_path, corner_name, preamp=None):
     return folder
 
 
-STAND_IN = "\n".join([f".subckt comparator_preamp {PORTS}", "RDRAW VDD VSS 12k", "CPD PD VSS 100f",
+STAND_IN = "\n".join([f".subckt comparator_slice {PORTS}", "RDRAW VDD VSS 12k", "CPD PD VSS 100f",
                       "IVCM VCM VSS 10u", "IV0 VSS V0 5u",
-                      *[f"R{net} {net} VSS 1meg" for net in ("P", "N", "LP", "LN")], ".ends comparator_preamp"]) + "\n"
+                      *[f"R{net} {net} VSS 1meg" for net in ("Q", "QB")], ".ends comparator_slice"]) + "\n"
 
 
 def test_bench_counts_the_charge_of_a_stand_in(tmp_path):
@@ -207,7 +207,7 @@ def test_bench_counts_the_charge_of_a_stand_in(tmp_path):
 
 def test_bench_without_a_usable_preamp_fails(tmp_path):
     with pytest.raises(AbbrixError, match="ngspice failed"):
-        bench(tmp_path, "tt", STAND_IN.replace(" LN", "", 1))
+        bench(tmp_path, "tt", STAND_IN.replace(" QB", "", 1))
 
 
 # the bench on the sized schematic against the sizing's hand calculation

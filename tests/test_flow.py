@@ -20,9 +20,9 @@ from cases.typical_sizing import at, sizing_of
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "sg13g2"
 BROKEN = {"gm_id_load1": 9.0}
-VIEWS = ("comparator_preamp.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "stress_probes.inc",
-         "comparator_preamp.gds", "comparator_preamp.lef", "views/comparator_preamp.spice", "views/comparator_bias.spice",
-         "views/sizing.md", "views/comparator_preamp.lef")
+VIEWS = ("comparator_slice.spice", "comparator_bias.spice", "bench_cells.spice", "timing.inc", "stress_probes.inc",
+         "comparator_slice.gds", "comparator_slice.lef", "views/comparator_slice.spice", "views/comparator_bias.spice",
+         "views/sizing.md", "views/comparator_slice.lef")
 
 
 def built(name):
@@ -355,22 +355,22 @@ def test_confirmation_reads_the_limit_from_the_specification(project, monkeypatc
 
 def test_size_removes_the_gds_of_an_earlier_sizing(project):
     sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
-    assert (project / "build" / "sg13g2" / "comparator_preamp.gds").is_file()
+    assert (project / "build" / "sg13g2" / "comparator_slice.gds").is_file()
     flow.write_views(project, "sg13g2", sizing, layout=False)
-    assert not (project / "build" / "sg13g2" / "comparator_preamp.gds").exists()
-    assert not (project / "build" / "sg13g2" / "comparator_preamp.lef").exists()
-    assert not (project / "build" / "sg13g2" / "views" / "comparator_preamp.lef").exists()
+    assert not (project / "build" / "sg13g2" / "comparator_slice.gds").exists()
+    assert not (project / "build" / "sg13g2" / "comparator_slice.lef").exists()
+    assert not (project / "build" / "sg13g2" / "views" / "comparator_slice.lef").exists()
 
 
 def test_views_write_the_lef_of_the_new_layout(project):
     sizing = flow.load_sizing(project / "build" / "sg13g2" / "sizing.json")
     out = project / "build" / "sg13g2"
-    (out / "comparator_preamp.lef").write_text("stale\n")
+    (out / "comparator_slice.lef").write_text("stale\n")
     written = flow.write_views(project, "sg13g2", sizing)
-    assert out / "comparator_preamp.lef" in written and out / "views" / "comparator_preamp.lef" in written
-    text = (out / "comparator_preamp.lef").read_text()
-    assert text.startswith("# comparator_preamp, written by abbrix") and "MACRO comparator_preamp\n" in text
-    assert (out / "views" / "comparator_preamp.lef").read_text() == text
+    assert out / "comparator_slice.lef" in written and out / "views" / "comparator_slice.lef" in written
+    text = (out / "comparator_slice.lef").read_text()
+    assert text.startswith("# comparator_slice, written by abbrix") and "MACRO comparator_slice\n" in text
+    assert (out / "views" / "comparator_slice.lef").read_text() == text
 
 
 def test_build_saves_no_sizing_that_the_layout_refused(project, monkeypatch):

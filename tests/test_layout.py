@@ -359,7 +359,7 @@ def test_unpaired_devices_that_share_a_net_stay_together():
 
 @pytest.fixture(scope="module")
 def example(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "comparator_preamp.gds"
+    path = tmp_path_factory.mktemp("layout") / "comparator_slice.gds"
     result = draw(SG13G2, EXAMPLE, path)
     return result, *flat(path, EXAMPLE.name)
 

@@ -7,14 +7,14 @@ from abbrix.kits.sg13g2 import SG13G2
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "sg13g2" / "sizing.json"
-PORTS = "VDD VSS VIN VREF VREFD VBN VCM VCML V0 PD AZ AZE AZP AMP P N LP LN"
+PORTS = "VDD VSS VIN VREF VREFD VBN VCM VCML V0 PD AZ AZE AZP AMP LAT Q QB"
 
 
 def stand_in(vcm_ua, vcml_ua, v0_ua=0.0, ports=PORTS):
     """A preamplifier of fixed currents: 1 uA from VDD, and a current into each of VCM, VCML and V0 (negative: out of it)."""
-    return "\n".join([f".subckt comparator_preamp {ports}", "RDRAW VDD VSS 1.2meg",
+    return "\n".join([f".subckt comparator_slice {ports}", "RDRAW VDD VSS 1.2meg",
                       f"IVCM VCM VSS {vcm_ua}u", f"IVCML VCML VSS {vcml_ua}u", f"IV0 V0 VSS {v0_ua}u",
-                      *[f"R{net} {net} VSS 1meg" for net in ("P", "N", "LP", "LN")], ".ends comparator_preamp"]) + "\n"
+                      *[f"R{net} {net} VSS 1meg" for net in ("Q", "QB")], ".ends comparator_slice"]) + "\n"
 
 
 def bench(tmp_path, preamp):
@@ -46,7 +46,7 @@ def test_a_line_pulled_down_counts_by_its_current(tmp_path):
     assert values["idd_vcm_ua"] > 10.0 and values["idd_ua"] > 10.0
 
 
-@pytest.mark.parametrize("preamp", [None, stand_in(0.5, 0.5, ports=PORTS.replace(" LN", ""))],
+@pytest.mark.parametrize("preamp", [None, stand_in(0.5, 0.5, ports=PORTS.replace(" QB", ""))],
                          ids=["missing", "short_of_a_port"])
 def test_bench_without_a_usable_preamp_fails(tmp_path, preamp):
     with pytest.raises(AbbrixError, match="ngspice failed"):

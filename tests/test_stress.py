@@ -37,7 +37,7 @@ def devices_reversed(path):
 # probe list from the netlist
 
 def test_every_pair_of_terminals_is_a_probe():
-    cell = Cell("comparator_preamp", ("A", "VSS"), (Mos("MA", "nmos", "A", "B", "VSS", "VSS", 1.0, 0.13),
+    cell = Cell("comparator_slice", ("A", "VSS"), (Mos("MA", "nmos", "A", "B", "VSS", "VSS", 1.0, 0.13),
                                                     Cap("CA", "A", "B", 5.0, 5.0)))
     found = [(probe.device, probe.first, probe.second) for probe in stress.probes(cell)]
     assert found == [("MA", "d", "g"), ("MA", "d", "s"), ("MA", "d", "b"), ("MA", "g", "s"), ("MA", "g", "b"),
@@ -45,13 +45,13 @@ def test_every_pair_of_terminals_is_a_probe():
 
 
 def test_device_that_is_neither_mos_nor_capacitor_fails():
-    cell = Cell("comparator_preamp", ("A",), (Cap("CA", "A", "B", 5.0, 5.0), "RA"))
+    cell = Cell("comparator_slice", ("A",), (Cap("CA", "A", "B", 5.0, 5.0), "RA"))
     with pytest.raises(AbbrixError, match="neither a MOS nor a capacitor"):
         stress.probes(cell)
 
 
 def test_probe_text_reads_ports_on_the_bench_and_inner_nets_in_the_dut():
-    cell = Cell("comparator_preamp", ("A", "VSS"), (Mos("MA", "nmos", "A", "B", "VSS", "VSS", 1.0, 0.13),))
+    cell = Cell("comparator_slice", ("A", "VSS"), (Mos("MA", "nmos", "A", "B", "VSS", "VSS", 1.0, 0.13),))
     lines = stress.probe_text(cell).splitlines()
     assert "let net_a = v(a)" in lines and "let net_vss = v(vss)" in lines and "let net_b = v(xdut.b)" in lines
     assert "wrdata stress.data net_a net_b net_vss" in lines
@@ -61,19 +61,19 @@ def test_probe_text_reads_ports_on_the_bench_and_inner_nets_in_the_dut():
 def test_built_netlist_has_a_probe_on_every_device():
     if not SIZING.is_file():
         pytest.fail(f"{SIZING} is missing; run make views before pytest")
-    cell = netlist.preamp_cell(flow.load_sizing(SIZING))
-    devices = stress.read_devices(ROOT / "build" / "sg13g2" / "comparator_preamp.spice", cell.name)
+    cell = netlist.slice_cell(flow.load_sizing(SIZING))
+    devices = stress.read_devices(ROOT / "build" / "sg13g2" / "comparator_slice.spice", cell.name)
     assert len(devices) == len(cell.devices)
     assert stress.unprobed(devices, stress.probes(cell)) == []
 
 
 def test_probe_text_runs_in_ngspice(tmp_path):
-    cell = Cell("comparator_preamp", ("A", "VSS"), (Cap("CA", "A", "MID", 1.0, 1.0), Cap("CB", "MID", "VSS", 3.0, 1.0)))
-    subcircuit = "\n".join([".subckt comparator_preamp A VSS", "XCA A MID cap_cmim w=1 l=1",
-                            "XCB MID VSS cap_cmim w=3 l=1", "RMID MID VSS 1meg", ".ends comparator_preamp"])
+    cell = Cell("comparator_slice", ("A", "VSS"), (Cap("CA", "A", "MID", 1.0, 1.0), Cap("CB", "MID", "VSS", 3.0, 1.0)))
+    subcircuit = "\n".join([".subckt comparator_slice A VSS", "XCA A MID cap_cmim w=1 l=1",
+                            "XCB MID VSS cap_cmim w=3 l=1", "RMID MID VSS 1meg", ".ends comparator_slice"])
     deck = "\n".join(["* stand-in of the stress bench", ".subckt cap_cmim top bottom w=1 l=1",
                       "C1 top bottom {w*l*1p}", ".ends cap_cmim", subcircuit,
-                      "VA a 0 PULSE(0 1 1n 0.1n 0.1n 1n 10n)", "VSS vss 0 0", "XDUT a vss comparator_preamp",
+                      "VA a 0 PULSE(0 1 1n 0.1n 0.1n 1n 10n)", "VSS vss 0 0", "XDUT a vss comparator_slice",
                       ".tran 10p 2n", ".control", "run", stress.probe_text(cell), ".endc", ".end", ""])
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / "cells.spice").write_text(subcircuit + "\n")
@@ -114,7 +114,7 @@ def test_largest_device_is_picked_in_both_orders(tmp_path, reverse, data, device
 def test_netlist_device_without_a_probe_fails(tmp_path, old, new, missing):
     folder = run_folder(tmp_path)
     rewrite(folder / "cells.spice", old, new)
-    with pytest.raises(AbbrixError, match=re.escape(f"1 devices of comparator_preamp have no probe across: {missing}")):
+    with pytest.raises(AbbrixError, match=re.escape(f"1 devices of comparator_slice have no probe across: {missing}")):
         stress.measure(folder)
 
 
@@ -175,8 +175,8 @@ def test_empty_probe_list_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("Cw0 A B 1e-15", "D1 A B dnwell", "no device that the stress measure knows"),
     ("XCA A C cap_cmim w=5u l=5u", "XCA A cap_cmim w = 5u", "can't read the terminals"),
-    (".subckt comparator_preamp", ".subckt other_cell", "no subcircuit comparator_preamp"),
-    (".ends comparator_preamp", "", "has no .ends")])
+    (".subckt comparator_slice", ".subckt other_cell", "no subcircuit comparator_slice"),
+    (".ends comparator_slice", "", "has no .ends")])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
     folder = run_folder(tmp_path)
     rewrite(folder / "cells.spice", old, new)

@@ -25,7 +25,7 @@ VREFH vrefh 0 {vrefl+64*lsb}
 XARRAY vrefl vrefh vcm v0 pd aze azp amp t1 t32 t63 0 array_load
 VIN vin_s 0 {vrefl+32*lsb+3.9m}
 RIN vin_s vin 250
-XDUT vdd 0 vin t32 t32 vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+XDUT vdd 0 vin t32 t32 vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_slice
 .tran 5p {(nconv+1)*next}
 .control
 run

@@ -61,7 +61,7 @@ RIN vin_s vin 250
 RREF vref_s vref 250
 RREFD vrefd_s vrefd 250
 
-XDUT vdd 0 vin vref vrefd vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator_preamp
+XDUT vdd 0 vin vref vrefd vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_slice
 
 .csparam dv={dv} t_aze={t_aze} t_az={t_az} hold={hold}
 .csparam m1={m1} m2={m2} m3={m3} m4={m4}
@@ -70,7 +70,7 @@ XDUT vdd 0 vin vref vrefd vbn vcm vcml v0 pd az aze azp amp p n lp ln comparator
 * waveforms and schedule for the post script
 .control
 run
-let diff = v(p) - v(n)
+let diff = v(xdut.p) - v(xdut.n)
 let x = v(xdut.x)
 let y = v(xdut.y)
 let inp = v(xdut.inp)

@@ -1,3 +1,3 @@
 * made-up committed view for the datasheet tests
-.subckt comparator_preamp inp inn outp outn vdd vss
+.subckt comparator_slice inp inn outp outn vdd vss
 .ends

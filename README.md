@@ -1,8 +1,8 @@
 # abbrix
 
-abbrix sizes and draws the front of an ADC-based wireline receiver on open PDKs. The first block is the comparator slice of a 6-bit flash ADC, built on the power-on/off scheme of "A Power Scalable 6-bit 1.2GS/s Flash ADC with Power on/off Track-and-Hold and Preamplifier" (Section III.B). This release holds its two-stage auto-zeroed preamplifier (`comparator_preamp`) on IHP SG13G2 at 1.2 V and 500 MS/s. The rest of the slice and the SKY130 kit are still open; `signoff/pending` lists them.
+abbrix sizes and draws the front of an ADC-based wireline receiver on open PDKs. The first block is the comparator slice of a 6-bit flash ADC, built on the power-on/off scheme of "A Power Scalable 6-bit 1.2GS/s Flash ADC with Power on/off Track-and-Hold and Preamplifier" (Section III.B). This release holds the whole slice (`comparator_slice`) on IHP SG13G2 at 1.2 V and 500 MS/s: the two-stage auto-zeroed preamplifier with its input switches, the StrongARM latch and the NAND SR latch that holds Q. The SKY130 kit is still open, and `signoff/pending` lists it with every figure not met yet.
 
-abbrix measures its own gm/ID tables in ngspice, sizes the preamplifier and its bias cell on them, confirms the gain by a simulation of the sized schematic, and writes the SPICE netlists, the phase times and the GDS. The design is described in `doc/`.
+abbrix measures its own gm/ID tables in ngspice, sizes the slice and its bias cell on them, confirms the gain by a simulation of the sized schematic, and writes the SPICE netlists, the phase times, the GDS and the LEF. The design is described in `doc/`.
 
 ## On a fresh machine
 
@@ -14,7 +14,7 @@ Pass the tests (pytest, then sign-off of each kit):
 
     make test
 
-`make` runs `python3 -m abbrix build --kit sg13g2`, which prints how many ngspice runs the gm/ID sweeps made and how long they took, then the sized figures and the files it wrote. In a run of `.ci/run` on a clean clone of commit 8fd9529, held to two cores, the sweeps made 14 runs in 14 s on two workers and the whole build took 40 s, and the whole run 8 min 10 s. When the tables in `build/` are still current they are reused, with no ngspice run. `make update-views` copies the small views of a build (netlists and the sizing report) to `views/`, where they are committed and held against every new build.
+`make` runs `python3 -m abbrix build --kit sg13g2`, which prints how many ngspice runs the gm/ID sweeps made and how long they took, then the sized figures and the files it wrote. In a run of `.ci/run` on a clean clone of commit 8fd9529, held to two cores, the sweeps made 14 runs in 14 s on two workers and the whole build took 40 s, and the whole run 8 min 10 s. When the tables in `build/` are still current they are reused, with no ngspice run. `make update-views` copies the small views of a build (netlists, the LEF and the sizing report) to `views/`, where they are committed and held against every new build.
 
 ## Needed tools
 
@@ -34,16 +34,17 @@ Pass the tests (pytest, then sign-off of each kit):
 |---|---|
 | `abbrix gmid --kit K` | the gm/ID tables in `build/K/gmid.npz` |
 | `abbrix size --kit K` | the sizing (`build/K/sizing.json`), its report and the netlists, without layout; it removes the GDS of an earlier sizing |
-| `abbrix views --kit K` | netlists, phase times and GDS from the saved sizing, with no new sizing |
+| `abbrix views --kit K` | netlists, phase times, GDS and LEF from the saved sizing, with no new sizing |
 | `abbrix build --kit K` | all of the above |
 
 ## Benches
 
-Every bench in `benches/` drives the phases through inverters of kit transistors and runs the bias cell (`comparator_bias`) from its own supply. The bias cell carries the reset charge of the other 62 slices of the array through the fixture `array_load`, which abbrix writes into `build/K/bench_cells.spice` with the 64-segment reference ladder. The power-on and energy benches take VREF and VREFD from the ladder's taps.
+Every bench in `benches/` drives the phases through inverters of kit transistors and runs the bias cell (`comparator_bias`) from its own supply. The bias cell carries the reset charge of the other 62 slices of the array through the fixture `array_load`, which abbrix writes into `build/K/bench_cells.spice` with the 64-segment reference ladder. The decision, power-on and energy benches take VREF and VREFD from the ladder's taps.
 
 | bench | prints |
 |---|---|
-| gain | the static gain from VIN to P, N |
+| decide | wrong decisions and decisions judged, with VIN 3.9 mV above and below thresholds 1, 32 and 63, each after a conversion at either end of the range |
+| gain | the static gain from VIN to the preamplifier output (P, N inside the slice) |
 | powerdown | the slice VDD current 20 ns into the powered-down state, after a conversion |
 | poweron | the time until P - N holds 90% of its static value, at thresholds 1, 32 and 63 |
 | energy | the energy per conversion from the slice VDD, the bias lines and the phase inputs, at VDD |
@@ -55,7 +56,7 @@ After `make test`, `python3 doc/crossings.py sg13g2` runs the powered-down bench
 
 ## Device voltage
 
-The row `device_voltage` holds the voltage across every pair of terminals of every preamplifier device, MIM capacitors included, to 1.5 V at the highest supply (1.32 V). The limit is the maximum drain-source voltage in the header of the low-voltage (lv) MOS transistors in the kit's model library SG13G2_dev (PSP 103.6, revision 200310).
+The row `device_voltage` holds the voltage across every pair of terminals of every slice device, MIM capacitors included, to 1.5 V at the highest supply (1.32 V). The limit is the maximum drain-source voltage in the header of the low-voltage (lv) MOS transistors in the kit's model library SG13G2_dev (PSP 103.6, revision 200310).
 
 ## Pending rows of our own
 
