@@ -266,7 +266,7 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
 
     made_by = (f"`signoff run signoff/slice_{kit}.toml` (signoff {field(report, ('version',), report_path)}) "
                f"on commit {short}")
-    lines = [f"# Comparator preamplifier on {kit}: datasheet", "",
+    lines = [f"# Comparator slice on {kit}: datasheet", "",
              f"Written by `doc/datasheet.py` from the run {made_by}, which ended {field(report, ('verdict',), report_path)}. "
              "Regenerate it after a run; do not edit it.", "",
              "## Specification rows", "", table, ""]
@@ -300,6 +300,15 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
                   "conversion at the other end of the range.", "",
                   row("corner", "t90 (ns)"), row("---", "---")]
         lines += [row(name, f"{value('power_on', name):.3f}") for name in fault_db]
+        lines.append("")
+
+    # decisions at every corner, where the bench ran
+    if "decision" in about and not table_row("decision")["Status"].startswith("not measured"):
+        lines += ["## Decisions by corner", "",
+                  "The decision bench on the extracted netlist: VIN 3.9 mV above and below thresholds 1, 32 and 63 of the "
+                  "loaded ladder, each trial after a conversion at the bottom and one at the top of the range.", "",
+                  row("corner", "wrong decisions", "decisions judged"), row("---", "---", "---")]
+        lines += [row(name, f"{value('decision', name):.0f}", f"{value('decision_trials', name):.0f}") for name in fault_db]
         lines.append("")
 
     # energy by part at tt, where the bench ran

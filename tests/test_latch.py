@@ -116,22 +116,23 @@ XL vdd 0 lp ln lat q qb sn rn latch_alone
 """
 
 
-def test_decision_time_agrees_with_ngspice(tmp_path):
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "sf_low", "ss_cold"])
+def test_decision_time_agrees_with_ngspice(tmp_path, corner):
     sizing = saved()
     work = designer()
-    tt = work.spec.nominal
+    where = work._corner(corner)
     names = [name for name in sizing.devices if name[:2] in ("LI", "LT", "LC", "LR") or name[:2] in ("QP", "QF", "QN", "QM")]
     cell = netlist.slice_cell(sizing)
     devices = tuple(device for device in cell.devices if device.name in names)
     alone = Cell("latch_alone", LATCH_PORTS, devices)
     c = work.choices
     wiring = {"SN": c.wiring_latch, "RN": c.wiring_latch, "Q": c.latch_load, "QB": c.latch_load}
-    predicted = sizing.latch[tt.name]
-    vdd = tt.vdd
-    text = "\n".join([*SG13G2.models.lines(tt.process, tt.cap), f".temp {tt.temp:g}",
+    predicted = sizing.latch[where.name]
+    vdd = where.vdd
+    text = "\n".join([*SG13G2.models.lines(where.process, where.cap), f".temp {where.temp:g}",
                       netlist.spice(SG13G2, alone, wiring=wiring),
                       BENCH.format(step=predicted["step"], vcml=c.vcml_fraction * vdd, vdd=vdd, half=vdd / 2)])
-    log = ngspice.run(tmp_path / "latch", "* latch alone at tt\n" + text, SG13G2.models.spiceinit())
+    log = ngspice.run(tmp_path / "latch", f"* latch alone at {corner}\n" + text, SG13G2.models.spiceinit())
     measured = {name: float(value) for name, value in re.findall(r"^(t_set|t_decide)\s*=\s*([-+\d.eE]+)", log, re.M)}
     assert set(measured) == {"t_set", "t_decide"}, log[-2000:]
     for key in ("t_set", "t_decide"):

@@ -1,6 +1,6 @@
-# The comparator preamplifier
+# The comparator slice
 
-The preamplifier is the two-stage, auto-zeroed amplifier in front of the latch of each comparator slice. Stage 1 is an NMOS pair (M1, M2) on an NMOS tail (MT). Its loads are PMOS, a diode (ML1, ML2) in parallel with one half of a cross-coupled pair (MX1, MX2), so the output level of X and Y sets itself. Stage 2 is a PMOS pair (M3, M4) with its sources at VDD and its gates on X and Y, so each device mirrors the stage-1 diode on its side. Its loads are NMOS, built the same way (MN1, MN2 and MY1, MY2). The stage-2 outputs P and N are the preamplifier output, labelled in the layout, and drive the latch inputs LP and LN through COUT.
+The slice (`comparator_slice`) holds the preamplifier, the StrongARM latch on its output capacitors and the NAND SR latch that holds Q. The preamplifier is the two-stage, auto-zeroed amplifier in front of the latch. Stage 1 is an NMOS pair (M1, M2) on an NMOS tail (MT). Its loads are PMOS, a diode (ML1, ML2) in parallel with one half of a cross-coupled pair (MX1, MX2), so the output level of X and Y sets itself. Stage 2 is a PMOS pair (M3, M4) with its sources at VDD and its gates on X and Y, so each device mirrors the stage-1 diode on its side. Its loads are NMOS, built the same way (MN1, MN2 and MY1, MY2). The stage-2 outputs P and N are the preamplifier output, labelled in the layout, and drive the latch inputs LP and LN through COUT.
 
 The input capacitors CIN1 and CIN2 couple the input plates INP and INN to the gates GP and GN. The cell switches its own plates. The positive plate goes to V0 (SV1), to the tap VREF (SR1) or to VIN (SI1), and the negative plate has identical switches, all three on V0 and VREFD, so that both halves inject the same charge. While PD is high, S1 and S2 hold both gates at VSS, the pair is cut off, and the loads pull X and Y up until M3 and M4 cut off too. There is no switch in series with a current source.
 
@@ -17,8 +17,10 @@ The input capacitors CIN1 and CIN2 couple the input plates INP and INN to the ga
 | AZ, AZE | auto-zero, and its early-falling copy for the gate reset |
 | AZP | high holds the plates on V0 |
 | AMP | high connects VIN |
-| P, N | preamplifier output |
-| LP, LN | latch inputs, behind COUT |
+| LAT | latch strobe |
+| Q, QB | decision, Q high when VIN is above VREF |
+
+The preamplifier output P, N and the latch inputs LP, LN behind COUT are inner nets of the slice, labelled in the layout for the benches.
 
 The complements of the phases are made by inverters inside the cell, and a NOR of AZP and AMP makes TAP, which connects the plates to their taps while neither is high.
 
@@ -31,8 +33,9 @@ The complements of the phases are made by inverters inside the cell, and a NOR o
 | AZE falls | t_aze | SZ opens with both plates on their taps and both gates on VCM |
 | AZ falls | t_az | the stored output offset is held on COUT |
 | AMP rises | t_amp | the positive plate moves from VREF to VIN |
-| LAT rises | t_lat | the latch takes P and N |
+| LAT rises | t_lat | the latch compares LP and LN, and the SR latch takes its decision |
 | PD rises, AMP falls, AZP rises | t_pd | the gates go back to VSS, the plates to V0, and EQX and EQP clear the decision |
+| LAT falls | t_latf | the latch resets, and the SR latch holds Q until the next decision |
 
 The plates sit on V0 while SZ lifts the gates, so the charge CIN VCM of the gate reset comes from V0 and not from the ladder. Each tap then delivers only CIN (VREF - V0), which is small near mid-scale where the ladder is weakest and sums to about zero over the array. What must be exact is the plate level when SZ opens, because any difference from VREF is stored as offset. The charge that the VIN switch injects later only moves the gate with the plate, and it has settled by LAT.
 
@@ -115,7 +118,7 @@ The candidate for the next attempt is the shared pre-charge in each slice with a
 
 `abbrix size` sets the design at the typical corner from the kit's sizing choices (`abbrix/kits/sg13g2.py`) and then solves every corner and crossing again on the gm/ID tables with the same widths. The currents are chosen for settling, not from a share of the energy row. The devices are sized for 565 uA in the tail and 190 uA in stage 2, which the solved typical point carries as 516 and 176 uA. The input pair sits at gm/ID 11, the tail at 19 and the stage-1 loads at 13.3. At 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, at every corner and crossing, and that keeps the loads in moderate inversion. The stage-2 loads sit at gm/ID 6.75 with 0.18 um length, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
 
-The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands 0.7 dB above the gain row, and r2 is fixed at 0.755. The least gain is at ss_hot_bcs, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the junctions and overlaps of S1 and SZ as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
+The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands 0.25 dB above the gain row on the sized schematic, and r2 is fixed at 0.755. The target was 0.7 dB for the preamplifier alone. In the layout of the whole slice the gate tracks pass closer to the stage outputs, and the extraction of the first slice layout read 0.8 dB above the schematic at ss_hot_bcs (25.69 against 24.88 dB), where the preamplifier's had read 0.35 dB above it. The coupling from P and N back to the gates is positive feedback, and it is not the same on both halves (1.02 fF from GN to N against 0.46 fF from GP to P). With the old target half_second_pair left 24.14 dB, so the gain row no longer caught it. The lower target puts the extracted worst corner back about 1.2 dB above the row, where it was before. The least gain is at ss_hot_bcs, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the junctions and overlaps of S1 and SZ as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
 
 CIN is 180 fF, above the 60 to 100 fF that the speed study proposed. With CIN at 100 fF or less, no sizing that we found held the gain row at ss_hot_bcs, the caught fault and the offset-range check together: the smaller divider asks for more stage gain, and four sigma of the raw offset times that gain no longer fits the linear range of stage 2. A random and then a local search over the currents, densities, load ratios, CIN and switch widths, run on the tables, found sizings that pass every check that stops the build only with CIN between about 175 and 210 fF, and this one is the fastest of them.
 
@@ -131,15 +134,25 @@ The phase table comes from the sizing at the slowest of the specification's corn
 | AZE falls | both plates within 0.25 mV of VREF (a quarter of the check's bound) and both gates within 20 mV of VCM at thresholds 1, 32 and 63, or the storage of all but 1.5 mV of the raw offset, whichever is later |
 | AZ falls | half the AZE-to-AMP gap after AZE |
 | AMP (VIN connected) | 150 ps after AZE, so that SZ has opened |
-| LAT rises | once the amplify step has settled to 90% at the slowest corner |
-| PD rises | 60 ps after LAT, once the latch has taken its input |
-| LAT falls | 120 ps after LAT rises |
+| LAT rises | once the amplify step has settled to 90% and the plate has settled to VIN within 1%, at the slowest corner |
+| PD rises | 400 ps after LAT, once the latch outputs are past half the supply |
+| LAT falls | 600 ps after LAT rises, once Q is held |
 
 The conversion ends when LAT falls or, if later, once the powered-down state is ready for the next one: S1 and S2 have pulled the gates to a quarter of VCM, the equalizers have brought a full decision to 1 mV at the input, and the V0 switches have brought the plates back within 1 mV of V0. The last one decides. When S1 pulls a gate down, CIN kicks its plate by most of the gate's fall, and after a full-scale input the two halves are kicked apart by several hundred mV. A plate that is still off V0 at the next power-on edge lifts its gate differently from the other half, and the stages are still recovering from that when AZ falls. Before this term was in the phase table, the power-on bench saw conversions entered from the bottom of the range amplify the wrong way.
 
 The conversion must end 10% before the next power-on edge. The sizing stops when the phases are out of order, and it writes the end of the conversion into its report. This sizing ends at 4.25 ns, past the 1.8 ns that the period leaves, so the miss is listed in the report and on `signoff/pending`, and the benches that run conversions back to back wait for the end of the previous one.
 
 The plates are timed to a quarter of their bound, because on the extracted netlist the power-on bench found them up to 4 mV from VREF when AZE fell on a phase table that the model had timed to 1 mV. With the margin they were within 0.93 mV at every corner in the run on commit 12fee91.
+
+## Latch
+
+The latch is a StrongARM stage. Its input pair LI1, LI2 sits on LP and LN, on a tail LT that LAT switches, and the cross-coupled inverters (LCN, LCP) stand on the pair's drains LDP and LDN. While LAT is low four small PMOS (LRS, LRD) hold both outputs SN, RN and both inner nodes at VDD. When LAT rises the side with the higher input pulls its output down first, the cross-coupled pair regenerates, and the falling output (SN when VIN is above VREF) sets the NAND SR latch, which holds Q through the reset that follows.
+
+The input pair fills the share of COUT's load that the sizing allows for the latch (6 fF, with SL's drain), which is 3.1 um at the least length. The rest of the latch is drawn at a scale of the kit's unit widths, the least scale at which the table model sets both outputs past half the supply within 80% of the time from LAT to PD, and holds Q within 80% of the time to LAT falling, at every corner and crossing. The first window matters because PD rises at its end, and the falling stage-2 outputs then pull both latch inputs down through COUT, which starves the input pair before the low output is down. The model takes the latch input as the predicted gain times a quarter LSB, 90% settled and divided by COUT over its load, integrates the pair's current on the inner and output nodes until the PMOS of the cross-coupled pair turn on, and then regenerates with the NMOS of the pair at that level.
+
+The outputs of the latch are long nets in this layout, because the placer puts the latch devices in the same rows as the preamplifier. An extraction of the first slice layout put 27 fF of wiring on SN and RN and 20 fF on Q and QB, and the kit's choices now take those figures. With them the windows grew from 60 and 120 ps to 400 and 600 ps, and the scale is 3. ngspice on the sized latch alone, with the same wiring and the same input step, takes 1.4 to 1.5 times as long as the model at tt, ss_hot and sf_low and 0.8 to 1.1 times at the ss_cold crossing, and it stays within both windows everywhere (`tests/test_latch.py` holds the ratio between 0.6 and 1.6). The decision bench on the extracted slice decides.
+
+The latch's own offset is not stored by auto-zero, because the latch inputs sit on VCML while the offset is stored. Referred to the input it is divided by the preamplifier gain and the COUT divider. The offset budget of the sizing does not count it yet.
 
 ## The reset
 
