@@ -82,16 +82,19 @@ def preamp_cell(sizing) -> Cell:
                 probes=("X", "Y", "GP", "GN", "TAIL", "INP", "INN"))
 
 
+def _adder(sized, devices, supply):
+    """A function that adds one sized MOS to devices, its body on VSS or on the supply."""
+    def mos(name, kind, drain, gate, source):
+        w, l, fingers = sized[name]
+        devices.append(Mos(name, kind, drain, gate, source, "VSS" if kind == "nmos" else supply, w, l, fingers))
+    return mos
+
+
 def slice_cell(sizing) -> Cell:
     """The preamplifier, the StrongARM latch on its outputs' capacitors and the NAND SR latch that holds Q."""
-    d = sizing.devices
     preamp = preamp_cell(sizing)
     devices = []
-
-    def mos(name, kind, drain, gate, source):
-        w, l, fingers = d[name]
-        bulk = "VSS" if kind == "nmos" else "VDD"
-        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+    mos = _adder(sizing.devices, devices, "VDD")
 
     # StrongARM latch, reset while LAT is low; SN falls when VIN is above VREF
     mos("LT", "nmos", "LS", "LAT", "VSS")
@@ -124,11 +127,7 @@ def bias_cell(sizing) -> Cell:
     current."""
     d = sizing.devices
     devices = []
-
-    def mos(name, kind, drain, gate, source):
-        w, l, fingers = d[name]
-        bulk = "VSS" if kind == "nmos" else "VDDB"
-        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+    mos = _adder(d, devices, "VDDB")
 
     def caps(name, top, bottom):
         side, count = sizing.caps[name]
@@ -187,11 +186,7 @@ def _drive(prefix, line, reference, sinks, d):
     each wider on one side by the drive's skew, feed paths onto large devices that stay off until the line is a few
     tens of mV off the reference, the source below it and the sink above it."""
     devices = []
-
-    def mos(name, kind, drain, gate, source):
-        w, l, fingers = d[name]
-        bulk = "VSS" if kind == "nmos" else "VDDB"
-        devices.append(Mos(name, kind, drain, gate, source, bulk, w, l, fingers))
+    mos = _adder(d, devices, "VDDB")
 
     def pair(name):
         # small sinks keep both diodes conducting, so that no mirror starts from cut-off when the line turns
