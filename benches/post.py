@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abbrix import AbbrixError, energy, poweron, stress  # noqa: E402
+from abbrix import AbbrixError, decide, energy, poweron, stress  # noqa: E402
 
 
 def figures(measure):
@@ -19,7 +19,8 @@ def peak(folder):
     return [f"vmax_v = {found.volts:.6g}", f"note: the largest is across {found.probe}, at {found.time * 1e9:.4g} ns"]
 
 
-BENCHES = {"poweron": figures(poweron.measure), "energy": figures(energy.measure), "stress": peak}
+BENCHES = {"poweron": figures(poweron.measure), "energy": figures(energy.measure), "stress": peak,
+           "decide": figures(decide.measure)}
 
 
 def main(arguments) -> int:
