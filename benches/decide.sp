@@ -78,7 +78,10 @@ XDUT vdd 0 vin vref vref vbn vcm vcml v0 pd az aze azp amp lat q qb comparator_s
 .csparam r1={e1+next+look} r2={e2+next+look} r3={e3+next+look} r4={e4+next+look}
 .csparam r5={e5+next+look} r6={e6+next+look} r7={e7+next+look} r8={e8+next+look}
 .csparam r9={e9+next+look} r10={e10+next+look} r11={e11+next+look} r12={e12+next+look}
-.tran 5p {e12 + 2*next}
+* The step is bounded at 20 ps, not the 5 ps of the other benches: at tt on
+* the extracted slice both gave the same twelve decisions, and 20 ps took a
+* third of the time.
+.tran 20p {e12 + 2*next}
 
 * waveforms and schedule for the post script
 * The latch inputs and the tap are written too, for a look at a wrong decision.

@@ -1,4 +1,4 @@
-# Sizing of the comparator preamplifier on sg13g2
+# Sizing of the comparator slice on sg13g2
 
 Written by `abbrix size` from the gm/ID tables; regenerate it, do not edit it.
 
@@ -237,6 +237,21 @@ Input-referred, in mV. The first three parts are random and add in quadrature, t
 | ss_hot_bcs | 0.014 | 0.001 | 0.379 | 1.000 | 19.416 | 20.795 |
 
 Over all 63 taps, the largest deviation at LAT is 25.5 mV, at fs_low.
+
+## Latch
+
+The StrongARM latch and the SR latch are drawn at 3 times the kit's unit widths, the least that sets both latch outputs past half the supply within 80% of the 400 ps from LAT to PD, and holds Q within 80% of the 600 ps from LAT rising to LAT falling, at every corner and crossing. The latch input step is the predicted gain times a quarter LSB, 90% settled, through COUT onto the latch input.
+
+| corner | input step (mV) | pair current (uA) | integration (ps) | tau (ps) | outputs set (ps) | SR latch (ps) | Q held (ps) | state |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 55.7 | 674 | 36 | 30 | 98 | 99 | 198 | met |
+| ss_hot | 50.5 | 351 | 67 | 57 | 176 | 159 | 336 | met |
+| ff_cold | 56.8 | 1154 | 20 | 18 | 63 | 66 | 130 | met |
+| sf_low | 53.2 | 395 | 57 | 47 | 142 | 125 | 267 | met |
+| fs_low | 50.5 | 522 | 50 | 50 | 140 | 120 | 260 | met |
+| ss_hot_bcs | 45.3 | 351 | 67 | 57 | 183 | 159 | 342 | met |
+| ss_cold | 52.7 | 319 | 94 | 172 | 315 | 149 | 464 | met |
+| ff_hot_low | 49.3 | 579 | 26 | 26 | 94 | 104 | 199 | met |
 
 ## Phase times
 
