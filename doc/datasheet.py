@@ -132,6 +132,9 @@ def energy_parts(run, energies, sizing, sizing_path):
             fail(f"{path} gives e_pj {figures[name]['e_pj']:g}, but the run's table {energies[name]:g}")
     predicted = {key: number(sizing, ("energy", key), sizing_path) * 1e12
                  for key in ("static", "recharge", "nodes", "switches", "total")}
+    latch = ""
+    if "latch" in (sizing.get("energy") or {}):
+        latch = f"{number(sizing, ('energy', 'latch'), sizing_path) * 1e12:.2f} pJ in the latch and the SR latch, "
     typical = figures["tt"]
     corners = " and at the worst corner, " + worst if worst != "tt" else ", which is also the worst corner"
     lines = ["## Energy per conversion by part", "",
@@ -143,11 +146,11 @@ def energy_parts(run, energies, sizing, sizing_path):
              "over the measured conversions at tt.", "",
              row("part", *(f"bench at {name} (pJ)" for name in shown)), row(*["---"] * (len(shown) + 1))]
     lines += [row(label, *(f"{figures[name][key]:.3f}" for name in shown)) for label, key in ENERGY_PARTS]
-    lines += ["", "The slice VDD feeds both stages and the slice's own inverters that drive the switch gates, so the "
+    lines += ["", "The slice VDD feeds both stages, the latch and the slice's own inverters that drive the switch gates, so the "
               "bench does not split it. The sizing's hand calculation at tt, which takes t_pd as the on-time, puts "
               f"{predicted['static'] + predicted['nodes']:.2f} pJ in the stages ({predicted['static']:.2f} pJ of static "
               f"current and {predicted['nodes']:.2f} pJ on the stage nodes), {predicted['switches']:.2f} pJ in the switch "
-              "and inverter gates, some of which the phase inputs drive, and "
+              f"and inverter gates, some of which the phase inputs drive, {latch}and "
               f"{predicted['recharge']:.2f} pJ in the recharge of the gates from VCM, {predicted['total']:.2f} pJ in all.",
               ""]
     return lines

@@ -22,11 +22,11 @@ This table follows each finding against the plan of the comparator slice to the 
    * - L3
      - A VIN switch sized for the settling (a transmission gate, see P5); the decision and power-on benches run after conversions at both ends of the range.
      - The input-switch check, the decision bench and the power-on bench.
-     - Input-switch check done: the VIN step must settle to 1% within the amplify window at thresholds 1, 32 and 63, with cases at 1.01 and 0.99 of the window, and ``input_time`` agrees with an ngspice transient of the same network within 1%. The power-on bench enters threshold 1 from the top of the range, 63 from the bottom and 32 from both. At the ss_cold crossing the check misses at threshold 32, which the sizing report lists. The decision bench (``benches/decide.sp``) enters each of its twelve trials from a conversion at the bottom or the top of the range, and its row misses (see R1).
+     - Input-switch check done: the VIN step must settle to 1% within the amplify window at thresholds 1, 32 and 63, with cases at 1.01 and 0.99 of the window, and ``input_time`` agrees with an ngspice transient of the same network within 1%. LAT now also waits for that settling where it is slower than the stages. The power-on bench enters threshold 1 from the top of the range, 63 from the bottom and 32 from both. At the ss_cold crossing the check misses at threshold 32, which the sizing report lists. The decision bench (``benches/decide.sp``) runs on the whole slice and enters each of its twelve trials from a conversion at the bottom or the top of the range. In the sign-off run on commit 933faf5 every trial below a threshold decided right after either entry at four corners, and the misses are the trials that R1 explains. The row stays on ``signoff/pending``.
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
-     - Done for the preamplifier with its input switches. On the extracted netlist the gain row holds at all six corners, least 24.92 dB at ss_hot_bcs (the smallest capacitors), and half_second_pair takes ss_hot_bcs to 23.52 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
+     - Done for the whole slice. On the extracted netlist of the sign-off run on commit 933faf5 the gain row holds at all six corners, least 25.24 dB at ss_hot_bcs (the smallest capacitors), and half_second_pair takes ss_hot_bcs to 23.70 dB, so sign-off catches it (``doc/datasheet_sg13g2.md`` names the run).
    * - L5
      - Every bench runs the bias cell from its own supply.
      - The powered-down bench at tt and the fault open_s1_powerdown.
@@ -58,7 +58,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - B3
      - The clean and the faulted gain are confirmed by simulation and both margins stated.
      - The fault half_second_pair in sign-off and the comparison of O3.
-     - Done. The sizing aims the worst corner 0.7 dB above the row. The sized schematic gave 24.61 dB clean and 23.24 dB with M3 and M4 halved, and the extracted netlist 24.92 and 23.52 dB, so the clean worst corner clears the row by 0.92 dB and the faulted one misses it by 0.48 dB.
+     - Done. The sizing aims the worst corner of the sized schematic 0.25 dB above the row. In the slice's layout the gate tracks couple to the stage outputs more than in the preamplifier's, and the extraction reads about 0.8 dB above the schematic, where it read 0.35 dB above before, so the aim came down from 0.7 dB. The sized schematic gave 24.46 dB clean and 23.07 dB with M3 and M4 halved, and the extracted netlist 25.24 and 23.70 dB, so the clean worst corner clears the row by 1.24 dB and the faulted one misses it by 0.30 dB.
    * - B4
      - One real bench timed per kit and the CI sum written from it.
      - The time of each sign-off group in the closing note.
@@ -90,11 +90,11 @@ This table follows each finding against the plan of the comparator slice to the 
    * - R1
      - Both plates rest on V0 while SZ lifts the gates and go to their taps at t_tap, so each tap delivers only CIN (VREF - V0).
      - The reset check with the plates on V0 until t_tap, the ladder model of the array, and the decision bench at tap 32 on it.
-     - Bench part done: the fixture ``array_load`` gives the benches a 64-segment ladder (250 ohm from the middle tap) with the other 62 slices on it, and the power-on and energy benches take VREF and VREFD from it. The sizing solves the same network, and the reset check on the loaded ladder misses: the array's common charge, at t_tap and again when SZ opens, moves tap 32 by about 23 mV at LAT in the model and 44 mV in the fixture at tt, and the plates are up to 20 mV from their ideal taps when AZE falls. ``tests/test_ladder_ngspice.py`` holds the model to the fixture within 20% before AZE falls and lists the middle tap at LAT as a miss. The decision bench picks taps 1, 32 and 63 of the same fixture, and there tap 32 sits 34 to 57 mV above its level at LAT on the extracted netlist, so VIN 3.9 mV above it decides low. On the extracted netlist the latch does not flip Q between t_lat and t_latf either, and the bench counts 6 errors in 12 trials at five corners and 4 at ff_cold. The misses stand on ``signoff/pending``.
+     - Bench part done: the fixture ``array_load`` gives the benches a 64-segment ladder (250 ohm from the middle tap) with the other 62 slices on it, and the decision, power-on and energy benches take VREF and VREFD from it. The sizing solves the same network, and the reset check on the loaded ladder misses: the array's common charge, at t_tap and again when SZ opens, moves tap 32 by about 23 mV at LAT in the model and 44 mV in the fixture at tt, and the plates are up to 20 mV from their ideal taps when AZE falls. ``tests/test_ladder_ngspice.py`` holds the model to the fixture within 20% before AZE falls and lists the middle tap at LAT as a miss. The decision bench runs the whole slice at taps 1, 32 and 63 of the fixture. In the sign-off run on commit 933faf5 tap 32 sat 46 to 57 mV above its level at LAT, so both trials 3.9 mV above it decided low at every corner, and the row misses with 4 or 5 of 12 trials wrong. ``tests/test_decide.py`` lists its wrong-side copy as a miss for the same reason (9 errors on the schematic, not 12). The misses stand on ``signoff/pending``.
    * - R3
      - Equalizers short X to Y (EQX, PMOS, since X and Y rise toward VDD once powered down) and P to N (EQP, NMOS, since P and N fall toward VSS) while PD is high.
      - The sizing's equalizer time, the power-on bench entered from a conversion at the other end of the range, and later the offset and decision benches.
-     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench runs every trial after a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong, and its row misses (see R1). The offset part comes with the offset bench.
+     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench enters every trial from a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong. In the sign-off run on commit 933faf5 the latch flipped Q whenever its input had the right sign, but at threshold 1 the entering conversion moved the reading by up to 9 mV (ss_hot, fs_low), so what the equalizers and the plates leave of a full-scale conversion is still seen at the input. The offset part comes with the offset bench.
    * - R2
      - The energy is budgeted as VDD (I1 + I2) t_ON plus every gate charge and the reset charge at VDD, judged at ff_cold, with three attempts beside those of the power-on row.
      - The energy bench at every corner, and its comparison with a hand calculation within 30%.

@@ -14,7 +14,7 @@ Pass the tests (pytest, then sign-off of each kit):
 
     make test
 
-`make` runs `python3 -m abbrix build --kit sg13g2`, which prints how many ngspice runs the gm/ID sweeps made and how long they took, then the sized figures and the files it wrote. In a run of `.ci/run` on a clean clone of commit 8fd9529, held to two cores, the sweeps made 14 runs in 14 s on two workers and the whole build took 40 s, and the whole run 8 min 10 s. When the tables in `build/` are still current they are reused, with no ngspice run. `make update-views` copies the small views of a build (netlists, the LEF and the sizing report) to `views/`, where they are committed and held against every new build.
+`make` runs `python3 -m abbrix build --kit sg13g2`, which prints how many ngspice runs the gm/ID sweeps made and how long they took, then the sized figures and the files it wrote. `doc/ci_time.md` gives the time of each step of `.ci/run` on a clean clone held to two cores. When the tables in `build/` are still current they are reused, with no ngspice run. `make update-views` copies the small views of a build (netlists, the LEF and the sizing report) to `views/`, where they are committed and held against every new build.
 
 ## Needed tools
 

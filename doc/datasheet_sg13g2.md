@@ -1,22 +1,22 @@
-# Comparator preamplifier on sg13g2: datasheet
+# Comparator slice on sg13g2: datasheet
 
-Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 6a8669b, which ended OPEN. Regenerate it after a run; do not edit it.
+Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 933faf5, which ended OPEN. Regenerate it after a run; do not edit it.
 
 ## Specification rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wrong decisions at 3.9 mV overdrive, above and below the lowest, middle and highest threshold, each after a full-scale step | at most 0 |  |  |  |  |  | not measured |
-| decisions that the decision bench judged | at least 12 |  |  |  |  |  | not measured |
+| wrong decisions at 3.9 mV overdrive, above and below the lowest, middle and highest threshold, each after a full-scale step | at most 0 | 5 |  | ss_hot | 4 | 5 | missed |
+| decisions that the decision bench judged | at least 12 | 12 |  | tt | 12 | 12 | met |
 | input-referred offset with auto-zero active, Monte Carlo mismatch | at most 3.9 |  | mV |  |  |  | not measured |
-| static preamplifier gain from the slice input to the preamplifier output | at least 24 | 25.228 | dB | ss_hot_bcs | 25.228 | 27.172 | met |
-| from the power-on edge until the preamplifier output holds 90% of its static gain times the input | at most 0.4 | 10.919 | ns | fs_low | 9.4833 | 10.919 | missed |
-| supply current while powered down | at most 1 | 0.50411 | uA | tt | 0.50411 | 0.50411 | met |
-| energy per decision at 500 MS/s, from the supply, bias lines and phase inputs | at most 1.5 | 6.8348 | pJ | ff_cold | 4.5192 | 6.8348 | missed |
+| static preamplifier gain from the slice input to the preamplifier output | at least 24 | 25.239 | dB | ss_hot_bcs | 25.239 | 27.089 | met |
+| from the power-on edge until the preamplifier output holds 90% of its static gain times the input | at most 0.4 | 12.314 | ns | fs_low | 9.7789 | 12.314 | missed |
+| supply current while powered down | at most 1 | 0.54401 | uA | tt | 0.54401 | 0.54401 | met |
+| energy per decision at 500 MS/s, from the supply, bias lines and phase inputs | at most 1.5 | 7.5307 | pJ | ff_cold | 5.0084 | 7.5307 | missed |
 | largest error of the predicted average power against simulation at three clock rates | at most 20 |  | % |  |  |  | not measured |
 | disturbance at the input node caused by the latch decision | at most 2 |  | mV |  |  |  | not measured (stretch) |
-| slice area | at most 1200 |  | um2 |  |  |  | not measured (stretch) |
-| largest voltage across any two terminals of any preamplifier device, over conversions with full-scale input steps at thresholds 1 and 63, at the highest supply | at most 1.5 | 1.7279 | V | sf_low vdd=1.32 | 1.7017 | 1.7279 | missed |
+| slice area | at most 1200 | 11772 | um2 | the bounding box of comparator_slice | 11772 | 11772 | missed (stretch) |
+| largest voltage across any two terminals of any slice device, over conversions with full-scale input steps at thresholds 1 and 63, at the highest supply | at most 1.5 | 1.7375 | V | sf_low vdd=1.32 | 1.7166 | 1.7375 | missed |
 
 Rows that name no bench yet belong to the parts of the slice that are not built; `signoff/pending` lists them.
 
@@ -26,31 +26,31 @@ The prediction comes from the gm/ID tables with the full gate node and the expec
 
 | corner | predicted (dB) | measured (dB) | predicted, M3 and M4 at half width (dB) |
 | --- | --- | --- | --- |
-| tt | 26.39 | 26.68 | 24.87 |
-| ss_hot | 25.32 | 25.76 | 23.94 |
-| ff_cold | 26.78 | 27.17 | 25.23 |
-| sf_low | 25.98 | 26.36 | 24.55 |
-| fs_low | 25.51 | 26.00 | 24.07 |
-| ss_hot_bcs | 24.70 | 25.23 | 23.32 |
+| tt | 25.87 | 26.61 | 24.35 |
+| ss_hot | 24.86 | 25.72 | 23.47 |
+| ff_cold | 26.22 | 27.09 | 24.68 |
+| sf_low | 25.47 | 26.28 | 24.04 |
+| fs_low | 25.02 | 25.96 | 23.58 |
+| ss_hot_bcs | 24.25 | 25.24 | 22.87 |
 
-On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench gave 24.87 dB, and 23.49 dB with M3 and M4 at half width (predicted 24.70 dB).
+On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench gave 24.46 dB, and 23.07 dB with M3 and M4 at half width (predicted 24.25 dB).
 
 ## Planted faults
 
 | fault | state | what sign-off saw |
 | --- | --- | --- |
-| open_s1_lvs | caught | caught by lvs:comparator_preamp: 34 nets in the layout, 33 in the schematic |
-| vcm_short_powerdown | caught | caught by spec:powerdown_current: 1357.34 uA (at most 1) at tt |
-| open_s1_powerdown | caught | caught by spec:powerdown_current: 681.043 uA (at most 1) at tt |
-| half_second_pair | caught | caught by spec:gain: 23.8003 dB (at least 24) at ss_hot_bcs |
+| open_s1_lvs | caught | caught by lvs:comparator_slice: 44 nets in the layout, 43 in the schematic |
+| vcm_short_powerdown | caught | caught by spec:powerdown_current: 1357.8 uA (at most 1) at tt |
+| open_s1_powerdown | caught | caught by spec:powerdown_current: 678.16 uA (at most 1) at tt |
+| half_second_pair | caught | caught by spec:gain: 23.7023 dB (at least 24) at ss_hot_bcs |
 
 ## Other predicted figures
 
 | figure | predicted | measured | row |
 | --- | --- | --- | --- |
-| powered-down current at tt, 20 ns after the edge | 0.41 uA | 0.50 uA | at most 1 uA |
-| power-on time, AMP plus 90% settling at the slowest corner | 3.210 ns | 10.919 ns at fs_low | at most 0.4 ns |
-| energy per conversion at tt | 4.80 pJ | 5.59 pJ | at most 1.5 pJ |
+| powered-down current at tt, 20 ns after the edge | 0.41 uA | 0.54 uA | at most 1 uA |
+| power-on time, AMP plus 90% settling at the slowest corner | 3.193 ns | 12.314 ns at fs_low | at most 0.4 ns |
+| energy per conversion at tt | 5.28 pJ | 6.17 pJ | at most 1.5 pJ |
 
 ## Power-on time by corner
 
@@ -58,27 +58,40 @@ The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 6
 
 | corner | t90 (ns) |
 | --- | --- |
-| tt | 10.117 |
-| ss_hot | 10.566 |
-| ff_cold | 10.021 |
-| sf_low | 9.483 |
-| fs_low | 10.919 |
-| ss_hot_bcs | 9.924 |
+| tt | 10.442 |
+| ss_hot | 11.185 |
+| ff_cold | 10.340 |
+| sf_low | 9.779 |
+| fs_low | 12.314 |
+| ss_hot_bcs | 10.377 |
+
+## Decisions by corner
+
+The decision bench on the extracted netlist: VIN 3.9 mV above and below thresholds 1, 32 and 63 of the loaded ladder, each trial after a conversion at the bottom and one at the top of the range.
+
+| corner | wrong decisions | decisions judged |
+| --- | --- | --- |
+| tt | 4 | 12 |
+| ss_hot | 5 | 12 |
+| ff_cold | 4 | 12 |
+| sf_low | 4 | 12 |
+| fs_low | 4 | 12 |
+| ss_hot_bcs | 4 | 12 |
 
 ## Energy per conversion by part
 
-The energy bench on the extracted netlist at tt and at the worst corner, ff_cold, over four conversions that follow two others, at a period of 4.248 ns. The bench stretches the period to the length of the conversion while the conversion does not fit the clock period. Each line's charge into the slice is counted at VDD, and a phase input counts while its driver pulls it up. The bias cell's standing draw of 23834 uW at tt is not part of the figure. VCM fell 3.7 mV over the measured conversions at tt.
+The energy bench on the extracted netlist at tt and at the worst corner, ff_cold, over four conversions that follow two others, at a period of 4.579 ns. The bench stretches the period to the length of the conversion while the conversion does not fit the clock period. Each line's charge into the slice is counted at VDD, and a phase input counts while its driver pulls it up. The bias cell's standing draw of 23399 uW at tt is not part of the figure. VCM fell 2.9 mV over the measured conversions at tt.
 
 | part | bench at tt (pJ) | bench at ff_cold (pJ) |
 | --- | --- | --- |
-| slice VDD | 4.358 | 5.409 |
-| reset, VCM and V0 | 0.525 | 0.554 |
+| slice VDD | 4.921 | 6.086 |
+| reset, VCM and V0 | 0.525 | 0.551 |
 | VCML | -0.000 | -0.000 |
 | VBN | 0.000 | -0.000 |
-| phase inputs | 0.711 | 0.873 |
-| total | 5.594 | 6.835 |
+| phase inputs | 0.729 | 0.894 |
+| total | 6.174 | 7.531 |
 
-The slice VDD feeds both stages and the slice's own inverters that drive the switch gates, so the bench does not split it. The sizing's hand calculation at tt, which takes t_pd as the on-time, puts 3.00 pJ in the stages (2.71 pJ of static current and 0.29 pJ on the stage nodes), 1.36 pJ in the switch and inverter gates, some of which the phase inputs drive, and 0.44 pJ in the recharge of the gates from VCM, 4.80 pJ in all.
+The slice VDD feeds both stages, the latch and the slice's own inverters that drive the switch gates, so the bench does not split it. The sizing's hand calculation at tt, which takes t_pd as the on-time, puts 3.28 pJ in the stages (2.99 pJ of static current and 0.29 pJ on the stage nodes), 1.36 pJ in the switch and inverter gates, some of which the phase inputs drive, 0.20 pJ in the latch and the SR latch, and 0.44 pJ in the recharge of the gates from VCM, 5.28 pJ in all.
 
 ## Attempts on the power-on and energy rows
 
@@ -247,12 +260,12 @@ The row holds at tt only. `doc/crossings.py` runs the same bench on the extracte
 
 | crossing | process | VDD (V) | temperature (C) | measured (uA) |
 | --- | --- | --- | --- | --- |
-| ff_hot_low | ff | 1.08 | 125 | 2.00 |
-| ff_hot_high | ff | 1.32 | 125 | 2.35 |
+| ff_hot_low | ff | 1.08 | 125 | 2.14 |
+| ff_hot_high | ff | 1.32 | 125 | 2.50 |
 
 ## Predicted misses
 
-- phases: the conversion ends at 4.248 ns, past 1.800 ns (10% spare in a period of 2 ns)
+- phases: the conversion ends at 4.578 ns, past 1.800 ns (10% spare in a period of 2 ns)
 - VCM droop: at tt 63 slices powering on pull VCM down 22.5 mV, over 20 mV
 - VCM droop: at tt VCM is back within 1 mV of its level 22.84 ns after the power-on edge, past the next edge at 2 ns
 - VCM droop: at ss_hot 63 slices powering on pull VCM down 23.5 mV, over 20 mV
@@ -269,10 +282,10 @@ The row holds at tt only. `doc/crossings.py` runs the same bench on the extracte
 - VCM droop: at ss_cold VCM is back within 1 mV of its level 20.47 ns after the power-on edge, past the next edge at 2 ns
 - VCM droop: at ff_hot_low 63 slices powering on pull VCM down 20.2 mV, over 20 mV
 - VCM droop: at ff_hot_low VCM is back within 1 mV of its level 25.70 ns after the power-on edge, past the next edge at 2 ns
-- power-on predicted at 3.210 ns against 0.4 ns
-- energy predicted at 4.80 pJ, without the 20% spare under 1.5 pJ
+- power-on predicted at 3.193 ns against 0.4 ns
+- energy predicted at 5.28 pJ, without the 20% spare under 1.5 pJ
 - at a crossing, reset: at ss_cold and threshold 32 the plates are 46.01 mV from VREF and the gates 3.0 mV from VCM when AZE falls
-- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4086 ps to settle to 1%, and the amplify window is 1010 ps
+- at a crossing, input switch: at ss_cold and threshold 32 the VIN step needs 4057 ps to settle to 1%, and the amplify window is 1000 ps
 - reset on the loaded ladder: at tt and threshold 1 the plates are 8.08 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at tt and threshold 32 the plates are 9.31 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at tt and threshold 63 the plates are 7.09 mV from the ideal tap when AZE falls
@@ -291,11 +304,11 @@ The row holds at tt only. `doc/crossings.py` runs the same bench on the extracte
 - reset on the loaded ladder: at ss_hot_bcs and threshold 1 the plates are 7.51 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at ss_hot_bcs and threshold 32 the plates are 6.29 mV from the ideal tap when AZE falls
 - reset on the loaded ladder: at ss_hot_bcs and threshold 63 the plates are 6.82 mV from the ideal tap when AZE falls
-- offset budget: at tt auto-zero leaves 24.22 mV at the input, of which the tap's deviation at LAT is 22.70 mV
-- offset budget: at ss_hot auto-zero leaves 23.55 mV at the input, of which the tap's deviation at LAT is 22.24 mV
-- offset budget: at ff_cold auto-zero leaves 24.09 mV at the input, of which the tap's deviation at LAT is 22.25 mV
-- offset budget: at sf_low auto-zero leaves 20.20 mV at the input, of which the tap's deviation at LAT is 18.82 mV
-- offset budget: at fs_low auto-zero leaves 26.09 mV at the input, of which the tap's deviation at LAT is 24.53 mV
-- offset budget: at ss_hot_bcs auto-zero leaves 20.64 mV at the input, of which the tap's deviation at LAT is 19.26 mV
+- offset budget: at tt auto-zero leaves 24.41 mV at the input, of which the tap's deviation at LAT is 22.89 mV
+- offset budget: at ss_hot auto-zero leaves 23.72 mV at the input, of which the tap's deviation at LAT is 22.42 mV
+- offset budget: at ff_cold auto-zero leaves 24.28 mV at the input, of which the tap's deviation at LAT is 22.45 mV
+- offset budget: at sf_low auto-zero leaves 20.35 mV at the input, of which the tap's deviation at LAT is 18.98 mV
+- offset budget: at fs_low auto-zero leaves 26.28 mV at the input, of which the tap's deviation at LAT is 24.73 mV
+- offset budget: at ss_hot_bcs auto-zero leaves 20.80 mV at the input, of which the tap's deviation at LAT is 19.42 mV
 
 The full sizing, with every device, operating point and check, is in `views/sg13g2/sizing.md`.

@@ -150,7 +150,7 @@ The latch is a StrongARM stage. Its input pair LI1, LI2 sits on LP and LN, on a 
 
 The input pair fills the share of COUT's load that the sizing allows for the latch (6 fF, with SL's drain), which is 3.1 um at the least length. The rest of the latch is drawn at a scale of the kit's unit widths, the least scale at which the table model sets both outputs past half the supply within 80% of the time from LAT to PD, and holds Q within 80% of the time to LAT falling, at every corner and crossing. The first window matters because PD rises at its end, and the falling stage-2 outputs then pull both latch inputs down through COUT, which starves the input pair before the low output is down. The model takes the latch input as the predicted gain times a quarter LSB, 90% settled and divided by COUT over its load, integrates the pair's current on the inner and output nodes until the PMOS of the cross-coupled pair turn on, and then regenerates with the NMOS of the pair at that level.
 
-The outputs of the latch are long nets in this layout, because the placer puts the latch devices in the same rows as the preamplifier. An extraction of the first slice layout put 27 fF of wiring on SN and RN and 20 fF on Q and QB, and the kit's choices now take those figures. With them the windows grew from 60 and 120 ps to 400 and 600 ps, and the scale is 3. ngspice on the sized latch alone, with the same wiring and the same input step, takes 1.4 to 1.5 times as long as the model at tt, ss_hot and sf_low and 0.8 to 1.1 times at the ss_cold crossing, and it stays within both windows everywhere (`tests/test_latch.py` holds the ratio between 0.6 and 1.6). The decision bench on the extracted slice decides.
+The outputs of the latch are long nets in this layout, because the placer puts the latch devices in the same rows as the preamplifier. An extraction of the first slice layout put 27 fF of wiring on SN and RN and 20 fF on Q and QB, and the kit's choices now take those figures. With them the windows grew from 60 and 120 ps to 400 and 600 ps, and the scale is 3. ngspice on the sized latch alone, with the same wiring and the same input step, takes 1.4 to 1.5 times as long as the model at tt, ss_hot and sf_low and 0.8 to 1.1 times at the ss_cold crossing, and it stays within both windows everywhere (`tests/test_latch.py` holds the ratio between 0.6 and 1.6). The decision bench on the extracted slice decides. In the sign-off run on commit 933faf5 the latch flipped Q on every trial whose latch input had the right sign, at all six corners, and the wrong trials were those whose input had the wrong sign, because the tap or the slice was off by more than the 3.9 mV of overdrive (see the section on the array).
 
 The latch's own offset is not stored by auto-zero, because the latch inputs sit on VCML while the offset is stored. Referred to the input it is divided by the preamplifier gain and the COUT divider. The offset budget of the sizing does not count it yet.
 
