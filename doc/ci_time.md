@@ -18,14 +18,15 @@ CI must end within 60 minutes on two cores. The times below come from `.ci/run` 
 | offset sample, tt, extracted | 55 to 62 s | one core; three steps of two conversions, with the array's load |
 | offset sample, ss_hot, extracted | 59 to 64 s | as at tt |
 | device-voltage bench, extracted | 50 s | one core, on the shared machine; six conversions at 1.32 V |
-| decision bench, extracted | 329 to 398 s | one core each, two runs side by side on the shared machine, on 6e03f43; 24 conversions back to back at the stretched period of 4.44 ns, 329 s at tt and 398 s at ss_hot_bcs |
-| decision bench, tt, schematic | 61 to 67 s | one core; `tests/test_decide.py` runs it twice, as written and with VIN on the wrong side |
+| decision bench, tt, extracted | 127 s | one core, on the build of 4dbd2e5 with the step bounded at 20 ps; 24 conversions back to back at the stretched period of 4.58 ns. With a 5 ps step it took 407 s and gave the same decisions |
+| power-on bench, tt, extracted | 102 s | one core, on the same build with the step bounded at 20 ps; 277 s with a 5 ps step, and the worst t90 0.02 ns shorter |
+| decision bench, tt, schematic | about 25 s | one core; `tests/test_decide.py` runs it twice, as written and with VIN on the wrong side |
 
 The sign-off groups took: lock 0 s, rebuilt 0 s, drc 10 s, lvs 2 s, pex 2 s, spec 1322 s (six corners each of the gain, power-on, energy and device-voltage benches and one powered-down run), faults 493 s (four faults, each a patched copy, a new netlist and GDS, and LVS or one row). On 7b65786, before the energy and device-voltage benches and the array's load, spec took 544 s and faults 297 s.
 
 The offset sample was timed on commit 13e33bf with `signoff sim signoff/slice_sg13g2.toml offset --corner tt --samples 2 -j 2`, the bench entered in the configuration for the timing only, and likewise at ss_hot. Two samples ran side by side on two cores of the shared machine. A sample is one ngspice run of three transients of 9.5 ns, each a conversion entered from the far end of the range and the measured one. In a run of 53.5 s on its own, the three transients took 17.4, 16.9 and 15.7 s, the start 1.3 s and each `reset` 1.05 s, since a reset loads the circuit again. The same sample on the schematic takes 6.6 s. The extracted netlist has 653 transistor fingers and 347 capacitors against 55 devices, so it is about nine times slower. The ranges above include a second wiring of the bench, in which the other 62 slices reset their gates from an ideal copy of VCM and not from the bias cell's reservoir. We timed both because with the whole array on the reservoir, VCM falls from 0.85 V to 0.49 V at the first power-on and to 0.28 V at the second (schematic, tt), and the preamplifier then hardly amplifies. The second wiring took 61 to 64 s, and the sum below uses 62 s for a sample at every corner.
 
-The preamplifier with its input switches has 55 devices against 37, and its extracted netlist is about half again as slow as the first resized one (gain bench 52 s against 34.7 s). The power-on and decision benches are the longest runs, because the conversion does not fit the period and the benches wait for the plates to return to V0 between conversions. The decision bench, with 24 such conversions, takes about 35 core-minutes at the six corners.
+The preamplifier with its input switches has 55 devices against 37, and its extracted netlist is about half again as slow as the first resized one (gain bench 52 s against 34.7 s). The power-on and decision benches are the longest runs, because the conversion does not fit the period and the benches wait for the plates to return to V0 between conversions. Both bound their step at 20 ps, which cut them to a third and to 40% of their time. The whole slice (the latch and the SR latch beside the preamplifier) made the sign-off run on commit 933faf5 take 856 s of spec and 575 s of faults on four workers, 66.7 minutes of CPU in all.
 
 ## Sum for the whole plan
 
