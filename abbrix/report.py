@@ -25,6 +25,8 @@ def _mims(kit, sizing, name):
 
 
 def _latch(sizing: Sizing) -> list[str]:
+    if "scale" not in sizing.latch:
+        return ["## Latch", "", "The sizing gives no figures of the latch, so its check fails.", ""]
     phases = sizing.phases
     hold, window = phases["t_pd"] - phases["t_lat"], phases["t_latf"] - phases["t_lat"]
     lines = ["## Latch", "",
