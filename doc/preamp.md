@@ -140,7 +140,7 @@ The phase table comes from the sizing at the slowest of the specification's corn
 
 The conversion ends when LAT falls or, if later, once the powered-down state is ready for the next one: S1 and S2 have pulled the gates to a quarter of VCM, the equalizers have brought a full decision to 1 mV at the input, and the V0 switches have brought the plates back within 1 mV of V0. The last one decides. When S1 pulls a gate down, CIN kicks its plate by most of the gate's fall, and after a full-scale input the two halves are kicked apart by several hundred mV. A plate that is still off V0 at the next power-on edge lifts its gate differently from the other half, and the stages are still recovering from that when AZ falls. Before this term was in the phase table, the power-on bench saw conversions entered from the bottom of the range amplify the wrong way.
 
-The conversion must end 10% before the next power-on edge. The sizing stops when the phases are out of order, and it writes the end of the conversion into its report. This sizing ends at 4.25 ns, past the 1.8 ns that the period leaves, so the miss is listed in the report and on `signoff/pending`, and the benches that run conversions back to back wait for the end of the previous one.
+The conversion must end 10% before the next power-on edge. The sizing stops when the phases are out of order, and it writes the end of the conversion into its report. This sizing ends at 4.58 ns (4.25 ns before the latch's window grew to 400 ps), past the 1.8 ns that the period leaves, so the miss is listed in the report and on `signoff/pending`, and the benches that run conversions back to back wait for the end of the previous one.
 
 The plates are timed to a quarter of their bound, because on the extracted netlist the power-on bench found them up to 4 mV from VREF when AZE fell on a phase table that the model had timed to 1 mV. With the margin they were within 0.93 mV at every corner in the run on commit 12fee91.
 
