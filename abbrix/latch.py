@@ -12,6 +12,17 @@ SETTLED_AT_LAT = 0.9            # of the amplified step, held at the preamplifie
 THRESHOLD_DENSITY = 1e-6        # A/um, where a device counts as turned on
 
 
+def windows(phases):
+    """The time from LAT rising to PD rising, and to LAT falling; a missing phase gives not a number."""
+    lat = phases.get("t_lat", math.nan)
+    return phases.get("t_pd", math.nan) - lat, phases.get("t_latf", math.nan) - lat
+
+
+def by_corner(figures):
+    """The latch's times by corner, from the sizing's latch entry, which also holds the scale."""
+    return {name: times for name, times in figures.items() if name != "scale"}
+
+
 def devices(choices, pair_width, scale):
     """Widths in um of the latch devices, the input pair fixed and the rest at the scale."""
     c = choices
@@ -108,7 +119,7 @@ def size(designer, points, phases, sl_width):
     """
     c = designer.choices
     width = pair_width(designer, sl_width)
-    hold, window = phases["t_pd"] - phases["t_lat"], phases["t_latf"] - phases["t_lat"]
+    hold, window = windows(phases)
     best = None
     for scale in LATCH_SCALES:
         widths = devices(c, width, scale)

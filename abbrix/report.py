@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
+from . import latch as latches
 from .latch import LATCH_SPARE
-from .latch import check as latch_check
 from .sizing import (ENERGY_SPARE, GATE_RESET_LEVEL, INPUT_SETTLED, LOOP_GAIN_MAX, OFFSET_SIGMAS, PERIOD_SPARE,
                      OFFSET_BUDGET, PLATE_RESET_LEVEL, SATURATION_MARGIN, SLICES, VCM_BACK, VCM_DROOP, Sizing,
                      array_gaps, array_taps, check_period, check_phase_order, conversion_end, greatest, input_time,
@@ -27,8 +27,7 @@ def _mims(kit, sizing, name):
 def _latch(sizing: Sizing) -> list[str]:
     if "scale" not in sizing.latch:
         return ["## Latch", "", "The sizing gives no figures of the latch, so its check fails.", ""]
-    phases = sizing.phases
-    hold, window = phases["t_pd"] - phases["t_lat"], phases["t_latf"] - phases["t_lat"]
+    hold, window = latches.windows(sizing.phases)
     lines = ["## Latch", "",
              f"The StrongARM latch and the SR latch are drawn at {sizing.latch['scale']:g} times the kit's unit widths, the "
              f"least that sets both latch outputs past half the supply within {1 - LATCH_SPARE:.0%} of the "
@@ -37,9 +36,8 @@ def _latch(sizing: Sizing) -> list[str]:
              "is the predicted gain times a quarter LSB, 90% settled, through COUT onto the latch input.", "",
              _row("corner", "input step (mV)", "pair current (uA)", "integration (ps)", "tau (ps)", "outputs set (ps)",
                   "SR latch (ps)", "Q held (ps)", "state"), _row(*["---"] * 9)]
-    checked = {name: figures for name, figures in sizing.latch.items() if name != "scale"}
-    for name, figures in checked.items():
-        met = not latch_check({name: figures}, hold, window)
+    for name, figures in latches.by_corner(sizing.latch).items():
+        met = not latches.check({name: figures}, hold, window)
         lines.append(_row(name, f"{figures['step'] * 1e3:.1f}", f"{figures['current'] * 1e6:.0f}",
                           f"{figures['t_int'] * 1e12:.0f}", f"{figures['tau'] * 1e12:.0f}",
                           f"{figures['t_set'] * 1e12:.0f}", f"{figures['t_sr'] * 1e12:.0f}",

@@ -966,14 +966,11 @@ def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
     failures = protecting_checks(sizing.points, sizing.phases, sizing.tap_ohms, thresholds(spec), sizing.v0,
                                  [corner.name for corner in spec.corners])
-    decisions = {name: figures for name, figures in sizing.latch.items() if name != "scale"}
+    decisions = latches.by_corner(sizing.latch)
     if set(decisions) != set(sizing.points):
         return failures + [f"latch: the sizing gives the latch's times at {sorted(decisions)}, not at every corner "
                            f"and crossing"]
-    phases = sizing.phases
-    hold, window = phases.get("t_pd", math.nan) - phases.get("t_lat", math.nan), \
-        phases.get("t_latf", math.nan) - phases.get("t_lat", math.nan)
-    return failures + latches.check(decisions, hold, window)
+    return failures + latches.check(decisions, *latches.windows(sizing.phases))
 
 
 # predictions, each a note when the row would be missed

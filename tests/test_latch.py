@@ -88,8 +88,7 @@ def test_sizing_takes_the_least_scale_that_fits():
     smaller = latch.devices(work.choices, width, latch.LATCH_SCALES[index - 1])
     times = {name: latch.decision(work, smaller, work._corner(name), point.gain_db)
              for name, point in sizing.points.items()}
-    phases = sizing.phases
-    assert latch.check(times, phases["t_pd"] - phases["t_lat"], phases["t_latf"] - phases["t_lat"])
+    assert latch.check(times, *latch.windows(sizing.phases))
 
 
 def test_pair_without_room_in_the_latch_input_share_fails():
@@ -138,3 +137,12 @@ def test_decision_time_agrees_with_ngspice(tmp_path, corner):
     for key in ("t_set", "t_decide"):
         ratio = measured[key] / predicted[key]
         assert 0.6 <= ratio <= 1.6, f"{key}: ngspice {measured[key] * 1e12:.1f} ps, the sizing {predicted[key] * 1e12:.1f} ps"
+
+
+@pytest.mark.parametrize("missing", ["t_lat", "t_pd", "t_latf"])
+def test_windows_without_a_phase_are_not_numbers(missing):
+    phases = {"t_lat": 3.2e-9, "t_pd": 3.6e-9, "t_latf": 3.8e-9}
+    del phases[missing]
+    hold, window = latch.windows(phases)
+    assert math.isnan(hold) if missing != "t_latf" else hold == pytest.approx(400e-12)
+    assert math.isnan(window) if missing != "t_pd" else window == pytest.approx(600e-12)
