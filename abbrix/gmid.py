@@ -48,7 +48,7 @@ class Sweep:
 
 
 def sweep_corners(spec: specs.SliceSpec) -> tuple[specs.Corner, ...]:
-    return tuple(spec.corners) + tuple(spec.crossings())
+    return spec.solved
 
 
 def axes(kit: Kit) -> tuple[np.ndarray, np.ndarray, np.ndarray]:

@@ -76,10 +76,13 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
                           f"{point.a1:.2f}", f"{point.a2:.2f}", f"{point.gate_cap * 1e15:.1f}", f"{point.divider:.3f}",
                           f"{point.gain_db:.2f}", "" if fault is None else f"{fault:.2f}",
                           f"{point.tau1 * 1e12:.0f}", f"{point.tau2 * 1e12:.0f}"))
-    lines += ["", f"The least predicted gain among the specification's corners is at {sizing.worst}. "
-              "The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit "
-              "hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the "
-              "predicted rows are judged at the specification's corners only. The SZ lift is "
+    lines += ["", f"The least predicted gain among the corners that set the sizing is at {sizing.worst}. "
+              "The crossings (ss_cold, ff_hot_low) are solved with the same widths and set no phase. ss_cold is also a "
+              "corner of the specification, where sign-off runs the benches, but the sizing does not set its "
+              "phases for it, because the plain transmission gates are nearly off there and would stretch the "
+              "conversion several times over. The checks that protect the circuit hold at the crossings too, except "
+              "the reset and input-switch checks, whose misses there are listed below, and the predicted rows are "
+              "judged at the other corners only. The SZ lift is "
               "the charge that SZ leaves on the gates as it opens, over the gate node.", ""]
 
     # checks
@@ -92,7 +95,7 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
                       f"{margins[corner, device] * 1e3:.0f} mV ({device})",
                       _state(margins[corner, device] >= SATURATION_MARGIN, "fails")))
     taps = thresholds(spec)
-    listed = [corner.name for corner in spec.corners if corner.name in sizing.points]
+    listed = [corner.name for corner in spec.sized if corner.name in sizing.points]
     crossings = [name for name in names if name not in listed]
     window = sizing.phases["t_lat"] - sizing.phases["t_amp"]
     judged = [("", listed, "fails")] + ([(", crossings", crossings, "misses")] if crossings else [])
@@ -132,7 +135,7 @@ def sizing_report(kit, spec, sizing: Sizing) -> str:
     lines.append(_row("phase order", "in order", "slowest", "", _state(not check_phase_order(sizing.phases), "fails")))
     lines.append(_row("conversion in the period", f"end <= {room * 1e9:.2f} ns", "slowest", f"{end * 1e9:.3f} ns",
                       _state(not check_period(sizing.phases, spec.period), "misses")))
-    listed = [corner.name for corner in spec.corners if corner.name in sizing.points]
+    listed = [corner.name for corner in spec.sized if corner.name in sizing.points]
     gaps = {(name, k): gap[0] for name in listed
             for k, gap in array_gaps(sizing.points[name], sizing.phases, spec, sizing.tap_ohms, sizing.v0).items()}
     corner, k = greatest(gaps, list(gaps))

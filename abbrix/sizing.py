@@ -234,7 +234,7 @@ class Designer:
         self.choices = choices or Choices.of(kit)
         self.lmin = kit.nmos.lmin
         self.ltail = min((length for length in kit.lengths if length >= 0.45e-6), default=kit.lengths[-1])
-        self.corners = tuple(spec.corners) + tuple(spec.crossings())
+        self.corners = spec.solved
 
     def bias(self, device, corner, length, vds, vsb=0.0, **given):
         return self.tables.bias(device, corner, length, vds, vsb, **given)
@@ -322,7 +322,7 @@ class Designer:
             r1 = (low + high) / 2
             widths = self._with_loads(base, load_width, r1, c.r2)
             cin = c.cin
-            worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.corners)
+            worst = min(self.solve(widths, r1, c.r2, cin, corner.name).gain_db for corner in spec.sized)
             low, high = (r1, high) if worst < target else (low, r1)
         return self.finish(widths, r1, c.r2, cin)
 
@@ -720,7 +720,7 @@ class Designer:
         c, spec = self.choices, self.spec
         points = {corner.name: self.solve(widths, r1, r2, cin, corner.name, full=True)
                   for corner in self.corners}
-        listed = [corner.name for corner in spec.corners]
+        listed = [corner.name for corner in spec.sized]
         phases = self.phases({name: points[name] for name in listed})
 
         # bias capacitors, each split into MIMs the rules allow
@@ -965,7 +965,7 @@ def array_misses(spec, points, phases, tap, v0, listed) -> list[str]:
 def protecting_failures(sizing, spec) -> list[str]:
     """The checks that protect the circuit, run again on a saved sizing."""
     failures = protecting_checks(sizing.points, sizing.phases, sizing.tap_ohms, thresholds(spec), sizing.v0,
-                                 [corner.name for corner in spec.corners])
+                                 [corner.name for corner in spec.sized])
     decisions = latches.by_corner(sizing.latch)
     if set(decisions) != set(sizing.points):
         return failures + [f"latch: the sizing gives the latch's times at {sorted(decisions)}, not at every corner "
@@ -976,10 +976,10 @@ def protecting_failures(sizing, spec) -> list[str]:
 # predictions, each a note when the row would be missed
 
 def predicted_misses(spec, points, fault_db, phases, energy, reservoir) -> list[str]:
-    listed = [corner.name for corner in spec.corners]
+    listed = [corner.name for corner in spec.sized]
     gain_min = spec.row("gain").min
     notes = list(check_period(phases, spec.period))
-    notes += check_vcm_droop(points, listed + [corner.name for corner in spec.crossings()], reservoir, spec.period)
+    notes += check_vcm_droop(points, [corner.name for corner in spec.solved], reservoir, spec.period)
     for name in listed:
         if not points[name].gain_db >= gain_min:
             notes.append(f"gain predicted at {points[name].gain_db:.2f} dB at {name}, under {gain_min:g} dB")

@@ -63,11 +63,33 @@ class SliceSpec:
         return self.corner("tt")
 
     def crossings(self) -> tuple[Corner, ...]:
-        """ss at -40 C and ff at 125 C and low supply, outside the locked corners."""
+        """ss at -40 C and ff at 125 C, both at low supply. A crossing that the specification also locks as a
+        corner must be exactly that corner."""
         low = min(corner.vdd for corner in self.corners)
         cold = min(corner.temp for corner in self.corners)
         hot = max(corner.temp for corner in self.corners)
-        return (Corner("ss_cold", "ss", low, cold), Corner("ff_hot_low", "ff", low, hot))
+        crossings = (Corner("ss_cold", "ss", low, cold), Corner("ff_hot_low", "ff", low, hot))
+        locked = {corner.name: corner for corner in self.corners}
+        for corner in crossings:
+            if locked.get(corner.name, corner) != corner:
+                raise AbbrixError(f"the corner {corner.name} of the specification is not the crossing of that name")
+        return crossings
+
+    @property
+    def sized(self) -> tuple[Corner, ...]:
+        """The corners at which the sizing sets its widths and phases and holds every check.
+
+        ss_cold is locked as a corner, but the sizing still treats it as a crossing. A plain transmission gate at
+        mid-scale is nearly off there, and phases long enough for it would stretch the conversion several times over.
+        """
+        crossings = {corner.name for corner in self.crossings()}
+        return tuple(corner for corner in self.corners if corner.name not in crossings)
+
+    @property
+    def solved(self) -> tuple[Corner, ...]:
+        """Every corner of the specification and every crossing, once each."""
+        locked = {corner.name for corner in self.corners}
+        return tuple(self.corners) + tuple(corner for corner in self.crossings() if corner.name not in locked)
 
 
 def limits_path(root: Path, kit: str) -> Path:

@@ -458,7 +458,7 @@ def test_power_on_time_agrees_with_the_stage_time_constants(tmp_path):
     # has no ladder and no array, so the bench runs the slice alone on ideal taps.
     sizing = flow.load_sizing(built("sizing.json"))
     kit, limits_spec = SG13G2, limits()
-    listed = [corner.name for corner in limits_spec.corners]
+    listed = [corner.name for corner in limits_spec.sized]
     slow = max(listed, key=lambda name: sizing.points[name].tau1 + sizing.points[name].tau2)
     point = sizing.points[slow]
     hand = sizing.phases["t_amp"] + settle_time(point.tau1, point.tau2, 0.9)

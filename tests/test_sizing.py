@@ -440,7 +440,7 @@ STEADY = dict(vcm=TYPICAL.vcm / 20, drive_gm=10.0)
 
 
 def predicted(spec_, gain=None, fault=None, on=None, standby=None, energy=None):
-    listed = [corner.name for corner in spec_.corners] + [corner.name for corner in spec_.crossings()]
+    listed = [corner.name for corner in spec_.solved]
     points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6, **STEADY)
               for name in listed}
     fault_db = {name: 20.0 for name in listed}
@@ -483,8 +483,8 @@ def test_predicted_row_at_its_limit(name):
 @pytest.mark.parametrize("first", [True, False])
 def test_fault_note_names_the_corner_of_the_least_faulted_gain(first):
     limit = limits()
-    listed = [corner.name for corner in limit.corners]
-    every = listed + [corner.name for corner in limit.crossings()]
+    listed = [corner.name for corner in limit.sized]
+    every = [corner.name for corner in limit.solved]
     points = {name: dataclasses.replace(TYPICAL, corner=name, gain_db=30.0, standby_current=0.1e-6, **STEADY)
               for name in every}
     fault_db = {name: 25.0 for name in listed}
@@ -515,6 +515,34 @@ def test_designer_solves_every_corner_and_crossing(tables):
     designer = Designer(SG13G2, limits(), tables)
     names = {corner.name for corner in designer.corners}
     assert names == {"tt", "ss_hot", "ff_cold", "sf_low", "fs_low", "ss_hot_bcs", "ss_cold", "ff_hot_low"}
+
+
+# the locked cold corner against the crossings
+
+SIZED = ["tt", "ss_hot", "ff_cold", "sf_low", "fs_low", "ss_hot_bcs"]
+
+
+def test_locked_cold_corner_is_solved_once_and_sets_nothing():
+    limit = limits()
+    assert "ss_cold" in [corner.name for corner in limit.corners]
+    assert [corner.name for corner in limit.sized] == SIZED
+    assert [corner.name for corner in limit.solved] == SIZED + ["ss_cold", "ff_hot_low"]
+
+
+def test_spec_without_the_cold_corner_still_solves_both_crossings():
+    limit = limits()
+    unlocked = dataclasses.replace(limit, corners=tuple(c for c in limit.corners if c.name != "ss_cold"))
+    assert [corner.name for corner in unlocked.sized] == SIZED
+    assert [corner.name for corner in unlocked.solved] == SIZED + ["ss_cold", "ff_hot_low"]
+    assert unlocked.crossings()[0] == limit.corner("ss_cold")
+
+
+@pytest.mark.parametrize("field, value", [("process", "tt"), ("vdd", 1.2), ("temp", 27.0), ("cap", "bcs")])
+def test_locked_corner_unlike_its_crossing_fails(field, value):
+    limit = limits()
+    changed = tuple(dataclasses.replace(c, **{field: value}) if c.name == "ss_cold" else c for c in limit.corners)
+    with pytest.raises(AbbrixError, match="ss_cold of the specification is not the crossing"):
+        dataclasses.replace(limit, corners=changed).sized
 
 
 def test_capacitor_corner_lowers_the_divider(tables):

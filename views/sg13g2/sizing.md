@@ -196,7 +196,7 @@ Load ratios: r1 = 0.868 in stage 1, r2 = 0.755 in stage 2. Reference current 50 
 | ss_cold | 1.08 | 455 | 123 | 0.869 | 0.639 | 33 | 0.207 | 0.474 | 0.698 | 4.31 | 6.56 | 93.7 | 0.658 | 25.38 |  | 291 | 213 |
 | ff_hot_low | 1.08 | 587 | 208 | 0.722 | 0.503 | 36 | 0.249 | 0.693 | 0.607 | 4.17 | 6.27 | 90.4 | 0.666 | 24.81 |  | 285 | 186 |
 
-The least predicted gain among the specification's corners is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths. The checks that protect the circuit hold at them too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the specification's corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
+The least predicted gain among the corners that set the sizing is at ss_hot_bcs. The crossings (ss_cold, ff_hot_low) are solved with the same widths and set no phase. ss_cold is also a corner of the specification, where sign-off runs the benches, but the sizing does not set its phases for it, because the plain transmission gates are nearly off there and would stretch the conversion several times over. The checks that protect the circuit hold at the crossings too, except the reset and input-switch checks, whose misses there are listed below, and the predicted rows are judged at the other corners only. The SZ lift is the charge that SZ leaves on the gates as it opens, over the gate node.
 
 ## Checks
 
