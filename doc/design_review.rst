@@ -22,7 +22,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - L3
      - A VIN switch sized for the settling (a transmission gate, see P5); the decision and power-on benches run after conversions at both ends of the range.
      - The input-switch check, the decision bench and the power-on bench.
-     - Input-switch check done: the VIN step must settle to 1% within the amplify window at thresholds 1, 32 and 63, with cases at 1.01 and 0.99 of the window, and ``input_time`` agrees with an ngspice transient of the same network within 1%. LAT now also waits for that settling where it is slower than the stages. The power-on bench enters threshold 1 from the top of the range, 63 from the bottom and 32 from both. At the ss_cold crossing the check misses at threshold 32, which the sizing report lists. The decision bench (``benches/decide.sp``) runs on the whole slice and enters each of its twelve trials from a conversion at the bottom or the top of the range. In the sign-off run on commit 933faf5 every trial below a threshold decided right after either entry at four corners, and the misses are the trials that R1 explains. The row stays on ``signoff/pending``.
+     - Input-switch check done: the VIN step must settle to 1% within the amplify window at thresholds 1, 32 and 63, with cases at 1.01 and 0.99 of the window, and ``input_time`` agrees with an ngspice transient of the same network within 1%. LAT now also waits for that settling where it is slower than the stages. The power-on bench enters threshold 1 from the top of the range, 63 from the bottom and 32 from both. At ss_cold, which the sizing solves as a crossing, the check misses at threshold 32, which the sizing report lists. The decision bench (``benches/decide.sp``) runs on the whole slice and enters each of its twelve trials from a conversion at the bottom or the top of the range. In the sign-off run on commit 933faf5 every trial below a threshold decided right after either entry at four corners, and the misses are the trials that R1 explains. The row stays on ``signoff/pending``.
    * - L4
      - The gain prediction includes the input divider; the fault with M3 and M4 halved is predicted and confirmed.
      - The gain bench at every corner on the extracted netlist, and the fault half_second_pair in sign-off.
@@ -74,7 +74,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - P2
      - The plates are held on V0 while the gates reset and go to their taps before AZE falls; the reset check judges both plates as well as the gates.
      - The reset check at thresholds 1, 32 and 63 with cases just past its bounds, and the power-on bench printing plate and gate levels when AZE falls.
-     - Done at the specification's corners: plates within 1 mV of VREF and gates within 20 mV of VCM when AZE falls, with cases at 1.001 and 0.999 mV and at 20.1 and 19.9 mV, the failing corner and threshold named in both orders, and the two-stretch model held to an ngspice transient within 1%. The power-on bench prints the levels (see the datasheet). At the ss_cold crossing a transmission gate at mid-scale is nearly off and the check misses at threshold 32, so the row stays on ``signoff/pending``.
+     - Done at the corners that set the sizing: plates within 1 mV of VREF and gates within 20 mV of VCM when AZE falls, with cases at 1.001 and 0.999 mV and at 20.1 and 19.9 mV, the failing corner and threshold named in both orders, and the two-stretch model held to an ngspice transient within 1%. The power-on bench prints the levels (see the datasheet). At ss_cold, which the sizing solves as a crossing, a transmission gate at mid-scale is nearly off and the check misses at threshold 32, so the row stays on ``signoff/pending``.
    * - P3
      - The offset row samples 30 seeds at each of the five transistor corners.
      - The offset row at five corners in CI, and the time of one sample in ``doc/ci_time.md``.
@@ -90,11 +90,11 @@ This table follows each finding against the plan of the comparator slice to the 
    * - R1
      - Both plates rest on V0 while SZ lifts the gates and go to their taps at t_tap, so each tap delivers only CIN (VREF - V0).
      - The reset check with the plates on V0 until t_tap, the ladder model of the array, and the decision bench at tap 32 on it.
-     - Bench part done: the fixture ``array_load`` gives the benches a 64-segment ladder (250 ohm from the middle tap) with the other 62 slices on it, and the decision, power-on and energy benches take VREF and VREFD from it. The sizing solves the same network, and the reset check on the loaded ladder misses: the array's common charge, at t_tap and again when SZ opens, moves tap 32 by about 23 mV at LAT in the model and 44 mV in the fixture at tt, and the plates are up to 20 mV from their ideal taps when AZE falls. ``tests/test_ladder_ngspice.py`` holds the model to the fixture within 20% before AZE falls and lists the middle tap at LAT as a miss. The decision bench runs the whole slice at taps 1, 32 and 63 of the fixture. In the sign-off run on commit 933faf5 tap 32 sat 46 to 57 mV above its level at LAT, so both trials 3.9 mV above it decided low at every corner, and the row misses with 4 or 5 of 12 trials wrong. ``tests/test_decide.py`` lists its wrong-side copy as a miss for the same reason (9 errors on the schematic, not 12). The misses stand on ``signoff/pending``.
+     - Bench part done: the fixture ``array_load`` gives the benches a 64-segment ladder (250 ohm from the middle tap) with the other 62 slices on it, and the decision, power-on and energy benches take VREF and VREFD from it. The sizing solves the same network, and the reset check on the loaded ladder misses: the array's common charge, at t_tap and again when SZ opens, moves tap 32 by about 23 mV at LAT in the model and 44 mV in the fixture at tt, and the plates are up to 20 mV from their ideal taps when AZE falls. ``tests/test_ladder_ngspice.py`` holds the model to the fixture within 20% before AZE falls and lists the middle tap at LAT as a miss. The decision bench runs the whole slice at taps 1, 32 and 63 of the fixture. In the sign-off run on commit 933faf5 tap 32 sat 46 to 57 mV above its level at LAT, both trials 3.9 mV above it decided low at every corner, and the row missed with 4 or 5 of 12 trials wrong. The slice's own switches add to that miss, because they kick VREF and VREFD through the tap's resistance when AMP rises. ``tests/test_decide.py`` lists its wrong-side copy as a miss for the same reason (9 errors on the schematic, not 12). The misses stand on ``signoff/pending``.
    * - R3
      - Equalizers short X to Y (EQX, PMOS, since X and Y rise toward VDD once powered down) and P to N (EQP, NMOS, since P and N fall toward VSS) while PD is high.
      - The sizing's equalizer time, the power-on bench entered from a conversion at the other end of the range, and later the offset and decision benches.
-     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench enters every trial from a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong. In the sign-off run on commit 933faf5 the latch flipped Q whenever its input had the right sign, but at threshold 1 the entering conversion moved the reading by up to 9 mV (ss_hot, fs_low), so what the equalizers and the plates leave of a full-scale conversion is still seen at the input. The offset part comes with the offset bench.
+     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench enters every trial from a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong. In the sign-off run on commit 933faf5 the misses were inputs of the wrong sign at the latch, and at threshold 1 the entering conversion moved the reading by up to 9 mV (ss_hot, fs_low), so what the equalizers and the plates leave of a full-scale conversion is still seen at the input. A latch input of the right sign can be lost as well (see the latch in ``doc/preamp.md``). The offset part comes with the offset bench.
    * - R2
      - The energy is budgeted as VDD (I1 + I2) t_ON plus every gate charge and the reset charge at VDD, judged at ff_cold, with three attempts beside those of the power-on row.
      - The energy bench at every corner, and its comparison with a hand calculation within 30%.

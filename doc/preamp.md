@@ -18,7 +18,7 @@ The input capacitors CIN1 and CIN2 couple the input plates INP and INN to the ga
 | AZP | high holds the plates on V0 |
 | AMP | high connects VIN |
 | LAT | latch strobe |
-| Q, QB | decision, Q high when VIN is above VREF |
+| Q, QB | decision, Q high when VIN is above VREF. Every figure is taken with 2 fF on each. A larger load, such as a standard-cell input, loses decisions at ss_hot, so the outputs need a buffer. |
 
 The preamplifier output P, N and the latch inputs LP, LN behind COUT are inner nets of the slice, labelled in the layout for the benches.
 
@@ -39,7 +39,7 @@ The complements of the phases are made by inverters inside the cell, and a NOR o
 
 The plates sit on V0 while SZ lifts the gates, so the charge CIN VCM of the gate reset comes from V0 and not from the ladder. Each tap then delivers only CIN (VREF - V0), which is small near mid-scale where the ladder is weakest and sums to about zero over the array. What must be exact is the plate level when SZ opens, because any difference from VREF is stored as offset. The charge that the VIN switch injects later only moves the gate with the plate, and it has settled by LAT.
 
-SZ and the V0 switch are PMOS alone. VCM sits near 0.8 V and V0 at mid-scale (0.6 V), where an NMOS switch has 0.3 to 0.5 V of gate drive at 1.08 V and adds junction for almost no conductance. The tap and VIN switches are transmission gates with an NMOS 0.43 times as wide as the PMOS, because the NMOS carries the low taps and the PMOS the middle and high ones. The VIN switch is not bootstrapped, so no device sees more than the supply across two terminals.
+SZ and the V0 switch are PMOS alone. VCM sits near 0.8 V and V0 at mid-scale (0.6 V), where an NMOS switch has 0.3 to 0.5 V of gate drive at 1.08 V and adds junction for almost no conductance. The tap and VIN switches are transmission gates with an NMOS 0.43 times as wide as the PMOS, because the NMOS carries the low taps and the PMOS the middle and high ones. The VIN switch is not bootstrapped. Even so, a gate and a plate leave the supply range when the phases switch, so some devices see more than the supply across two terminals (device_voltage on `signoff/pending`).
 
 A decision leaves X and Y a diode drop apart and P and N nearly a supply apart. Once powered down only X's own diode pulls it up, slowly, so EQX (PMOS, since X and Y rise towards VDD) and EQP (NMOS, since P and N fall towards VSS) short each pair while PD is high. They are outside the current path, and S1 and S2 remain the only power-down switches.
 
@@ -118,7 +118,7 @@ The candidate for the next attempt is the shared pre-charge in each slice with a
 
 `abbrix size` sets the design at the typical corner from the kit's sizing choices (`abbrix/kits/sg13g2.py`) and then solves every corner and crossing again on the gm/ID tables with the same widths. The currents are chosen for settling, not from a share of the energy row. The devices are sized for 565 uA in the tail and 190 uA in stage 2, which the solved typical point carries as 516 and 176 uA. The input pair sits at gm/ID 11, the tail at 19 and the stage-1 loads at 13.3. At 1.08 V the load's source-gate voltage, the pair's drain-source voltage and the tail's drain voltage must all fit with 50 mV of saturation margin each, at every corner and crossing, and that keeps the loads in moderate inversion. The stage-2 loads sit at gm/ID 6.75 with 0.18 um length, in strong inversion, so that their conductance follows the stage-2 current and halving M3 and M4 costs gain.
 
-The load ratio r1 of stage 1 is found by bisection so that the least gain over the specification's corners lands 0.25 dB above the gain row on the sized schematic, and r2 is fixed at 0.755. The target was 0.7 dB for the preamplifier alone. In the layout of the whole slice the gate tracks pass closer to the stage outputs, and the extraction of the first slice layout read 0.8 dB above the schematic at ss_hot_bcs (25.69 against 24.88 dB), where the preamplifier's had read 0.35 dB above it. The coupling from P and N back to the gates is positive feedback, and it is not the same on both halves (1.02 fF from GN to N against 0.46 fF from GP to P). With the old target half_second_pair left 24.14 dB, so the gain row no longer caught it. The lower target puts the extracted worst corner back about 1.2 dB above the row, where it was before. The least gain is at ss_hot_bcs, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the junctions and overlaps of S1 and SZ as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
+The load ratio r1 of stage 1 is found by bisection so that the least gain over the corners that set the sizing lands 0.25 dB above the gain row on the sized schematic, and r2 is fixed at 0.755. The target was 0.7 dB for the preamplifier alone. In the layout of the whole slice the gate tracks pass closer to the stage outputs, and the extraction of the first slice layout read 0.8 dB above the schematic at ss_hot_bcs (25.69 against 24.88 dB), where the preamplifier's had read 0.35 dB above it. The coupling from P and N back to the gates is positive feedback, and it is not the same on both halves (1.02 fF from GN to N against 0.46 fF from GP to P). With the old target half_second_pair left 24.14 dB, so the gain row no longer caught it. The lower target puts the extracted worst corner back about 1.2 dB above the row, where it was before. The least gain is at ss_hot_bcs, where the kit's capacitor corner scales every MIM by 0.9 and the input divider is at its lowest. The gate node counts each capacitance once: the pair's Cgs and Cgb, its Cgd times one plus the stage-1 gain, the junctions and overlaps of S1 and SZ as the kit's devices carry them in the tables, and the wiring measured on our layout. The sized schematic is then run in the gain bench at the worst corner, clean and with M3 and M4 halved, and the gain target moves by the simulated error until the two agree within 0.25 dB.
 
 CIN is 180 fF, above the 60 to 100 fF that the speed study proposed. With CIN at 100 fF or less, no sizing that we found held the gain row at ss_hot_bcs, the caught fault and the offset-range check together: the smaller divider asks for more stage gain, and four sigma of the raw offset times that gain no longer fits the linear range of stage 2. A random and then a local search over the currents, densities, load ratios, CIN and switch widths, run on the tables, found sizings that pass every check that stops the build only with CIN between about 175 and 210 fF, and this one is the fastest of them.
 
@@ -126,7 +126,7 @@ SZ leaves the charge of its channel on the gates as it opens. Its PMOS gate rise
 
 ## Phases
 
-The phase table comes from the sizing at the slowest of the specification's corners.
+The phase table comes from the sizing at the slowest of the corners that set it, which are those of the specification except ss_cold. The specification locks ss_cold as a corner, and sign-off runs every bench there, but the sizing solves it as a crossing with the same widths. Its plain transmission gates are nearly off there (see the reset below), and phases set for it would end the conversion at about 16 ns instead of 4.58 ns.
 
 | event | from |
 |---|---|
@@ -150,7 +150,7 @@ The latch is a StrongARM stage. Its input pair LI1, LI2 sits on LP and LN, on a 
 
 The input pair fills the share of COUT's load that the sizing allows for the latch (6 fF, with SL's drain), which is 3.1 um at the least length. The rest of the latch is drawn at a scale of the kit's unit widths, the least scale at which the table model sets both outputs past half the supply within 80% of the time from LAT to PD, and holds Q within 80% of the time to LAT falling, at every corner and crossing. The first window matters because PD rises at its end, and the falling stage-2 outputs then pull both latch inputs down through COUT, which starves the input pair before the low output is down. The model takes the latch input as the predicted gain times a quarter LSB, 90% settled and divided by COUT over its load, integrates the pair's current on the inner and output nodes until the PMOS of the cross-coupled pair turn on, and then regenerates with the NMOS of the pair at that level.
 
-The outputs of the latch are long nets in this layout, because the placer puts the latch devices in the same rows as the preamplifier. An extraction of the first slice layout put 27 fF of wiring on SN and RN and 20 fF on Q and QB, and the kit's choices now take those figures. With them the windows grew from 60 and 120 ps to 400 and 600 ps, and the scale is 3. ngspice on the sized latch alone, with the same wiring and the same input step, takes 1.4 to 1.5 times as long as the model at tt, ss_hot and sf_low and 0.8 to 1.1 times at the ss_cold crossing, and it stays within both windows everywhere (`tests/test_latch.py` holds the ratio between 0.6 and 1.6). The decision bench on the extracted slice decides. In the sign-off run on commit 933faf5 the latch flipped Q on every trial whose latch input had the right sign, at all six corners, and the wrong trials were those whose input had the wrong sign, because the tap or the slice was off by more than the 3.9 mV of overdrive (see the section on the array).
+The outputs of the latch are long nets in this layout, because the placer puts the latch devices in the same rows as the preamplifier. An extraction of the first slice layout put 27 fF of wiring on SN and RN and 20 fF on Q and QB, and the kit's choices now take those figures. With them the windows grew from 60 and 120 ps to 400 and 600 ps, and the scale is 3. ngspice on the sized latch alone, with the same wiring and the same input step, takes 1.4 to 1.5 times as long as the model at tt, ss_hot and sf_low and 0.8 to 1.1 times at ss_cold, and it stays within both windows everywhere (`tests/test_latch.py` holds the ratio between 0.6 and 1.6). The decision bench on the extracted slice decides. In the sign-off run on commit 66a5ccb, which gave the decisions of the run on 933faf5 at the six corners they share, most misses were inputs of the wrong sign at the latch, because the tap or the slice was off by more than the 3.9 mV of overdrive (see the section on the array). A latch input of the right sign is lost too, though. At tt the latch can resolve a small one the wrong way, and at ss_hot and ss_hot_bcs it does not set Q before LAT falls. In that run the trial 3.9 mV above threshold 63, entered from the bottom of the range, had about +38 mV between LP and LN when LAT rose at both corners, and Q was still below half the supply when LAT fell. The sizing's latch model takes a larger input (the gain times a quarter LSB, 45 to 51 mV at these corners), so it does not see these cases.
 
 The latch's own offset is not stored by auto-zero, because the latch inputs sit on VCML while the offset is stored. Referred to the input it is divided by the preamplifier gain and the COUT divider. The offset budget of the sizing does not count it yet.
 
@@ -158,7 +158,7 @@ The latch's own offset is not stored by auto-zero, because the latch inputs sit 
 
 Each gate and its plate form a network of two nodes, CIN between them, the plate's own switches and wiring on the plate and the gate's devices and wiring on the gate. Until t_tap the plate is pulled to V0 and the gate to VCM, and from t_tap the plate is pulled to its tap through the tap switch and the 250 ohm of the ladder. The sizing solves both stretches exactly, each from the errors the one before left, at the switch resistance that the tables give at the level where each switch ends. An ngspice transient of the same network agrees within 1% (`tests/test_sizing_ngspice.py`). The input switch is judged the same way, the plate through the VIN switch and the tap with CIN in series with the floating gate.
 
-The reset, not the amplifier, sets most of the conversion. The loop of SZ, CIN and the tap switch has a time constant of about (R_SZ + R_tap switch + 250 ohm) times CIN, and the plates at thresholds 1 and 63 must settle a 0.49 V step to 1 mV, about seven of them. A wider switch does not help much, because its own junction sits on the plate. At the ss_cold crossing (ss, 1.08 V, -40 C) a transmission gate at mid-scale is nearly off (about 140 kohm um for the PMOS), so the checks miss there at threshold 32, by 46 mV on the plate. No width of plain transmission gate meets them, since its resistance times its junction capacitance does not fall with width. A switch gate driven above VDD, limited to the 1.5 V rating, is the candidate for the next attempt.
+The reset, not the amplifier, sets most of the conversion. The loop of SZ, CIN and the tap switch has a time constant of about (R_SZ + R_tap switch + 250 ohm) times CIN, and the plates at thresholds 1 and 63 must settle a 0.49 V step to 1 mV, about seven of them. A wider switch does not help much, because its own junction sits on the plate. At ss_cold (ss, 1.08 V, -40 C) a transmission gate at mid-scale is nearly off (about 140 kohm um for the PMOS), so the checks miss there at threshold 32, by 46 mV on the plate. No width of plain transmission gate meets them, since its resistance times its junction capacitance does not fall with width. A switch gate driven above VDD, limited to the 1.5 V rating, is the candidate for the next attempt.
 
 ## The array on the ladder
 
@@ -166,7 +166,7 @@ A slice never works alone. All 63 slices of the array move their plates from V0 
 
 The sizing solves the same network (`abbrix/ladder.py`) as a set of stretches. From t_tap every plate goes to its tap, starting from V0 plus what the gates' rise left on it, and carries CIN and its own capacitance. When AZE falls SZ's charge kicks every plate up with its gate, by about the gate's lift, and from then on the plate sees CIN in series with the floating gate. When AMP rises the positive plates leave for VIN and the negative plates stay on their taps until PD rises.
 
-Two charges reach the ladder. The first is odd about the middle, because V0 sits on tap 32, so the middle tap hardly moves but the quarter taps do: at tt, just before AZE falls, tap 16 is 80 to 100 mV high and tap 48 about 70 mV low. The second is common, the plates' lift at t_tap and the kick when SZ opens, and a common charge sees the ladder at its weakest, in the middle. At tt the model puts tap 32 about 23 mV high at LAT, and the fixture about 44 mV. The slice under test compares VIN with its tap as it is at LAT, because its negative plate stays on VREFD, so that deviation is an offset of the whole array in front of every slice.
+Two charges reach the ladder. The first is odd about the middle, because V0 sits on tap 32, so the middle tap hardly moves but the quarter taps do: at tt, just before AZE falls, tap 16 is 80 to 100 mV high and tap 48 about 70 mV low. The second is common, the plates' lift at t_tap and the kick when SZ opens, and a common charge sees the ladder at its weakest, in the middle. At tt the model puts tap 32 about 23 mV high at LAT, and the fixture about 44 mV. The slice under test compares VIN with its tap as it is at LAT, because its negative plate stays on VREFD, so that deviation is an offset of the whole array in front of every slice. The slice adds an error of its own. When AMP rises, its switches kick the VREF and VREFD node through the tap's resistance, and the preamplifier has not recovered by LAT, so at tt both trials above threshold 32 fail even on a 250 ohm tap that carries no other slice.
 
 | tap, tt | model before AZE falls (mV) | fixture before AZE falls (mV) | model at LAT (mV) | fixture at LAT (mV) |
 |---|---|---|---|---|
