@@ -659,3 +659,13 @@ def test_latest_time_is_not_a_number_when_one_is_missing(times):
 @pytest.mark.parametrize("times", [(1e-9, 2e-9), (2e-9, 1e-9)])
 def test_latest_time_in_both_orders(times):
     assert latest(times) == 2e-9
+
+
+def test_phases_set_at_ss_cold_would_stretch_the_conversion(tables):
+    # the sized conversion ends at 4.58 ns; phases that also met the switch checks at ss_cold end near 16 ns
+    limit, sizing = limits(), built_sizing()
+    designer = Designer(SG13G2, limit, tables)
+    sized = conversion_end(designer.phases({corner.name: sizing.points[corner.name] for corner in limit.sized}))
+    every = conversion_end(designer.phases({corner.name: sizing.points[corner.name] for corner in limit.corners}))
+    assert sized == pytest.approx(conversion_end(sizing.phases))
+    assert every > 3 * sized
