@@ -60,5 +60,5 @@ The row `device_voltage` holds the voltage across every pair of terminals of eve
 
 ## Pending rows of our own
 
-`signoff/pending` holds rows that the project adds itself: cases of the plan's reviews that wait for their parts or miss somewhere, design aims that the present sizing does not reach (the fit of the conversion in the period, CIN and its gate node), and faults that a random draw of design faults left uncaught. The lock check of `signoff` admits no row beyond the locked list except one whose reason starts with `tool:`, so these rows are written that way and say so.
+`signoff/pending` holds rows that the project adds itself: cases of the plan's reviews that wait for their parts or miss somewhere, design aims that the present sizing does not reach (the fit of the conversion in the period, CIN and its gate node), and faults that a random draw of design faults left uncaught. The locked list admits them under their own keys (review:, survivors:, faults: and the device_voltage rows), so they are written as they are. A reason that starts with `tool:` is kept for a fault of `signoff` itself.
 
