@@ -156,6 +156,21 @@ def energy_parts(run, energies, sizing, sizing_path):
     return lines
 
 
+def decision_period(run, corners, limits_name):
+    """The period of the decision bench's conversions, which is the energy bench's, since both decks stretch the
+    clock period by the same rule."""
+    clocks = {params.get("fclk") for params in corners.values()}
+    if len(clocks) != 1 or not all(isinstance(clock, (int, float)) and clock > 0 for clock in clocks):
+        fail(f"{limits_name} does not give one clock rate for every corner")
+    rate = clocks.pop()
+    period = parse_figures(run / "spec" / "energy" / "tt" / "post.log")["period_ns"]
+    clock = 1e9 / rate
+    if period > clock * (1 + 1e-3):
+        return (f"at the stretched period of {period:.3f} ns, because the conversion does not fit the {clock:g} ns "
+                f"period of {rate / 1e6:g} MS/s (review:period_fit)")
+    return f"at the {clock:g} ns period of {rate / 1e6:g} MS/s"
+
+
 def git(root, *args):
     try:
         return subprocess.run(["git", "-C", str(root), *args], capture_output=True)
@@ -223,10 +238,13 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
     if limits_text.returncode:
         fail(f"{limits_name} is not in commit {short}")
     try:
-        spec = tomllib.loads(limits_text.stdout.decode()).get("spec", [])
-        about = {entry["name"]: entry.get("about", entry["name"]) for entry in spec}
+        limits = tomllib.loads(limits_text.stdout.decode())
+        about = {entry["name"]: entry.get("about", entry["name"]) for entry in limits.get("spec", [])}
+        corners = {entry["name"]: entry.get("params", {}) for entry in limits.get("corner", [])}
     except (tomllib.TOMLDecodeError, TypeError, KeyError, AttributeError) as error:
         fail(f"{limits_name} in commit {short} is garbled: {error}")
+    if not corners:
+        fail(f"{limits_name} in commit {short} names no corner")
 
     def table_row(name):
         if name not in about:
@@ -241,12 +259,13 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
             fail(f"{values_path} holds {len(found)} values of {name} at {corner} on the layout, not one")
         return found[0]
 
-    # gain at every corner of the prediction
+    # gain at every corner of the specification; the fault only where it sets the sizing
     fault_db = field(sizing, ("fault_db",), sizing_path)
     if not isinstance(fault_db, dict) or not fault_db:
         fail(f"{sizing_path} predicts no corner")
     gains = [row(name, f"{number(sizing, ('points', name, 'gain_db'), sizing_path):.2f}", f"{value('gain', name):.2f}",
-                 f"{number(fault_db, (name,), sizing_path):.2f}") for name in fault_db]
+                 f"{number(fault_db, (name,), sizing_path):.2f}" if name in fault_db else "") for name in corners]
+    unfaulted = [name for name in corners if name not in fault_db]
 
     # other figures, measured where the table has a bench for them
     figures = []
@@ -258,7 +277,7 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
             fail(f"{table_path} gives {name} no limit")
         predicted = f"{number(sizing, keys, sizing_path) * scale:.{digits}f} {unit}"
         if entry["Status"].startswith("not measured"):
-            shown = "no bench yet"
+            shown = "not measured"
         elif corner is None:
             if not entry["Where"]:
                 fail(f"{table_path} gives {name} no corner")
@@ -274,13 +293,16 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
              "Regenerate it after a run; do not edit it.", "",
              "## Specification rows", "", table, ""]
     if any(entry["Status"].startswith("not measured") for entry in rows.values()):
-        lines += ["Rows that name no bench yet belong to the parts of the slice that are not built; "
-                  "`signoff/pending` lists them.", ""]
+        lines += ["A row that is not measured has no bench yet, or sign-off could not judge it. "
+                  "`signoff/pending` gives the reason for each.", ""]
     lines += ["## Gain, predicted and measured", "",
               "The prediction comes from the gm/ID tables with the full gate node and the expected wiring. The measurement is "
               "the gain bench on the extracted netlist.", "",
               row("corner", "predicted (dB)", "measured (dB)", "predicted, M3 and M4 at half width (dB)"), row(*["---"] * 4)]
     lines += gains
+    if unfaulted:
+        lines += ["", "The sizing predicts the gain with M3 and M4 at half width only at the corners that set it, "
+                  f"not at {' or '.join(unfaulted)}."]
     simulated = sizing.get("simulated") or {}
     if simulated:
         lines += ["", f"On the sized schematic at {field(simulated, ('corner',), sizing_path)}, with the expected wiring, "
@@ -302,21 +324,22 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
                   "The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a "
                   "conversion at the other end of the range.", "",
                   row("corner", "t90 (ns)"), row("---", "---")]
-        lines += [row(name, f"{value('power_on', name):.3f}") for name in fault_db]
+        lines += [row(name, f"{value('power_on', name):.3f}") for name in corners]
         lines.append("")
 
     # decisions at every corner, where the bench ran
     if "decision" in about and not table_row("decision")["Status"].startswith("not measured"):
         lines += ["## Decisions by corner", "",
                   "The decision bench on the extracted netlist: VIN 3.9 mV above and below thresholds 1, 32 and 63 of the "
-                  "loaded ladder, each trial after a conversion at the bottom and one at the top of the range.", "",
+                  "loaded ladder, each trial after a conversion at the bottom and one at the top of the range, "
+                  f"{decision_period(run, corners, limits_name)}.", "",
                   row("corner", "wrong decisions", "decisions judged"), row("---", "---", "---")]
-        lines += [row(name, f"{value('decision', name):.0f}", f"{value('decision_trials', name):.0f}") for name in fault_db]
+        lines += [row(name, f"{value('decision', name):.0f}", f"{value('decision_trials', name):.0f}") for name in corners]
         lines.append("")
 
     # energy by part at tt, where the bench ran
     if not table_row("energy")["Status"].startswith("not measured"):
-        lines += energy_parts(run, {name: value("energy", name) for name in fault_db}, sizing, sizing_path)
+        lines += energy_parts(run, {name: value("energy", name) for name in corners}, sizing, sizing_path)
 
     # the recorded attempts on the rows out of reach so far
     attempts = read(root / "doc" / f"attempts_{kit}.md").strip()

@@ -79,7 +79,7 @@ def test_good_run_takes_limits_and_benches_from_table(case):
     assert f"on commit {commit}, which ended PASS" in text
     assert "| ss_hot | 22.90 | 22.40 | 19.50 |" in text
     assert "| powered-down current at tt, 20 ns after the edge | 0.75 uA | 0.61 uA | at most 2 uA |" in text
-    assert "| power-on time, AMP plus 90% settling at the slowest corner | 0.620 ns | no bench yet | at most 0.7 ns |" in text
+    assert "| power-on time, AMP plus 90% settling at the slowest corner | 0.620 ns | not measured | at most 0.7 ns |" in text
     assert "| energy per conversion at tt | 2.05 pJ | 2.20 pJ | at most 2.5 pJ |" in text
     assert "| half_second_pair | caught | caught by spec:gain: 19.6 dB (at least 20) at ss_hot |" in text
     assert "| ff_hot_high | ff | 1.32 | 125 | 1.75 |" in text
@@ -211,7 +211,7 @@ def test_energy_parts_wait_for_the_bench(case):
     table.write_text(table.read_text().replace("| at most 2.5 | 2.4 | pJ | ss_hot | 2.2 | 2.4 | met |",
                                                "| at most 2.5 |  | pJ |  |  |  | not measured |"))
     text = write(case)
-    assert "by part" not in text and "| energy per conversion at tt | 2.05 pJ | no bench yet |" in text
+    assert "by part" not in text and "| energy per conversion at tt | 2.05 pJ | not measured |" in text
 
 
 @pytest.mark.parametrize("old, new, match", [
@@ -239,3 +239,79 @@ def test_missing_energy_log_or_split_fails(case):
 
     (case["run"] / "spec" / "energy" / "tt" / "post.log").unlink()
     refused(case, "post.log is missing")
+
+
+# corners from the locked limits, and the decisions' period
+
+def add_decision_row(case):
+    limits = case["root"] / "signoff" / "slice_sg13g2.limits.toml"
+    limits.write_text(limits.read_text() + '\n[[spec]]\nname = "decision"\nabout = "wrong decisions"\n\n'
+                      '[[spec]]\nname = "decision_trials"\nabout = "decisions judged"\n')
+    git(case["root"], "commit", "-q", "-am", "decision rows")
+    table = case["run"] / "spec" / "table.md"
+    table.write_text(table.read_text() + "| wrong decisions | at most 0 | 4 |  | ss_hot | 3 | 4 | failed |\n"
+                     "| decisions judged | at least 12 | 12 |  | tt | 12 | 12 | met |\n")
+    with open(case["run"] / "spec" / "values.csv", "a") as values:
+        values.write("decision,tt,3,,layout\ndecision,ss_hot,4,,layout\n"
+                     "decision_trials,tt,12,,layout\ndecision_trials,ss_hot,12,,layout\n")
+
+
+def set_period(case, period):
+    log = case["run"] / "spec" / "energy" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("period_ns = 2\n", f"period_ns = {period}\n"))
+
+
+@pytest.mark.parametrize("period, stretched", [(2.0019, False), (2.0021, True), (4.579, True)])
+def test_decisions_name_their_period(case, period, stretched):
+    add_decision_row(case)
+    set_period(case, period)
+    text = write(case)
+    assert "| tt | 3 | 12 |" in text and "| ss_hot | 4 | 12 |" in text
+    if stretched:
+        assert (f"at the stretched period of {period:.3f} ns, because the conversion does not fit the 2 ns period "
+                "of 500 MS/s (review:period_fit)." in text)
+    else:
+        assert "of the range, at the 2 ns period of 500 MS/s." in text
+
+
+def test_decisions_without_the_energy_log_fail(case):
+    add_decision_row(case)
+    (case["run"] / "spec" / "energy" / "tt" / "post.log").unlink()
+    refused(case, "energy/tt/post.log is missing")
+
+
+@pytest.mark.parametrize("first, second", [("5e8", "2.5e8"), ("2.5e8", "5e8"), ("5e8", "'fast'")])
+def test_decisions_need_one_clock_rate(case, first, second):
+    add_decision_row(case)
+    limits = case["root"] / "signoff" / "slice_sg13g2.limits.toml"
+    text = limits.read_text().replace("fclk = 5e8", "fclk = FIRST", 1).replace("fclk = 5e8", f"fclk = {second}", 1)
+    limits.write_text(text.replace("FIRST", first))
+    git(case["root"], "commit", "-q", "-am", "two clocks")
+    refused(case, "does not give one clock rate for every corner")
+
+
+def test_limits_without_corners_fail(case):
+    limits = case["root"] / "signoff" / "slice_sg13g2.limits.toml"
+    limits.write_text(limits.read_text().replace("[[corner]]", "[[unused]]"))
+    git(case["root"], "commit", "-q", "-am", "no corners")
+    refused(case, "names no corner")
+
+
+def test_locked_corner_outside_the_sizing_shows_no_fault(case):
+    limits = case["root"] / "signoff" / "slice_sg13g2.limits.toml"
+    limits.write_text(limits.read_text().replace('[[corner]]\nname = "ss_hot"',
+                                                 '[[corner]]\nname = "ss_cold"\nparams = {fclk = 5e8}\n\n'
+                                                 '[[corner]]\nname = "ss_hot"'))
+    git(case["root"], "commit", "-q", "-am", "cold corner")
+    refused(case, "has no points/ss_cold/gain_db")
+
+    sizing = json.loads(case["sizing_path"].read_text())
+    sizing["points"]["ss_cold"] = dict(sizing["points"]["ss_hot"], gain_db=23.5)
+    case["sizing_path"].write_text(json.dumps(sizing))
+    refused(case, "0 values of gain at ss_cold")
+
+    with open(case["run"] / "spec" / "values.csv", "a") as values:
+        values.write("gain,ss_cold,23.1,dB,layout\nenergy,ss_cold,2.3,pJ,layout\n")
+    text = write(case)
+    assert "| ss_cold | 23.50 | 23.10 |  |" in text and "| ss_hot | 22.90 | 22.40 | 19.50 |" in text
+    assert "half width only at the corners that set it, not at ss_cold." in text

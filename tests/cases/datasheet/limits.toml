@@ -1,4 +1,12 @@
-# Names and wording of the rows that the datasheet looks up
+# Corners, names and wording of the rows that the datasheet looks up
+[[corner]]
+name = "tt"
+params = {fclk = 5e8}
+
+[[corner]]
+name = "ss_hot"
+params = {fclk = 5e8}
+
 [[spec]]
 name = "gain"
 about = "gain from the input to the output"
