@@ -156,6 +156,18 @@ def energy_parts(run, energies, sizing, sizing_path):
     return lines
 
 
+def bench_t90(path):
+    """t90 from the power-on bench's post log, or the post script's own words where it stopped without one."""
+    text = read(path).strip()
+    found = [FIGURE.match(line.strip()) for line in text.splitlines()]
+    figures = [float(match.group(2)) for match in found if match and match.group(1) == "t90_ns"]
+    if len(figures) == 1:
+        return f"{figures[0]:.3f}"
+    if figures or any(found) or not text.startswith("poweron: "):
+        fail(f"{path}: unparsed power-on log")
+    return "none: " + text.removeprefix("poweron: ").replace("|", "/")
+
+
 def decision_period(run, corners, limits_name):
     """The period of the decision bench's conversions, which is the energy bench's, since both decks stretch the
     clock period by the same rule."""
@@ -319,12 +331,17 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
     lines += figures + [""]
 
     # power-on time at every corner, where the bench ran
-    if not table_row("power_on")["Status"].startswith("not measured"):
+    poweron_logs = run / "spec" / "poweron"
+    judged = not table_row("power_on")["Status"].startswith("not measured")
+    if judged or poweron_logs.is_dir():
         lines += ["## Power-on time by corner", "",
                   "The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a "
-                  "conversion at the other end of the range.", "",
+                  "conversion at the other end of the range."
+                  + ("" if judged else " Sign-off did not judge the row in this run (`signoff/pending` says why), so "
+                     "the figures are those that the bench's post script wrote at each corner."), "",
                   row("corner", "t90 (ns)"), row("---", "---")]
-        lines += [row(name, f"{value('power_on', name):.3f}") for name in corners]
+        lines += [row(name, f"{value('power_on', name):.3f}" if judged else bench_t90(poweron_logs / name / "post.log"))
+                  for name in corners]
         lines.append("")
 
     # decisions at every corner, where the bench ran

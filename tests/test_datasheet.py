@@ -315,3 +315,38 @@ def test_locked_corner_outside_the_sizing_shows_no_fault(case):
     text = write(case)
     assert "| ss_cold | 23.50 | 23.10 |  |" in text and "| ss_hot | 22.90 | 22.40 | 19.50 |" in text
     assert "half width only at the corners that set it, not at ss_cold." in text
+
+
+# power-on figures from the bench's logs where sign-off did not judge the row
+
+def poweron_logs(case, texts):
+    for corner, text in texts.items():
+        folder = case["run"] / "spec" / "poweron" / corner
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "post.log").write_text(text)
+
+
+def test_unjudged_power_on_takes_the_bench_logs(case):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\nt90_k1_from_top_ns = 6.4\n",
+                        "ss_hot": "poweron: k32_from_top: P - N ends -361.4 mV from its value when AZ falls\n"})
+    text = write(case)
+    assert "Sign-off did not judge the row in this run" in text
+    assert "| tt | 10.442 |" in text
+    assert "| ss_hot | none: k32_from_top: P - N ends -361.4 mV from its value when AZ falls |" in text
+
+
+def test_without_bench_logs_the_unjudged_power_on_has_no_table(case):
+    assert "## Power-on time by corner" not in write(case)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "post.log is missing"),
+    ("t90_ns = 1.0\nt90_ns = 2.0\n", "unparsed power-on log"),
+    ("t90_k1_from_top_ns = 6.4\n", "unparsed power-on log"),
+    ("Traceback (most recent call last):\n", "unparsed power-on log"),
+    ("", "unparsed power-on log"),
+])
+def test_garbled_power_on_log_fails(case, text, match):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\n", "ss_hot": text})
+    refused(case, match)
