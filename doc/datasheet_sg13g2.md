@@ -1,24 +1,24 @@
 # Comparator slice on sg13g2: datasheet
 
-Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 933faf5, which ended OPEN. Regenerate it after a run; do not edit it.
+Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 66a5ccb, which ended OPEN. Regenerate it after a run; do not edit it.
 
 ## Specification rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wrong decisions at 3.9 mV overdrive, above and below the lowest, middle and highest threshold, each after a full-scale step | at most 0 | 5 |  | ss_hot | 4 | 5 | missed |
+| wrong decisions at 3.9 mV overdrive, above and below the lowest, middle and highest threshold, each after a full-scale step | at most 0 | 6 |  | ss_cold | 4 | 6 | missed |
 | decisions that the decision bench judged | at least 12 | 12 |  | tt | 12 | 12 | met |
 | input-referred offset with auto-zero active, Monte Carlo mismatch | at most 3.9 |  | mV |  |  |  | not measured |
 | static preamplifier gain from the slice input to the preamplifier output | at least 24 | 25.239 | dB | ss_hot_bcs | 25.239 | 27.089 | met |
-| from the power-on edge until the preamplifier output holds 90% of its static gain times the input | at most 0.4 | 12.314 | ns | fs_low | 9.7789 | 12.314 | missed |
+| from the power-on edge until the preamplifier output holds 90% of its static gain times the input | at most 0.4 |  | ns |  |  |  | not measured |
 | supply current while powered down | at most 1 | 0.54401 | uA | tt | 0.54401 | 0.54401 | met |
-| energy per decision at 500 MS/s, from the supply, bias lines and phase inputs | at most 1.5 | 7.5307 | pJ | ff_cold | 5.0084 | 7.5307 | missed |
+| energy per decision at 500 MS/s, from the supply, bias lines and phase inputs | at most 1.5 | 7.5307 | pJ | ff_cold | 4.3622 | 7.5307 | missed |
 | largest error of the predicted average power against simulation at three clock rates | at most 20 |  | % |  |  |  | not measured |
 | disturbance at the input node caused by the latch decision | at most 2 |  | mV |  |  |  | not measured (stretch) |
 | slice area | at most 1200 | 11772 | um2 | the bounding box of comparator_slice | 11772 | 11772 | missed (stretch) |
-| largest voltage across any two terminals of any slice device, over conversions with full-scale input steps at thresholds 1 and 63, at the highest supply | at most 1.5 | 1.7375 | V | sf_low vdd=1.32 | 1.7166 | 1.7375 | missed |
+| largest voltage across any two terminals of any slice device, over conversions with full-scale input steps at thresholds 1 and 63, at the highest supply | at most 1.5 | 1.8024 | V | ss_cold vdd=1.32 | 1.7166 | 1.8024 | missed |
 
-Rows that name no bench yet belong to the parts of the slice that are not built; `signoff/pending` lists them.
+A row that is not measured has no bench yet, or sign-off could not judge it. `signoff/pending` gives the reason for each.
 
 ## Gain, predicted and measured
 
@@ -32,6 +32,9 @@ The prediction comes from the gm/ID tables with the full gate node and the expec
 | sf_low | 25.47 | 26.28 | 24.04 |
 | fs_low | 25.02 | 25.96 | 23.58 |
 | ss_hot_bcs | 24.25 | 25.24 | 22.87 |
+| ss_cold | 25.38 | 26.82 |  |
+
+The sizing predicts the gain with M3 and M4 at half width only at the corners that set it, not at ss_cold.
 
 On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench gave 24.46 dB, and 23.07 dB with M3 and M4 at half width (predicted 24.25 dB).
 
@@ -49,12 +52,12 @@ On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench g
 | figure | predicted | measured | row |
 | --- | --- | --- | --- |
 | powered-down current at tt, 20 ns after the edge | 0.41 uA | 0.54 uA | at most 1 uA |
-| power-on time, AMP plus 90% settling at the slowest corner | 3.193 ns | 12.314 ns at fs_low | at most 0.4 ns |
+| power-on time, AMP plus 90% settling at the slowest corner | 3.193 ns | not measured | at most 0.4 ns |
 | energy per conversion at tt | 5.28 pJ | 6.17 pJ | at most 1.5 pJ |
 
 ## Power-on time by corner
 
-The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a conversion at the other end of the range.
+The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a conversion at the other end of the range. Sign-off did not judge the row in this run (`signoff/pending` says why), so the figures are those that the bench's post script wrote at each corner.
 
 | corner | t90 (ns) |
 | --- | --- |
@@ -64,10 +67,11 @@ The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 6
 | sf_low | 9.779 |
 | fs_low | 12.314 |
 | ss_hot_bcs | 10.377 |
+| ss_cold | none: k32_from_top: P - N ends -361.4 mV from its value when AZ falls, against VIN 3.9 mV above VREF; k63_from_bottom: P - N ends -385.2 mV from its value when AZ falls, against VIN 3.9 mV above VREF |
 
 ## Decisions by corner
 
-The decision bench on the extracted netlist: VIN 3.9 mV above and below thresholds 1, 32 and 63 of the loaded ladder, each trial after a conversion at the bottom and one at the top of the range.
+The decision bench on the extracted netlist: VIN 3.9 mV above and below thresholds 1, 32 and 63 of the loaded ladder, each trial after a conversion at the bottom and one at the top of the range, at the stretched period of 4.579 ns, because the conversion does not fit the 2 ns period of 500 MS/s (review:period_fit).
 
 | corner | wrong decisions | decisions judged |
 | --- | --- | --- |
@@ -77,6 +81,7 @@ The decision bench on the extracted netlist: VIN 3.9 mV above and below threshol
 | sf_low | 4 | 12 |
 | fs_low | 4 | 12 |
 | ss_hot_bcs | 4 | 12 |
+| ss_cold | 6 | 12 |
 
 ## Energy per conversion by part
 
