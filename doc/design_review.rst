@@ -94,7 +94,7 @@ This table follows each finding against the plan of the comparator slice to the 
    * - R3
      - Equalizers short X to Y (EQX, PMOS, since X and Y rise toward VDD once powered down) and P to N (EQP, NMOS, since P and N fall toward VSS) while PD is high.
      - The sizing's equalizer time, the power-on bench entered from a conversion at the other end of the range, and later the offset and decision benches.
-     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench enters every trial from a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong. In the sign-off run on commit 933faf5 the misses were inputs of the wrong sign at the latch, and at threshold 1 the entering conversion moved the reading by up to 9 mV (ss_hot, fs_low), so what the equalizers and the plates leave of a full-scale conversion is still seen at the input. A latch input of the right sign can be lost as well (see the latch in ``doc/preamp.md``). The offset part comes with the offset bench.
+     - The equalizers and their time are done. The sizing counts the time that they take to bring a full decision to 1 mV at the input into the end of the conversion. The power-on bench prints X and Y at the end of auto-zero against their static values. The decision bench enters every trial from a conversion at each end of the range, so that a latch that keeps its previous decision is counted wrong. In the sign-off run on commit 933faf5 most misses were inputs of the wrong sign at the latch, and at threshold 1 the entering conversion moved the reading by up to 9 mV (ss_hot, fs_low), so what the equalizers and the plates leave of a full-scale conversion is still seen at the input. A latch input of the right sign can be lost as well (see the latch in ``doc/preamp.md``). The offset part comes with the offset bench.
    * - R2
      - The energy is budgeted as VDD (I1 + I2) t_ON plus every gate charge and the reset charge at VDD, judged at ff_cold, with three attempts beside those of the power-on row.
      - The energy bench at every corner, and its comparison with a hand calculation within 30%.
