@@ -157,7 +157,7 @@ def energy_parts(run, energies, sizing, sizing_path):
 
 
 def bench_t90(path):
-    """t90 from the power-on bench's post log, or the post script's own words where it stopped without one."""
+    """t90 from the power-on bench's post log, or the post script's own words where the bench failed without one."""
     text = read(path).strip()
     found = [FIGURE.match(line.strip()) for line in text.splitlines()]
     figures = [float(match.group(2)) for match in found if match and match.group(1) == "t90_ns"]
@@ -165,7 +165,20 @@ def bench_t90(path):
         return f"{figures[0]:.3f}"
     if figures or any(found) or not text.startswith("poweron: "):
         fail(f"{path}: unparsed power-on log")
-    return "none: " + text.removeprefix("poweron: ").replace("|", "/")
+    return "fails, no value: " + text.removeprefix("poweron: ").replace("|", "/")
+
+
+def spec_item(report, name, source):
+    """The sign-off report's item of one specification row, with its status and text."""
+    items = field(report, ("checks", "spec", "items"), source)
+    found = [item for item in items if isinstance(item, dict) and item.get("name") == name] \
+        if isinstance(items, list) else []
+    if len(found) != 1:
+        fail(f"{source} holds {len(found)} items of spec:{name}, not one")
+    for key in ("status", "text"):
+        if not isinstance(found[0].get(key), str):
+            fail(f"{source}: spec:{name} has no {key}")
+    return found[0]
 
 
 def decision_period(run, corners, limits_name):
@@ -279,6 +292,23 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
                  f"{number(fault_db, (name,), sizing_path):.2f}" if name in fault_db else "") for name in corners]
     unfaulted = [name for name in corners if name not in fault_db]
 
+    # the power-on row: judged with a value, or judged with none at the corners where its bench fails
+    poweron_logs = run / "spec" / "poweron"
+    judged = not table_row("power_on")["Status"].startswith("not measured")
+    bench = {name: bench_t90(poweron_logs / name / "post.log") for name in corners} \
+        if not judged and poweron_logs.is_dir() else {}
+    no_value = [name for name, shown in bench.items() if shown.startswith("fails")]
+    if bench:
+        item = spec_item(report, "power_on", report_path)
+        if not no_value:
+            fail(f"{table_path} gives power_on no figure, but its bench gave t90 at every corner: {item['text']}")
+        if item["status"] == "pass":
+            fail(f"{report_path} passes power_on, but {table_path} gives it no figure")
+        unnamed = [name for name in no_value if not re.search(rf"\bat {re.escape(name)}\b", item["text"])]
+        if unnamed:
+            fail(f"{report_path} does not say that power_on gave no value at {', '.join(unnamed)}: {item['text']}")
+    no_value_at = " and ".join(no_value)
+
     # other figures, measured where the table has a bench for them
     figures = []
     for label, name, corner, unit, scale, digits, keys in FIGURES:
@@ -288,7 +318,9 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
         if not entry["Limit"]:
             fail(f"{table_path} gives {name} no limit")
         predicted = f"{number(sizing, keys, sizing_path) * scale:.{digits}f} {unit}"
-        if entry["Status"].startswith("not measured"):
+        if name == "power_on" and no_value:
+            shown = f"no value at {no_value_at}, where the bench fails"
+        elif entry["Status"].startswith("not measured"):
             shown = "not measured"
         elif corner is None:
             if not entry["Where"]:
@@ -305,8 +337,9 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
              "Regenerate it after a run; do not edit it.", "",
              "## Specification rows", "", table, ""]
     if any(entry["Status"].startswith("not measured") for entry in rows.values()):
-        lines += ["A row that is not measured has no bench yet, or sign-off could not judge it. "
-                  "`signoff/pending` gives the reason for each.", ""]
+        lines += ["A row that is not measured has no bench yet"
+                  + (f", or a run of it gave no value, as the power-on row at {no_value_at}" if no_value else "")
+                  + ". `signoff/pending` gives the reason for each.", ""]
     lines += ["## Gain, predicted and measured", "",
               "The prediction comes from the gm/ID tables with the full gate node and the expected wiring. The measurement is "
               "the gain bench on the extracted netlist.", "",
@@ -331,17 +364,15 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
     lines += figures + [""]
 
     # power-on time at every corner, where the bench ran
-    poweron_logs = run / "spec" / "poweron"
-    judged = not table_row("power_on")["Status"].startswith("not measured")
-    if judged or poweron_logs.is_dir():
+    if judged or bench:
         lines += ["## Power-on time by corner", "",
                   "The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a "
                   "conversion at the other end of the range."
-                  + ("" if judged else " Sign-off did not judge the row in this run (`signoff/pending` says why), so "
-                     "the figures are those that the bench's post script wrote at each corner."), "",
+                  + ("" if judged else f" Sign-off judges the row and gets no value at {no_value_at}, where the bench "
+                     "fails, so it prints no figure for the row. The table gives the bench's own figures, which its "
+                     "post script wrote at each corner, and its words where it stopped."), "",
                   row("corner", "t90 (ns)"), row("---", "---")]
-        lines += [row(name, f"{value('power_on', name):.3f}" if judged else bench_t90(poweron_logs / name / "post.log"))
-                  for name in corners]
+        lines += [row(name, f"{value('power_on', name):.3f}" if judged else bench[name]) for name in corners]
         lines.append("")
 
     # decisions at every corner, where the bench ran

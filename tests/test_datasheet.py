@@ -317,26 +317,67 @@ def test_locked_corner_outside_the_sizing_shows_no_fault(case):
     assert "half width only at the corners that set it, not at ss_cold." in text
 
 
-# power-on figures from the bench's logs where sign-off did not judge the row
+# power-on figures from the bench's logs where sign-off judges the row and gets no value at a corner
 
-def poweron_logs(case, texts):
-    for corner, text in texts.items():
+NO_VALUE = "1 of 2 runs gave no value: at ss_hot, the post of bench poweron exited with 1: poweron: k32_from_top: ..."
+SS_HOT_FAILS = "poweron: k32_from_top: P - N ends -361.4 mV from its value when AZ falls\n"
+
+
+def poweron_logs(case, texts, status="error", text=NO_VALUE):
+    for corner, log in texts.items():
         folder = case["run"] / "spec" / "poweron" / corner
         folder.mkdir(parents=True)
-        if text is not None:
-            (folder / "post.log").write_text(text)
+        if log is not None:
+            (folder / "post.log").write_text(log)
+    edit_report(case, lambda report: report["checks"].update(
+        spec={"status": "fail", "items": [{"name": "power_on", "status": status, "text": text}]}))
 
 
-def test_unjudged_power_on_takes_the_bench_logs(case):
-    poweron_logs(case, {"tt": "t90_ns = 10.4424\nt90_k1_from_top_ns = 6.4\n",
-                        "ss_hot": "poweron: k32_from_top: P - N ends -361.4 mV from its value when AZ falls\n"})
+def test_power_on_without_a_value_at_a_corner_takes_the_bench_logs(case):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\nt90_k1_from_top_ns = 6.4\n", "ss_hot": SS_HOT_FAILS})
     text = write(case)
-    assert "Sign-off did not judge the row in this run" in text
+    assert "Sign-off judges the row and gets no value at ss_hot, where the bench fails" in text
+    assert "did not judge" not in text and "could not judge" not in text
     assert "| tt | 10.442 |" in text
-    assert "| ss_hot | none: k32_from_top: P - N ends -361.4 mV from its value when AZ falls |" in text
+    assert "| ss_hot | fails, no value: k32_from_top: P - N ends -361.4 mV from its value when AZ falls |" in text
+    assert "| 0.620 ns | no value at ss_hot, where the bench fails | at most 0.7 ns |" in text
+    assert "no bench yet, or a run of it gave no value, as the power-on row at ss_hot." in text
 
 
-def test_without_bench_logs_the_unjudged_power_on_has_no_table(case):
+@pytest.mark.parametrize("status, text, match", [
+    ("pass", "0.52 ns (at most 0.7) at tt", "passes power_on"),
+    ("error", "1 of 2 runs gave no value: at ss_hot_bcs, ...", "does not say that power_on gave no value at ss_hot"),
+    ("error", "1 of 2 runs gave no value: at tt, ...", "does not say that power_on gave no value at ss_hot"),
+], ids=["passed", "longer_corner", "other_corner"])
+def test_no_value_must_agree_with_the_report(case, status, text, match):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\n", "ss_hot": SS_HOT_FAILS}, status, text)
+    refused(case, match)
+
+
+def test_row_without_figure_while_the_bench_gave_every_corner_fails(case):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\n", "ss_hot": "t90_ns = 11.2\n"}, "error", "a crash")
+    refused(case, "gives power_on no figure, but its bench gave t90 at every corner: a crash")
+
+
+@pytest.mark.parametrize("items, match", [
+    ([], "holds 0 items of spec:power_on"),
+    ([{"name": "power_on", "status": "error", "text": NO_VALUE}] * 2, "holds 2 items of spec:power_on"),
+    ([{"name": "power_on", "status": "error"}], "spec:power_on has no text"),
+    ("garbled", "holds 0 items of spec:power_on"),
+], ids=["missing", "twice", "no_text", "garbled"])
+def test_report_needs_one_power_on_item(case, items, match):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\n", "ss_hot": SS_HOT_FAILS})
+    edit_report(case, lambda report: report["checks"]["spec"].update(items=items))
+    refused(case, match)
+
+
+def test_report_without_spec_check_fails_where_the_bench_ran(case):
+    poweron_logs(case, {"tt": "t90_ns = 10.4424\n", "ss_hot": SS_HOT_FAILS})
+    edit_report(case, lambda report: report["checks"].pop("spec"))
+    refused(case, "has no checks/spec/items")
+
+
+def test_without_bench_logs_the_power_on_row_has_no_table(case):
     assert "## Power-on time by corner" not in write(case)
 
 
