@@ -338,7 +338,8 @@ def main(kit, commit="HEAD", run=None, sizing_path=None, output=None, root=ROOT)
              "## Specification rows", "", table, ""]
     if any(entry["Status"].startswith("not measured") for entry in rows.values()):
         lines += ["A row that is not measured has no bench yet"
-                  + (f", or a run of it gave no value, as the power-on row at {no_value_at}" if no_value else "")
+                  + (f", or, as the power-on row, sign-off judges it and gets no value at {no_value_at}, where the "
+                     "bench fails" if no_value else "")
                   + ". `signoff/pending` gives the reason for each.", ""]
     lines += ["## Gain, predicted and measured", "",
               "The prediction comes from the gm/ID tables with the full gate node and the expected wiring. The measurement is "

@@ -341,7 +341,8 @@ def test_power_on_without_a_value_at_a_corner_takes_the_bench_logs(case):
     assert "| tt | 10.442 |" in text
     assert "| ss_hot | fails, no value: k32_from_top: P - N ends -361.4 mV from its value when AZ falls |" in text
     assert "| 0.620 ns | no value at ss_hot, where the bench fails | at most 0.7 ns |" in text
-    assert "no bench yet, or a run of it gave no value, as the power-on row at ss_hot." in text
+    assert ("no bench yet, or, as the power-on row, sign-off judges it and gets no value at ss_hot, where the bench "
+            "fails. `signoff/pending`") in text
 
 
 @pytest.mark.parametrize("status, text, match", [

@@ -6,7 +6,7 @@ CI must end within 60 minutes on two cores. The times below come from `.ci/run` 
 
 | step | wall time | notes |
 |---|---|---|
-| whole `.ci/run` | 39 min 51 s | 67.9 min of CPU; 49 min 45 s on 65f5a97, the same tests and benches |
+| whole `.ci/run` | 39 min 51 s | 67.9 min of CPU; 49 min 45 s on 65f5a97, the same tests and benches; 73 min 27 s and 124.4 min of CPU on 2bbb7aa, which changed only the lock, the datasheet's generator and texts, so the two cores ran at about half their speed in that run (pytest 539 s, spec 2670 s, faults 1043 s) |
 | gm/ID sweeps of SG13G2 (`abbrix gmid`) | 16 s | 14 ngspice runs on 2 workers |
 | `abbrix build --kit sg13g2`, sweeps included | 88 s | one confirmation pass of the gain bench, clean and halved, and the layout of the whole slice |
 | pytest, all tests | 304 s | 691 tests and two listed misses |

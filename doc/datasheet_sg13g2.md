@@ -1,6 +1,6 @@
 # Comparator slice on sg13g2: datasheet
 
-Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 66a5ccb, which ended OPEN. Regenerate it after a run; do not edit it.
+Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.toml` (signoff 1.6c) on commit 2bbb7aa, which ended OPEN. Regenerate it after a run; do not edit it.
 
 ## Specification rows
 
@@ -18,7 +18,7 @@ Written by `doc/datasheet.py` from the run `signoff run signoff/slice_sg13g2.tom
 | slice area | at most 1200 | 11772 | um2 | the bounding box of comparator_slice | 11772 | 11772 | missed (stretch) |
 | largest voltage across any two terminals of any slice device, over conversions with full-scale input steps at thresholds 1 and 63, at the highest supply | at most 1.5 | 1.8024 | V | ss_cold vdd=1.32 | 1.7166 | 1.8024 | missed |
 
-A row that is not measured has no bench yet, or sign-off could not judge it. `signoff/pending` gives the reason for each.
+A row that is not measured has no bench yet, or, as the power-on row, sign-off judges it and gets no value at ss_cold, where the bench fails. `signoff/pending` gives the reason for each.
 
 ## Gain, predicted and measured
 
@@ -42,9 +42,9 @@ On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench g
 
 | fault | state | what sign-off saw |
 | --- | --- | --- |
+| open_s1_powerdown | caught | caught by spec:powerdown_current: 678.16 uA (at most 1) at tt |
 | open_s1_lvs | caught | caught by lvs:comparator_slice: 44 nets in the layout, 43 in the schematic |
 | vcm_short_powerdown | caught | caught by spec:powerdown_current: 1357.8 uA (at most 1) at tt |
-| open_s1_powerdown | caught | caught by spec:powerdown_current: 678.16 uA (at most 1) at tt |
 | half_second_pair | caught | caught by spec:gain: 23.7023 dB (at least 24) at ss_hot_bcs |
 
 ## Other predicted figures
@@ -52,12 +52,12 @@ On the sized schematic at ss_hot_bcs, with the expected wiring, the gain bench g
 | figure | predicted | measured | row |
 | --- | --- | --- | --- |
 | powered-down current at tt, 20 ns after the edge | 0.41 uA | 0.54 uA | at most 1 uA |
-| power-on time, AMP plus 90% settling at the slowest corner | 3.193 ns | not measured | at most 0.4 ns |
+| power-on time, AMP plus 90% settling at the slowest corner | 3.193 ns | no value at ss_cold, where the bench fails | at most 0.4 ns |
 | energy per conversion at tt | 5.28 pJ | 6.17 pJ | at most 1.5 pJ |
 
 ## Power-on time by corner
 
-The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a conversion at the other end of the range. Sign-off did not judge the row in this run (`signoff/pending` says why), so the figures are those that the bench's post script wrote at each corner.
+The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 63, each entered from a conversion at the other end of the range. Sign-off judges the row and gets no value at ss_cold, where the bench fails, so it prints no figure for the row. The table gives the bench's own figures, which its post script wrote at each corner, and its words where it stopped.
 
 | corner | t90 (ns) |
 | --- | --- |
@@ -67,7 +67,7 @@ The power-on bench on the extracted netlist, the worst of thresholds 1, 32 and 6
 | sf_low | 9.779 |
 | fs_low | 12.314 |
 | ss_hot_bcs | 10.377 |
-| ss_cold | none: k32_from_top: P - N ends -361.4 mV from its value when AZ falls, against VIN 3.9 mV above VREF; k63_from_bottom: P - N ends -385.2 mV from its value when AZ falls, against VIN 3.9 mV above VREF |
+| ss_cold | fails, no value: k32_from_top: P - N ends -361.4 mV from its value when AZ falls, against VIN 3.9 mV above VREF; k63_from_bottom: P - N ends -385.2 mV from its value when AZ falls, against VIN 3.9 mV above VREF |
 
 ## Decisions by corner
 
